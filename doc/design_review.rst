@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was checked once before any design work, and every finding changed the
+plan (Design review of the architecture). The table below holds one row for each
+finding, with the fix and the test or sign-off run that covers it now. A row
+that depends on a part not built yet says so, and that part has its row on the
+pending list ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - NWell stopped at the top edge of the cell while p Activ reached
+       y = 4.64 um, so P+ Activ had only 0.40 um of NWell around it
+       (NW.c1 = 0.62 um). A cell placed alone in a row failed DRC.
+     - high
+     - NWell runs to y = 5.26 um, 0.22 um past the outline, and merges with
+       the flipped row above.
+     - ``tests/test_template.py`` and the sign-off DRC of ``gestep_inv_1``,
+       ``gestep_tie``, ``gestep_tap`` and ``gestep_fill_1``.
+   * - 2
+     - With n Activ up to 1.90 um and p Activ from 3.14 um, a gate contact on
+       track 5 or 7 came within 0.12 um of Activ (Cnt.e = 0.14 um). Only
+       track 6 could carry gate contacts, so n and p gates on different nets
+       could not share a column.
+     - medium
+     - n Activ ends at 1.88 um and p Activ starts at 3.16 um. Gate contacts
+       go on track 5 (n), 7 (p) or 6 (shared).
+     - ``tests/test_template.py``. The DRC of ``gestep_dfrbp_1`` and the
+       shifters follows when they are drawn.
+   * - 3
+     - The LEF writer took pins from Metal1 only, so VDDL on Metal2 had no
+       PIN and the Liberty ``pg_pin`` had no LEF pin to match.
+     - high
+     - Pins come from labelled Metal1 and Metal2, and VDDL is a USE POWER pin
+       on Metal2. A port of the CDL without a PIN is an error.
+     - ``tests/test_lef.py``. The sign-off LEF check of
+       ``gestep_ls_wilson_1`` follows with that cell.
+   * - 4
+     - The PMOS of the shifter's input inverter, which runs from VDDL, sat in
+       the VDD well. The 2.1 V of back bias made the input stage 144 ns slow
+       at tt.
+     - high
+     - Every shifter has its own NWell island at VDDL with its own tie and
+       1.80 um of PWell to the VDD well (NW.b1). The placer puts each p device
+       in the well of its body net.
+     - Not built yet. DRC and LVS of ``gestep_ls_wilson_1`` and the edge
+       bench at ss -40 C come with the shifter.
+   * - 5
+     - ``tapcell -distance 28`` staggers the taps, so interior rows had a tap
+       only every 55.68 um and N+ diffusion lay about 26 um from a tie
+       (LU.b = 20 um).
+     - high
+     - ``tapcell -distance 14``, with the tap as endcap at both row ends and
+       its ties at least 0.62 um inside its outline.
+     - The tap geometry is built now, and ``tests/test_template.py`` checks
+       the tie insets. The DRC of the routed block follows with the block.
+   * - 6
+     - Leakage read from the end of a transient rang by nanoamperes, and a
+       1 pA floor in the check passed a zeroed, doubled or swapped entry
+       because hv cells leak 0.04 to 0.4 pA at tt.
+     - high
+     - Leakage and static current are taken from ``.op``, current transients
+       use ``method=gear``, and the check compares at 5 % with a 1 fA floor.
+     - Not built yet. The leakage check and its tests come with the
+       characteriser.
+   * - 7
+     - A budget of 45 min on 8 cores did not keep a 2-core machine within
+       60 min, because characterisation alone took about 80 CPU-minutes.
+     - high
+     - The budget is kept in CPU time (10 min serial, 90 CPU-minutes
+       parallel), and ``.ci/run`` prints wall and CPU time for every stage.
+     - The stage times printed by ``.ci/run``.
+   * - 8
+     - The standby rule always returned the bottom of its sweep, because hv
+       logic keeps 32 % noise margin at 0.5 V. The sf and fs corners were
+       left out, and at 0.6 V a flip-flop's CLK to Q is over 100 ns.
+     - medium
+     - The sweep starts at 0.2 V over five corners and three temperatures,
+       ``gestep_dfrbp_1`` must reach CLK to Q within 1 us, and the study
+       fails when its result lies on a sweep bound.
+     - Not built yet. The standby study and its tests come with the
+       characteriser.
+   * - 9
+     - With A = 0 and VDDL off, both pull-downs of a Wilson stage are off and
+       only leakage holds the output node. X rose to 1 after 79 us at ff
+       125 C with 58 uA of through-current.
+     - high
+     - The pull-down leakage of the output node must win at every corner.
+       Benches run ``.op`` and a transient of milliseconds at ff 125 C and
+       ss -40 C, and locked rows hold X below 0.3 V with VDDL off.
+     - Not built yet. The locked rows (``*_vddl_off``) are on the pending
+       list until the shifters are built.
+   * - 10
+     - Dropping Cnt.f on one contact column of ``gestep_inv_1`` shortened the
+       Activ run without saving a site. The legal layout stayed optimal, so
+       the planted fault would not be caught.
+     - medium
+     - A left-packing tie-break (the sum of column x positions) makes every
+       spacing rule tight.
+     - The placer fault entry in ``signoff/gestep.toml`` and the placer test
+       that shows the patched model putting the column closer than 0.11 um
+       to the gate.
+   * - 11
+     - The z3 check tested feasibility only. Moving a jog of Y in
+       ``gestep_nand2_1`` to a free track is legal at equal cost, so it
+       passed, and the fault's patch to the result writer never ran.
+     - medium
+     - A tie-break on the sum of track indices makes the optimum unique.
+       ``--check`` also proves that no solution scores lower, and the fault's
+       build reruns the placer.
+     - The track-index tie-break is in the placer objective now. The z3
+       check and its fault come with ``gestep_nand2_1``.
+   * - 12
+     - At ss 125 C a minimum keeper carries 39 uA against 22 uA for a
+       1/0.45 um pull-down at VDDL = 1.08 V, so the keeper fight can set the
+       lowest VDDL of the Wilson shifter.
+     - medium
+     - The keeper is sized to lose at the lowest VDDL claimed, at every
+       corner.
+     - Not built yet. The lowest-VDDL bench at both corners comes with the
+       shifter.
+
+Cases from a second review of the plan
+--------------------------------------
+
+These cases are tracked on the pending list until the shifters are built.

@@ -1,0 +1,5 @@
+import sys
+
+from gestep.cli import main
+
+sys.exit(main())

@@ -1,0 +1,52 @@
+import argparse
+import sys
+
+from gestep.errors import GestepError
+
+
+def cmd_rules(args):
+    from gestep import rules
+    out = rules.generate(kit=args.kit, out=args.out or rules.TABLE)
+    print(f"wrote {out}")
+
+
+def cmd_place(args):
+    from gestep.place import cli as place_cli
+    return place_cli.run(args)
+
+
+def cmd_lef(args):
+    from gestep.views import lef
+    return lef.run(args)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m gestep")
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    p = sub.add_parser("rules", help="write the rule table from the kit")
+    p.add_argument("--kit", default="ihp-sg13g2")
+    p.add_argument("--out")
+    p.set_defaults(func=cmd_rules)
+
+    p = sub.add_parser("place", help="place and route cells into layout scripts")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--all", action="store_true")
+    p.add_argument("--solver", default="cpsat", choices=["cpsat"])
+    p.add_argument("--cells-dir", default="cells")
+    p.add_argument("--out", default="layout")
+    p.set_defaults(func=cmd_place)
+
+    p = sub.add_parser("lef", help="write LEF abstracts from the GDS")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--gds-dir", default="build/gds")
+    p.add_argument("--cells-dir", default="cells")
+    p.add_argument("--out", default="lef")
+    p.set_defaults(func=cmd_lef)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.func(args) or 0
+    except GestepError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1

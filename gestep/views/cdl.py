@@ -1,0 +1,192 @@
+"""Reader for the hand-written CDL netlists of the cells."""
+
+import re
+from dataclasses import dataclass, field
+from decimal import Decimal
+from pathlib import Path
+
+from gestep.errors import GestepError
+
+DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
+
+SCALES = {
+    "t": "1e12", "g": "1e9", "meg": "1e6", "k": "1e3", "mil": "25.4e-6",
+    "m": "1e-3", "u": "1e-6", "n": "1e-9", "p": "1e-12", "f": "1e-15", "a": "1e-18",
+}
+
+# Lengths come back in um and areas in um2, however the netlist spells them.
+LENGTHS = {"w", "l", "ps", "pd"}
+AREAS = {"as", "ad"}
+
+# Letters may follow a scale factor (0.74um) but not a bare number, so 0.74x is refused.
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(?:(meg|mil|[tgkmunpfa])[a-z]*)?$")
+
+
+@dataclass
+class Device:
+    name: str
+    type: str
+    nets: tuple
+    params: dict = field(default_factory=dict)
+
+    @property
+    def drain(self):
+        return self.nets[0]
+
+    @property
+    def gate(self):
+        return self.nets[1]
+
+    @property
+    def source(self):
+        return self.nets[2]
+
+    @property
+    def bulk(self):
+        return self.nets[3]
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    directions: dict
+    devices: list
+    path: Path = None
+
+    def nets(self):
+        seen = dict.fromkeys(self.ports)
+        for device in self.devices:
+            seen.update(dict.fromkeys(device.nets))
+        return list(seen)
+
+
+def parse_value(text, name):
+    """A SPICE number; lengths in um, areas in um2, anything else as written."""
+    match = NUMBER.match(text.lower())
+    if not match:
+        return None
+
+    # decimal arithmetic keeps 0.45u at exactly 0.45
+    value = Decimal(match.group(1))
+    if match.group(2):
+        value *= Decimal(SCALES[match.group(2)])
+    key = name.lower()
+    if key in LENGTHS:
+        value = value.scaleb(6)
+    elif key in AREAS:
+        value = value.scaleb(12)
+    return float(value)
+
+
+def statements(path, text):
+    """Logical lines with the number of their first physical line."""
+    result = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line:
+            continue
+        if line.upper().startswith("*.PININFO"):
+            result.append([number, line])
+            continue
+        if line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not result or result[-1][1].upper().startswith("*.PININFO"):
+                raise GestepError(f"{path}:{number}: continuation line with nothing to continue")
+            result[-1][1] += " " + line[1:].strip()
+            continue
+        result.append([number, line])
+    return result
+
+
+def read_pininfo(path, number, line, directions, lines):
+    for entry in line.split()[1:]:
+        name, colon, letter = entry.rpartition(":")
+        if not colon or not name or letter.upper() not in DIRECTIONS:
+            raise GestepError(f"{path}:{number}: garbled PININFO entry {entry!r}; expected NAME:I, NAME:O or NAME:B")
+        if name in directions:
+            raise GestepError(f"{path}:{number}: PININFO gives {name} twice")
+        directions[name] = letter.upper()
+        lines[name] = number
+
+
+def read_device(path, number, line):
+    fields = line.split()
+    if fields[0][0] not in "Mm":
+        raise GestepError(f"{path}:{number}: element {fields[0]} is not a MOSFET; cell netlists hold M devices only")
+    if len(fields) < 6:
+        raise GestepError(f"{path}:{number}: device {fields[0]} needs 4 nets and a model, got {len(fields) - 1} fields")
+    params = {}
+    for entry in fields[6:]:
+        key, equals, text = entry.partition("=")
+        value = parse_value(text, key) if equals and key else None
+        if value is None:
+            raise GestepError(f"{path}:{number}: device {fields[0]} has an unparsable parameter {entry!r}")
+        if key.lower() in params:
+            raise GestepError(f"{path}:{number}: device {fields[0]} gives {key} twice")
+        params[key.lower()] = value
+    return Device(fields[0], fields[5], tuple(fields[1:5]), params)
+
+
+def read_cdl(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise GestepError(f"CDL netlist not found: {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise GestepError(f"CDL netlist {path} cannot be read: {error}") from None
+
+    name = None
+    ports = []
+    subckt_line = None
+    ended = False
+    directions = {}
+    pininfo_lines = {}
+    devices = []
+
+    for number, line in statements(path, text):
+        keyword = line.split()[0].upper()
+        if keyword == "*.PININFO":
+            read_pininfo(path, number, line, directions, pininfo_lines)
+        elif keyword == ".SUBCKT":
+            if name is not None:
+                raise GestepError(f"{path}:{number}: a second .SUBCKT; one cell per netlist")
+            fields = line.split()
+            if len(fields) < 2:
+                raise GestepError(f"{path}:{number}: .SUBCKT without a name")
+            name, subckt_line = fields[1], number
+            ports = [port for port in fields[2:] if "=" not in port]
+            for port in ports:
+                if ports.count(port) > 1:
+                    raise GestepError(f"{path}:{number}: port {port} is listed twice")
+        elif keyword == ".ENDS":
+            if name is None:
+                raise GestepError(f"{path}:{number}: .ENDS before any .SUBCKT")
+            if ended:
+                raise GestepError(f"{path}:{number}: a second .ENDS")
+            ended = True
+        elif keyword == ".END" and ended:
+            break
+        elif keyword.startswith(".") or name is None or ended:
+            problem = "is outside the .SUBCKT" if name is None or ended else "is not supported inside a .SUBCKT"
+            raise GestepError(f"{path}:{number}: {line.split()[0]} {problem}")
+        else:
+            device = read_device(path, number, line)
+            if any(other.name == device.name for other in devices):
+                raise GestepError(f"{path}:{number}: device {device.name} is defined twice")
+            devices.append(device)
+
+    if name is None:
+        raise GestepError(f"{path}: no .SUBCKT found")
+    if not ended:
+        raise GestepError(f"{path}:{subckt_line}: .SUBCKT {name} has no .ENDS")
+    for pin, number in pininfo_lines.items():
+        if pin not in ports:
+            raise GestepError(f"{path}:{number}: PININFO names {pin}, which is not a port of {name}")
+    for port in ports:
+        if port not in directions:
+            raise GestepError(f"{path}:{subckt_line}: port {port} of {name} has no PININFO direction")
+
+    return Subckt(name, ports, {port: directions[port] for port in ports}, devices, path)

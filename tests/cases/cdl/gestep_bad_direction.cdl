@@ -1,0 +1,6 @@
+* PININFO gives A the unknown direction X
+.SUBCKT gestep_bad_direction A Y VDD VSS
+*.PININFO A:X Y:O VDD:B VSS:B
+MN Y A VSS VSS sg13_hv_nmos w=0.74u l=0.45u
+MP Y A VDD VDD sg13_hv_pmos w=1.48u l=0.45u
+.ENDS

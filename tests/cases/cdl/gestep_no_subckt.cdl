@@ -1,0 +1,2 @@
+* a netlist with comments only
+* and no subcircuit
