@@ -274,6 +274,13 @@ class CellModel:
                 m.add("cnt_f_contact_to_gate", lin(right_col[s]) - lin(gx[s]) - half[s], ">=", f_offset,
                       when=right_when)
 
+            for s in range(count):
+                off_gate = self.rule("Cnt.a") // 2
+                m.add("cnt_j_contact_off_gate", lin(gx[s]) - lin(left_col[s]) - half[s], ">=", off_gate,
+                      when=[(bare[s - 1], False)] if s > 0 else [])
+                m.add("cnt_j_contact_off_gate", lin(right_col[s]) - lin(gx[s]) - half[s], ">=", off_gate,
+                      when=[(bare[s], False)] if s < count - 1 else [])
+
             m.add("cnt_c_activ_enclosure", lin(left_col[0]) - lin(activ_left[0]), ">=", enclosure)
             m.add("cnt_c_activ_enclosure", lin(activ_right[-1]) - lin(right_col[-1]), ">=", enclosure)
             m.add("act_c_gate_extension", lin(gx[0]) - lin(activ_left[0]) - half[0], ">=", extension)
