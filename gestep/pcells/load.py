@@ -11,6 +11,10 @@ if root not in sys.path:
 
 from gestep import pcells
 
+wanted = globals().get("lib", pcells.LIBRARY)
+if wanted != pcells.LIBRARY:
+    raise SystemExit(f"error: this script registers library {pcells.LIBRARY}, not {wanted}")
+
 library = pcells.register()
 names = library.layout().pcell_names()
 print(f"library {pcells.LIBRARY}: " + " ".join(sorted(names)))

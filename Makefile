@@ -1,0 +1,67 @@
+# gestep: thick-oxide cells for IHP SG13G2
+
+export PDK_ROOT ?= /opt/pdk
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/gestep.toml
+CELLS := $(patsubst cells/gestep_%.cdl,%,$(wildcard cells/gestep_*.cdl))
+SCRIPTS := $(CELLS:%=build/layout/gestep_%.py)
+GDS := $(CELLS:%=build/gds/gestep_%.gds)
+SOURCES := $(wildcard gestep/*.py gestep/*/*.py) gestep/rules/sg13g2.toml
+
+.PHONY: all install rules place cells lef views update drc lvs pex test pending clean
+
+all: views
+
+install: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+rules: install
+	$(PYTHON) -m gestep rules
+
+# the layout scripts are rebuilt into build/ and compared with the committed ones by signoff
+place: install
+	$(PYTHON) -m gestep place --all --solver cpsat --out build/layout
+
+cells: install
+	@test -n "$(wildcard build/layout/gestep_*.py)" || { echo "no layout scripts in build/layout; run make place"; exit 1; }
+	@set -e; for script in build/layout/gestep_*.py; do \
+	  name=$$(basename $$script .py); \
+	  $(PYTHON) $$script build/gds/$$name.gds; \
+	  echo "wrote build/gds/$$name.gds"; \
+	done
+
+lef: install
+	$(PYTHON) -m gestep lef --gds-dir build/gds --out build/lef
+
+views: place cells lef
+
+# copy the rebuilt views over the committed ones
+update: views
+	cp build/layout/gestep_*.py layout/
+	cp build/lef/*.lef lef/
+
+drc:
+	signoff run $(CONFIG) --only drc,abutment
+
+lvs:
+	signoff run $(CONFIG) --only lvs
+
+pex:
+	signoff extract $(CONFIG)
+
+test: install
+	$(PYTHON) -m pytest -q
+	signoff run $(CONFIG)
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "signoff/pending:"
+	@grep -v -E '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
+
+clean:
+	rm -rf build/layout build/gds build/lef build/signoff build/extracted

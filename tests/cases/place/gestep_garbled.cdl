@@ -1,0 +1,6 @@
+* deliberately broken: a device line with a garbled width
+.SUBCKT gestep_garbled A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN Y A VSS VSS sg13_hv_nmos w=0.7x4u l=0.45u
+MP Y A VDD VDD sg13_hv_pmos w=1.48u l=0.45u
+.ENDS
