@@ -19,20 +19,18 @@ WELL_TRACK = 6
 
 
 def nm(value):
-    """um to integer nm, on the 5 nm grid."""
-    result = round(value * NM)
-    if result % 5:
-        raise GestepError(f"{value} um is off the 5 nm grid")
-    return result
+    """um to integer nm."""
+    return round(value * NM)
 
 
-def snap_up(value, grid=5):
+def snap_up(value, grid):
     return -(-value // grid) * grid
 
 
 @dataclass
 class Template:
     rules: object
+    grid: int = 0
     site_width: int = 0
     row_height: int = 0
     track_pitch: int = 0
@@ -73,6 +71,7 @@ def derive(rules=None):
     t = Template(rules)
     r = t.rule
 
+    t.grid = r("grid")
     t.site_width = nm(SITE_WIDTH)
     t.track_pitch = nm(TRACK_PITCH)
     t.rail_width = nm(RAIL_WIDTH)
@@ -99,8 +98,8 @@ def derive(rules=None):
     t.psd_bottom = t.nwell_bottom
 
     # abutment: half the spacing rule on each side of the cell edge
-    t.activ_edge = snap_up(r("Act.b") // 2 + r("Act.b") % 2)
-    t.metal1_edge = snap_up(r("M1.b") // 2 + r("M1.b") % 2)
+    t.activ_edge = snap_up(r("Act.b") // 2 + r("Act.b") % 2, t.grid)
+    t.metal1_edge = snap_up(r("M1.b") // 2 + r("M1.b") % 2, t.grid)
 
     # tap ties stand alone: wells from the sides, ThickGateOx from top and bottom
     t.tie_side = max(r("NW.e1"), r("NW.f1"))
@@ -128,6 +127,10 @@ def derive(rules=None):
         ("rail is a legal Metal1 wire", t.rail_width >= r("M1.a")),
         ("first signal track is 2", t.first_track == 2),
     ]
+    counts = ("grid", "first_track", "last_track")
+    numbers = {name: value for name, value in vars(t).items() if isinstance(value, int) and name not in counts}
+    off = [name for name, value in numbers.items() if t.grid <= 0 or value % t.grid]
+    t.checks.append(("template numbers lie on the grid", not off))
     return t
 
 

@@ -175,6 +175,8 @@ def test_first_track_takes_the_wider_pad(table, m1a, v1a):
 # rules moved past their limits
 
 MOVES = [
+    # every template number is a multiple of 10 nm, so the first grid that breaks them is 20 nm
+    ("grid", 0.02, 0.01, "template numbers lie on the grid"),
     ("NW.d1", 0.645, 0.64, "NW.d1 from n Activ to the NWell edge"),
     ("NW.c1", 0.645, 0.64, "NW.c1 below p Activ"),
     ("pSD.j1", 0.645, 0.64, "pSD.j1 from the n gates"),
@@ -184,7 +186,7 @@ MOVES = [
     ("Mn.a", 0.275, 0.27, "site width holds a Metal2 wire and its space"),
     ("Mn.b", 0.285, 0.28, "site width holds a Metal2 wire and its space"),
     ("TGO.a", 0.405, 0.40, "TGO.a below n Activ in a lone cell"),
-    ("Cnt.a", 0.245, 0.24, "track pitch holds a contact pad and M1.b"),
+    ("Cnt.a", 0.25, 0.24, "track pitch holds a contact pad and M1.b"),
     ("Cnt.c", 0.665, 0.66, "rows hold a contacted device"),
     ("NW.f1", 1.955, 1.95, "p tie fits between TGO.a and NW.f1"),
     ("NW.e1", 1.225, 1.22, "n tie fits inside NW.e1"),
@@ -221,8 +223,8 @@ def test_wide_metal1_space_breaks_the_template(table, space):
 
 
 def test_off_grid_rule_is_refused(table):
-    with pytest.raises(GestepError, match="5 nm grid"):
-        template.derive(table.with_rule("Cnt.e", 0.1425))
+    with pytest.raises(GestepError, match="template numbers lie on the grid"):
+        template.check(template.derive(table.with_rule("Cnt.e", 0.1425)))
 
 
 def test_missing_rule_is_named(table):

@@ -15,6 +15,23 @@ def um(value):
     return template.nm(round(value, 4))
 
 
+def example():
+    """Default PCell parameters: a minimum n device of the template, in um."""
+    t = template.get()
+    length = t.rule("Gat.a3")
+    width = t.rule("Cnt.a") + 2 * t.rule("Cnt.c")
+    offset = t.rule("Cnt.f") + t.rule("Cnt.a") // 2 + length // 2
+    left = t.activ_edge
+    source = left + t.rule("Cnt.c") + t.rule("Cnt.a") // 2
+    gate = source + offset
+    drain = gate + offset
+    right = drain + t.rule("Cnt.c") + t.rule("Cnt.a") // 2
+    return {key: value / 1000 for key, value in dict(
+        width=width, length=length, source=source, gate=gate, drain=drain, left=left, right=right,
+        tie_left=t.tie_side, tie_bottom=t.tie_end, tie_right=t.tie_side + width, tie_top=t.ptie_top,
+        pad_y=t.track_y(template.SHARED_GATE_TRACK)).items()}
+
+
 def layer_index(layout, name):
     number, datatype = rules.load().layer(name)
     return layout.layer(number, datatype)
@@ -37,13 +54,14 @@ def floats(text):
 class HvStack(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
+        e = example()
         self.param("kind", self.TypeString, "n or p", default="n")
-        self.param("w", self.TypeDouble, "Width (um)", default=0.74)
-        self.param("l", self.TypeDouble, "Gate length (um)", default=0.45)
-        self.param("gates", self.TypeString, "Gate centres x (um)", default="0.67")
-        self.param("contacts", self.TypeString, "Contact columns x (um)", default="0.255 1.085")
-        self.param("left", self.TypeDouble, "Activ left (um)", default=0.105)
-        self.param("right", self.TypeDouble, "Activ right (um)", default=1.235)
+        self.param("w", self.TypeDouble, "Width (um)", default=e["width"])
+        self.param("l", self.TypeDouble, "Gate length (um)", default=e["length"])
+        self.param("gates", self.TypeString, "Gate centres x (um)", default=str(e["gate"]))
+        self.param("contacts", self.TypeString, "Contact columns x (um)", default=f"{e['source']} {e['drain']}")
+        self.param("left", self.TypeDouble, "Activ left (um)", default=e["left"])
+        self.param("right", self.TypeDouble, "Activ right (um)", default=e["right"])
 
     def display_text_impl(self):
         return f"HvStack({self.kind}, w={self.w}, l={self.l})"
@@ -57,11 +75,12 @@ class HvStack(db.PCellDeclarationHelper):
 class ContactRow(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
-        self.param("on", self.TypeString, "activ or poly", default="activ")
-        self.param("x", self.TypeDouble, "Centre x (um)", default=0.0)
-        self.param("y0", self.TypeDouble, "Activ bottom, or contact centre on poly (um)", default=0.0)
-        self.param("y1", self.TypeDouble, "Activ top (um)", default=0.0)
-        self.param("l", self.TypeDouble, "Gate length under a poly contact (um)", default=0.45)
+        e = example()
+        self.param("on", self.TypeString, "activ or poly", default="poly")
+        self.param("x", self.TypeDouble, "Centre x (um)", default=e["gate"])
+        self.param("y0", self.TypeDouble, "Activ bottom, or contact centre on poly (um)", default=e["pad_y"])
+        self.param("y1", self.TypeDouble, "Activ top (um)", default=e["pad_y"])
+        self.param("l", self.TypeDouble, "Gate length under a poly contact (um)", default=e["length"])
 
     def display_text_impl(self):
         return f"ContactRow({self.on}, x={self.x})"
@@ -77,11 +96,12 @@ class ContactRow(db.PCellDeclarationHelper):
 class TapStrip(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
+        e = example()
         self.param("kind", self.TypeString, "n (NWell tie) or p (substrate tie)", default="p")
-        self.param("x0", self.TypeDouble, "Left (um)", default=0.62)
-        self.param("y0", self.TypeDouble, "Bottom (um)", default=0.27)
-        self.param("x1", self.TypeDouble, "Right (um)", default=1.30)
-        self.param("y1", self.TypeDouble, "Top (um)", default=1.90)
+        self.param("x0", self.TypeDouble, "Left (um)", default=e["tie_left"])
+        self.param("y0", self.TypeDouble, "Bottom (um)", default=e["tie_bottom"])
+        self.param("x1", self.TypeDouble, "Right (um)", default=e["tie_right"])
+        self.param("y1", self.TypeDouble, "Top (um)", default=e["tie_top"])
 
     def display_text_impl(self):
         return f"TapStrip({self.kind})"

@@ -52,7 +52,9 @@ class CellBuilder:
     def pin(self, net, x0, y0, x1, y1):
         self.shape("Metal1.pin", x0, y0, x1, y1)
         shapes = draw.Shapes()
-        shapes.label("Metal1.text", net, (um(x0) + um(x1)) // 2 // 5 * 5, (um(y0) + um(y1)) // 2 // 5 * 5)
+        step = template.get().grid
+        shapes.label("Metal1.text", net, (um(x0) + um(x1)) // 2 // step * step,
+                     (um(y0) + um(y1)) // 2 // step * step)
         pcells.insert(self.layout, self.top, shapes)
 
     def write(self, path):

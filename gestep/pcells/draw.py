@@ -37,7 +37,7 @@ def contact_rows(y0, y1, t=None):
     room = y1 - y0 - 2 * enclosure
     count = max(1, (room - size) // (size + space) + 1)
     span = count * size + (count - 1) * space
-    first = y0 + enclosure + (room - span) // 2 // 5 * 5 + size // 2
+    first = y0 + enclosure + (room - span) // 2 // t.grid * t.grid + size // 2
     return [first + k * (size + space) for k in range(count)]
 
 

@@ -9,13 +9,10 @@ from gestep.errors import GestepError
 from gestep.place.model import Linear, Model, lin
 from gestep.views.cdl import read_cdl
 
-GRID = 5
 MODELS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
 BODIES = {"n": "VSS", "p": "VDD"}
 SUPPLIES = ("VDD", "VSS")
-GAP = (5, 6, 7)
-CONTACT_HALF = 80
-PAD_HALF = 130
+GAP = tuple(range(template_module.N_GATE_TRACK, template_module.P_GATE_TRACK + 1))
 
 
 @dataclass
@@ -41,10 +38,10 @@ class Cell:
     ties: tuple = ()
 
 
-def grid(value_nm):
-    if value_nm % GRID:
-        raise GestepError(f"{value_nm} nm is off the {GRID} nm grid")
-    return value_nm // GRID
+def on_grid(value_nm, step):
+    if value_nm % step:
+        raise GestepError(f"{value_nm} nm is off the {step} nm grid")
+    return value_nm // step
 
 
 def cdl_path(cells_dir, short):
@@ -88,9 +85,9 @@ def read_cell(cells_dir, short, t=None):
             raise GestepError(f"{subckt.name}: device {device.name} has l below {least / 1000} um")
         multiplier = int(device.params.get("m", 1))
         folds = math.ceil(width / t.max_width)
-        if width % (folds * GRID):
+        if width % (folds * t.grid):
             raise GestepError(f"{subckt.name}: device {device.name} of w = {width / 1000} um "
-                              f"does not fold into {folds} fingers on the {GRID} nm grid")
+                              f"does not fold into {folds} fingers on the {t.grid} nm grid")
         finger_width = width // folds
         if finger_width < t.rule("Cnt.a") + 2 * t.rule("Cnt.c"):
             raise GestepError(f"{subckt.name}: device {device.name} is too narrow for a contact")
@@ -151,12 +148,15 @@ class CellModel:
         self.x_vars = []
         self.build()
 
+    def grid(self, value_nm):
+        return on_grid(value_nm, self.t.grid)
+
     def rule(self, name):
-        return grid(self.t.rule(name))
+        return self.grid(self.t.rule(name))
 
     def build(self):
         m, t, cell = self.model, self.t, self.cell
-        site = grid(t.site_width)
+        site = self.grid(t.site_width)
         enclosure = self.rule("Cnt.a") // 2 + self.rule("Cnt.c")
         f_offset = self.rule("Cnt.f") + self.rule("Cnt.a") // 2
         extension = self.rule("Act.c")
@@ -224,7 +224,7 @@ class CellModel:
             right_col = [xvar(f"cr_{kind}_{s}") for s in range(count)]
             activ_left = [xvar(f"al_{kind}_{s}") for s in range(count)]
             activ_right = [xvar(f"ar_{kind}_{s}") for s in range(count)]
-            half = [slot_sum(s, lambda f: grid(f.length) // 2) for s in range(count)]
+            half = [slot_sum(s, lambda f: self.grid(f.length) // 2) for s in range(count)]
             share = [m.bool_var(f"share_{kind}_{s}") for s in range(count - 1)]
             bare = [m.bool_var(f"bare_{kind}_{s}") for s in range(count - 1)]
 
@@ -238,7 +238,7 @@ class CellModel:
                 for net in set(side_net(d, p, side) for d in names for p in (0, 1) for side in ("left", "right")):
                     m.add("diffusion_share", is_net(s, "right", net) - is_net(s + 1, "left", net), "==", 0,
                           when=[(share[s], True)])
-                for value in (lambda f: grid(f.width), lambda f: grid(f.length)):
+                for value in (lambda f: self.grid(f.width), lambda f: self.grid(f.length)):
                     m.add("diffusion_share", slot_sum(s, value) - slot_sum(s + 1, value), "==", 0,
                           when=[(share[s], True)])
                 internal = sum((is_net(s, "right", net) for net in cell.internal), Linear({}))
@@ -285,8 +285,8 @@ class CellModel:
             m.add("cnt_c_activ_enclosure", lin(activ_right[-1]) - lin(right_col[-1]), ">=", enclosure)
             m.add("act_c_gate_extension", lin(gx[0]) - lin(activ_left[0]) - half[0], ">=", extension)
             m.add("act_c_gate_extension", lin(activ_right[-1]) - lin(gx[-1]) - half[-1], ">=", extension)
-            m.add("cell_edge", lin(activ_left[0]), ">=", grid(t.activ_edge))
-            m.add("cell_edge", lin(activ_right[-1]) - width, "<=", -grid(t.activ_edge))
+            m.add("cell_edge", lin(activ_left[0]), ">=", self.grid(t.activ_edge))
+            m.add("cell_edge", lin(activ_right[-1]) - width, "<=", -self.grid(t.activ_edge))
             for s in range(count):
                 m.add("order", lin(activ_left[s]) - lin(left_col[s]), "<=", 0)
                 m.add("order", lin(right_col[s]) - lin(activ_right[s]), "<=", 0)
@@ -309,7 +309,7 @@ class CellModel:
                         m.add("columns", lin(var) - lower, ">=", 0)
                         member[net] = lin(var)
                     self.columns.append({"name": f"{kind}_{s}_{side}", "row": kind, "x": lin(column),
-                                         "half": CONTACT_HALF, "member": member, "gone": gone})
+                                         "half": self.t.rule("Cnt.a") // 2, "member": member, "gone": gone})
 
             self.slots[kind] = {"names": names, "assign": assign, "flip": flip, "gx": gx, "left": left_col,
                                 "right": right_col, "activ_left": activ_left, "activ_right": activ_right,
@@ -321,13 +321,13 @@ class CellModel:
             m.add("gate_columns", lin(self.gate_x[n_name]) - lin(self.gate_x[p_name]), "==", 0)
             paired.update((n_name, p_name))
             self.pads.append({"name": f"pad_{n_name}", "row": "both", "x": lin(self.gate_x[n_name]),
-                              "half": PAD_HALF, "track": 6, "net": cell.fingers[n_name].gate,
+                              "half": self.pad_half(), "track": template_module.SHARED_GATE_TRACK, "net": cell.fingers[n_name].gate,
                               "fingers": (n_name, p_name)})
         for name, finger in cell.fingers.items():
             if name not in paired:
-                track = 5 if finger.kind == "n" else 7
+                track = template_module.N_GATE_TRACK if finger.kind == "n" else template_module.P_GATE_TRACK
                 self.pads.append({"name": f"pad_{name}", "row": finger.kind, "x": lin(self.gate_x[name]),
-                                  "half": PAD_HALF, "track": track, "net": finger.gate, "fingers": (name,)})
+                                  "half": self.pad_half(), "track": track, "net": finger.gate, "fingers": (name,)})
 
         if cell.ties:
             self.build_ties(width, limit)
@@ -339,16 +339,16 @@ class CellModel:
         self.tie_left = m.int_var("tie_left", 0, limit)
         self.tie_right = m.int_var("tie_right", 0, limit)
         self.x_vars += [self.tie_left, self.tie_right]
-        m.add("nw_e1_tie_inset", lin(self.tie_left), "==", grid(t.tie_side))
-        m.add("nw_e1_tie_inset", lin(self.tie_right) - width, "==", -grid(t.tie_side))
+        m.add("nw_e1_tie_inset", lin(self.tie_left), "==", self.grid(t.tie_side))
+        m.add("nw_e1_tie_inset", lin(self.tie_right) - width, "==", -self.grid(t.tie_side))
         m.add("tie_width", lin(self.tie_right) - lin(self.tie_left), ">=",
               self.rule("Cnt.a") + 2 * self.rule("Cnt.c"))
 
     def build_routing(self, limit, width):
         m, t, cell = self.model, self.t, self.cell
         spacing = self.rule("M1.b")
-        wire_half = grid(t.rule("M1.a")) // 2
-        edge = grid(t.metal1_edge)
+        wire_half = self.grid(t.rule("M1.a")) // 2
+        edge = self.grid(t.metal1_edge)
 
         self.on = {}
         self.lo = {}
@@ -386,7 +386,7 @@ class CellModel:
         # gate-only nets need trunk length for M1.d
         area = round(t.rules["M1.d"] * 1e6)
         length = -(-area // t.rule("M1.a"))
-        span = -(-(length - t.rule("M1.a")) // GRID)
+        span = -(-(length - t.rule("M1.a")) // self.t.grid)
         for net in cell.nets:
             if not any(net in c["member"] for c in self.columns):
                 m.add("m1_d_area", lin(self.hi[net]) - lin(self.lo[net]), ">=", span)
@@ -447,8 +447,8 @@ class CellModel:
                 if not may_meet(a, b):
                     continue
                 count += 1
-                apart = a["half"] + b["half"] + spacing * GRID
-                apart = -(-apart // GRID)
+                apart = a["half"] + b["half"] + spacing * self.t.grid
+                apart = -(-apart // self.t.grid)
                 left = m.bool_var(f"left_{count}")
                 right = m.bool_var(f"right_{count}")
                 m.add("m1_b_vertical", b["x"] - a["x"], ">=", apart, when=[(left, True)])
@@ -472,7 +472,7 @@ class CellModel:
         for net in cell.nets:
             for piece in pieces:
                 count += 1
-                clear = -(-(piece["half"] + spacing * GRID + wire_half * GRID) // GRID)
+                clear = -(-(piece["half"] + spacing * self.t.grid + wire_half * self.t.grid) // self.t.grid)
                 left = m.bool_var(f"left_{count}")
                 right = m.bool_var(f"right_{count}")
                 m.add("m1_b_trunk", piece["x"] - lin(self.lo[net]), "<=", -clear, when=[(left, True)])
@@ -496,9 +496,9 @@ class CellModel:
                           "<=", 1)
 
         # pins: each port trunk covers its own Metal2 track with a Via1 landing
-        site = grid(t.site_width)
-        offset = grid(t.m2_offset)
-        landing = -(-(t.rule("V1.a") // 2 + t.rule("V1.c1")) // GRID) - wire_half
+        site = self.grid(t.site_width)
+        offset = self.grid(t.m2_offset)
+        landing = -(-(t.rule("V1.a") // 2 + t.rule("V1.c1")) // self.t.grid) - wire_half
         self.landing = {}
         ports = [net for net in cell.nets if net in cell.ports]
         for net in ports:
@@ -515,10 +515,10 @@ class CellModel:
 
     def build_objective(self):
         m, cell = self.model, self.cell
-        pitch = grid(self.t.track_pitch)
+        pitch = self.grid(self.t.track_pitch)
         homes = {}
         for finger in cell.fingers.values():
-            home = 5 if finger.kind == "n" else 7
+            home = template_module.N_GATE_TRACK if finger.kind == "n" else template_module.P_GATE_TRACK
             for net in (finger.drain, finger.source):
                 homes.setdefault(net, []).append(home)
         for pad in self.pads:
@@ -528,7 +528,7 @@ class CellModel:
         wire = Linear({})
         worst_track = 0
         worst_wire = 0
-        limit = self.max_sites * grid(self.t.site_width)
+        limit = self.max_sites * self.grid(self.t.site_width)
         for net in cell.nets:
             wire = wire + lin(self.hi[net]) - lin(self.lo[net])
             cost_max = 0
@@ -557,8 +557,9 @@ class CellModel:
     def decode(self, values):
         """Builder calls, in um, for a solution."""
         t, cell = self.t, self.cell
-        um = lambda grid_units: round(grid_units * GRID / 1000, 3)
+        um = lambda grid_units: round(grid_units * self.t.grid / 1000, 3)
         nm_um = lambda value: round(value / 1000, 3)
+        wire = t.rule("M1.a") // 2
         calls = [("frame", {"psd": not cell.ties})]
         if cell.ties:
             x0, x1 = um(values[self.tie_left.name]), um(values[self.tie_right.name])
@@ -606,11 +607,11 @@ class CellModel:
             y = t.track_y(pad["track"])
             half = finger.length // 2
             if pad["row"] == "both":
-                poly = (x * GRID - half, t.n_activ_top, x * GRID + half, t.p_activ_bottom)
+                poly = (x * self.t.grid - half, t.n_activ_top, x * self.t.grid + half, t.p_activ_bottom)
             elif pad["row"] == "n":
-                poly = (x * GRID - half, t.n_activ_top, x * GRID + half, y)
+                poly = (x * self.t.grid - half, t.n_activ_top, x * self.t.grid + half, y)
             else:
-                poly = (x * GRID - half, y, x * GRID + half, t.p_activ_bottom)
+                poly = (x * self.t.grid - half, y, x * self.t.grid + half, t.p_activ_bottom)
             calls.append(("poly", {"x0": nm_um(poly[0]), "y0": nm_um(poly[1]), "x1": nm_um(poly[2]),
                                    "y1": nm_um(poly[3])}))
             calls.append(("gate_contact", {"x": um(x), "y": nm_um(y), "l": nm_um(finger.length)}))
@@ -618,22 +619,22 @@ class CellModel:
             track = self.track_of(values, net)
             if track != pad["track"]:
                 low, high = sorted((y, t.track_y(track)))
-                wires.append((net, x * GRID - 80, low - 80, x * GRID + 80, high + 80))
+                wires.append((net, x * self.t.grid - wire, low - wire, x * self.t.grid + wire, high + wire))
 
         from gestep.pcells.draw import metal1_extent, row_span
         for (kind, x), (net, width) in sorted(column_nets.items()):
             bottom, top = metal1_extent(*row_span(kind, width, t), t)
-            xc = x * GRID
+            xc = x * self.t.grid
             if net == "VSS":
-                wires.append((net, xc - 80, 0, xc + 80, bottom))
+                wires.append((net, xc - wire, 0, xc + wire, bottom))
             elif net == "VDD":
-                wires.append((net, xc - 80, top, xc + 80, t.row_height))
+                wires.append((net, xc - wire, top, xc + wire, t.row_height))
             else:
                 y = t.track_y(self.track_of(values, net))
                 if kind == "n":
-                    wires.append((net, xc - 80, top, xc + 80, y + 80))
+                    wires.append((net, xc - wire, top, xc + wire, y + wire))
                 else:
-                    wires.append((net, xc - 80, y - 80, xc + 80, bottom))
+                    wires.append((net, xc - wire, y - wire, xc + wire, bottom))
 
         # port trunks take the height of a Via1 landing along their length, so no notch forms at the pad
         via_x = t.rule("V1.a") // 2 + t.rule("V1.c1")
@@ -642,9 +643,9 @@ class CellModel:
             if not values[self.used[net].name]:
                 continue
             y = t.track_y(self.track_of(values, net))
-            lo, hi = values[self.lo[net].name] * GRID, values[self.hi[net].name] * GRID
-            half = via_y if net in self.landing else 80
-            wires.append((net, lo - 80, y - half, hi + 80, y + half))
+            lo, hi = values[self.lo[net].name] * self.t.grid, values[self.hi[net].name] * self.t.grid
+            half = via_y if net in self.landing else wire
+            wires.append((net, lo - wire, y - half, hi + wire, y + half))
             if net in self.landing:
                 x = t.m2_track_x(values[self.landing[net].name])
                 pins.append((net, x - via_x, y - via_y, x + via_x, y + via_y))
@@ -654,6 +655,10 @@ class CellModel:
         for net, x0, y0, x1, y1 in pins:
             calls.append(("pin", {"net": net, "x0": nm_um(x0), "y0": nm_um(y0), "x1": nm_um(x1), "y1": nm_um(y1)}))
         return calls
+
+    def pad_half(self):
+        """Half the length of a gate contact's Metal1 pad, endcaps included."""
+        return self.t.rule("Cnt.a") // 2 + self.t.rule("M1.c1")
 
     def track_of(self, values, net):
         return next(track for track, var in self.on[net].items() if values[var.name])
