@@ -105,9 +105,10 @@ pending list ``signoff/pending``.
      - medium
      - A left-packing tie-break (the sum of column x positions) makes every
        spacing rule tight.
-     - The placer fault entry in ``signoff/gestep.toml`` and the placer test
-       that shows the patched model putting the column closer than 0.11 um
-       to the gate.
+     - The placer fault ``dropped_poly_to_contact`` in ``signoff/gestep.toml``
+       (caught by the sign-off DRC as Cnt.f on ``gestep_inv_1``) and
+       ``tests/test_place.py::test_dropped_contact_rule_pulls_column_onto_gate``,
+       which shows the patched model putting the column 0 um from the gate.
    * - 11
      - The z3 check tested feasibility only. Moving a jog of Y in
        ``gestep_nand2_1`` to a free track is legal at equal cost, so it
@@ -132,3 +133,36 @@ Cases from a second review of the plan
 --------------------------------------
 
 These cases are tracked on the pending list until the shifters are built.
+
+Findings while building the first cells
+---------------------------------------
+
+Two faults of the first drafts were found by ``signoff run`` and fixed in the
+generators. Neither eased a rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - The tap had no pSD in its upper half, so the P+ Activ of a logic cell
+       beside it, 0.105 um from the shared edge, had only 0.105 um of pSD
+       around it (pSD.c = 0.18 um). The abutment and DRC checks flagged it
+       with the tap on either side of ``gestep_inv_1``.
+     - high
+     - The tap carries a pSD strip 0.31 um wide (pSD.a) along its left and
+       right edges, 0.31 um clear of its N+ tie (pSD.d1).
+     - Sign-off drc and abutment, and the two tap pSD checks of
+       ``tests/test_template.py``.
+   * - B2
+     - A Via1 landing pad (0.21 um high) on a 0.16 um trunk left a step of
+       0.025 um, which formed a Metal1 notch of 0.14 um with a contact strip
+       of the same net (M1.b = 0.18 um) in ``gestep_tie``.
+     - medium
+     - Every port trunk takes the landing's height along its whole length.
+     - Sign-off drc of ``gestep_tie``.
