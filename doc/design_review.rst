@@ -132,7 +132,59 @@ pending list ``signoff/pending``.
 Cases from a second review of the plan
 --------------------------------------
 
-These cases are tracked on the pending list until the shifters are built.
+A second review found five cases by reading the plan and the specification.
+All five concern the level shifters, which are not built yet, so nothing was
+simulated. Each case held for the plan as written. Its rule is in the shifter
+requirements (Level shifters), and it has a row on the pending list until the
+shifter exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The Wilson keeper can hold X high after VDDL and A fall to 0 V, since
+       only picoamperes of pull-down leakage oppose it. A ``.op`` or a
+       transient from X = 0 finds the low state, so the row passes.
+     - high
+     - Take X so that the keeper holds X = 0, and bench all three shifters
+       from X = 1 with VDDL falling and through VDD ramps.
+     - Not built yet (``plan:case:wilson_keeper_vddl_off``).
+   * - R2
+     - The lowest-VDDL rows run only where the keeper is weakened (ss, 3.0 V,
+       125 C), never at sf, -40 C and full VDD, where it is strongest and the
+       pull-down weakest.
+     - high
+     - Run the lowest-VDDL benches at sf and ss, -40 C, highest VDD, and size
+       there.
+     - Not built yet (``plan:case:min_vddl_corners``).
+   * - R3
+     - The VDDL-off leakage balance is checked only where n and p move
+       together. At sf the ratio moves about eightfold against the pull-down.
+     - high
+     - Run the VDDL-off ``.op`` at five processes and three temperatures
+       with gmin below the device leakage, and size at the worst.
+     - Not built yet (``plan:case:vddl_off_skew``).
+   * - R4
+     - Two shifters side by side bound a VDD well between the first one's
+       island and the second one's, which no tap reaches, so its PMOS bodies
+       float.
+     - high
+     - An N+ tie to VDD inside every shifter's own VDD well, and a DRC and
+       LVS case of two abutted shifters in a flipped pair.
+     - Not built yet (``plan:case:shifter_vdd_well_tie``).
+   * - R5
+     - The dead-time row measures at 50 % of the gate swings, which can read
+       10 ps while both output devices conduct for about 100 ps.
+     - high
+     - Define off and on by each device's \|Vgs\| crossing its threshold at
+       that corner, and measure both edges at the extreme slews and loads.
+     - Not built yet (``plan:case:dead_time_definition``).
 
 Findings while building the first cells
 ---------------------------------------

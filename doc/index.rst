@@ -10,4 +10,5 @@ the placer and the findings that shaped the design.
 
    template
    placer
+   shifters
    design_review
