@@ -15,6 +15,11 @@ def cmd_place(args):
     return place_cli.run(args)
 
 
+def cmd_solve(args):
+    from gestep.place import solve_cli
+    return solve_cli.run(args)
+
+
 def cmd_lef(args):
     from gestep.views import lef
     return lef.run(args)
@@ -36,6 +41,15 @@ def main(argv=None):
     p.add_argument("--cells-dir", default="cells")
     p.add_argument("--out", default="layout")
     p.set_defaults(func=cmd_place)
+
+    p = sub.add_parser("solve", help="solve a cell with z3, or check the CP-SAT solution with z3")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--all", action="store_true")
+    p.add_argument("--solver", default="z3", choices=["z3"])
+    p.add_argument("--check", action="store_true")
+    p.add_argument("--cells-dir", default="cells")
+    p.add_argument("--layout-dir", default="layout")
+    p.set_defaults(func=cmd_solve)
 
     p = sub.add_parser("lef", help="write LEF abstracts from the GDS")
     p.add_argument("cells", nargs="*")

@@ -596,7 +596,8 @@ class CellModel:
                     f = cell.fingers[order[k]]
                     flipped = values[slots["flip"][order[k]].name]
                     left_net, right_net = (f.source, f.drain) if not flipped else (f.drain, f.source)
-                    column_nets.setdefault((kind, left[k]), (left_net, f.width))
+                    if k == start or not bare[k - 1]:
+                        column_nets.setdefault((kind, left[k]), (left_net, f.width))
                     if k == s or not bare[k]:
                         column_nets.setdefault((kind, right[k]), (right_net, f.width))
                 start = s + 1

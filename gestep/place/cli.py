@@ -2,7 +2,8 @@ import time
 from pathlib import Path
 
 from gestep.errors import GestepError
-from gestep.place import cpsat, writer
+from gestep.place import cpsat, writer, z3solve
+from gestep.place import solution
 from gestep.place.cell import CellModel, read_cell
 
 
@@ -10,7 +11,7 @@ def all_cells(cells_dir):
     return sorted(p.stem.removeprefix("gestep_") for p in Path(cells_dir).glob("gestep_*.cdl"))
 
 
-def place(short, cells_dir, out, solver="cpsat"):
+def place(short, cells_dir, out, solver="cpsat", check=False):
     cell = read_cell(cells_dir, short)
     hints = Path(cells_dir) / f"gestep_{short}.hints.toml"
     if hints.exists():
@@ -20,7 +21,7 @@ def place(short, cells_dir, out, solver="cpsat"):
     result = cpsat.solve(model.model)
     result["cpu"] = time.process_time() - started
     row = {"cell": short, "status": result["status"], "conflicts": result["conflicts"], "cpu": result["cpu"],
-           "sites": None, "metal2": 0, "wire_um": None}
+           "sites": None, "metal2": 0, "wire_um": None, "z3": "-"}
     if result["values"] is None:
         row["reason"] = result["reason"]
         return row
@@ -28,7 +29,17 @@ def place(short, cells_dir, out, solver="cpsat"):
     row["sites"] = values["sites"]
     row["wire_um"] = model.terms["wire"].value(values) * 5 / 1000
     text = writer.script(model, result, solver, short)
-    writer.write(Path(out) / f"{cell.name}.py", text)
+    path = writer.write(Path(out) / f"{cell.name}.py", text)
+    if check:
+        # z3 judges what was written, not what CP-SAT returned
+        try:
+            written, objective = solution.read(path)
+            reason = z3solve.check(model.model, written, objective)
+        except GestepError as error:
+            reason = str(error)
+        row["z3"] = "confirms" if reason is None else "fails"
+        if reason:
+            row["reason"] = f"z3: {reason}"
     return row
 
 
@@ -40,22 +51,23 @@ def run(args):
     for short in cells:
         if args.all:
             try:
-                rows.append(place(short, args.cells_dir, args.out, args.solver))
+                rows.append(place(short, args.cells_dir, args.out, args.solver, check=True))
             except GestepError as error:
                 rows.append({"cell": short, "status": "not closed", "conflicts": 0, "cpu": 0.0, "sites": None,
-                             "metal2": None, "wire_um": None, "reason": str(error)})
+                             "metal2": None, "wire_um": None, "z3": "-", "reason": str(error)})
         else:
             rows.append(place(short, args.cells_dir, args.out, args.solver))
 
-    print(f"{'cell':<12} {'status':<11} {'conflicts':>9} {'sites':>5} {'metal2':>6} {'wire um':>8} {'cpu s':>6}")
+    print(f"{'cell':<12} {'status':<11} {'conflicts':>9} {'sites':>5} {'metal2':>6} {'wire um':>8} {'cpu s':>6} "
+          f"{'z3':<8}")
     for row in rows:
         sites = "-" if row["sites"] is None else row["sites"]
         wire = "-" if row["wire_um"] is None else f"{row['wire_um']:.2f}"
         metal2 = "-" if row["metal2"] is None else row["metal2"]
         print(f"{row['cell']:<12} {row['status']:<11} {row['conflicts']:>9} {sites:>5} {metal2:>6} {wire:>8} "
-              f"{row['cpu']:>6.2f}")
-    closed = [r for r in rows if r["status"] in ("optimal", "feasible")]
-    print(f"closed {len(closed)} of {len(rows)}, {sum(r['cpu'] for r in rows):.2f} CPU-s")
+              f"{row['cpu']:>6.2f} {row['z3']:<8}")
+    closed = [r for r in rows if r["status"] in ("optimal", "feasible") and r["z3"] != "fails"]
+    print(f"closed {len(closed)} of {len(rows)}, {sum(r['cpu'] for r in rows):.2f} CPU-s in CP-SAT")
     misses = [r for r in rows if r not in closed]
     for row in misses:
         print(f"not closed: {row['cell']}: {row.get('reason', row['status'])}")

@@ -1,0 +1,57 @@
+import time
+from pathlib import Path
+
+from gestep.errors import GestepError
+from gestep.place import cpsat, solution, z3solve
+from gestep.place.cell import CellModel, read_cell
+from gestep.place.cli import all_cells
+
+
+def check_cell(short, cells_dir, layout_dir):
+    """None when z3 confirms the committed solution, else the one-line reason."""
+    model = CellModel(read_cell(cells_dir, short))
+    values, objective = solution.read(Path(layout_dir) / f"gestep_{short}.py")
+    return z3solve.check(model.model, values, objective)
+
+
+def compare_cell(short, cells_dir):
+    model = CellModel(read_cell(cells_dir, short))
+    started = time.process_time()
+    ours = cpsat.solve(model.model)
+    middle = time.process_time()
+    theirs = z3solve.solve(model.model)
+    ended = time.process_time()
+    return {"cell": short, "variables": len(model.model.variables), "constraints": len(model.model.constraints),
+            "devices": len(model.cell.fingers),
+            "cpsat_status": ours["status"], "cpsat_objective": ours.get("objective"),
+            "cpsat_conflicts": ours["conflicts"], "cpsat_cpu": middle - started,
+            "z3_status": theirs["status"], "z3_objective": theirs["objective"],
+            "z3_conflicts": theirs["conflicts"], "z3_cpu": ended - middle}
+
+
+def run(args):
+    cells = all_cells(args.cells_dir) if args.all else list(args.cells)
+    if not cells:
+        raise GestepError("name a cell or give --all")
+    failed = 0
+    if args.check:
+        for short in cells:
+            reason = check_cell(short, args.cells_dir, args.layout_dir)
+            if reason:
+                print(f"gestep_{short}: z3 check failed: {reason}")
+                failed += 1
+            else:
+                print(f"gestep_{short}: z3 confirms the CP-SAT solution, feasible and optimal")
+        return 1 if failed else 0
+
+    print(f"{'cell':<10} {'devices':>7} {'vars':>5} {'constraints':>11} | {'CP-SAT':<8} {'conflicts':>9} "
+          f"{'cpu s':>6} | {'z3':<8} {'conflicts':>9} {'cpu s':>6} | objectives")
+    for short in cells:
+        row = compare_cell(short, args.cells_dir)
+        same = row["cpsat_objective"] == row["z3_objective"] and row["z3_status"] == "optimal"
+        failed += not same
+        print(f"{short:<10} {row['devices']:>7} {row['variables']:>5} {row['constraints']:>11} | "
+              f"{row['cpsat_status']:<8} {row['cpsat_conflicts']:>9} {row['cpsat_cpu']:>6.2f} | "
+              f"{row['z3_status']:<8} {row['z3_conflicts']:>9} {row['z3_cpu']:>6.2f} | "
+              f"{'equal' if same else 'differ'} ({row['cpsat_objective']} and {row['z3_objective']})")
+    return 1 if failed else 0

@@ -1,0 +1,104 @@
+"""z3 back end of the placement model: a solve from scratch, and a check of a CP-SAT solution."""
+
+import z3
+
+from gestep.errors import GestepError
+
+RLIMIT = 50_000_000
+
+
+class Compiled:
+    def __init__(self, model):
+        self.model = model
+        self.vars = {name: z3.Int(name) for name in model.variables}
+        self.bounds = []
+        for name, var in model.variables.items():
+            self.bounds.append(z3.And(self.vars[name] >= var.lo, self.vars[name] <= var.hi))
+        self.constraints = [(c, self.formula(c)) for c in model.constraints]
+        self.objective = z3.Sum([weight * self.linear(linear) for _, weight, linear in model.objective] or [0])
+
+    def linear(self, linear):
+        terms = [coefficient * self.vars[var.name] for var, coefficient in linear.terms.items()]
+        return z3.Sum(terms) + linear.const if terms else z3.IntVal(linear.const)
+
+    def formula(self, constraint):
+        left = self.linear(constraint.linear)
+        body = {"<=": left <= constraint.rhs, ">=": left >= constraint.rhs, "==": left == constraint.rhs}[constraint.op]
+        if not constraint.when:
+            return body
+        guard = z3.And([self.vars[var.name] == (1 if positive else 0) for var, positive in constraint.when])
+        return z3.Implies(guard, body)
+
+
+def statistics(solver):
+    stats = solver.statistics()
+    found = {key: stats.get_key_value(key) for key in stats.keys()}
+    conflicts = sum(int(value) for key, value in found.items() if key.endswith("conflicts"))
+    return {"conflicts": conflicts, "rlimit": int(found.get("rlimit count", 0))}
+
+
+def solve(model, rlimit=RLIMIT):
+    """Minimise from scratch by descending on the objective."""
+    compiled = Compiled(model)
+    solver = z3.Solver()
+    solver.set("rlimit", rlimit)
+    solver.add(compiled.bounds)
+    solver.add([formula for _, formula in compiled.constraints])
+    best = None
+    while True:
+        verdict = solver.check()
+        if verdict == z3.unsat:
+            status = "optimal" if best is not None else "infeasible"
+            break
+        if verdict == z3.unknown:
+            status = "feasible" if best is not None else "not closed"
+            break
+        found = solver.model()
+        best = {name: found.eval(var, model_completion=True).as_long() for name, var in compiled.vars.items()}
+        score = model.objective_value(best)
+        solver.add(compiled.objective < score)
+    result = {"status": status, "values": best, **statistics(solver)}
+    result["objective"] = model.objective_value(best) if best else None
+    return result
+
+
+def check(model, values, objective_claimed=None, rlimit=RLIMIT):
+    """Fail naming a violated constraint group, or when z3 finds a lower score; None when proven."""
+    missing = sorted(set(model.variables) - set(values))
+    if missing:
+        raise GestepError(f"the solution block lacks {len(missing)} variables, first {missing[0]}")
+    unknown = sorted(set(values) - set(model.variables))
+    if unknown:
+        raise GestepError(f"the solution block names {unknown[0]}, which is not in the model")
+
+    compiled = Compiled(model)
+    pinned = [compiled.vars[name] == value for name, value in values.items()]
+    for name, var in model.variables.items():
+        if not var.lo <= values[name] <= var.hi:
+            return f"variable {name} = {values[name]} lies outside {var.lo}..{var.hi}"
+    for constraint, formula in compiled.constraints:
+        verdict = z3.simplify(z3.substitute(formula, *zip(compiled.vars.values(), map(z3.IntVal, (
+            values[name] for name in compiled.vars)))))
+        if z3.is_false(verdict):
+            return f"constraint group {constraint.group} is violated"
+        if not z3.is_true(verdict):
+            raise GestepError(f"z3 could not decide a constraint of group {constraint.group}")
+
+    score = model.objective_value(values)
+    if objective_claimed is not None and score != objective_claimed:
+        return f"the solution scores {score}, not the {objective_claimed} that its header claims"
+    solver = z3.Solver()
+    solver.set("rlimit", rlimit)
+    solver.add(compiled.bounds)
+    solver.add([formula for _, formula in compiled.constraints])
+    solver.add(compiled.objective < score)
+    verdict = solver.check()
+    if verdict == z3.sat:
+        better = solver.model()
+        lower = model.objective_value({name: better.eval(var, model_completion=True).as_long()
+                                       for name, var in compiled.vars.items()})
+        return f"z3 finds a solution that scores {lower}, below the {score} of this one"
+    if verdict == z3.unknown:
+        raise GestepError(f"z3 did not decide optimality within rlimit {rlimit}: {solver.reason_unknown()}")
+    del pinned
+    return None
