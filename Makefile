@@ -9,7 +9,7 @@ SCRIPTS := $(CELLS:%=build/layout/gestep_%.py)
 GDS := $(CELLS:%=build/gds/gestep_%.gds)
 SOURCES := $(wildcard gestep/*.py gestep/*/*.py) gestep/rules/sg13g2.toml
 
-.PHONY: all install rules place cells lef views update drc lvs pex test pending clean
+.PHONY: all install rules place cells lef views update drc z3 lvs pex test pending clean
 
 all: views
 
@@ -48,15 +48,19 @@ update: views
 drc:
 	signoff run $(CONFIG) --only drc,abutment
 
+z3:
+	$(PYTHON) -m gestep solve --all --solver z3 --check
+
 lvs:
 	signoff run $(CONFIG) --only lvs
 
 pex:
 	signoff extract $(CONFIG)
 
+# the faults' own commands call python, which must be the one with our packages
 test: install
 	$(PYTHON) -m pytest -q
-	signoff run $(CONFIG)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending
 
 pending:

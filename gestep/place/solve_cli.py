@@ -21,12 +21,17 @@ def compare_cell(short, cells_dir):
     middle = time.process_time()
     theirs = z3solve.solve(model.model)
     ended = time.process_time()
+    proof = {}
+    verdict = z3solve.check(model.model, ours["values"], ours["objective"], stats=proof)
+    checked = time.process_time()
     return {"cell": short, "variables": len(model.model.variables), "constraints": len(model.model.constraints),
             "devices": len(model.cell.fingers),
             "cpsat_status": ours["status"], "cpsat_objective": ours.get("objective"),
             "cpsat_conflicts": ours["conflicts"], "cpsat_cpu": middle - started,
             "z3_status": theirs["status"], "z3_objective": theirs["objective"],
-            "z3_conflicts": theirs["conflicts"], "z3_cpu": ended - middle}
+            "z3_conflicts": theirs["conflicts"], "z3_cpu": ended - middle,
+            "check": "confirms" if verdict is None else verdict, "check_conflicts": proof.get("conflicts", 0),
+            "check_rlimit": proof.get("rlimit", 0), "check_cpu": checked - ended}
 
 
 def run(args):
@@ -45,13 +50,16 @@ def run(args):
         return 1 if failed else 0
 
     print(f"{'cell':<10} {'devices':>7} {'vars':>5} {'constraints':>11} | {'CP-SAT':<8} {'conflicts':>9} "
-          f"{'cpu s':>6} | {'z3':<8} {'conflicts':>9} {'cpu s':>6} | objectives")
+          f"{'cpu s':>6} | {'z3':<8} {'conflicts':>9} {'cpu s':>6} | {'check':<8} {'conflicts':>9} {'rlimit':>9} "
+          f"{'cpu s':>6} | objectives")
     for short in cells:
         row = compare_cell(short, args.cells_dir)
-        same = row["cpsat_objective"] == row["z3_objective"] and row["z3_status"] == "optimal"
+        same = (row["cpsat_objective"] == row["z3_objective"] and row["z3_status"] == "optimal"
+                and row["check"] == "confirms")
         failed += not same
         print(f"{short:<10} {row['devices']:>7} {row['variables']:>5} {row['constraints']:>11} | "
               f"{row['cpsat_status']:<8} {row['cpsat_conflicts']:>9} {row['cpsat_cpu']:>6.2f} | "
               f"{row['z3_status']:<8} {row['z3_conflicts']:>9} {row['z3_cpu']:>6.2f} | "
+              f"{row['check'][:8]:<8} {row['check_conflicts']:>9} {row['check_rlimit']:>9} {row['check_cpu']:>6.2f} | "
               f"{'equal' if same else 'differ'} ({row['cpsat_objective']} and {row['z3_objective']})")
     return 1 if failed else 0

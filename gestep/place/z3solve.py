@@ -6,6 +6,10 @@ from gestep.errors import GestepError
 
 RLIMIT = 50_000_000
 
+# fixed seeds, so that repeated runs count the same conflicts
+z3.set_param("smt.random_seed", 1)
+z3.set_param("sat.random_seed", 1)
+
 
 class Compiled:
     def __init__(self, model):
@@ -30,11 +34,18 @@ class Compiled:
         return z3.Implies(guard, body)
 
 
+_spent = {"rlimit": 0}
+
+
 def statistics(solver):
+    """Conflicts of this solver, and the resource count spent since the last call (z3 counts it per process)."""
     stats = solver.statistics()
     found = {key: stats.get_key_value(key) for key in stats.keys()}
     conflicts = sum(int(value) for key, value in found.items() if key.endswith("conflicts"))
-    return {"conflicts": conflicts, "rlimit": int(found.get("rlimit count", 0))}
+    total = int(found.get("rlimit count", 0))
+    spent = max(0, total - _spent["rlimit"])
+    _spent["rlimit"] = max(total, _spent["rlimit"])
+    return {"conflicts": conflicts, "rlimit": spent}
 
 
 def solve(model, rlimit=RLIMIT):
@@ -62,7 +73,7 @@ def solve(model, rlimit=RLIMIT):
     return result
 
 
-def check(model, values, objective_claimed=None, rlimit=RLIMIT):
+def check(model, values, objective_claimed=None, rlimit=RLIMIT, stats=None):
     """Fail naming a violated constraint group, or when z3 finds a lower score; None when proven."""
     missing = sorted(set(model.variables) - set(values))
     if missing:
@@ -72,7 +83,6 @@ def check(model, values, objective_claimed=None, rlimit=RLIMIT):
         raise GestepError(f"the solution block names {unknown[0]}, which is not in the model")
 
     compiled = Compiled(model)
-    pinned = [compiled.vars[name] == value for name, value in values.items()]
     for name, var in model.variables.items():
         if not var.lo <= values[name] <= var.hi:
             return f"variable {name} = {values[name]} lies outside {var.lo}..{var.hi}"
@@ -93,6 +103,8 @@ def check(model, values, objective_claimed=None, rlimit=RLIMIT):
     solver.add([formula for _, formula in compiled.constraints])
     solver.add(compiled.objective < score)
     verdict = solver.check()
+    if stats is not None:
+        stats.update(statistics(solver))
     if verdict == z3.sat:
         better = solver.model()
         lower = model.objective_value({name: better.eval(var, model_completion=True).as_long()
@@ -100,5 +112,4 @@ def check(model, values, objective_claimed=None, rlimit=RLIMIT):
         return f"z3 finds a solution that scores {lower}, below the {score} of this one"
     if verdict == z3.unknown:
         raise GestepError(f"z3 did not decide optimality within rlimit {rlimit}: {solver.reason_unknown()}")
-    del pinned
     return None
