@@ -147,10 +147,11 @@ compare.
 Growth with device count
 ------------------------
 
-From two devices to four, the model grows about threefold in variables and
-constraints, CP-SAT's conflicts grow threefold, z3's descent grows about
-fiftyfold in conflicts and forty- to eightyfold in CPU time, and the check
-grows about twentyfold in conflicts and a hundredfold in rlimit. The pairwise
+From two devices (``gestep_inv_1``, ``gestep_tie``) to four
+(``gestep_nand2_1``), the model grows about threefold in variables and
+constraints and CP-SAT's conflicts grow about threefold. z3's descent grows 60
+to 190 times in conflicts and 37 to 79 times in CPU time, and the check grows
+9 to 25 times in conflicts and 29 to 120 times in rlimit. The pairwise
 spacing constraints between pieces of Metal1 grow with the square of the
 column count, so ``gestep_dfrbp_1`` (about 26 devices) and the shifters will
 not close in z3 from scratch, and the check of ``gestep_nand2_1`` already
