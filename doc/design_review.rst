@@ -117,8 +117,9 @@ pending list ``signoff/pending``.
      - A tie-break on the sum of track indices makes the optimum unique.
        ``--check`` also proves that no solution scores lower, and the fault's
        build reruns the placer.
-     - The track-index tie-break is in the placer objective now. The z3
-       check and its fault come with ``gestep_nand2_1``.
+     - The fault ``z3_disagreement`` in ``signoff/gestep.toml``, and
+       ``tests/test_solve.py``, whose legal-but-worse case (another track for
+       Y of ``gestep_nand2_1``) is caught only by the optimality step.
    * - 12
      - At ss 125 C a minimum keeper carries 39 uA against 22 uA for a
        1/0.45 um pull-down at VDDL = 1.08 V, so the keeper fight can set the

@@ -12,3 +12,4 @@ the placer and the findings that shaped the design.
    placer
    shifters
    design_review
+   reports/placer

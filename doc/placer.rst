@@ -97,46 +97,15 @@ These are on the pending list.
 * Hint files are not read. A cell with ``cells/gestep_CELL.hints.toml`` counts
   as not closed.
 
-Closure
--------
+Closure and the z3 check
+------------------------
 
 ``python -m gestep place --all`` prints the closure table, with the status,
-conflicts, width in sites, Metal2 segments, wire length and CPU time of each
-cell, and lists every cell that did not close. The run of
-``python -m gestep place --all`` that made the committed scripts gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - status
-     - conflicts
-     - sites
-     - Metal2 segments
-     - wire length (um)
-   * - ``gestep_fill_1``
-     - optimal
-     - 0
-     - 1
-     - 0
-     - 0.00
-   * - ``gestep_inv_1``
-     - optimal
-     - 9
-     - 3
-     - 0
-     - 1.38
-   * - ``gestep_tap``
-     - optimal
-     - 0
-     - 4
-     - 0
-     - 0.00
-   * - ``gestep_tie``
-     - optimal
-     - 36
-     - 3
-     - 0
-     - 2.60
-
-All four closed, in 0.05 CPU-seconds for the four models and solves together.
+conflicts, width in sites, Metal2 segments, wire length, CPU time and z3's
+verdict for each cell, and lists every cell that did not close.
+``python -m gestep solve CELL --solver z3 --check`` reads the solution block of
+``layout/gestep_CELL.py`` without running the script and fails, with a one-line
+reason, if a constraint group is violated or if z3 finds a solution that scores
+lower. Without ``--check`` it solves the model in z3 from scratch and sets the
+objective beside CP-SAT's. The figures of both are in the placer report
+(Placer closure and the z3 cross-check).

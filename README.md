@@ -17,12 +17,13 @@ These cells exist now:
 | cell | function |
 |---|---|
 | `gestep_inv_1` | Y = !A |
+| `gestep_nand2_1` | Y = !(A & B) |
 | `gestep_tie` | HI = 1, LO = 0 |
 | `gestep_tap` | ties NWell to VDD and the substrate to VSS |
 | `gestep_fill_1` | one site of filler |
 
-The rest of the library (the level shifters, `nand2_1`, the flip-flop and the
-other logic cells) is planned, and each missing cell has a row on the pending
+The rest of the library (the level shifters, the flip-flop and the other logic
+cells) is planned, and each missing cell has a row on the pending
 list `signoff/pending`.
 
 ## Requirements
@@ -66,6 +67,7 @@ sign-off compares the committed layout scripts and LEF with the rebuilt ones.
 | `cells` | GDS into `build/gds/` from the layout scripts in `build/layout/` |
 | `lef` | LEF abstracts into `build/lef/` |
 | `update` | the three above, then copies the rebuilt scripts and LEF over `layout/` and `lef/` |
+| `z3` | z3 checks every committed layout script: no constraint violated, no lower score |
 | `drc` | sign-off DRC and abutment |
 | `lvs` | sign-off LVS |
 | `pex` | extraction by `signoff extract` |
