@@ -219,3 +219,105 @@ generators. Neither eased a rule.
      - medium
      - Every port trunk takes the landing's height along its whole length.
      - Sign-off drc of ``gestep_tie``.
+
+Fresh review of the first cells
+-------------------------------
+
+One reviewer who had seen only the plan, its review and the foundation issue
+read the whole change and ran the placer, the kit's DRC and LVS on blocks of
+our cells, and OpenROAD on our LEF. Blocks with flipped rows, taps as endcaps,
+taps side by side and fill were clean in the kit's DRC (density aside), eight
+cells matched in the kit's LVS, and OpenROAD routed every pin. The findings and
+what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - F1
+     - ``place nand2_1`` crashed in the result decoder on the uncontacted
+       middle node of the series stack, and ``place --all`` stopped at the
+       first crash without a closure table.
+     - high
+     - The decoder skips uncontacted columns, and ``--all`` turns any
+       exception into a row that is not closed, with its text.
+     - ``gestep_nand2_1`` in the library; the series stacks of
+       ``tests/cases/place/closure``.
+   * - F2
+     - Folded devices do not route: ``inv_4`` and a NOR with folded series
+       pMOS are infeasible, because each net has one trunk on tracks 5 to 7.
+     - medium
+     - Not fixed in this issue. The infeasible result now names the missing
+       routing resources.
+     - Listed misses in ``tests/cases/place/closure/misses.txt``;
+       ``plan:placer:folded``.
+   * - F3
+     - The kit's flip-flop topology on hv devices gives a model of 22,136
+       variables, and CP-SAT found no layout within 200,000 conflicts.
+     - medium
+     - Not fixed in this issue. The closure table now prints the model size.
+     - ``plan:placer:model_size``.
+   * - F4
+     - ``gestep_tie`` had two optimal layouts (both devices flipped, the pins
+       on swapped Metal2 tracks), and the z3 check confirmed either.
+     - medium
+     - A last tie-break on flips and on Metal2 tracks in port order, fingers
+       of one device kept in order, and a third step in the z3 check that
+       proves no other layout reaches the same score.
+     - ``tests/test_solve.py``; ``python -m gestep solve --all --check``.
+   * - F5
+     - The tap distance, the VDDL island bound, TGO.f and NW.a were named in
+       the template document but never derived or checked.
+     - medium
+     - Derived and checked in the template, each with a move past its limit.
+     - ``tests/test_template.py``.
+   * - F6
+     - ``ng = 2``, ``m = 1.5`` and unknown parameters were accepted silently.
+     - low
+     - Each is refused with an error that names it.
+     - ``tests/test_place.py``.
+   * - F7
+     - The LEF has no antenna data.
+     - low
+     - Not fixed in this issue.
+     - ``plan:views:lef_antenna``.
+   * - F8
+     - The cross-coupled tie came up only through leakage. With 20 fF from
+       HI to VSS and from LO to VDD and a 1 ms VDD ramp, it still gave
+       HI = 0.08 V and LO = 2.92 V after 2 ms at ss, 3.0 V, -40 C (simulated
+       here with the kit's models).
+     - medium
+     - A diode-connected pMOS holds the gate of the LO pull-down, and LO
+       drives the HI pull-up, so no output feeds a gate back.
+     - The rows ``tie_powerup_hi`` and ``tie_powerup_lo`` of
+       ``signoff/gestep.toml`` at both corners and at -40 and 125 C.
+   * - F9
+     - The rule table reads only the default value table, while the kit's
+       DRC also reads a second table.
+     - low
+     - No change. The deck merges the two with the default table's value
+       taking precedence for every rule that both name, so the default table
+       is the value the deck uses.
+     - Reading of the kit's DRC deck (its rule-value loader).
+   * - F10
+     - The grid and a layer number were written as literals in the closure
+       table and in tests, and M1.c was assumed.
+     - low
+     - Both read from the template and rule table, and M1.c is in the table.
+     - ``tests/test_rules.py``.
+   * - F11
+     - The test of a wrong library name for the PCell loader could not fail.
+     - low
+     - The loader exits 1 with a message, and the test asserts both.
+     - ``tests/test_pcells.py``.
+   * - F12
+     - A block of only our cells has 32 % Activ and 27 % Metal1 density,
+       below the kit's 35 %.
+     - low
+     - The block is a later issue, and it needs the kit's filler generation.
+     - ``plan:block:density``.

@@ -74,14 +74,21 @@ Each port's trunk reaches over one Metal2 track (x = 0.24 + k x 0.48 um), and
 no two ports share a Metal2 track. The trunk of a port is drawn at the
 0.21 um height of a Via1 landing along its whole length.
 
-The objective is lexicographic, with weights chosen so that no lower term can
-outweigh one step of a higher term: the cell width in sites, then the wire
-length (trunk spans plus the vertical distance from each terminal's home track
-to the trunk), then the sum of all x positions (so every spacing rule is tight against
-its left neighbour), then the sum of the trunk track indices (so the optimum is
-unique in its tracks). The solver runs with one worker, seed 1 and a limit of
-200,000 conflicts, so a rerun gives the same script on any machine with the
-same OR-Tools version, which ``pyproject.toml`` pins.
+The objective is lexicographic: the cell width in sites, then the total length
+of Activ (every extra um of drain is junction leakage in standby), then the
+wire length (trunk spans plus the vertical distance from each terminal's home
+track to the trunk), then the sum of all x positions (so every spacing rule is
+tight against its left neighbour), then the sum of the trunk track indices,
+and last the flips and the Metal2 track of each port weighted by its place in
+the port list. The last two make the optimum unique. The model states it as one
+weighted sum, with weights chosen so that no lower term can outweigh one step
+of a higher term, and that sum is what z3 checks. CP-SAT minimises the terms
+one after another, each with the ones before fixed at their optimum, which
+gives the same answer with small coefficients. It runs with one worker, seed 1
+and a limit of 200,000 conflicts shared by all stages, so a rerun gives the
+same script on any machine with the same OR-Tools version, which
+``pyproject.toml`` pins. Fingers of one device keep their order, so identical
+fingers never make two equal layouts.
 
 Limits of this version
 ----------------------
@@ -92,6 +99,8 @@ These are on the pending list.
   yet and a cell that needs a crossing does not close.
 * Trunks use the gap tracks 5 to 7. Tracks 2 to 4 and 8 to 10 are not offered
   yet.
+* Folded devices do not route yet, because each net has one trunk.
+  ``tests/cases/place/closure`` holds such cells as listed misses.
 * Gate pairing is fixed before the solve (first n device with the first free p
   device of the same gate net), so the model does not choose it.
 * Hint files are not read. A cell with ``cells/gestep_CELL.hints.toml`` counts
@@ -105,7 +114,8 @@ conflicts, width in sites, Metal2 segments, wire length, CPU time and z3's
 verdict for each cell, and lists every cell that did not close.
 ``python -m gestep solve CELL --solver z3 --check`` reads the solution block of
 ``layout/gestep_CELL.py`` without running the script and fails, with a one-line
-reason, if a constraint group is violated or if z3 finds a solution that scores
-lower. Without ``--check`` it solves the model in z3 from scratch and sets the
+reason, if a constraint group is violated, if z3 finds a solution that scores
+lower, or if z3 finds another layout with the same score. An undecided proof
+fails too. Without ``--check`` it solves the model in z3 from scratch and sets the
 objective beside CP-SAT's. The figures of both are in the placer report
 (Placer closure and the z3 cross-check).

@@ -227,14 +227,25 @@ Values are in um. Rule values are those of the current rule table.
      - 0.31
      - pSD.a, pSD.c, pSD.d1
      - 0.31 + 0.105 = 0.415 >= 0.18, 0.62 - 0.31 = 0.31 >= 0.03
+   * - tap width
+     - 1.92 (4 sites)
+     - NW.e1, NW.f1, Cnt.a, Cnt.c, TGO.f, NW.a
+     - 0.62 + 0.30 + 0.62 = 1.54, rounded up to whole sites; a lone tap at a
+       row end keeps ThickGateOx and NWell at least 0.86 and 0.62 wide
    * - tap distance
      - 14, staggered
      - LU.a, LU.b
-     - 28 in each row, about 14 < 20 to the nearest tap
+     - 28 in each row, so every diffusion is within 14 + 0.62 = 14.62 <= 20
+       of a tie
    * - VDDL track
      - x = 0.72
      - NW.b1
-     - 0.24 + 0.48, island below 4.82 - 1.80 = 3.02
+     - 0.24 + 0.48
+   * - VDDL island top
+     - 3.02
+     - NW.b1, NW.c1, Cnt.a, Cnt.c, TGO.a
+     - 5.04 - 0.22 - 1.80; it still holds a contacted p device with NW.c1
+       above and below (3.02 - 1.24 - 0.30 = 1.48 >= 0.27)
 
 The rules are in sections 5.1 (NWell), 5.5 (Activ), 5.7 (ThickGateOxide),
 5.10 (pSD), 5.14 (Cont), 5.16 (Metal1), 5.17 (Metal(n=2-5)), 5.19 (Via1) and

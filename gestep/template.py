@@ -9,6 +9,7 @@ NM = 1000
 
 # Design choices; everything else below is derived from them and the rules.
 SITE_WIDTH = 0.48
+TAP_DISTANCE = 14.0
 TRACK_PITCH = 0.42
 TRACKS = 12
 RAIL_WIDTH = 0.44
@@ -54,6 +55,9 @@ class Template:
     ntie_bottom: int = 0
     ntie_top: int = 0
     tap_psd_strip: int = 0
+    tap_distance: int = 0
+    tap_width: int = 0
+    island_top: int = 0
     checks: list = field(default_factory=list)
 
     def rule(self, name):
@@ -108,6 +112,14 @@ def derive(rules=None):
     t.ntie_bottom = t.nwell_bottom + r("NW.e1")
     t.ntie_top = min(t.nwell_top - r("NW.e1"), t.row_height - r("TGO.a"))
     t.tap_psd_strip = r("pSD.a")
+    tie_least = r("Cnt.a") + 2 * r("Cnt.c")
+    t.tap_width = -(-(2 * t.tie_side + tie_least) // t.site_width) * t.site_width
+
+    # tapcell -distance 14 staggers the taps, so each row has one every 28 um
+    t.tap_distance = nm(TAP_DISTANCE)
+
+    # a shifter's VDDL island keeps NW.b1 to the NWell that the flipped row above brings in
+    t.island_top = t.row_height - t.rail_width // 2 - r("NW.b1")
 
     t.checks = [
         ("site width holds a Metal2 wire and its space", t.site_width >= r("Mn.a") + r("Mn.b")),
@@ -124,6 +136,12 @@ def derive(rules=None):
         ("n tie fits inside NW.e1", t.ntie_top - t.ntie_bottom >= r("Cnt.a") + 2 * r("Cnt.c")),
         ("tap pSD strips enclose a neighbour's P+ Activ", t.tap_psd_strip + t.activ_edge >= r("pSD.c")),
         ("tap pSD strips clear the N+ tie", t.tie_side - t.tap_psd_strip >= r("pSD.d1")),
+        ("taps every 14 um keep diffusion within LU.a and LU.b",
+         t.tap_distance + t.tie_side <= min(r("LU.a"), r("LU.b"))),
+        ("a tap's ThickGateOx stands alone at a row end", t.tap_width >= r("TGO.f")),
+        ("a tap's NWell stands alone at a row end", min(t.tap_width, t.nwell_top - t.nwell_bottom) >= r("NW.a")),
+        ("a VDDL island holds a contacted p device",
+         t.island_top - 2 * r("NW.c1") - tie_least >= t.tie_end),
         ("rail is a legal Metal1 wire", t.rail_width >= r("M1.a")),
         ("first signal track is 2", t.first_track == 2),
     ]

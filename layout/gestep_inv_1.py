@@ -10,7 +10,7 @@ from gestep.pcells.builder import CellBuilder
 
 # solution
 STATUS = 'optimal'
-OBJECTIVE = 346164281
+OBJECTIVE = 3505572433215
 SOLUTION = {
     'a_n_MN_0': 1,
     'a_p_MP_0': 1,
@@ -29,7 +29,7 @@ SOLUTION = {
     'cl_p_0': 51,
     'cov_n_0_left_5': 1,
     'cov_n_0_left_6': 0,
-    'cov_n_0_left_7': 1,
+    'cov_n_0_left_7': 0,
     'cov_n_0_right_5': 0,
     'cov_n_0_right_6': 0,
     'cov_n_0_right_7': 0,
@@ -57,7 +57,7 @@ SOLUTION = {
     'left_12': 1,
     'left_13': 0,
     'left_14': 0,
-    'left_2': 0,
+    'left_2': 1,
     'left_3': 0,
     'left_4': 0,
     'left_5': 0,
@@ -86,7 +86,7 @@ SOLUTION = {
     'right_13': 0,
     'right_14': 0,
     'right_2': 0,
-    'right_3': 0,
+    'right_3': 1,
     'right_4': 0,
     'right_5': 0,
     'right_6': 0,

@@ -20,7 +20,9 @@ def test_klayout_registers_the_library():
 def test_klayout_refuses_another_library_name():
     result = subprocess.run(["klayout", "-zz", "-r", "gestep/pcells/load.py", "-rd", "lib=nolib"],
                             cwd=ROOT, capture_output=True, text=True, timeout=120)
-    assert result.returncode != 0 or "library gestep" not in result.stdout
+    assert result.returncode == 1
+    assert "registers library gestep, not nolib" in result.stderr
+    assert "library gestep:" not in result.stdout
 
 
 def test_standalone_module_builds_every_pcell():
@@ -67,5 +69,5 @@ def test_layout_script_writes_one_flat_cell(tmp_path):
     layout = db.Layout()
     layout.read(str(out))
     assert [c.name for c in layout.each_cell()] == ["gestep_inv_1"]
-    labels = {shape.text_string for shape in layout.top_cell().each_shape(layout.layer(8, 25))}
+    labels = {shape.text_string for shape in layout.top_cell().each_shape(layout.layer(*rules.load().layer("Metal1.text")))}
     assert labels == {"A", "Y", "VDD", "VSS"}

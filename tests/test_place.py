@@ -8,6 +8,7 @@ import pytest
 
 from gestep.errors import GestepError
 from gestep.place import cpsat
+from gestep import template
 from gestep.place.cell import CellModel, read_cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -59,6 +60,9 @@ def test_solutions_hold_every_constraint():
     ("garbled", "garbled"),
     ("lvdevice", "sg13_lv_nmos"),
     ("noends", ".ENDS"),
+    ("ngtwo", "ng = 2"),
+    ("halfm", "m = 1.5"),
+    ("oddparam", "parameter foo"),
 ])
 def test_bad_netlist_writes_nothing(tmp_path, case, words):
     cells = tmp_path / "cells"
@@ -109,8 +113,10 @@ def test_dropped_contact_rule_pulls_column_onto_gate(tmp_path):
         result = place("inv_1", "--out", str(root / "out"), cwd=root)
         assert result.returncode == 0, result.stderr
         values = solution(root / "out" / "gestep_inv_1.py")
-        contact_left = values["cr_n_0"] * 5 - 80
-        gate_right = values["gx_n_0"] * 5 + 225
+        t = template.get()
+        length = read_cell(ROOT / "cells", "inv_1").fingers["MN"].length
+        contact_left = values["cr_n_0"] * t.grid - t.rule("Cnt.a") // 2
+        gate_right = values["gx_n_0"] * t.grid + length // 2
         return (contact_left - gate_right) / 1000
 
     clean = tmp_path / "clean"
@@ -118,3 +124,27 @@ def test_dropped_contact_rule_pulls_column_onto_gate(tmp_path):
     shutil.copytree(ROOT / "cells", clean / "cells")
     assert gap_um(clean) >= 0.11
     assert gap_um(copy) < 0.11
+
+
+def test_closure_cases_and_their_listed_misses(tmp_path):
+    """More cells than the library has: each closes, or is a listed miss that does not fail CI."""
+    folder = CASES / "closure"
+    listed = {}
+    for line in (folder / "misses.txt").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, reason = line.split(None, 1)
+            listed[name] = reason
+    result = place("--all", "--cells-dir", str(folder), "--out", str(tmp_path))
+    rows = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) >= 8 and (folder / f"gestep_{words[0]}.cdl").exists():
+            closed = words[1] in ("optimal", "feasible") and words[7] == "confirms"
+            rows[words[0]] = closed
+    assert set(rows) == {p.stem.removeprefix("gestep_") for p in folder.glob("gestep_*.cdl")}, result.stdout
+    unexpected = [name for name, closed in rows.items() if not closed and name not in listed]
+    fixed = [name for name, closed in rows.items() if closed and name in listed]
+    for name in sorted(listed):
+        print(f"listed miss: {name}: {listed[name]}")
+    assert not unexpected, f"cells that no longer close: {unexpected}\n{result.stdout}"
+    assert not fixed, f"cells that now close; take them off misses.txt: {fixed}"

@@ -175,6 +175,11 @@ def test_first_track_takes_the_wider_pad(table, m1a, v1a):
 # rules moved past their limits
 
 MOVES = [
+    ("LU.a", 14.615, 14.62, "taps every 14 um keep diffusion within LU.a and LU.b"),
+    ("LU.b", 14.615, 14.62, "taps every 14 um keep diffusion within LU.a and LU.b"),
+    ("TGO.f", 1.925, 1.92, "a tap's ThickGateOx stands alone at a row end"),
+    ("NW.a", 1.925, 1.92, "a tap's NWell stands alone at a row end"),
+    ("NW.b1", 3.015, 3.01, "a VDDL island holds a contacted p device"),
     # every template number is a multiple of 10 nm, so the first grid that breaks them is 20 nm
     ("grid", 0.02, 0.01, "template numbers lie on the grid"),
     ("NW.d1", 0.645, 0.64, "NW.d1 from n Activ to the NWell edge"),
@@ -231,3 +236,11 @@ def test_missing_rule_is_named(table):
     values = {name: value for name, value in table.rules.items() if name != "Cnt.e"}
     with pytest.raises(GestepError, match=r"Cnt\.e"):
         template.derive(rules.RuleTable(values, table.layers))
+
+
+def test_tap_and_island(table, t):
+    tie = rule(table, "Cnt.a") + 2 * rule(table, "Cnt.c")
+    side = max(rule(table, "NW.e1"), rule(table, "NW.f1"))
+    assert t.tap_width == math.ceil((2 * side + tie) / SITE) * SITE == 1920
+    assert t.island_top == TRACKS * PITCH - RAIL // 2 - rule(table, "NW.b1") == 3020
+    assert t.tap_distance + side <= min(rule(table, "LU.a"), rule(table, "LU.b"))

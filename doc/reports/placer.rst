@@ -10,7 +10,8 @@ Closure
 -------
 
 ``python -m gestep place --all`` gave this table (CPU time is the model build
-and the CP-SAT solve, one worker, seed 1, at most 200,000 conflicts):
+and the CP-SAT solve, one worker, seed 1, at most 200,000 conflicts over all
+stages of the lexicographic solve):
 
 .. list-table::
    :header-rows: 1
@@ -31,14 +32,14 @@ and the CP-SAT solve, one worker, seed 1, at most 200,000 conflicts):
      - confirms
    * - ``gestep_inv_1``
      - optimal
-     - 9
+     - 8
      - 3
      - 0
      - 1.38
      - confirms
    * - ``gestep_nand2_1``
      - optimal
-     - 29
+     - 118
      - 5
      - 0
      - 2.48
@@ -52,13 +53,18 @@ and the CP-SAT solve, one worker, seed 1, at most 200,000 conflicts):
      - confirms
    * - ``gestep_tie``
      - optimal
-     - 36
-     - 3
+     - 246
+     - 5
      - 0
-     - 2.60
+     - 2.26
      - confirms
 
-All five closed with no hint file, and no cell is on the list of misses.
+All five closed with no hint file, and no library cell is on the list of
+misses. ``tests/cases/place/closure`` holds six more cells that the library
+does not have yet. ``gestep_nor2_1`` and ``gestep_buf_2`` close there, and four
+are listed misses: ``inv_4`` and a NOR with folded series pMOS are infeasible
+in this model, and for ``nand3_1`` and ``aoi21_1`` CP-SAT finds the optimum but
+the z3 check stays undecided within its limit.
 
 CP-SAT beside z3
 ----------------
@@ -66,8 +72,10 @@ CP-SAT beside z3
 ``python -m gestep solve --all --solver z3`` solved each model with CP-SAT and
 with z3 from scratch in one process, then ran the z3 check on the CP-SAT
 solution. z3 minimises by descent: it finds a solution, asks for one that
-scores lower, and stops when none exists. The resource count (rlimit) of the
-check is what that check spent of its limit of 50,000,000.
+scores lower, and stops when none exists, with a resource limit (rlimit) of
+400,000,000 for each step. The check proves three things (no constraint group
+violated, no lower score, no other layout at the same score) with a limit of
+50,000,000 for each proof, and its rlimit column is what it spent.
 
 .. list-table::
    :header-rows: 1
@@ -88,34 +96,34 @@ check is what that check spent of its limit of 50,000,000.
      - 1
      - 0
      - 0
-     - 0.00
+     - 0.01
      - 0
      - 0.02
      - 0
-     - 147
-     - 0.00
+     - 307
+     - 0.01
    * - ``gestep_inv_1``
      - 2
      - 92
      - 187
-     - 9
-     - 0.02
-     - 31
-     - 0.38
-     - 52
-     - 85,216
-     - 0.32
+     - 8
+     - 0.03
+     - 32
+     - 0.34
+     - 171
+     - 186,468
+     - 0.36
    * - ``gestep_nand2_1``
      - 4
      - 283
      - 642
-     - 29
-     - 0.05
-     - 5,861
-     - 30.02
-     - 1,292
-     - 10,177,988
-     - 5.59
+     - 118
+     - 0.24
+     - 6,383
+     - 88.88
+     - 1,873
+     - 15,867,098
+     - 14.10
    * - ``gestep_tap``
      - 0
      - 3
@@ -125,19 +133,19 @@ check is what that check spent of its limit of 50,000,000.
      - 3
      - 0.01
      - 0
-     - 582
-     - 0.00
-   * - ``gestep_tie``
-     - 2
-     - 113
-     - 229
-     - 36
+     - 1,322
      - 0.01
-     - 96
-     - 0.82
-     - 143
-     - 346,982
-     - 0.81
+   * - ``gestep_tie``
+     - 3
+     - 178
+     - 405
+     - 246
+     - 0.13
+     - 696
+     - 5.58
+     - 1,177
+     - 3,348,255
+     - 4.66
 
 The objectives of the two back ends are equal for all five cells, and the check
 confirms every CP-SAT solution. z3's conflict counts move from run to run by up
@@ -147,14 +155,15 @@ compare.
 Growth with device count
 ------------------------
 
-From two devices (``gestep_inv_1``, ``gestep_tie``) to four
+From two devices (``gestep_inv_1``) to three (``gestep_tie``) and four
 (``gestep_nand2_1``), the model grows about threefold in variables and
-constraints and CP-SAT's conflicts grow about threefold. z3's descent grows 60
-to 190 times in conflicts and 37 to 79 times in CPU time, and the check grows
-9 to 25 times in conflicts and 29 to 120 times in rlimit. The pairwise
-spacing constraints between pieces of Metal1 grow with the square of the
-column count, so ``gestep_dfrbp_1`` (about 26 devices) and the shifters will
-not close in z3 from scratch, and the check of ``gestep_nand2_1`` already
-spends a fifth of its limit. An undecided check fails, so before those cells
-are drawn the model needs fewer pairwise terms (for example, constraints only
-between columns that can meet in x) or the check a larger limit by count.
+constraints for each doubling, and CP-SAT stays under a third of a CPU-second.
+z3's descent grows from 0.3 s to 5.6 s and 89 s, and the check from 0.4 s to
+4.7 s and 14 s, with its rlimit growing about eightyfold from two devices to
+four. The pairwise spacing constraints between pieces of Metal1 grow with the
+square of the column count. A six-device stack (``nand3_1`` in the closure
+cases) already leaves the check undecided, and the kit's flip-flop topology
+(about 26 devices) gives a model of some 22,000 variables in which CP-SAT
+found no layout within its limit. An undecided check fails, so before the
+flip-flop and the shifters are drawn the model needs fewer pairwise terms (for
+example, constraints only between columns that can meet in x).

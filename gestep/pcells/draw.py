@@ -50,7 +50,8 @@ def contact_column(x, y0, y1, t=None):
     for y in centres:
         out.box("Cont", x - half, y - half, x + half, y + half)
     endcap = t.rule("M1.c1")
-    out.box("Metal1", x - half, centres[0] - half - endcap, x + half, centres[-1] + half + endcap)
+    side = half + t.rule("M1.c")
+    out.box("Metal1", x - side, centres[0] - half - endcap, x + side, centres[-1] + half + endcap)
     return out
 
 
@@ -71,7 +72,8 @@ def gate_contact(x, y, length, t=None):
     out.box("Cont", x - half, y - half, x + half, y + half)
     out.box("GatPoly", x - max(pad, length // 2), y - pad, x + max(pad, length // 2), y + pad)
     endcap = t.rule("M1.c1")
-    out.box("Metal1", x - half - endcap, y - half, x + half + endcap, y + half)
+    side = half + t.rule("M1.c")
+    out.box("Metal1", x - half - endcap, y - side, x + half + endcap, y + side)
     return out
 
 

@@ -13,7 +13,8 @@ from gestep import pcells
 
 wanted = globals().get("lib", pcells.LIBRARY)
 if wanted != pcells.LIBRARY:
-    raise SystemExit(f"error: this script registers library {pcells.LIBRARY}, not {wanted}")
+    print(f"error: this script registers library {pcells.LIBRARY}, not {wanted}", file=sys.stderr)
+    sys.exit(1)
 
 library = pcells.register()
 names = library.layout().pcell_names()

@@ -11,6 +11,7 @@ from gestep.views.cdl import read_cdl
 
 MODELS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
 BODIES = {"n": "VSS", "p": "VDD"}
+KNOWN_PARAMS = {"w", "l", "m", "ng"}
 SUPPLIES = ("VDD", "VSS")
 GAP = tuple(range(template_module.N_GATE_TRACK, template_module.P_GATE_TRACK + 1))
 
@@ -24,6 +25,7 @@ class Finger:
     source: str
     width: int
     length: int
+    parent: str = ""
 
 
 @dataclass
@@ -78,12 +80,22 @@ def read_cell(cells_dir, short, t=None):
         for key in ("w", "l"):
             if key not in device.params:
                 raise GestepError(f"{subckt.name}: device {device.name} has no {key}")
+        unknown = sorted(set(device.params) - KNOWN_PARAMS)
+        if unknown:
+            raise GestepError(f"{subckt.name}: device {device.name} has parameter {unknown[0]}, "
+                              f"which the placer does not know")
+        if device.params.get("ng", 1) != 1:
+            raise GestepError(f"{subckt.name}: device {device.name} has ng = {device.params['ng']}; "
+                              f"give fingers as separate devices or a wider w, which the placer folds")
+        multiplier = device.params.get("m", 1)
+        if multiplier != int(multiplier) or multiplier < 1:
+            raise GestepError(f"{subckt.name}: device {device.name} has m = {multiplier}, not a whole number")
         width = template_module.nm(round(device.params["w"], 4))
         length = template_module.nm(round(device.params["l"], 4))
         least = t.rule("Gat.a3" if kind == "n" else "Gat.a4")
         if length < least:
             raise GestepError(f"{subckt.name}: device {device.name} has l below {least / 1000} um")
-        multiplier = int(device.params.get("m", 1))
+        multiplier = int(multiplier)
         folds = math.ceil(width / t.max_width)
         if width % (folds * t.grid):
             raise GestepError(f"{subckt.name}: device {device.name} of w = {width / 1000} um "
@@ -94,7 +106,7 @@ def read_cell(cells_dir, short, t=None):
         count = folds * multiplier
         for index in range(count):
             name = device.name if count == 1 else f"{device.name}_{index}"
-            finger = Finger(name, kind, device.drain, device.gate, device.source, finger_width, length)
+            finger = Finger(name, kind, device.drain, device.gate, device.source, finger_width, length, device.name)
             cell.fingers[name] = finger
             cell.rows.setdefault(kind, []).append(name)
     cell.rows.setdefault("n", [])
@@ -191,6 +203,10 @@ class CellModel:
             flip = {d: m.bool_var(f"flip_{d}") for d in names}
             for d in names:
                 m.add("order", sum((lin(assign[d, s]) for s in range(count)), Linear({})), "==", 1)
+            for first, second in zip(names, names[1:]):
+                if cell.fingers[first].parent == cell.fingers[second].parent:
+                    m.add("finger_order", sum((lin(assign[second, s], s) - lin(assign[first, s], s)
+                                               for s in range(count)), Linear({})), ">=", 1)
             for s in range(count):
                 m.add("order", sum((lin(assign[d, s]) for d in names), Linear({})), "==", 1)
             z = {}
@@ -543,16 +559,39 @@ class CellModel:
         x_sum = x_sum + sum((lin(v) for v in self.landing.values()), Linear({}))
         worst_x = (len(self.x_vars) + len(self.landing)) * limit
 
-        track_weight = 1
+        order_sum = Linear({})
+        worst_order = 0
+        for kind, slots in self.slots.items():
+            for var in slots["flip"].values():
+                order_sum = order_sum + lin(var)
+                worst_order += 1
+        ports = [net for net in cell.ports if net in self.landing]
+        for rank, net in enumerate(ports, start=1):
+            order_sum = order_sum + lin(self.landing[net], rank)
+            worst_order += rank * (self.max_sites - 1)
+
+        order_weight = 1
+        track_weight = order_weight * (worst_order + 1)
         x_weight = track_weight * (worst_track + 1)
+        # diffusion before wire: every extra um of drain is junction leakage in standby
+        activ = Linear({})
+        worst_activ = 0
+        for slots in self.slots.values():
+            for left, right in zip(slots["activ_left"], slots["activ_right"]):
+                activ = activ + lin(right) - lin(left)
+                worst_activ += limit
         wire_weight = x_weight * (worst_x + 1)
-        width_weight = wire_weight * (worst_wire + 1)
-        self.weights = {"sites": width_weight, "wire": wire_weight, "x": x_weight, "tracks": track_weight}
+        activ_weight = wire_weight * (worst_wire + 1)
+        width_weight = activ_weight * (worst_activ + 1)
+        self.weights = {"sites": width_weight, "activ": activ_weight, "wire": wire_weight, "x": x_weight, "tracks": track_weight,
+                        "order": order_weight}
         m.minimize(width_weight, lin(self.sites), "sites")
+        m.minimize(activ_weight, activ, "Activ length")
         m.minimize(wire_weight, wire, "wire length")
         m.minimize(x_weight, x_sum, "column x sum")
         m.minimize(track_weight, track_sum, "track sum")
-        self.terms = {"sites": lin(self.sites), "wire": wire, "x": x_sum, "tracks": track_sum}
+        m.minimize(order_weight, order_sum, "flips and pin tracks")
+        self.terms = {"sites": lin(self.sites), "activ": activ, "wire": wire, "x": x_sum, "tracks": track_sum, "order": order_sum}
 
     def decode(self, values):
         """Builder calls, in um, for a solution."""

@@ -21,13 +21,15 @@ def place(short, cells_dir, out, solver="cpsat", check=False):
     result = cpsat.solve(model.model)
     result["cpu"] = time.process_time() - started
     row = {"cell": short, "status": result["status"], "conflicts": result["conflicts"], "cpu": result["cpu"],
-           "sites": None, "metal2": 0, "wire_um": None, "z3": "-"}
+           "sites": None, "metal2": 0, "wire_um": None, "z3": "-",
+           "size": f"{len(model.model.variables)}/{len(model.model.constraints)}"}
     if result["values"] is None:
-        row["reason"] = result["reason"]
+        row["reason"] = (f"CP-SAT: {result['reason']} after {result['conflicts']} conflicts; the model offers "
+                         f"Metal1 trunks on the gap tracks only and no Metal2 wiring")
         return row
     values = result["values"]
     row["sites"] = values["sites"]
-    row["wire_um"] = model.terms["wire"].value(values) * 5 / 1000
+    row["wire_um"] = model.terms["wire"].value(values) * model.t.grid / 1000
     text = writer.script(model, result, solver, short)
     path = writer.write(Path(out) / f"{cell.name}.py", text)
     if check:
@@ -52,20 +54,22 @@ def run(args):
         if args.all:
             try:
                 rows.append(place(short, args.cells_dir, args.out, args.solver, check=True))
-            except GestepError as error:
+            except Exception as error:
+                # one broken cell must not hide the rest of the table
+                text = str(error) if isinstance(error, GestepError) else f"{type(error).__name__}: {error}"
                 rows.append({"cell": short, "status": "not closed", "conflicts": 0, "cpu": 0.0, "sites": None,
-                             "metal2": None, "wire_um": None, "z3": "-", "reason": str(error)})
+                             "metal2": None, "wire_um": None, "z3": "-", "reason": text})
         else:
             rows.append(place(short, args.cells_dir, args.out, args.solver))
 
     print(f"{'cell':<12} {'status':<11} {'conflicts':>9} {'sites':>5} {'metal2':>6} {'wire um':>8} {'cpu s':>6} "
-          f"{'z3':<8}")
+          f"{'z3':<8} {'vars/constraints':>16}")
     for row in rows:
         sites = "-" if row["sites"] is None else row["sites"]
         wire = "-" if row["wire_um"] is None else f"{row['wire_um']:.2f}"
         metal2 = "-" if row["metal2"] is None else row["metal2"]
         print(f"{row['cell']:<12} {row['status']:<11} {row['conflicts']:>9} {sites:>5} {metal2:>6} {wire:>8} "
-              f"{row['cpu']:>6.2f} {row['z3']:<8}")
+              f"{row['cpu']:>6.2f} {row['z3']:<8} {row.get('size', '-'):>16}")
     closed = [r for r in rows if r["status"] in ("optimal", "feasible") and r["z3"] != "fails"]
     print(f"closed {len(closed)} of {len(rows)}, {sum(r['cpu'] for r in rows):.2f} CPU-s in CP-SAT")
     misses = [r for r in rows if r not in closed]

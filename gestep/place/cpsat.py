@@ -2,13 +2,16 @@
 
 from ortools.sat.python import cp_model
 
-from gestep.errors import GestepError
-
 SEED = 1
 CONFLICTS = 200000
 
 
 def solve(model, conflicts=CONFLICTS, seed=SEED):
+    """Minimise the objective's terms one after another, heaviest first.
+
+    The weighted sum that z3 checks is lexicographic by construction, so solving it term by term
+    gives the same optimum with small coefficients. The conflict limit is shared by all stages.
+    """
     cp = cp_model.CpModel()
     handles = {}
     for name, var in model.variables.items():
@@ -30,18 +33,37 @@ def solve(model, conflicts=CONFLICTS, seed=SEED):
             added.OnlyEnforceIf([handles[v.name] if positive else handles[v.name].Not()
                                  for v, positive in constraint.when])
 
-    cp.Minimize(sum(weight * linear(lin) for _, weight, lin in model.objective))
-
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = seed
-    solver.parameters.max_number_of_conflicts = conflicts
-    status = solver.Solve(cp)
-    names = {cp_model.OPTIMAL: "optimal", cp_model.FEASIBLE: "feasible"}
-    if status not in names:
-        return {"status": "not closed", "conflicts": solver.NumConflicts(),
-                "reason": solver.StatusName(status), "values": None}
-    values = {name: int(solver.Value(handle)) for name, handle in handles.items()}
-    return {"status": names[status], "conflicts": solver.NumConflicts(),
-            "objective": int(round(solver.ObjectiveValue())), "values": values,
-            "cpu_seconds": solver.UserTime()}
+    terms = sorted(model.objective, key=lambda term: -term[1])
+    used = 0
+    status_names = {cp_model.OPTIMAL: "optimal", cp_model.FEASIBLE: "feasible"}
+    status = "optimal"
+    seconds = 0.0
+    values = None
+    for index, (name, _, lin) in enumerate(terms or [("none", 1, None)]):
+        if lin is not None:
+            cp.Minimize(linear(lin) + lin.const)
+        solver = cp_model.CpSolver()
+        solver.parameters.num_workers = 1
+        solver.parameters.random_seed = seed
+        solver.parameters.max_number_of_conflicts = max(1, conflicts - used)
+        if values is not None:
+            for var_name, handle in handles.items():
+                cp.AddHint(handle, values[var_name])
+        result = solver.Solve(cp)
+        used += solver.NumConflicts()
+        seconds += solver.UserTime()
+        if result not in status_names:
+            if values is None:
+                return {"status": "not closed", "conflicts": used, "reason": solver.StatusName(result),
+                        "values": None, "cpu_seconds": seconds}
+            status = "feasible"
+            break
+        values = {var_name: int(solver.Value(handle)) for var_name, handle in handles.items()}
+        if result != cp_model.OPTIMAL:
+            status = "feasible"
+            break
+        cp.ClearHints()
+        if lin is not None and lin.terms:
+            cp.Add(linear(lin) == int(solver.Value(linear(lin))))
+    return {"status": status, "conflicts": used, "objective": model.objective_value(values), "values": values,
+            "cpu_seconds": seconds}

@@ -5,6 +5,9 @@ import z3
 from gestep.errors import GestepError
 
 RLIMIT = 50_000_000
+SOLVE_RLIMIT = 400_000_000
+LAYOUT_PREFIXES = ("sites", "a_", "flip_", "gx_", "gxd_", "cl_", "cr_", "al_", "ar_", "share_", "bare_", "used_",
+                   "on_", "lo_", "hi_", "m2_", "tie_")
 
 # fixed seeds, so that repeated runs count the same conflicts
 z3.set_param("smt.random_seed", 1)
@@ -48,7 +51,7 @@ def statistics(solver):
     return {"conflicts": conflicts, "rlimit": spent}
 
 
-def solve(model, rlimit=RLIMIT):
+def solve(model, rlimit=SOLVE_RLIMIT):
     """Minimise from scratch by descending on the objective."""
     compiled = Compiled(model)
     solver = z3.Solver()
@@ -112,4 +115,25 @@ def check(model, values, objective_claimed=None, rlimit=RLIMIT, stats=None):
         return f"z3 finds a solution that scores {lower}, below the {score} of this one"
     if verdict == z3.unknown:
         raise GestepError(f"z3 did not decide optimality within rlimit {rlimit}: {solver.reason_unknown()}")
+
+    # the optimum must be unique, so a legal layout with other choices at the same score is caught too
+    layout = [name for name in compiled.vars if name.startswith(LAYOUT_PREFIXES)]
+    solver = z3.Solver()
+    solver.set("rlimit", rlimit)
+    solver.add(compiled.bounds)
+    solver.add([formula for _, formula in compiled.constraints])
+    solver.add(compiled.objective <= score)
+    solver.add(z3.Or([compiled.vars[name] != values[name] for name in layout] or [z3.BoolVal(False)]))
+    verdict = solver.check()
+    if stats is not None:
+        found = statistics(solver)
+        stats["conflicts"] = stats.get("conflicts", 0) + found["conflicts"]
+        stats["rlimit"] = stats.get("rlimit", 0) + found["rlimit"]
+    if verdict == z3.sat:
+        other = solver.model()
+        differ = next(name for name in layout
+                      if other.eval(compiled.vars[name], model_completion=True).as_long() != values[name])
+        return f"z3 finds another layout with the same score {score} ({differ} differs)"
+    if verdict == z3.unknown:
+        raise GestepError(f"z3 did not decide uniqueness within rlimit {rlimit}: {solver.reason_unknown()}")
     return None

@@ -20,7 +20,7 @@ RULES = [
     "Gat.a3", "Gat.a4", "Gat.b", "Gat.b1", "Gat.c", "Gat.d", "Gat.e",
     "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i1", "pSD.j1",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
-    "M1.a", "M1.b", "M1.c1", "M1.d",
+    "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d",
     "V1.a", "V1.b", "V1.c", "V1.c1",
     "Mn.a", "Mn.b", "Mn.d",
     "LU.a", "LU.b",

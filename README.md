@@ -18,7 +18,7 @@ These cells exist now:
 |---|---|
 | `gestep_inv_1` | Y = !A |
 | `gestep_nand2_1` | Y = !(A & B) |
-| `gestep_tie` | HI = 1, LO = 0 |
+| `gestep_tie` | HI = 1, LO = 0, with no output driving a gate back |
 | `gestep_tap` | ties NWell to VDD and the substrate to VSS |
 | `gestep_fill_1` | one site of filler |
 
