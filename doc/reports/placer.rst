@@ -162,8 +162,8 @@ z3's descent grows from 0.3 s to 5.6 s and 89 s, and the check from 0.4 s to
 4.7 s and 14 s, with its rlimit growing about eightyfold from two devices to
 four. The pairwise spacing constraints between pieces of Metal1 grow with the
 square of the column count. A six-device stack (``nand3_1`` in the closure
-cases) already leaves the check undecided, and the kit's flip-flop topology
-(about 26 devices) gives a model of some 22,000 variables in which CP-SAT
-found no layout within its limit. An undecided check fails, so before the
+cases) already leaves the check undecided, and in the fresh review of the
+first cells the kit's flip-flop topology (about 26 devices) gave a model of
+some 22,000 variables in which CP-SAT found no layout within its limit. An undecided check fails, so before the
 flip-flop and the shifters are drawn the model needs fewer pairwise terms (for
 example, constraints only between columns that can meet in x).
