@@ -20,6 +20,11 @@ def cmd_solve(args):
     return solve_cli.run(args)
 
 
+def cmd_lib(args):
+    from gestep.char import cli as char_cli
+    return char_cli.run(args)
+
+
 def cmd_lef(args):
     from gestep.views import lef
     return lef.run(args)
@@ -57,6 +62,18 @@ def main(argv=None):
     p.add_argument("--cells-dir", default="cells")
     p.add_argument("--out", default="lef")
     p.set_defaults(func=cmd_lef)
+
+    p = sub.add_parser("lib", help="characterise the cells into Liberty at the 3.3 V corners")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--corner", action="append")
+    p.add_argument("--cells-dir", default="cells")
+    p.add_argument("--limits", default="signoff/gestep.limits.toml")
+    p.add_argument("--netlists", default="build/extracted")
+    p.add_argument("--lef-dir", default="lef")
+    p.add_argument("--out", default="build/lib")
+    p.add_argument("--work", default="build/char")
+    p.add_argument("--jobs", type=int)
+    p.set_defaults(func=cmd_lib)
 
     args = parser.parse_args(argv)
     try:

@@ -1,0 +1,131 @@
+import os
+import re
+import resource
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from gestep.char import liberty, logic, measure, spice
+from gestep.errors import GestepError
+
+GENERATOR = "python -m gestep lib"
+
+
+def area_of(lef_dir, name):
+    path = Path(lef_dir) / f"{name}.lef"
+    if not path.exists():
+        raise GestepError(f"no LEF {path}, which gives the cell's area")
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
+    if not match:
+        raise GestepError(f"{path} has no SIZE")
+    return round(float(match.group(1)) * float(match.group(2)), 4)
+
+
+def arc_task(job):
+    cell, corner, netlist, pin, output, sense, side, folder = job
+    deck = measure.arc_deck(cell, corner, netlist, pin, output, sense, side)
+    values = spice.run(deck, folder, "arc")
+    return measure.arc_tables(values, corner, sense)
+
+
+def leakage_task(job):
+    cell, corner, netlist, states, folder = job
+    deck = measure.leakage_deck(cell, corner, netlist, states)
+    values = spice.run(deck, folder, "leakage")
+    return measure.leakage_power(values, corner, len(states), corner.params.get("vddl"))
+
+
+def combine(tables):
+    """Elementwise worst of the side states: the slowest delay and slew, the largest energy."""
+    out = {}
+    for name in tables[0]:
+        if name.startswith("cin"):
+            out[name] = [[sum(t[name][i][j] for t in tables) / len(tables) for j in range(len(measure.LOADS))]
+                         for i in range(len(measure.SLEWS))]
+        else:
+            out[name] = [[max(t[name][i][j] for t in tables) for j in range(len(measure.LOADS))]
+                         for i in range(len(measure.SLEWS))]
+    return out
+
+
+def mean(rows):
+    values = [v for row in rows for v in row]
+    return sum(values) / len(values)
+
+
+def characterise(corners, cells, netlists, lef_dir, out, work, jobs):
+    started = time.time()
+    jobs_arc, jobs_leak = [], []
+    for corner in corners:
+        for cell in cells:
+            netlist = Path(netlists) / f"{cell.name}.spice"
+            if not netlist.exists():
+                raise GestepError(f"no extracted netlist {netlist}; run signoff extract first")
+            if not cell.outputs:
+                continue
+            for pin, output, sense, sides in cell.arcs():
+                for index, side in enumerate(sides):
+                    folder = Path(work) / corner.name / cell.name / f"{pin}_{output}_{index}"
+                    jobs_arc.append(((corner.name, cell.name, pin, output, sense),
+                                     (cell, corner, netlist, pin, output, sense, side, folder)))
+            states = cell.states()
+            folder = Path(work) / corner.name / cell.name / "leakage"
+            jobs_leak.append(((corner.name, cell.name), states, (cell, corner, netlist, states, folder)))
+
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        arc_futures = [(key, pool.submit(arc_task, job)) for key, job in jobs_arc]
+        leak_futures = [(key, states, pool.submit(leakage_task, job)) for key, states, job in jobs_leak]
+        arc_results = [(key, future.result()) for key, future in arc_futures]
+        leak_results = [(key, states, future.result()) for key, states, future in leak_futures]
+
+    written = []
+    for corner in corners:
+        results = {}
+        for (corner_name, cell_name, pin, output, sense), tables in arc_results:
+            if corner_name != corner.name:
+                continue
+            entry = results.setdefault(cell_name, {"arcs": {}, "cin": {}})
+            entry["arcs"].setdefault((pin, output, sense), []).append(tables)
+        for (corner_name, cell_name), states, powers in leak_results:
+            if corner_name == corner.name:
+                results.setdefault(cell_name, {"arcs": {}, "cin": {}})["leakage"] = list(zip(states, powers))
+        for cell_name, entry in results.items():
+            arcs = []
+            cin = {}
+            for (pin, output, sense), all_tables in entry["arcs"].items():
+                tables = combine(all_tables)
+                arcs.append((pin, output, sense, tables))
+                cin.setdefault(pin, []).append((mean(tables["cin_rise"]), mean(tables["cin_fall"])))
+            entry["arcs"] = arcs
+            entry["cin"] = {pin: (sum(r for r, _ in v) / len(v), sum(f for _, f in v) / len(v))
+                            for pin, v in cin.items()}
+        areas = {cell.name: area_of(lef_dir, cell.name) for cell in cells}
+        text = liberty.write(corner, cells, results, areas, GENERATOR)
+        path = Path(out) / corner.name / f"gestep_{corner.name}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        written.append(path)
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return written, cpu, time.time() - started, len(jobs_arc) + len(jobs_leak)
+
+
+def run(args):
+    corners = spice.corners(args.limits)
+    if args.corner:
+        unknown = set(args.corner) - {c.name for c in corners}
+        if unknown:
+            raise GestepError(f"unknown corner {sorted(unknown)[0]}")
+        corners = [c for c in corners if c.name in args.corner]
+    paths = sorted(Path(args.cells_dir).glob("gestep_*.cdl"))
+    if args.cells:
+        paths = [Path(args.cells_dir) / f"gestep_{short}.cdl" for short in args.cells]
+    cells = [logic.read_cell(p) for p in paths]
+    jobs = args.jobs or os.cpu_count() or 1
+    written, cpu, wall, count = characterise(corners, cells, args.netlists, args.lef_dir, args.out, args.work, jobs)
+    for path in written:
+        print(f"wrote {path}")
+    print(f"characterised {len(cells)} cells at {len(corners)} corners in {count} ngspice runs: "
+          f"{cpu / 60:.2f} CPU-minutes, {wall:.1f} s wall on {jobs} workers")

@@ -1,0 +1,159 @@
+"""Timing, pin capacitance, energy and leakage of one cell, from the extracted netlist."""
+
+from gestep.char import spice
+from gestep.errors import GestepError
+
+# table indices: input slew 20 % to 80 % (ns) and output load (pF)
+SLEWS = [0.02, 0.1, 0.4, 1.2, 3.0]
+LOADS = [0.001, 0.005, 0.02, 0.06, 0.15]
+LOW, HIGH = 0.2, 0.8
+START = 0.1e-9
+SETTLED = 0.01
+
+
+def window(ramp, load):
+    """Time after an input edge starts by which the output has settled, generously."""
+    return ramp + 5e-9 + load * 1e-7
+
+
+def ports_line(cell, nets):
+    return f"xdut {' '.join(nets.get(p, p.lower()) for p in cell.ports)} {cell.name}"
+
+
+def supplies(cell, corner):
+    lines = ["vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+    if "VDDL" in cell.ports:
+        lines.append("vvddl vddl 0 {vddl}")
+    return lines
+
+
+def arc_deck(cell, corner, netlist, pin, output, sense, side):
+    """One ngspice run: the whole slew by load table of one arc, input rising then falling."""
+    vdd = corner.vdd
+    lines = [spice.header(f"{cell.name} {pin} to {output} at {corner.name}", corner, netlist)]
+    lines.append(ports_line(cell, {}))
+    lines += supplies(cell, corner)
+    for name, value in side.items():
+        lines.append(f"v{name.lower()} {name.lower()} 0 {'{vdd}' if value else 0}")
+    lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 {{t1}} 0 {{t1+ramp}} {{vdd}} {{t2}} {{vdd}} {{t2+ramp}} 0)")
+    lines.append(f"cload {output.lower()} 0 {{cl}}")
+    for other in cell.outputs:
+        if other != output:
+            lines.append(f"cidle_{other.lower()} {other.lower()} 0 1f")
+    lines.append(".param ramp=1n cl=1f t1=1n t2=10n")
+    lines.append(".control")
+    first_rises = sense == "positive_unate"
+    src, out = pin.lower(), output.lower()
+    half, low, high = vdd / 2, LOW * vdd, HIGH * vdd
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            ramp = slew * 1e-9 / (HIGH - LOW)
+            t1 = START
+            t2 = t1 + window(ramp, load)
+            stop = t2 + window(ramp, load)
+            step = max(1e-12, min(5e-12, ramp / 20))
+            key = f"{i}_{j}"
+            lines += [
+                f"alterparam ramp = {ramp:.6e}",
+                f"alterparam cl = {load * 1e-12:.6e}",
+                f"alterparam t1 = {t1:.6e}",
+                f"alterparam t2 = {t2:.6e}",
+                "reset",
+                f"tran {step:.3e} {stop:.6e}",
+            ]
+            edges = [("rise" if first_rises else "fall", "rise"), ("fall" if first_rises else "rise", "fall")]
+            for out_edge, in_edge in edges:
+                lines += [
+                    f"meas tran d_{out_edge} trig v({src}) val={half:g} {in_edge}=1 targ v({out}) val={half:g} {out_edge}=1",
+                    f"meas tran s_{out_edge} trig v({out}) val={low if out_edge == 'rise' else high:g} {out_edge}=1 "
+                    f"targ v({out}) val={high if out_edge == 'rise' else low:g} {out_edge}=1",
+                ]
+            lines += [
+                f"meas tran qin_1 integ i(v{src}) from={t1:.6e} to={t2:.6e}",
+                f"meas tran qin_2 integ i(v{src}) from={t2:.6e} to={stop:.6e}",
+                f"meas tran qdd_1 integ i(vvdd) from={t1:.6e} to={t2:.6e}",
+                f"meas tran qdd_2 integ i(vvdd) from={t2:.6e} to={stop:.6e}",
+                f"meas tran end_1 find v({out}) at={t2 - 1e-12:.6e}",
+                f"meas tran end_2 find v({out}) at={stop - 1e-12:.6e}",
+            ]
+            for name in ("d_rise", "s_rise", "d_fall", "s_fall", "qin_1", "qin_2", "qdd_1", "qdd_2",
+                         "end_1", "end_2"):
+                lines.append(f'echo "RESULT {name}_{key} $&{name}"')
+            lines.append(f'echo "RESULT window_{key} {t2 - t1:.6e}"')
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def arc_tables(values, corner, sense):
+    """Tables in ns, pF-based energy (pJ) and pin charge, from one arc run's results."""
+    vdd = corner.vdd
+    first_rises = sense == "positive_unate"
+    tables = {name: [[None] * len(LOADS) for _ in SLEWS] for name in
+              ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy",
+               "cin_rise", "cin_fall")}
+    for i in range(len(SLEWS)):
+        for j, load in enumerate(LOADS):
+            key = f"{i}_{j}"
+            get = lambda name: values[f"{name}_{key}"] if f"{name}_{key}" in values else _missing(name, key)
+            ends = (get("end_1"), get("end_2"))
+            wanted = (vdd, 0.0) if first_rises else (0.0, vdd)
+            for end, target in zip(ends, wanted):
+                if abs(end - target) > SETTLED * vdd:
+                    raise GestepError(f"output has not settled at slew {SLEWS[i]} ns, load {load} pF "
+                                      f"({end:.3f} V against {target:g} V)")
+            tables["cell_rise"][i][j] = get("d_rise") * 1e9
+            tables["cell_fall"][i][j] = get("d_fall") * 1e9
+            tables["rise_transition"][i][j] = get("s_rise") * 1e9
+            tables["fall_transition"][i][j] = get("s_fall") * 1e9
+            supplied = [-get("qdd_1") * vdd, -get("qdd_2") * vdd]
+            rise_index = 0 if first_rises else 1
+            charge = load * 1e-12 * vdd * vdd
+            tables["rise_energy"][i][j] = (supplied[rise_index] - charge) * 1e12
+            tables["fall_energy"][i][j] = supplied[1 - rise_index] * 1e12
+            tables["cin_rise"][i][j] = get("qin_1") / vdd * -1e12
+            tables["cin_fall"][i][j] = get("qin_2") / vdd * 1e12
+    return tables
+
+
+def _missing(name, key):
+    raise GestepError(f"measurement {name} at point {key} is missing")
+
+
+def leakage_deck(cell, corner, netlist, states):
+    """One .op for every input state; the supply current of each."""
+    lines = [spice.header(f"{cell.name} leakage at {corner.name}", corner, netlist)]
+    lines.append(ports_line(cell, {}))
+    lines += supplies(cell, corner)
+    for pin in cell.inputs:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {{s_{pin.lower()}}}")
+    if cell.inputs:
+        lines.append(".param " + " ".join(f"s_{pin.lower()}=0" for pin in cell.inputs))
+    for other in cell.outputs:
+        lines.append(f"cidle_{other.lower()} {other.lower()} 0 1f")
+    # Each state is solved from scratch (reset). An .op that starts from the last state's answer,
+    # or one with abstol far below its default, settled on wrong points of tens of pW here; at the
+    # default tolerances the supply current resolves to about 0.01 fA.
+    lines.append(".control")
+    for index, state in enumerate(states):
+        for pin, value in state.items():
+            lines.append(f"alterparam s_{pin.lower()} = {corner.vdd if value else 0:g}")
+        lines += ["reset", "op"]
+        lines.append(f'echo "RESULT idd_{index} $&i(vvdd)"')
+        if "VDDL" in cell.ports:
+            lines.append(f'echo "RESULT iddl_{index} $&i(vvddl)"')
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def leakage_power(values, corner, count, vddl=None):
+    """Leakage power (pW) of each state, from the supplies' currents."""
+    out = []
+    for index in range(count):
+        key = f"idd_{index}"
+        if key not in values:
+            raise GestepError(f"leakage of state {index} is missing")
+        power = -values[key] * corner.vdd
+        if f"iddl_{index}" in values:
+            power += -values[f"iddl_{index}"] * vddl
+        out.append(power * 1e12)
+    return out

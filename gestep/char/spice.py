@@ -1,0 +1,109 @@
+"""ngspice decks and runs for the characteriser, with the kit's hv models."""
+
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from gestep.errors import GestepError
+
+LIMITS = Path("signoff/gestep.limits.toml")
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)\s*$")
+# a run that never ends is a failure, not a pass; no deck of ours comes near this
+RUN_LIMIT_SECONDS = 3600
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    params: dict = field(default_factory=dict)
+
+
+def corners(path=LIMITS):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise GestepError(f"no corner table {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise GestepError(f"{path} is garbled: {error}") from None
+    out = []
+    for entry in data.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                            dict(entry.get("params", {})))
+        except (KeyError, TypeError, ValueError) as error:
+            raise GestepError(f"{path}: corner {entry.get('name', '?')} is incomplete: {error}") from None
+        if corner.process not in PROCESSES:
+            raise GestepError(f"{path}: corner {corner.name} has process {corner.process!r}")
+        out.append(corner)
+    if not out:
+        raise GestepError(f"{path} has no [[corner]]")
+    return out
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / MODELS).exists():
+        raise GestepError(f"the kit's hv models are not under PDK_ROOT={root!r}")
+    return Path(root)
+
+
+def header(title, corner, netlist):
+    root = pdk_root()
+    return "\n".join([
+        f"* {title}",
+        f".lib {root / MODELS} mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        *(f".param {key}={value:g}" for key, value in corner.params.items()),
+        f".include {Path(netlist).resolve()}",
+        "",
+    ])
+
+
+def spiceinit():
+    root = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+                     + [f"osdi {root / name}" for name in OSDI]) + "\n"
+
+
+def run(deck, folder, name="deck"):
+    """Run one deck in its own folder; return the RESULT values by name."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=RUN_LIMIT_SECONDS, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise GestepError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise GestepError(f"{path}: ngspice did not finish") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise GestepError(f"{path}: ngspice exited with {done.returncode}; see {name}.log")
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
+    if errors:
+        raise GestepError(f"{path}: {errors[0].strip()}")
+    values = {}
+    for line in log.splitlines():
+        match = RESULT.match(line.strip())
+        if not match:
+            continue
+        key, text = match.groups()
+        try:
+            values[key] = float(text)
+        except ValueError:
+            raise GestepError(f"{path}: measurement {key} failed ({text})") from None
+    return values
