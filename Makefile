@@ -9,7 +9,7 @@ SCRIPTS := $(CELLS:%=build/layout/gestep_%.py)
 GDS := $(CELLS:%=build/gds/gestep_%.gds)
 SOURCES := $(wildcard gestep/*.py gestep/*/*.py) gestep/rules/sg13g2.toml
 
-.PHONY: all install rules place cells lef views update drc z3 lvs pex test pending clean
+.PHONY: all install rules place cells lef lib verilog datasheet leakcheck views update drc z3 lvs pex test pending clean
 
 all: views
 
@@ -38,12 +38,29 @@ cells: install
 lef: install
 	$(PYTHON) -m gestep lef --gds-dir build/gds --out build/lef
 
-views: place cells lef
+# Liberty from scratch: extraction, then every arc and leakage state at both corners
+lib: install
+	signoff extract $(CONFIG)
+	$(PYTHON) -m gestep lib --out build/lib
+
+verilog: install
+	$(PYTHON) -m gestep verilog --lib build/lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib --out build/verilog
+
+datasheet: install
+	$(PYTHON) -m gestep datasheet --libs build/lib --out build/datasheets
+
+leakcheck: install
+	$(PYTHON) -m gestep leakcheck --libs lib
+
+views: place cells lef lib verilog datasheet
 
 # copy the rebuilt views over the committed ones
 update: views
 	cp build/layout/gestep_*.py layout/
 	cp build/lef/*.lef lef/
+	for corner in build/lib/*/; do mkdir -p lib/$$(basename $$corner); cp $$corner*.lib lib/$$(basename $$corner)/; done
+	cp build/verilog/*.v verilog/
+	cp build/datasheets/*.md build/datasheets/*.png doc/datasheets/
 
 drc:
 	signoff run $(CONFIG) --only drc,abutment
@@ -60,6 +77,7 @@ pex:
 # the faults' own commands call python, which must be the one with our packages
 test: install
 	$(PYTHON) -m pytest -q
+	$(PYTHON) -m gestep leakcheck --libs lib
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending
 
@@ -68,4 +86,4 @@ pending:
 	@grep -v -E '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 
 clean:
-	rm -rf build/layout build/gds build/lef build/signoff build/extracted
+	rm -rf build/layout build/gds build/lef build/lib build/char build/verilog build/datasheets build/signoff build/extracted

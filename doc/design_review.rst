@@ -69,15 +69,18 @@ pending list ``signoff/pending``.
      - high
      - Leakage and static current are taken from ``.op``, current transients
        use ``method=gear``, and the check compares at 5 % with a 1 fA floor.
-     - Not built yet. The leakage check and its tests come with the
-       characteriser.
+     - The characteriser takes leakage from ``.op`` and its current
+       transients use ``method=gear`` (Characterisation). ``python -m gestep
+       leakcheck`` and ``tests/test_leakcheck.py`` (doubled, zeroed, swapped,
+       missing and unparsed entries), and the sign-off arcs leakage items.
    * - 7
      - A budget of 45 min on 8 cores did not keep a 2-core machine within
        60 min, because characterisation alone took about 80 CPU-minutes.
      - high
      - The budget is kept in CPU time (10 min serial, 90 CPU-minutes
        parallel), and ``.ci/run`` prints wall and CPU time for every stage.
-     - The stage times printed by ``.ci/run``.
+     - The stage times printed by ``.ci/run``. Characterisation of the five
+       cells at both corners took 0.87 CPU-minutes.
    * - 8
      - The standby rule always returned the bottom of its sweep, because hv
        logic keeps 32 % noise margin at 0.5 V. The sf and fs corners were

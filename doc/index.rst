@@ -12,4 +12,5 @@ the placer and the findings that shaped the design.
    placer
    shifters
    design_review
+   characterisation
    reports/placer

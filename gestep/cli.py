@@ -30,6 +30,21 @@ def cmd_lef(args):
     return lef.run(args)
 
 
+def cmd_verilog(args):
+    from gestep.views import verilog
+    return verilog.run(args)
+
+
+def cmd_datasheet(args):
+    from gestep.views import datasheet
+    return datasheet.run(args)
+
+
+def cmd_leakcheck(args):
+    from gestep.char import leakcheck
+    return leakcheck.run(args)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gestep")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -74,6 +89,30 @@ def main(argv=None):
     p.add_argument("--work", default="build/char")
     p.add_argument("--jobs", type=int)
     p.set_defaults(func=cmd_lib)
+
+    p = sub.add_parser("verilog", help="write Verilog models from the CDL and the typical Liberty")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--lib", default="lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib")
+    p.add_argument("--cells-dir", default="cells")
+    p.add_argument("--out", default="verilog")
+    p.set_defaults(func=cmd_verilog)
+
+    p = sub.add_parser("datasheet", help="write a datasheet page and a layout picture for every cell")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--libs", default="lib")
+    p.add_argument("--gds-dir", default="build/gds")
+    p.add_argument("--cells-dir", default="cells")
+    p.add_argument("--lef-dir", default="lef")
+    p.add_argument("--out", default="doc/datasheets")
+    p.set_defaults(func=cmd_datasheet)
+
+    p = sub.add_parser("leakcheck", help="check every Liberty leakage entry against its own ngspice operating point")
+    p.add_argument("--libs", default="lib")
+    p.add_argument("--cells-dir", default="cells")
+    p.add_argument("--netlists", default="build/extracted")
+    p.add_argument("--limits", default="signoff/gestep.limits.toml")
+    p.add_argument("--work", default="build/leakcheck")
+    p.set_defaults(func=cmd_leakcheck)
 
     args = parser.parse_args(argv)
     try:

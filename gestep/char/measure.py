@@ -41,6 +41,8 @@ def arc_deck(cell, corner, netlist, pin, output, sense, side):
         if other != output:
             lines.append(f"cidle_{other.lower()} {other.lower()} 0 1f")
     lines.append(".param ramp=1n cl=1f t1=1n t2=10n")
+    # these transients also integrate supply and input currents, which ring under trapezoidal steps
+    lines.append(".options method=gear")
     lines.append(".control")
     first_rises = sense == "positive_unate"
     src, out = pin.lower(), output.lower()

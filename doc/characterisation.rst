@@ -1,0 +1,144 @@
+Characterisation
+================
+
+``python -m gestep lib`` simulates the netlists that ``signoff extract`` writes
+(``build/extracted/gestep_CELL.spice``) with ngspice and the kit's hv models,
+and writes one Liberty library per corner into ``build/lib/``. ``make lib``
+extracts and characterises from scratch, and ``make update`` copies the result
+to ``lib/``. We characterise the extracted netlist because the sign-off's arc
+check simulates exactly that netlist again.
+
+Corners
+-------
+
+The two 3.3 V corners are locked in the specification, and the characteriser
+reads them from the locked limits file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD
+     - temperature
+   * - ``typ_3p30V_25C``
+     - tt
+     - 3.3 V
+     - 25 C
+   * - ``slow_3p00V_125C``
+     - ss
+     - 3.0 V
+     - 125 C
+
+The standby corners come with the standby study.
+
+Method
+------
+
+Each timing arc is one ngspice run that sweeps the whole 5 by 5 table inside
+one ``.control`` block: the input rises, the output settles, the input falls
+and the output settles again. Side inputs sit at the state that sensitises the
+arc; where several states do, each is run and every table entry takes the
+worst of them. The input is a straight ramp whose 20 % to 80 % time is the
+table's slew. Delays are measured at 50 % of VDD, slews from 20 % to 80 %, as
+the Liberty header states. A run fails if the output has not settled within
+1 % of its rail at the end of either half, and a failed measurement fails the
+run, so no table entry is ever filled in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - index
+     - values
+   * - input slew (ns)
+     - 0.02, 0.1, 0.4, 1.2, 3.0
+   * - output load (pF)
+     - 0.001, 0.005, 0.02, 0.06, 0.15
+
+The same transients give the pin capacitance (the input source's charge over
+the swing, averaged over the table) and the energy per edge. The energy is
+what the VDD supply delivers in each half, less the load's C x VDD^2 in the
+half where the output rises, so the Liberty tables hold internal energy only.
+These transients use ``method=gear``, because they integrate currents.
+
+Leakage comes from one ``.op`` per input state, with its ``when`` condition,
+and ``cell_leakage_power`` is the mean over the states. Each state is solved
+from scratch. An ``.op`` that started from the previous state's answer, or one
+with ``abstol`` far below its default, settled on wrong points of tens of pW
+in our runs, while at the default tolerances the supply current resolves to
+about 0.01 fA. ``gestep_tie`` has no path from VDD to VSS in its netlist, so its
+leakage is at that resolution. ``gestep_tap`` and ``gestep_fill_1`` carry area
+and power pins only.
+
+Every ngspice run is single-threaded and runs in its own folder under
+``build/char/``. The runs go through a process pool sized to the cores.
+
+Checks
+------
+
+* ``signoff run`` simulates each table again at grid points and bends, and
+  checks pin capacitance, three leakage states and the energy sum of each pin.
+* ``python -m gestep leakcheck`` writes its own decks, runs one ``.op`` for
+  every Liberty leakage entry, and fails on an entry more than 5 % away (with a
+  floor of 1 fA at the corner's VDD), a missing or doubled state, or a line it
+  cannot read.
+* ``tests/test_char.py`` compares the energy per edge of ``gestep_inv_1`` at
+  one grid point with a deck of its own, one edge per run with a sense source
+  in the supply. It tells the edges apart because only the rising output draws
+  the load's C x VDD^2 from the supply.
+
+Results
+-------
+
+``python -m gestep lib`` characterised five cells at both corners in 12
+ngspice runs and 0.87 CPU-minutes (11 s of wall time on 8 workers). The figures
+below are from ``lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib``, beside the kit's
+1.2 V cells in its own typical Liberty (``sg13g2_stdcell_typ_1p20V_25C``) at
+the nearest grid point of the kit's tables (slew 0.0966 ns, load 0.0234 pF,
+against our 0.1 ns and 0.02 pF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - supply
+     - area (um2)
+     - input capacitance (fF)
+     - delay, output rising (ps)
+     - delay, output falling (ps)
+     - leakage, mean of states (pW)
+   * - ``gestep_inv_1``
+     - 3.3 V
+     - 7.26
+     - 4.3
+     - 159
+     - 128
+     - 0.42
+   * - ``sg13g2_inv_1``
+     - 1.2 V
+     - 5.44
+     - 2.9
+     - 127
+     - 118
+     - 63.0
+   * - ``gestep_nand2_1`` (A)
+     - 3.3 V
+     - 12.10
+     - 6.2
+     - 170
+     - 106
+     - 0.56
+   * - ``sg13g2_nand2_1`` (A)
+     - 1.2 V
+     - 7.26
+     - 2.9
+     - 130
+     - 166
+     - 81.2
+
+Our cells leak about 150 times less than the kit's at nearly three times the
+supply. Their delays lie within about 30 % of the kit's either way (the NAND
+falls faster, because its series nMOS are twice the inverter's width), and
+they take 33 % (inverter) to 67 % (NAND) more area.
+At the slow corner (ss, 3.0 V, 125 C) the leakage of ``gestep_inv_1`` rises to
+20 and 82 pW in its two states.

@@ -1,0 +1,6 @@
+* an inverter whose output has no function line
+.SUBCKT gestep_nofunction A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN Y A VSS VSS sg13_hv_nmos w=0.74u l=0.45u
+MP Y A VDD VDD sg13_hv_pmos w=1.48u l=0.45u
+.ENDS

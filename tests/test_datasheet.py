@@ -1,0 +1,178 @@
+"""Tests of the datasheet writer."""
+
+import shutil
+import struct
+from pathlib import Path
+
+import pytest
+
+from gestep.cli import main
+from gestep.views.datasheet import CORNERS, HEADER, figure
+
+ROOT = Path(__file__).resolve().parents[1]
+PAGES = sorted((ROOT / "doc" / "datasheets").glob("gestep_*.md"))
+GDS = ROOT / "build" / "gds"
+LOGIC = ("inv_1", "nand2_1", "tie")
+
+
+def write(tmp_path, libs=ROOT / "lib", gds=GDS, lef=ROOT / "lef", cells=()):
+    out = tmp_path / "datasheets"
+    code = main(["datasheet", *cells, "--libs", str(libs), "--gds-dir", str(gds), "--cells-dir", str(ROOT / "cells"),
+                 "--lef-dir", str(lef), "--out", str(out)])
+    return code, out
+
+
+def png_size(path):
+    data = path.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    return struct.unpack(">II", data[16:24])
+
+
+def libraries(tmp_path, corners=CORNERS):
+    """A copy of the committed Liberty for the given corners, under a folder named lib."""
+    libs = tmp_path / "lib"
+    for corner in corners:
+        (libs / corner).mkdir(parents=True)
+        shutil.copy(ROOT / "lib" / corner / f"gestep_{corner}.lib", libs / corner)
+    return libs
+
+
+def edit(libs, corner, old, new):
+    path = libs / corner / f"gestep_{corner}.lib"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+@pytest.fixture(scope="module")
+def rebuilt(tmp_path_factory):
+    code, out = write(tmp_path_factory.mktemp("rebuilt"))
+    assert code == 0
+    return out
+
+
+def test_committed_pages_are_rebuilt_exactly(rebuilt):
+    assert PAGES
+    assert sorted(p.name for p in rebuilt.glob("*.md")) == [p.name for p in PAGES]
+    for page in PAGES:
+        assert (rebuilt / page.name).read_text() == page.read_text(), page.name
+
+
+def test_every_page_has_its_picture(rebuilt):
+    for page in PAGES:
+        text = page.read_text()
+        assert text.splitlines()[0] == HEADER
+        assert f"![layout]({page.stem}.png)" in text
+        width, height = png_size(rebuilt / f"{page.stem}.png")
+        assert height == 400
+        assert 20 < width < height
+
+
+def test_logic_pages_state_both_corners():
+    for short in LOGIC:
+        text = (ROOT / "doc" / "datasheets" / f"gestep_{short}.md").read_text()
+        for corner in CORNERS:
+            assert f"| {corner} (pW) |" in text, short
+            assert f"`lib/{corner}/gestep_{corner}.lib`" in text, short
+        assert "written by `python -m gestep lib`" in text
+
+
+def test_inverter_figures_come_from_the_datasheet_point():
+    text = (ROOT / "doc" / "datasheets" / "gestep_inv_1.md").read_text()
+    assert "input slew of 0.1 ns and a load of 0.02 pF" in text
+    assert "| A to Y | rise |" in text and "| A to Y | fall |" in text
+    assert "| `!A` |" in text and "| `A` |" in text
+
+
+def test_cells_without_logic_have_no_figures():
+    for short in ("tap", "fill_1"):
+        text = (ROOT / "doc" / "datasheets" / f"gestep_{short}.md").read_text()
+        assert "## Timing" not in text and "## Leakage" not in text
+        assert "um2" in text
+
+
+def test_missing_liberty_fails(tmp_path, capsys):
+    code, out = write(tmp_path, libs=libraries(tmp_path, CORNERS[:1]))
+    assert code == 1
+    assert f"no Liberty file {tmp_path / 'lib' / CORNERS[1]}" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_missing_gds_fails(tmp_path, capsys):
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    shutil.copy(GDS / "gestep_inv_1.gds", gds)
+    code, out = write(tmp_path, gds=gds, cells=["inv_1", "nand2_1"])
+    assert code == 1
+    assert "GDS of gestep_nand2_1 not found" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_gds_without_the_cell_fails(tmp_path, capsys):
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    shutil.copy(GDS / "gestep_tap.gds", gds / "gestep_inv_1.gds")
+    code, _ = write(tmp_path, gds=gds, cells=["inv_1"])
+    assert code == 1
+    assert "has no cell gestep_inv_1" in capsys.readouterr().err
+
+
+def test_garbled_gds_fails(tmp_path, capsys):
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    (gds / "gestep_inv_1.gds").write_bytes(b"not a stream file")
+    code, _ = write(tmp_path, gds=gds, cells=["inv_1"])
+    assert code == 1
+    assert "cannot be read" in capsys.readouterr().err
+
+
+def test_missing_lef_fails(tmp_path, capsys):
+    code, _ = write(tmp_path, lef=tmp_path, cells=["inv_1"])
+    assert code == 1
+    assert "no LEF" in capsys.readouterr().err
+
+
+def test_point_off_the_grid_fails(tmp_path, capsys):
+    libs = libraries(tmp_path)
+    edit(libs, CORNERS[1], 'index_1 ("0.02, 0.1, 0.4', 'index_1 ("0.02, 0.11, 0.4')
+    code, _ = write(tmp_path, libs=libs, cells=["inv_1"])
+    assert code == 1
+    assert "no grid point at 0.1 ns and 0.02 pF" in capsys.readouterr().err
+
+
+def test_leakage_state_given_twice_fails(tmp_path, capsys):
+    libs = libraries(tmp_path)
+    edit(libs, CORNERS[0], 'when : "A&B";', 'when : "A&!B";')
+    code, _ = write(tmp_path, libs=libs, cells=["nand2_1"])
+    assert code == 1
+    assert "leakage for A&!B twice" in capsys.readouterr().err
+
+
+def test_missing_leakage_state_fails(tmp_path, capsys):
+    libs = libraries(tmp_path)
+    edit(libs, CORNERS[1], 'when : "!A";', 'when : "!B";')
+    code, _ = write(tmp_path, libs=libs, cells=["inv_1"])
+    assert code == 1
+    assert "leakage states of gestep_inv_1 do not match its inputs (!A)" in capsys.readouterr().err
+
+
+def test_area_differing_from_the_lef_fails(tmp_path, capsys):
+    libs = libraries(tmp_path)
+    edit(libs, CORNERS[1], "area : 7.2576;", "area : 7.2577;")
+    code, _ = write(tmp_path, libs=libs, cells=["inv_1"])
+    assert code == 1
+    assert "gestep_inv_1 has an area of 7.2577 um2" in capsys.readouterr().err
+
+
+def test_other_units_fail(tmp_path, capsys):
+    libs = libraries(tmp_path)
+    edit(libs, CORNERS[0], 'time_unit : "1ns";', 'time_unit : "1ps";')
+    code, _ = write(tmp_path, libs=libs, cells=["inv_1"])
+    assert code == 1
+    assert "time_unit is '1ps'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value, text", [(20.3986, "20.40"), (161.981, "162.0"), (1.104, "1.104"),
+                                         (-4.36501e-05, "-0.00004365")])
+def test_four_significant_digits(value, text):
+    assert figure(value) == text

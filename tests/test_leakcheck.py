@@ -1,0 +1,292 @@
+"""Tests of the leakage check against the committed Liberty and mutated copies of it."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from gestep.char import leakcheck, spice
+from gestep.cli import main
+from gestep.errors import GestepError
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "gestep.limits.toml"
+TYP = "typ_3p30V_25C"
+SLOW = "slow_3p00V_125C"
+CORNERS = {corner.name: corner for corner in spice.corners(LIMITS)}
+
+
+@pytest.fixture(scope="module")
+def netlists():
+    folder = ROOT / "build" / "extracted"
+    wanted = [folder / f"{path.stem}.spice" for path in (ROOT / "cells").glob("gestep_*.cdl")]
+    if all(path.exists() for path in wanted):
+        return folder
+    if shutil.which("signoff") is None:
+        pytest.fail("build/extracted lacks netlists and the signoff command that extracts them is not on PATH")
+    done = subprocess.run(["signoff", "extract", "signoff/gestep.toml"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    missing = [path.name for path in wanted if not path.exists()]
+    assert not missing, f"signoff extract wrote no {', '.join(missing)}"
+    return folder
+
+
+@pytest.fixture(scope="module")
+def simulated(netlists, tmp_path_factory):
+    """ngspice power (pW) of every committed entry, by (corner, cell, when)."""
+    entries = leakcheck.check(LIMITS, ROOT / "lib", ROOT / "cells", netlists, tmp_path_factory.mktemp("work"))
+    assert all(entry.passed() for entry in entries), [leakcheck.verdict(e) for e in entries if not e.passed()]
+    return {(entry.corner.name, entry.cell, entry.when): entry.ngspice for entry in entries}
+
+
+# helpers
+
+def one_corner(folder, name):
+    corner = CORNERS[name]
+    params = ", ".join(f"{key} = {value}" for key, value in corner.params.items())
+    path = folder / f"{name}.toml"
+    path.write_text(f'[[corner]]\nname = "{name}"\nprocess = "{corner.process}"\nvdd = {corner.vdd}\n'
+                    f"temp = {corner.temp}\nparams = {{{params}}}\n")
+    return path
+
+
+def copy_libs(tmp_path):
+    libs = tmp_path / "lib"
+    shutil.copytree(ROOT / "lib", libs)
+    return libs
+
+
+def lib_path(libs, corner=TYP):
+    return libs / corner / f"gestep_{corner}.lib"
+
+
+def edit(libs, change, corner=TYP):
+    path = lib_path(libs, corner)
+    path.write_text(change(path.read_text()))
+
+
+def cell_block(text, cell):
+    start = text.index(f"cell ({cell})")
+    end = text.find("\n  cell (", start + 1)
+    return start, len(text) if end < 0 else end
+
+
+def in_cell(cell, change):
+    def apply(text):
+        start, end = cell_block(text, cell)
+        return text[:start] + change(text[start:end]) + text[end:]
+    return apply
+
+
+def set_value(cell, when, value):
+    head = f'when : "{when}";' if when != "-" else "leakage_power () {"
+    pattern = re.compile(re.escape(head) + r"(\s*value : )[^;]+;")
+
+    def change(block):
+        block, count = pattern.subn(lambda match: f"{head}{match.group(1)}{value!r};", block, count=1)
+        assert count == 1
+        return block
+    return in_cell(cell, change)
+
+
+def run(tmp_path, capsys, libs=None, netlists=None, corner=TYP):
+    limits = one_corner(tmp_path, corner) if corner else LIMITS
+    code = main(["leakcheck", "--libs", str(libs or ROOT / "lib"), "--cells-dir", str(ROOT / "cells"),
+                 "--netlists", str(netlists or ROOT / "build" / "extracted"), "--limits", str(limits),
+                 "--work", str(tmp_path / "work")])
+    return code, capsys.readouterr().out
+
+
+def row(out, cell, when, corner=TYP):
+    rows = [line for line in out.splitlines() if line.split()[:3] == [cell, corner, when]]
+    assert len(rows) == 1, out
+    return rows[0]
+
+
+# the committed Liberty
+
+def test_committed_liberty_passes_at_both_corners(netlists, tmp_path, capsys):
+    code, out = run(tmp_path, capsys, netlists=netlists, corner=None)
+    assert code == 0, out
+    lines = out.splitlines()
+    assert re.fullmatch(r"leakcheck: (\d+) entries at 2 corners, \1 pass, 0 fail", lines[-1]), out
+    for corner in (TYP, SLOW):
+        assert row(out, "gestep_nand2_1", "A&!B", corner).endswith("pass")
+        assert row(out, "gestep_tie", "-", corner).endswith("pass")
+    deck = (tmp_path / "work" / SLOW / "gestep_nand2_1" / "A1_B0" / "leakage.sp").read_text()
+    assert ".options reltol=1e-3 abstol=1e-12 vntol=1e-6 gmin=1e-12" in deck
+    assert "vin_a a 0 3\n" in deck and "vin_b b 0 0\n" in deck
+    assert re.findall(r"^(?:op|\.op|alter\w*|reset)\b", deck, re.M) == ["op"]
+
+
+# mutations of one entry
+
+def test_doubled_value_fails(simulated, tmp_path, capsys):
+    libs = copy_libs(tmp_path)
+    edit(libs, set_value("gestep_inv_1", "A", 2 * simulated[TYP, "gestep_inv_1", "A"]))
+    code, out = run(tmp_path, capsys, libs)
+    assert code == 1
+    assert "FAIL" in row(out, "gestep_inv_1", "A")
+    assert row(out, "gestep_inv_1", "!A").endswith("pass")
+    assert out.splitlines()[-1].endswith(" 1 fail")
+
+
+def test_zeroed_value_fails(simulated, tmp_path, capsys):
+    libs = copy_libs(tmp_path)
+    edit(libs, set_value("gestep_nand2_1", "A&B", 0.0))
+    code, out = run(tmp_path, capsys, libs)
+    assert code == 1
+    assert "FAIL" in row(out, "gestep_nand2_1", "A&B")
+
+
+def test_swapped_states_fail(tmp_path, capsys):
+    libs = copy_libs(tmp_path)
+    swap = lambda block: block.replace('"!A&!B"', '"@"').replace('"!A&B"', '"!A&!B"').replace('"@"', '"!A&B"')
+    edit(libs, in_cell("gestep_nand2_1", swap))
+    code, out = run(tmp_path, capsys, libs)
+    assert code == 1
+    assert "FAIL" in row(out, "gestep_nand2_1", "!A&!B")
+    assert "FAIL" in row(out, "gestep_nand2_1", "!A&B")
+    assert row(out, "gestep_nand2_1", "A&B").endswith("pass")
+
+
+def test_missing_state_is_named(tmp_path, capsys):
+    libs = copy_libs(tmp_path)
+    drop = lambda block: re.sub(r'\s*leakage_power \(\) \{\s*when : "A&B";[^}]*\}', "", block)
+    edit(libs, in_cell("gestep_nand2_1", drop))
+    code, out = run(tmp_path, capsys, libs)
+    assert code == 1
+    assert row(out, "gestep_nand2_1", "A&B").endswith("FAIL: no entry for this state")
+
+
+def test_repeated_state_fails(tmp_path, capsys):
+    libs = copy_libs(tmp_path)
+    edit(libs, in_cell("gestep_nand2_1", lambda block: block.replace('"A&B"', '"A&!B"')))
+    code, out = run(tmp_path, capsys, libs)
+    assert code == 1
+    assert re.search(r"^gestep_nand2_1 .* A&!B .*FAIL: line \d+: state A&!B is on line \d+ already$", out, re.M)
+    assert "no entry for this state" in row(out, "gestep_nand2_1", "A&B")
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda block: block.replace("leakage_power () {", 'leakage_power () {\n      when : "A";'), "takes no when"),
+    (lambda block: re.sub(r"\s*leakage_power \(\) \{[^}]*\}", "", block), "no entry for this state"),
+])
+def test_cell_without_inputs_has_one_plain_entry(tmp_path, capsys, change, words):
+    libs = copy_libs(tmp_path)
+    edit(libs, in_cell("gestep_tie", change))
+    code, out = run(tmp_path, capsys, libs)
+    assert code == 1
+    assert words in out and "FAIL" in next(line for line in out.splitlines() if line.startswith("gestep_tie "))
+
+
+def test_unparsed_line_fails(tmp_path, capsys):
+    libs = copy_libs(tmp_path)
+    path = lib_path(libs)
+    lines = path.read_text().splitlines(keepends=True)
+    number = next(i for i, line in enumerate(lines) if '"!A&B"' in line) + 1
+    lines.insert(number, "      value 0.3\n")
+    path.write_text("".join(lines))
+    code, out = run(tmp_path, capsys, libs)
+    assert code == 1
+    assert f"FAIL: {path}:{number + 1}:" in out
+    assert not any(line.endswith("pass") for line in out.splitlines())
+
+
+def test_unknown_pin_in_when_fails(tmp_path, capsys):
+    libs = copy_libs(tmp_path)
+    edit(libs, in_cell("gestep_nand2_1", lambda block: block.replace('"!A&!B"', '"!A&!C"')))
+    code, out = run(tmp_path, capsys, libs)
+    assert code == 1
+    assert "names C, which is not an input" in row(out, "gestep_nand2_1", "!A&!C")
+    assert "no entry for this state" in row(out, "gestep_nand2_1", "!A&!B")
+
+
+def test_value_that_is_not_a_number_fails(tmp_path, capsys):
+    libs = copy_libs(tmp_path)
+    edit(libs, in_cell("gestep_inv_1", lambda block: re.sub(r'("!A";\s*value : )[^;]+;', r"\1low;", block)))
+    code, out = run(tmp_path, capsys, libs)
+    assert code == 1
+    assert "is not a number" in row(out, "gestep_inv_1", "!A")
+
+
+def test_default_of_a_physical_cell_is_checked(tmp_path, capsys):
+    libs = copy_libs(tmp_path)
+    edit(libs, lambda text: text.replace("default_cell_leakage_power : 0;", "default_cell_leakage_power : 5;"))
+    code, out = run(tmp_path, capsys, libs)
+    assert code == 1
+    assert "FAIL" in row(out, "gestep_tap", "(default)")
+
+
+# limits
+
+@pytest.mark.parametrize("factor, passes", [(1.06, False), (0.94, False), (1.04, True), (0.96, True)])
+def test_five_percent_limit(simulated, tmp_path, capsys, factor, passes):
+    reference = simulated[TYP, "gestep_nand2_1", "A&B"]
+    assert reference * 0.05 > 10 * leakcheck.FLOOR_AMPS * CORNERS[TYP].vdd * 1e12
+    libs = copy_libs(tmp_path)
+    edit(libs, set_value("gestep_nand2_1", "A&B", reference * factor))
+    code, out = run(tmp_path, capsys, libs)
+    assert code == (0 if passes else 1), out
+    assert row(out, "gestep_nand2_1", "A&B").endswith("pass") == passes
+
+
+@pytest.mark.parametrize("femtoamps, passes", [(2, False), (-2, False), (0.5, True), (-0.5, True)])
+def test_floor_on_the_tie_cell(simulated, tmp_path, capsys, femtoamps, passes):
+    vdd = CORNERS[TYP].vdd
+    reference = simulated[TYP, "gestep_tie", "-"]
+    assert abs(reference) < 1e-15 * vdd * 1e12
+    libs = copy_libs(tmp_path)
+    edit(libs, set_value("gestep_tie", "-", reference + femtoamps * 1e-15 * vdd * 1e12))
+    code, out = run(tmp_path, capsys, libs)
+    assert code == (0 if passes else 1), out
+    assert row(out, "gestep_tie", "-").endswith("pass") == passes
+
+
+# inputs that are missing or broken
+
+def test_missing_netlist_fails(netlists, tmp_path, capsys):
+    folder = tmp_path / "extracted"
+    shutil.copytree(netlists, folder)
+    (folder / "gestep_inv_1.spice").unlink()
+    code, out = run(tmp_path, capsys, netlists=folder)
+    assert code == 1
+    assert f"no extracted netlist {folder / 'gestep_inv_1.spice'}" in row(out, "gestep_inv_1", "A")
+
+
+def test_ngspice_failure_fails(netlists, tmp_path, capsys):
+    folder = tmp_path / "extracted"
+    shutil.copytree(netlists, folder)
+    (folder / "gestep_inv_1.spice").write_text("* broken\n.subckt gestep_inv_1 A Y VDD VSS\nX0 Y A\n.ends\n")
+    code, out = run(tmp_path, capsys, netlists=folder)
+    assert code == 1
+    assert "ngspice run in" in row(out, "gestep_inv_1", "A")
+
+
+def test_missing_liberty_fails(tmp_path, capsys):
+    libs = copy_libs(tmp_path)
+    lib_path(libs, SLOW).unlink()
+    code, out = run(tmp_path, capsys, libs, corner=None)
+    assert code == 1
+    assert f"FAIL: no Liberty file {lib_path(libs, SLOW)}" in out
+    assert row(out, "gestep_nand2_1", "A&B", TYP).endswith("pass")
+
+
+@pytest.mark.parametrize("text, words", [
+    ("A&!B", None),
+    (" !B & A ", None),
+    ("A|B", "not a product"),
+    ("A&&B", "not a product"),
+    ("A*!B", "not a product"),
+    ("A&!A", "names A twice"),
+    ("A", "leaves out B"),
+    ("A&C", "names C, which is not an input"),
+])
+def test_when_strings(text, words):
+    if words is None:
+        assert leakcheck.parse_when(text, ["A", "B"]) == {"A": 1, "B": 0}
+        return
+    with pytest.raises(GestepError, match=words):
+        leakcheck.parse_when(text, ["A", "B"])
