@@ -1,5 +1,4 @@
 import os
-import re
 import resource
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -7,18 +6,9 @@ from pathlib import Path
 
 from gestep.char import liberty, logic, measure, spice
 from gestep.errors import GestepError
+from gestep.views import lef
 
 GENERATOR = "python -m gestep lib"
-
-
-def area_of(lef_dir, name):
-    path = Path(lef_dir) / f"{name}.lef"
-    if not path.exists():
-        raise GestepError(f"no LEF {path}, which gives the cell's area")
-    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
-    if not match:
-        raise GestepError(f"{path} has no SIZE")
-    return round(float(match.group(1)) * float(match.group(2)), 4)
 
 
 def arc_task(job):
@@ -99,7 +89,7 @@ def characterise(corners, cells, netlists, lef_dir, out, work, jobs):
             entry["arcs"] = arcs
             entry["cin"] = {pin: (sum(r for r, _ in v) / len(v), sum(f for _, f in v) / len(v))
                             for pin, v in cin.items()}
-        areas = {cell.name: area_of(lef_dir, cell.name) for cell in cells}
+        areas = {cell.name: float(width * height) for cell in cells for width, height in [lef.size(lef_dir, cell.name)]}
         text = liberty.write(corner, cells, results, areas, GENERATOR)
         path = Path(out) / corner.name / f"gestep_{corner.name}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -96,7 +96,7 @@ def tie_strip(kind, x0, y0, x1, y1, t=None):
     t = t or template.get()
     out = Shapes()
     out.box("Activ", x0, y0, x1, y1)
-    size, space, enclosure = t.rule("Cnt.a"), t.rule("Cnt.b"), t.rule("Cnt.c")
+    size = t.rule("Cnt.a")
     xs = contact_rows(x0, x1, t)
     ys = contact_rows(y0, y1, t)
     half = size // 2

@@ -190,3 +190,11 @@ def read_cdl(path):
             raise GestepError(f"{path}:{subckt_line}: port {port} of {name} has no PININFO direction")
 
     return Subckt(name, ports, {port: directions[port] for port in ports}, devices, path)
+
+
+def cell_names(cells_dir, wanted=None):
+    """Short names of the cells asked for, or of every gestep_*.cdl in the folder."""
+    names = list(wanted or sorted(path.stem.removeprefix("gestep_") for path in Path(cells_dir).glob("gestep_*.cdl")))
+    if not names:
+        raise GestepError(f"no cells to write: {cells_dir} holds no gestep_*.cdl")
+    return names

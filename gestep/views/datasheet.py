@@ -10,6 +10,8 @@ from gestep import rules
 from gestep.char import libread
 from gestep.char.logic import read_cell, when
 from gestep.errors import GestepError
+from gestep.views.cdl import cell_names
+from gestep.views import lef
 
 PREFIX = "gestep_"
 CORNERS = ("typ_3p30V_25C", "slow_3p00V_125C")
@@ -109,16 +111,6 @@ class Liberty:
                 raise GestepError(f"{self.path}: {name} has a leakage_power group with no value")
             out[state] = float(value)
         return out
-
-
-def lef_size(lef_dir, name):
-    path = Path(lef_dir) / f"{name}.lef"
-    if not path.is_file():
-        raise GestepError(f"no LEF {path}, which gives the cell's size")
-    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
-    if not match:
-        raise GestepError(f"{path} has no SIZE")
-    return Decimal(match.group(1)), Decimal(match.group(2))
 
 
 def summary(path, name):
@@ -259,9 +251,7 @@ def run(args):
         raise GestepError(f"the kit's KLayout layer properties are not found: {properties}")
     liberties = [Liberty(args.libs, corner) for corner in CORNERS]
 
-    names = args.cells or sorted(path.name[len(PREFIX):-len(".cdl")] for path in cells_dir.glob(f"{PREFIX}*.cdl"))
-    if not names:
-        raise GestepError(f"no cells to write: {cells_dir} holds no {PREFIX}*.cdl")
+    names = cell_names(cells_dir, args.cells)
 
     # every page and picture is made before the first file is written
     pages = {}
@@ -271,7 +261,7 @@ def run(args):
         cell = read_cell(cdl)
         if cell.name != name:
             raise GestepError(f"{cdl} defines {cell.name}, expected {name}")
-        width, height = lef_size(args.lef_dir, name)
+        width, height = lef.size(args.lef_dir, name)
         text = page(cell, cdl, width, height, liberties)
         pages[name] = (text, picture(gds_dir / f"{name}.gds", name, properties))
 

@@ -1,5 +1,7 @@
 """LEF abstracts of the cells, read from their GDS and CDL."""
 
+import re
+from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as db
@@ -7,7 +9,7 @@ import klayout.db as db
 from gestep import rules
 from gestep import template as row_template
 from gestep.errors import GestepError
-from gestep.views.cdl import DIRECTIONS, read_cdl
+from gestep.views.cdl import cell_names, DIRECTIONS, read_cdl
 
 PREFIX = "gestep_"
 SITE = "gestep_hv"
@@ -226,9 +228,7 @@ def run(args):
     gds_dir = Path(args.gds_dir)
     out = Path(args.out)
 
-    names = args.cells or sorted(path.name[len(PREFIX):-len(".cdl")] for path in cells_dir.glob(f"{PREFIX}*.cdl"))
-    if not names:
-        raise GestepError(f"no cells to write: {cells_dir} holds no {PREFIX}*.cdl")
+    names = cell_names(cells_dir, args.cells)
 
     # Every abstract is built before the first file is written, so a failing cell leaves lef/ as it was.
     views = {}
@@ -244,3 +244,14 @@ def run(args):
     for path, text in views.items():
         path.write_text(text)
         print(f"wrote {path}")
+
+
+def size(lef_dir, name):
+    """Width and height of a written abstract, as Decimals in um."""
+    path = Path(lef_dir) / f"{name}.lef"
+    if not path.is_file():
+        raise GestepError(f"no LEF {path}, which gives the cell's size")
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
+    if not match:
+        raise GestepError(f"{path} has no SIZE")
+    return Decimal(match.group(1)), Decimal(match.group(2))

@@ -6,6 +6,7 @@ from pathlib import Path
 from gestep.char import libread
 from gestep.char.logic import SUPPLIES, Expression, read_cell
 from gestep.errors import GestepError
+from gestep.views.cdl import cell_names
 
 PREFIX = "gestep_"
 GENERATOR = "python -m gestep verilog"
@@ -152,9 +153,7 @@ def run(args):
     out = Path(args.out)
     library = libread.read(args.lib)
 
-    names = args.cells or sorted(path.name[len(PREFIX):-len(".cdl")] for path in cells_dir.glob(f"{PREFIX}*.cdl"))
-    if not names:
-        raise GestepError(f"no cells to write: {cells_dir} holds no {PREFIX}*.cdl")
+    names = cell_names(cells_dir, args.cells)
 
     # every model is built before the first file is written, so a failing cell leaves verilog/ as it was
     views = {}
