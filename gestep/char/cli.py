@@ -7,6 +7,7 @@ from pathlib import Path
 from gestep.char import liberty, logic, measure, spice
 from gestep.errors import GestepError
 from gestep.views import lef
+from gestep.views.cdl import cell_names
 
 GENERATOR = "python -m gestep lib"
 
@@ -109,9 +110,7 @@ def run(args):
         if unknown:
             raise GestepError(f"unknown corner {sorted(unknown)[0]}")
         corners = [c for c in corners if c.name in args.corner]
-    paths = sorted(Path(args.cells_dir).glob("gestep_*.cdl"))
-    if args.cells:
-        paths = [Path(args.cells_dir) / f"gestep_{short}.cdl" for short in args.cells]
+    paths = [Path(args.cells_dir) / f"gestep_{short}.cdl" for short in cell_names(args.cells_dir, args.cells)]
     cells = [logic.read_cell(p) for p in paths]
     jobs = args.jobs or os.cpu_count() or 1
     written, cpu, wall, count = characterise(corners, cells, args.netlists, args.lef_dir, args.out, args.work, jobs)

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from gestep.errors import GestepError
-from gestep.views.cdl import read_cdl
+from gestep.views.cdl import DIRECTIONS, read_cdl
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 SUPPLIES = ("VDD", "VSS", "VDDL")
@@ -153,8 +153,7 @@ def when(state):
 def read_cell(path):
     path = Path(path)
     subckt = read_cdl(path)
-    letters = {"I": "input", "O": "output", "B": "inout"}
-    cell = Cell(subckt.name, list(subckt.ports), {p: letters[d] for p, d in subckt.directions.items()})
+    cell = Cell(subckt.name, list(subckt.ports), {p: DIRECTIONS[d] for p, d in subckt.directions.items()})
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split(None, 1)
         if not words or words[0].upper() != "*.FUNCTION":

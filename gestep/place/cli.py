@@ -5,10 +5,7 @@ from gestep.errors import GestepError
 from gestep.place import cpsat, writer, z3solve
 from gestep.place import solution
 from gestep.place.cell import CellModel, read_cell
-
-
-def all_cells(cells_dir):
-    return sorted(p.stem.removeprefix("gestep_") for p in Path(cells_dir).glob("gestep_*.cdl"))
+from gestep.views.cdl import cell_names
 
 
 def place(short, cells_dir, out, solver="cpsat", check=False):
@@ -46,7 +43,7 @@ def place(short, cells_dir, out, solver="cpsat", check=False):
 
 
 def run(args):
-    cells = all_cells(args.cells_dir) if args.all else list(args.cells)
+    cells = cell_names(args.cells_dir) if args.all else list(args.cells)
     if not cells:
         raise GestepError("name a cell or give --all")
     rows = []

@@ -4,7 +4,7 @@ from pathlib import Path
 from gestep.errors import GestepError
 from gestep.place import cpsat, solution, z3solve
 from gestep.place.cell import CellModel, read_cell
-from gestep.place.cli import all_cells
+from gestep.views.cdl import cell_names
 
 
 def check_cell(short, cells_dir, layout_dir):
@@ -35,7 +35,7 @@ def compare_cell(short, cells_dir):
 
 
 def run(args):
-    cells = all_cells(args.cells_dir) if args.all else list(args.cells)
+    cells = cell_names(args.cells_dir) if args.all else list(args.cells)
     if not cells:
         raise GestepError("name a cell or give --all")
     failed = 0
