@@ -65,7 +65,7 @@ update: views
 drc:
 	signoff run $(CONFIG) --only drc,abutment
 
-z3:
+z3: install
 	$(PYTHON) -m gestep solve --all --solver z3 --check
 
 lvs:

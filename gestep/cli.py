@@ -1,7 +1,8 @@
 import argparse
 import sys
 
-from gestep.errors import GestepError
+from gestep.char import spice
+from gestep.errors import GestepError, missing_module
 
 
 def cmd_rules(args):
@@ -45,78 +46,124 @@ def cmd_leakcheck(args):
     return leakcheck.run(args)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m gestep")
-    sub = parser.add_subparsers(dest="command", required=True)
+def count(text):
+    """A worker count: a whole number of at least 1."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} workers; give 1 or more")
+    return value
 
-    p = sub.add_parser("rules", help="write the rule table from the kit")
-    p.add_argument("--kit", default="ihp-sg13g2")
-    p.add_argument("--out")
+
+def option(parser, *flags, help, **settings):
+    if settings.get("default") is not None:
+        help += " (default: %(default)s)"
+    parser.add_argument(*flags, help=help, **settings)
+
+
+def cell_arguments(parser, all_cells=False):
+    text = "short cell names such as nand2_1 (gestep_nand2_1 is taken too)"
+    if all_cells:
+        parser.add_argument("cells", nargs="*", help=text)
+        parser.add_argument("--all", action="store_true", help="every gestep_*.cdl in --cells-dir")
+    else:
+        parser.add_argument("cells", nargs="*", help=text + "; none means every cell in --cells-dir")
+    option(parser, "--cells-dir", default="cells", help="folder of the CDL netlists")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python -m gestep",
+                                  description="Generators of the gestep thick-oxide cells for IHP SG13G2.")
+    sub = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    p = sub.add_parser("rules", help="write the rule table from the kit",
+                       description="Write the rule table from the kit's DRC value table and layer map under PDK_ROOT.")
+    option(p, "--kit", default="ihp-sg13g2", help="kit under PDK_ROOT")
+    option(p, "--out", help="table to write (default: the package's gestep/rules/sg13g2.toml)")
     p.set_defaults(func=cmd_rules)
 
-    p = sub.add_parser("place", help="place and route cells into layout scripts")
-    p.add_argument("cells", nargs="*")
-    p.add_argument("--all", action="store_true")
-    p.add_argument("--solver", default="cpsat", choices=["cpsat"])
-    p.add_argument("--cells-dir", default="cells")
-    p.add_argument("--out", default="layout")
+    p = sub.add_parser("place", help="place and route cells into layout scripts",
+                       description="Place and route each cell with CP-SAT and write its KLayout layout script. "
+                                   "With --all, z3 also checks every script and the closure table is printed.")
+    cell_arguments(p, all_cells=True)
+    option(p, "--solver", default="cpsat", choices=["cpsat"], help="solver")
+    option(p, "--out", default="layout", help="folder of the layout scripts; the committed view is layout/")
     p.set_defaults(func=cmd_place)
 
-    p = sub.add_parser("solve", help="solve a cell with z3, or check the CP-SAT solution with z3")
-    p.add_argument("cells", nargs="*")
-    p.add_argument("--all", action="store_true")
-    p.add_argument("--solver", default="z3", choices=["z3"])
-    p.add_argument("--check", action="store_true")
-    p.add_argument("--cells-dir", default="cells")
-    p.add_argument("--layout-dir", default="layout")
+    p = sub.add_parser("solve", help="solve a cell with z3, or check the CP-SAT solution with z3",
+                       description="Without --check, solve each cell with both solvers and compare the objectives. "
+                                   "With --check, hold the layout script's solution to every constraint in z3 and "
+                                   "prove that no layout scores lower.")
+    cell_arguments(p, all_cells=True)
+    option(p, "--solver", default="z3", choices=["z3"], help="solver")
+    p.add_argument("--check", action="store_true", help="check the solution in the layout script")
+    option(p, "--layout-dir", default="layout", help="folder of the layout scripts for --check")
     p.set_defaults(func=cmd_solve)
 
-    p = sub.add_parser("lef", help="write LEF abstracts from the GDS")
-    p.add_argument("cells", nargs="*")
-    p.add_argument("--gds-dir", default="build/gds")
-    p.add_argument("--cells-dir", default="cells")
-    p.add_argument("--out", default="lef")
+    p = sub.add_parser("lef", help="write LEF abstracts from the GDS",
+                       description="Write a LEF abstract for each cell from its GDS, and the site LEF.")
+    cell_arguments(p)
+    option(p, "--gds-dir", default="build/gds", help="folder of the cell GDS")
+    option(p, "--out", default="lef", help="folder of the LEF")
     p.set_defaults(func=cmd_lef)
 
-    p = sub.add_parser("lib", help="characterise the cells into Liberty at the 3.3 V corners")
-    p.add_argument("cells", nargs="*")
-    p.add_argument("--corner", action="append")
-    p.add_argument("--cells-dir", default="cells")
-    p.add_argument("--limits", default="signoff/gestep.limits.toml")
-    p.add_argument("--netlists", default="build/extracted")
-    p.add_argument("--lef-dir", default="lef")
-    p.add_argument("--out", default="build/lib")
-    p.add_argument("--work", default="build/char")
-    p.add_argument("--jobs", type=int)
+    p = sub.add_parser("lib", help="characterise the cells into Liberty at the 3.3 V corners",
+                       description="Simulate the extracted netlists with ngspice and write one Liberty per corner. "
+                                   "PDK_ROOT must hold the kit and ngspice must be on PATH.")
+    cell_arguments(p)
+    p.add_argument("--corner", action="append", help="a corner of --limits, repeatable (default: every corner)")
+    option(p, "--limits", default="signoff/gestep.limits.toml", help="table of the corners")
+    option(p, "--netlists", default="build/extracted", help="folder of the netlists from signoff extract")
+    option(p, "--lef-dir", default="lef", help="folder of the LEF, which gives each cell's area")
+    option(p, "--out", default="build/lib", help="folder of the Liberty, one folder per corner")
+    option(p, "--work", default="build/char", help="folder of the ngspice runs")
+    option(p, "--jobs", type=count, default=spice.workers(), help="ngspice runs at once; the CPUs this process may use")
     p.set_defaults(func=cmd_lib)
 
-    p = sub.add_parser("verilog", help="write Verilog models from the CDL and the typical Liberty")
-    p.add_argument("cells", nargs="*")
-    p.add_argument("--lib", default="lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib")
-    p.add_argument("--cells-dir", default="cells")
-    p.add_argument("--out", default="verilog")
+    p = sub.add_parser("verilog", help="write Verilog models from the CDL and the typical Liberty",
+                       description="Write a functional Verilog model with a specify block for each cell.")
+    cell_arguments(p)
+    option(p, "--lib", default="lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib", help="Liberty of the delays")
+    option(p, "--out", default="verilog", help="folder of the models")
     p.set_defaults(func=cmd_verilog)
 
-    p = sub.add_parser("datasheet", help="write a datasheet page and a layout picture for every cell")
-    p.add_argument("cells", nargs="*")
-    p.add_argument("--libs", default="lib")
-    p.add_argument("--gds-dir", default="build/gds")
-    p.add_argument("--cells-dir", default="cells")
-    p.add_argument("--lef-dir", default="lef")
-    p.add_argument("--out", default="doc/datasheets")
+    p = sub.add_parser("datasheet", help="write a datasheet page and a layout picture for every cell",
+                       description="Write one Markdown page and one PNG of the layout for each cell.")
+    cell_arguments(p)
+    option(p, "--libs", default="lib", help="folder of the Liberty, one folder per corner")
+    option(p, "--gds-dir", default="build/gds", help="folder of the cell GDS")
+    option(p, "--lef-dir", default="lef", help="folder of the LEF")
+    option(p, "--out", default="doc/datasheets", help="folder of the pages")
     p.set_defaults(func=cmd_datasheet)
 
-    p = sub.add_parser("leakcheck", help="check every Liberty leakage entry against its own ngspice operating point")
-    p.add_argument("--libs", default="lib")
-    p.add_argument("--cells-dir", default="cells")
-    p.add_argument("--netlists", default="build/extracted")
-    p.add_argument("--limits", default="signoff/gestep.limits.toml")
-    p.add_argument("--work", default="build/leakcheck")
+    p = sub.add_parser("leakcheck", help="check every Liberty leakage entry against its own ngspice operating point",
+                       description="Run one .op for every leakage entry of the Liberty and compare, within 5 % "
+                                   "or 1 fA. PDK_ROOT must hold the kit and ngspice must be on PATH.")
+    option(p, "--libs", default="lib", help="folder of the Liberty, one folder per corner")
+    option(p, "--cells-dir", default="cells", help="folder of the CDL netlists")
+    option(p, "--netlists", default="build/extracted", help="folder of the netlists from signoff extract")
+    option(p, "--limits", default="signoff/gestep.limits.toml", help="table of the corners")
+    option(p, "--work", default="build/leakcheck", help="folder of the ngspice runs")
+    option(p, "--jobs", type=count, default=spice.workers(), help="ngspice runs at once; the CPUs this process may use")
     p.set_defaults(func=cmd_leakcheck)
+    return top
 
-    args = parser.parse_args(argv)
+
+def main(argv=None):
+    top = parser()
+    args = top.parse_args(argv)
+    if getattr(args, "all", False) and args.cells:
+        top.error(f"{args.command}: name cells or give --all, not both")
     try:
         return args.func(args) or 0
     except GestepError as error:
         print(f"error: {error}", file=sys.stderr)
+        return 1
+    except ModuleNotFoundError as error:
+        line = missing_module(error)
+        if line is None:
+            raise
+        print(f"error: {line}", file=sys.stderr)
         return 1

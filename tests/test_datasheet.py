@@ -105,7 +105,7 @@ def test_missing_gds_fails(tmp_path, capsys):
     code, out = write(tmp_path, gds=gds, cells=["inv_1", "nand2_1"])
     assert code == 1
     assert "GDS of gestep_nand2_1 not found" in capsys.readouterr().err
-    assert not out.exists()
+    assert sorted(path.name for path in out.iterdir()) == ["gestep_inv_1.md", "gestep_inv_1.png"]
 
 
 def test_gds_without_the_cell_fails(tmp_path, capsys):

@@ -140,7 +140,7 @@ def test_cdl_reads_every_cell_of_the_library():
 @pytest.mark.parametrize("case, message", [
     ("gestep_no_ends", "gestep_no_ends.cdl:2: .SUBCKT gestep_no_ends has no .ENDS"),
     ("gestep_bad_param", "gestep_bad_param.cdl:5: device MP has an unparsable parameter 'w=1.4.8u'"),
-    ("gestep_short_device", "gestep_short_device.cdl:4: device MN needs 4 nets and a model"),
+    ("gestep_short_device", "gestep_short_device.cdl:4: device MN has 3 nets before its model sg13_hv_nmos"),
     ("gestep_stray_pininfo", "gestep_stray_pininfo.cdl:4: PININFO names B, which is not a port"),
     ("gestep_no_direction", "gestep_no_direction.cdl:2: port Y of gestep_no_direction has no PININFO direction"),
     ("gestep_bad_direction", "gestep_bad_direction.cdl:3: garbled PININFO entry 'A:X'"),
@@ -411,14 +411,16 @@ def test_garbled_cdl(tmp_path, capsys, case, message):
     write_gds(tmp_path / "gds" / f"gestep_{case}.gds", f"gestep_{case}", INVERTER_SHAPES, INVERTER_LABELS)
     assert run_lef(tmp_path, [case]) == 1
     assert message in capsys.readouterr().err
-    assert not (tmp_path / "lef").exists()
+    assert not (tmp_path / "lef" / f"gestep_{case}.lef").exists()
 
 
-def test_one_failing_cell_writes_nothing(tmp_path):
+def test_one_failing_cell_leaves_the_others_written(tmp_path, capsys):
     inverter(tmp_path)
     output = tmp_path / "lef"
     output.mkdir()
     (output / "gestep_inv_1.lef").write_text("old\n")
     assert run_lef(tmp_path, ["inv_1", "tap"]) == 1
-    assert [path.name for path in output.iterdir()] == ["gestep_inv_1.lef"]
-    assert (output / "gestep_inv_1.lef").read_text() == "old\n"
+    assert sorted(path.name for path in output.iterdir()) == ["gestep_inv_1.lef", "gestep_site.lef"]
+    assert (output / "gestep_inv_1.lef").read_text().startswith("# Generated")
+    errors = capsys.readouterr().err.splitlines()
+    assert errors[0].startswith("error: gestep_tap: ") and errors[-1] == "error: 1 of 2 cells failed: tap"

@@ -105,7 +105,8 @@ def test_cell_with_arcs_missing_from_liberty_fails(tmp_path, capsys):
     code, out = write(tmp_path, without_cell(tmp_path, "gestep_inv_1"))
     assert code == 1
     assert "gestep_inv_1 has timing arcs but is not in the Liberty" in capsys.readouterr().err
-    assert not out.exists()
+    assert not (out / "gestep_inv_1.v").exists()
+    assert (out / "gestep_nand2_1.v").read_text() == (ROOT / "verilog" / "gestep_nand2_1.v").read_text()
 
 
 def test_cell_without_arcs_missing_from_liberty_passes(tmp_path):

@@ -1,13 +1,13 @@
-import os
 import resource
 import time
-from concurrent.futures import ProcessPoolExecutor
+from collections import Counter
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from gestep.char import liberty, logic, measure, spice
 from gestep.errors import GestepError
 from gestep.views import lef
-from gestep.views.cdl import cell_names
+from gestep.views.cdl import cell_names, each_cell, failures
 
 GENERATOR = "python -m gestep lib"
 
@@ -44,14 +44,12 @@ def mean(rows):
     return sum(values) / len(values)
 
 
-def characterise(corners, cells, netlists, lef_dir, out, work, jobs):
+def characterise(corners, cells, areas, netlists, out, work, jobs):
     started = time.time()
     jobs_arc, jobs_leak = [], []
     for corner in corners:
         for cell in cells:
             netlist = Path(netlists) / f"{cell.name}.spice"
-            if not netlist.exists():
-                raise GestepError(f"no extracted netlist {netlist}; run signoff extract first")
             if not cell.outputs:
                 continue
             for pin, output, sense, sides in cell.arcs():
@@ -66,6 +64,19 @@ def characterise(corners, cells, netlists, lef_dir, out, work, jobs):
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         arc_futures = [(key, pool.submit(arc_task, job)) for key, job in jobs_arc]
         leak_futures = [(key, states, pool.submit(leakage_task, job)) for key, states, job in jobs_leak]
+
+        # one line for each cell and corner as its last run ends
+        owner = {future: key[:2] for key, future in arc_futures}
+        owner.update({future: key for key, _, future in leak_futures})
+        left = Counter(owner.values())
+        for future in as_completed(owner):
+            if future.exception() is not None:
+                continue
+            key = owner[future]
+            left[key] -= 1
+            if not left[key]:
+                print(f"{key[0]} {key[1]}: done", flush=True)
+
         arc_results = [(key, future.result()) for key, future in arc_futures]
         leak_results = [(key, states, future.result()) for key, states, future in leak_futures]
 
@@ -90,7 +101,6 @@ def characterise(corners, cells, netlists, lef_dir, out, work, jobs):
             entry["arcs"] = arcs
             entry["cin"] = {pin: (sum(r for r, _ in v) / len(v), sum(f for _, f in v) / len(v))
                             for pin, v in cin.items()}
-        areas = {cell.name: float(width * height) for cell in cells for width, height in [lef.size(lef_dir, cell.name)]}
         text = liberty.write(corner, cells, results, areas, GENERATOR)
         path = Path(out) / corner.name / f"gestep_{corner.name}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -104,17 +114,35 @@ def characterise(corners, cells, netlists, lef_dir, out, work, jobs):
 
 
 def run(args):
+    spice.ready()
     corners = spice.corners(args.limits)
     if args.corner:
         unknown = set(args.corner) - {c.name for c in corners}
         if unknown:
-            raise GestepError(f"unknown corner {sorted(unknown)[0]}")
+            raise GestepError(f"unknown corner {sorted(unknown)[0]}; {args.limits} holds "
+                              f"{', '.join(c.name for c in corners)}")
         corners = [c for c in corners if c.name in args.corner]
-    paths = [Path(args.cells_dir) / f"gestep_{short}.cdl" for short in cell_names(args.cells_dir, args.cells)]
-    cells = [logic.read_cell(p) for p in paths]
-    jobs = args.jobs or os.cpu_count() or 1
-    written, cpu, wall, count = characterise(corners, cells, args.netlists, args.lef_dir, args.out, args.work, jobs)
-    for path in written:
-        print(f"wrote {path}")
-    print(f"characterised {len(cells)} cells at {len(corners)} corners in {count} ngspice runs: "
-          f"{cpu / 60:.2f} CPU-minutes, {wall:.1f} s wall on {jobs} workers")
+    names = cell_names(args.cells_dir, args.cells)
+
+    def read(short):
+        path = Path(args.cells_dir) / f"gestep_{short}.cdl"
+        cell = logic.read_cell(path)
+        if cell.name != f"gestep_{short}":
+            raise GestepError(f"{path} defines {cell.name}, expected gestep_{short}")
+        netlist = Path(args.netlists) / f"{cell.name}.spice"
+        if not netlist.exists():
+            raise GestepError(f"no extracted netlist {netlist}; run signoff extract first")
+        width, height = lef.size(args.lef_dir, cell.name)
+        return cell, float(width * height)
+
+    good, failed = each_cell(names, read)
+    cells = [cell for cell, _ in good.values()]
+    areas = {cell.name: area for cell, area in good.values()}
+    if cells:
+        written, cpu, wall, count = characterise(corners, cells, areas, args.netlists, args.out, args.work, args.jobs)
+        for path in written:
+            print(f"wrote {path}")
+        print(f"characterised {len(cells)} cells at {len(corners)} corners in {count} ngspice runs: "
+              f"{cpu / 60:.2f} CPU-minutes, {wall:.1f} s wall on {args.jobs} workers")
+    if failed:
+        raise failures(failed, names)

@@ -1,7 +1,6 @@
 """Leakage check: every leakage entry of the Liberty against an ngspice operating point of its own."""
 
 import math
-import os
 import re
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -243,12 +242,17 @@ def power(values, corner, vddl_used):
 
 
 def check(limits, libs, cells_dir, netlists, work, jobs=None):
+    # causes that void every entry get one line, not a row each
+    if not Path(libs).is_dir():
+        raise GestepError(f"no Liberty folder {libs}")
+    spice.ready()
+
     entries = []
     for corner in spice.corners(limits):
         entries += library_entries(corner, libs, cells_dir, netlists, work)
 
     runs = [entry for entry in entries if entry.job is not None]
-    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+    with ProcessPoolExecutor(max_workers=jobs or spice.workers()) as pool:
         futures = [(entry, pool.submit(simulate, entry.job)) for entry in runs]
         for entry, future in futures:
             try:
@@ -273,7 +277,7 @@ def verdict(entry):
 
 
 def run(args):
-    entries = check(args.limits, args.libs, args.cells_dir, args.netlists, args.work)
+    entries = check(args.limits, args.libs, args.cells_dir, args.netlists, args.work, args.jobs)
     print(f"{'cell':<20} {'corner':<16} {'when':<10} {'Liberty pW':>12} {'ngspice pW':>12}  verdict")
     for entry in entries:
         print(f"{entry.cell:<20} {entry.corner.name:<16} {entry.when:<10} {number(entry.liberty):>12} "

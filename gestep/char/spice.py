@@ -2,11 +2,13 @@
 
 import os
 import re
+import shutil
 import subprocess
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from gestep import rules
 from gestep.errors import GestepError
 
 LIMITS = Path("signoff/gestep.limits.toml")
@@ -50,10 +52,25 @@ def corners(path=LIMITS):
 
 
 def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / MODELS).exists():
-        raise GestepError(f"the kit's hv models are not under PDK_ROOT={root!r}")
-    return Path(root)
+    root = rules.kit_root().parent
+    if not (root / MODELS).exists():
+        raise GestepError(f"the kit's hv models are not under PDK_ROOT={root}: no {MODELS}")
+    return root
+
+
+def workers():
+    """The CPUs this process may run on, which a container or taskset can make fewer than the machine's."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def ready():
+    """Stops a run that could not simulate anything, before it makes a deck."""
+    pdk_root()
+    if shutil.which("ngspice") is None:
+        raise GestepError("ngspice is not on PATH")
 
 
 def header(title, corner, netlist):

@@ -3,7 +3,11 @@
 try:
     import klayout.db as db
 except ImportError:
-    import pya as db
+    # inside KLayout itself
+    try:
+        import pya as db
+    except ImportError:
+        raise ModuleNotFoundError("No module named 'klayout'", name="klayout") from None
 
 from gestep import rules, template
 from gestep.pcells import draw

@@ -29,6 +29,7 @@ def place(short, cells_dir, out, solver="cpsat", check=False):
     row["wire_um"] = model.terms["wire"].value(values) * model.t.grid / 1000
     text = writer.script(model, result, solver, short)
     path = writer.write(Path(out) / f"{cell.name}.py", text)
+    print(f"wrote {path}", flush=True)
     if check:
         # z3 judges what was written, not what CP-SAT returned
         try:
@@ -43,9 +44,9 @@ def place(short, cells_dir, out, solver="cpsat", check=False):
 
 
 def run(args):
-    cells = cell_names(args.cells_dir) if args.all else list(args.cells)
-    if not cells:
+    if not args.all and not args.cells:
         raise GestepError("name a cell or give --all")
+    cells = cell_names(args.cells_dir, None if args.all else args.cells)
     rows = []
     for short in cells:
         if args.all:

@@ -1,12 +1,14 @@
 """Reader for the hand-written CDL netlists of the cells."""
 
 import re
+import sys
 from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
 from gestep.errors import GestepError
 
+PREFIX = "gestep_"
 DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
 
 SCALES = {
@@ -28,6 +30,7 @@ class Device:
     type: str
     nets: tuple
     params: dict = field(default_factory=dict)
+    line: int = 0
 
     @property
     def drain(self):
@@ -115,8 +118,13 @@ def read_device(path, number, line):
     fields = line.split()
     if fields[0][0] not in "Mm":
         raise GestepError(f"{path}:{number}: element {fields[0]} is not a MOSFET; cell netlists hold M devices only")
-    if len(fields) < 6:
-        raise GestepError(f"{path}:{number}: device {fields[0]} needs 4 nets and a model, got {len(fields) - 1} fields")
+    # the model is the last field before the first parameter
+    positional = next((index for index, entry in enumerate(fields) if "=" in entry), len(fields))
+    if positional != 6:
+        nets = max(positional - 2, 0)
+        model = f" before its model {fields[positional - 1]}" if positional > 1 else ""
+        raise GestepError(f"{path}:{number}: device {fields[0]} has {nets} nets{model}; "
+                          f"an M device expects 4 nets (d g s b) and a model")
     params = {}
     for entry in fields[6:]:
         key, equals, text = entry.partition("=")
@@ -126,7 +134,7 @@ def read_device(path, number, line):
         if key.lower() in params:
             raise GestepError(f"{path}:{number}: device {fields[0]} gives {key} twice")
         params[key.lower()] = value
-    return Device(fields[0], fields[5], tuple(fields[1:5]), params)
+    return Device(fields[0], fields[5], tuple(fields[1:5]), params, number)
 
 
 def read_cdl(path):
@@ -189,12 +197,47 @@ def read_cdl(path):
         if port not in directions:
             raise GestepError(f"{path}:{subckt_line}: port {port} of {name} has no PININFO direction")
 
+    # a gate on a net that nothing drives floats, and LVS would match it all the same
+    driven = set(ports) | {net for device in devices for net in (device.drain, device.source)}
+    for device in devices:
+        if device.gate not in driven:
+            raise GestepError(f"{path}:{device.line}: device {device.name} has its gate on {device.gate}, "
+                              f"which is no port and no drain or source of any device, so it floats")
+
     return Subckt(name, ports, {port: directions[port] for port in ports}, devices, path)
 
 
 def cell_names(cells_dir, wanted=None):
     """Short names of the cells asked for, or of every gestep_*.cdl in the folder."""
-    names = list(wanted or sorted(path.stem.removeprefix("gestep_") for path in Path(cells_dir).glob("gestep_*.cdl")))
-    if not names:
-        raise GestepError(f"no cells to write: {cells_dir} holds no gestep_*.cdl")
+    known = sorted(path.stem.removeprefix(PREFIX) for path in Path(cells_dir).glob(f"{PREFIX}*.cdl"))
+    if not wanted:
+        if not known:
+            raise GestepError(f"no cells: {cells_dir} holds no {PREFIX}*.cdl")
+        return known
+
+    # the full name is taken too, so place gestep_nand2_1 means nand2_1
+    names = [name.removeprefix(PREFIX) for name in wanted]
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        listing = ", ".join(known) if known else "no cells"
+        raise GestepError(f"unknown cell {unknown[0]}: no {Path(cells_dir) / f'{PREFIX}{unknown[0]}.cdl'}; "
+                          f"cells take short names, and {cells_dir} holds {listing}")
     return names
+
+
+def each_cell(names, work):
+    """work(short) for every cell; a cell that fails is reported and the others go on."""
+    results = {}
+    failed = []
+    for short in names:
+        try:
+            results[short] = work(short)
+        except GestepError as error:
+            print(f"error: {PREFIX}{short}: {error}", file=sys.stderr)
+            failed.append(short)
+    return results, failed
+
+
+def failures(failed, names):
+    """The closing error of a run in which some cells failed."""
+    return GestepError(f"{len(failed)} of {len(names)} cells failed: {', '.join(failed)}")

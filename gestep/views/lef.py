@@ -9,9 +9,8 @@ import klayout.db as db
 from gestep import rules
 from gestep import template as row_template
 from gestep.errors import GestepError
-from gestep.views.cdl import cell_names, DIRECTIONS, read_cdl
+from gestep.views.cdl import DIRECTIONS, PREFIX, cell_names, each_cell, failures, read_cdl
 
-PREFIX = "gestep_"
 SITE = "gestep_hv"
 DBU = 0.001
 
@@ -230,20 +229,24 @@ def run(args):
 
     names = cell_names(cells_dir, args.cells)
 
-    # Every abstract is built before the first file is written, so a failing cell leaves lef/ as it was.
-    views = {}
-    for short in names:
+    def build(short):
         name = PREFIX + short
         subckt = read_cdl(cells_dir / f"{name}.cdl")
         if subckt.name != name:
             raise GestepError(f"{subckt.path} defines {subckt.name}, expected {name}")
-        views[out / f"{name}.lef"] = abstract(name, subckt, gds_dir / f"{name}.gds", table, row)
-    views[out / f"{PREFIX}site.lef"] = site(row)
+        return abstract(name, subckt, gds_dir / f"{name}.gds", table, row)
 
-    out.mkdir(parents=True, exist_ok=True)
-    for path, text in views.items():
+    views, failed = each_cell(names, build)
+    views = {f"{PREFIX}{short}": text for short, text in views.items()}
+    if views:
+        views[f"{PREFIX}site"] = site(row)
+        out.mkdir(parents=True, exist_ok=True)
+    for name, text in views.items():
+        path = out / f"{name}.lef"
         path.write_text(text)
         print(f"wrote {path}")
+    if failed:
+        raise failures(failed, names)
 
 
 def size(lef_dir, name):

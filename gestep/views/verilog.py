@@ -6,9 +6,8 @@ from pathlib import Path
 from gestep.char import libread
 from gestep.char.logic import SUPPLIES, Expression, read_cell
 from gestep.errors import GestepError
-from gestep.views.cdl import cell_names
+from gestep.views.cdl import PREFIX, cell_names, each_cell, failures
 
-PREFIX = "gestep_"
 GENERATOR = "python -m gestep verilog"
 
 # binding strength in Verilog, which orders the operators as the CDL reader does
@@ -155,16 +154,19 @@ def run(args):
 
     names = cell_names(cells_dir, args.cells)
 
-    # every model is built before the first file is written, so a failing cell leaves verilog/ as it was
-    views = {}
-    for short in names:
+    def build(short):
         name = PREFIX + short
         cell = read_cell(cells_dir / f"{name}.cdl")
         if cell.name != name:
             raise GestepError(f"{cells_dir / f'{name}.cdl'} defines {cell.name}, expected {name}")
-        views[out / f"{name}.v"] = model(cell, paths(cell, library), Path(args.lib).name)
+        return model(cell, paths(cell, library), Path(args.lib).name)
 
-    out.mkdir(parents=True, exist_ok=True)
-    for path, text in views.items():
+    views, failed = each_cell(names, build)
+    if views:
+        out.mkdir(parents=True, exist_ok=True)
+    for short, text in views.items():
+        path = out / f"{PREFIX}{short}.v"
         path.write_text(text)
         print(f"wrote {path}")
+    if failed:
+        raise failures(failed, names)

@@ -1,0 +1,7 @@
+* a device line with a garbled width, among good cells
+.SUBCKT gestep_garbled A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+*.FUNCTION Y = !A
+MN Y A VSS VSS sg13_hv_nmos w=0.7x4u l=0.45u ng=1 m=1
+MP Y A VDD VDD sg13_hv_pmos w=1.48u l=0.45u ng=1 m=1
+.ENDS

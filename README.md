@@ -79,6 +79,39 @@ sign-off compares the committed layout scripts and LEF with the rebuilt ones.
 
 CI runs `.ci/run`.
 
+## Commands
+
+The package runs as `build/venv/bin/python -m gestep COMMAND`, from the
+repository's root. Cells are named by their short name (`nand2_1`), and the full
+name (`gestep_nand2_1`) is taken too. A command that names no cell works on every
+`cells/gestep_*.cdl`. When one cell fails, the others are still written, each
+failure is printed as an `error:` line, and the command exits 1. `--help` after
+any command lists its options and defaults.
+
+| command | example |
+|---|---|
+| `rules` | `python -m gestep rules` rewrites `gestep/rules/sg13g2.toml` from the kit under `PDK_ROOT` |
+| `place` | `python -m gestep place nand2_1` writes `layout/gestep_nand2_1.py`; `place --all --out build/layout` also runs the z3 check and prints the closure table |
+| `solve` | `python -m gestep solve nand2_1 --check` holds the committed layout script to the model in z3 |
+| `lef` | `python -m gestep lef inv_1 --out build/lef` writes the abstract from `build/gds/gestep_inv_1.gds` |
+| `lib` | `python -m gestep lib --corner typ_3p30V_25C` characterises the netlists in `build/extracted` into `build/lib` |
+| `verilog` | `python -m gestep verilog --out build/verilog` writes the models with delays from the typical Liberty |
+| `datasheet` | `python -m gestep datasheet inv_1 --out build/datasheets` writes one page and a layout picture |
+| `leakcheck` | `python -m gestep leakcheck` runs one `.op` for every leakage entry of `lib/` |
+
+`lib` and `leakcheck` start as many ngspice runs at once as this process has
+CPUs (`--jobs` sets the count). A layout script runs by itself too:
+
+```
+build/venv/bin/python layout/gestep_inv_1.py build/gds/gestep_inv_1.gds
+```
+
+The PCells register in KLayout as the library `gestep`:
+
+```
+klayout -zz -r gestep/pcells/load.py -rd lib=gestep
+```
+
 ## Repository
 
 | path | holds |
