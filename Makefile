@@ -4,7 +4,8 @@ export PDK_ROOT ?= /opt/pdk
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/gestep.toml
-CELLS := $(patsubst cells/gestep_%.cdl,%,$(wildcard cells/gestep_*.cdl))
+# the drawn cells; a CDL with no layout script yet is a schematic in design and is not built
+CELLS := $(patsubst layout/gestep_%.py,%,$(wildcard layout/gestep_*.py))
 SCRIPTS := $(CELLS:%=build/layout/gestep_%.py)
 GDS := $(CELLS:%=build/gds/gestep_%.gds)
 SOURCES := $(wildcard gestep/*.py gestep/*/*.py) gestep/rules/sg13g2.toml
@@ -25,7 +26,7 @@ rules: install
 
 # the layout scripts are rebuilt into build/ and compared with the committed ones by signoff
 place: install
-	$(PYTHON) -m gestep place --all --solver cpsat --out build/layout
+	$(PYTHON) -m gestep place $(CELLS) --check --solver cpsat --out build/layout
 
 cells: install
 	@test -n "$(wildcard build/layout/gestep_*.py)" || { echo "no layout scripts in build/layout; run make place"; exit 1; }
@@ -36,18 +37,18 @@ cells: install
 	done
 
 lef: install
-	$(PYTHON) -m gestep lef --gds-dir build/gds --out build/lef
+	$(PYTHON) -m gestep lef $(CELLS) --gds-dir build/gds --out build/lef
 
 # Liberty from scratch: extraction, then every arc and leakage state at both corners
 lib: install
 	signoff extract $(CONFIG)
-	$(PYTHON) -m gestep lib --out build/lib
+	$(PYTHON) -m gestep lib $(CELLS) --out build/lib
 
 verilog: install
-	$(PYTHON) -m gestep verilog --lib build/lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib --out build/verilog
+	$(PYTHON) -m gestep verilog $(CELLS) --lib build/lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib --out build/verilog
 
 datasheet: install
-	$(PYTHON) -m gestep datasheet --libs build/lib --out build/datasheets
+	$(PYTHON) -m gestep datasheet $(CELLS) --libs build/lib --out build/datasheets
 
 leakcheck: install
 	$(PYTHON) -m gestep leakcheck --libs lib
@@ -66,7 +67,7 @@ drc:
 	signoff run $(CONFIG) --only drc,abutment
 
 z3: install
-	$(PYTHON) -m gestep solve --all --solver z3 --check
+	$(PYTHON) -m gestep solve $(CELLS) --solver z3 --check
 
 lvs:
 	signoff run $(CONFIG) --only lvs

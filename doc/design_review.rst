@@ -99,8 +99,14 @@ pending list ``signoff/pending``.
      - The pull-down leakage of the output node must win at every corner.
        Benches run ``.op`` and a transient of milliseconds at ff 125 C and
        ss -40 C, and locked rows hold X below 0.3 V with VDDL off.
-     - Not built yet. The locked rows (``*_vddl_off``) are on the pending
-       list until the shifters are built.
+     - For ``gestep_ls_wilson_1`` on its schematic: ``benches/ls_wilson_off.sp``
+       (``.op`` from both output states, gmin 1e-20) under the locked row
+       ``wilson_vddl_off`` and our row ``wilson_vddl_off_all`` at tt, ss, ff,
+       sf and fs and -40, 25 and 125 C, and the 10 s transients
+       ``benches/ls_wilson_powerdown.sp`` and ``benches/ls_wilson_powerup.sp``.
+       The pull-up of MOUT is the mirror's copy of MNB's leakage plus the
+       keeper's, so it tracks the nMOS that it opposes. The other shifters
+       and every layout item stay on the pending list.
    * - 10
      - Dropping Cnt.f on one contact column of ``gestep_inv_1`` shortened the
        Activ run without saving a site. The legal layout stayed optimal, so
@@ -130,17 +136,20 @@ pending list ``signoff/pending``.
      - medium
      - The keeper is sized to lose at the lowest VDDL claimed, at every
        corner.
-     - Not built yet. The lowest-VDDL bench at both corners comes with the
-       shifter.
+     - ``benches/ls_wilson_minvddl.sp`` under the locked row
+       ``wilson_min_vddl`` at every corner, including sf and ss at 3.6 V and
+       -40 C. The keeper is 0.30/4.00 um and MNA 2.96/0.45 um, and the
+       schematic flips down to 0.79 V at ss, 3.6 V, -40 C.
 
 Cases from a second review of the plan
 --------------------------------------
 
 A second review found five cases by reading the plan and the specification.
-All five concern the level shifters, which are not built yet, so nothing was
-simulated. Each case held for the plan as written. Its rule is in the shifter
-requirements (Level shifters), and it has a row on the pending list until the
-shifter exists.
+All five concern the level shifters, and nothing was simulated for the review
+itself. Each case held for the plan as written. Its rule is in the shifter
+requirements (Level shifters). The rows below name the benches that now cover
+``gestep_ls_wilson_1`` on its schematic. What is still open has its row on the
+pending list.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +167,10 @@ shifter exists.
      - high
      - Take X so that the keeper holds X = 0, and bench all three shifters
        from X = 1 with VDDL falling and through VDD ramps.
-     - Not built yet (``plan:case:wilson_keeper_vddl_off``).
+     - For ``gestep_ls_wilson_1``: X is the inverse of the mirror output MOUT,
+       and the keeper holds MOUT high, so X = 0. Our rows ``wilson_powerdown``
+       and ``wilson_powerup`` on the schematic. The other two shifters are
+       still listed (``plan:case:wilson_keeper_vddl_off``).
    * - R2
      - The lowest-VDDL rows run only where the keeper is weakened (ss, 3.0 V,
        125 C), never at sf, -40 C and full VDD, where it is strongest and the
@@ -166,14 +178,17 @@ shifter exists.
      - high
      - Run the lowest-VDDL benches at sf and ss, -40 C, highest VDD, and size
        there.
-     - Not built yet (``plan:case:min_vddl_corners``).
+     - The corners ``sf_3p60V_m40C`` and ``ss_3p60V_m40C`` of
+       ``signoff/gestep.toml``, at which every locked lowest-VDDL row holds.
+       The worst schematic value of ``gestep_ls_wilson_1`` is at ss there.
    * - R3
      - The VDDL-off leakage balance is checked only where n and p move
        together. At sf the ratio moves about eightfold against the pull-down.
      - high
      - Run the VDDL-off ``.op`` at five processes and three temperatures
        with gmin below the device leakage, and size at the worst.
-     - Not built yet (``plan:case:vddl_off_skew``).
+     - For ``gestep_ls_wilson_1``: our row ``wilson_vddl_off_all``. The other
+       two shifters are still listed (``plan:case:vddl_off_skew``).
    * - R4
      - Two shifters side by side bound a VDD well between the first one's
        island and the second one's, which no tap reaches, so its PMOS bodies

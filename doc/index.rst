@@ -14,3 +14,5 @@ the placer and the findings that shaped the design.
    design_review
    characterisation
    reports/placer
+   reports/sizing
+   reports/shifters

@@ -1,9 +1,11 @@
 Level shifters
 ==============
 
-None of the three shifters is drawn yet. This page holds the requirements that
-the drawn cells and their benches must meet, so that each one is built against
-them. Every item here has a row on the pending list until its cell exists.
+This page holds the requirements that the shifters and their testbenches
+must meet, and the design of ``gestep_ls_wilson_1``, which exists as a
+schematic (``cells/gestep_ls_wilson_1.cdl``) with its testbenches. None of
+the three shifters is drawn yet, and every item that needs a layout has a row
+on the pending list.
 
 All three shifters take A from the 1.2 V domain (VDDL) and drive X in the
 3.3 V domain (VDD), with X = A. Their ports are A, X, VDDL, VDD and VSS.
@@ -76,3 +78,131 @@ dead time is measured between those crossings, not at 50 % of the gate
 swings, on both edges, at the slowest and fastest input slews and the smallest
 and largest loads. A 50 % measure can report 10 ps while both transistors
 conduct for about 100 ps.
+
+The Wilson shifter
+------------------
+
+``gestep_ls_wilson_1`` has thirteen hv devices. The inner nets keep their
+names in the schematic, so testbenches can probe them as ``v(xdut.MOUT)``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - W/L (um)
+     - job
+   * - MNIN, MPIN
+     - 0.74/0.45, 0.74/0.45
+     - input inverter on VDDL, A to AN; MPIN sits in the VDDL well island
+   * - MNB
+     - 1.48/0.45
+     - pulls FBN low when A is low and starts the mirror
+   * - MPD, MFB
+     - 0.30/0.60, 0.74/0.45
+     - diode and feedback device in series from VDD to FBN
+   * - MPM
+     - 0.74/0.60
+     - mirror output, charges MOUT
+   * - MNA
+     - 2.96/0.45
+     - pulls MOUT low when A is high
+   * - MPK
+     - 0.30/4.00
+     - keeper, holds MOUT at VDD while X is low
+   * - MNO, MPO
+     - 0.74/0.60, 1.48/0.60
+     - output inverter, MOUT to X
+   * - MNR, MPR
+     - 0.30/1.00, 0.30/1.00
+     - feedback inverter, X to XR, which gates MFB
+
+When A rises, MNA pulls MOUT down against the keeper and X rises, which turns
+the keeper off. When A falls, AN rises and MNB draws current through MFB and
+the diode MPD. MPM copies it at about 2.5 times and charges MOUT, and X falls.
+XR then rises and turns MFB off, so the mirror current stops, and the keeper
+takes MOUT the rest of the way to VDD. MFB was first gated from MOUT itself,
+but it then cut the mirror off with MOUT near 1.4 V, below the output
+inverter's trip point, and the fall took 6 ns at tt. Gated from XR, the
+mirror runs until X has fallen.
+
+With VDDL and A at 0 V both pull-downs are off. If MOUT were low, the mirror
+would copy MNB's leakage into MOUT and the keeper would leak into it too, so
+the pull-up of MOUT is the nMOS leakage of MNB, amplified, and it tracks the
+MNA leakage that it opposes at the skewed corners. MOUT therefore rises,
+X = 0 and the keeper holds that state. Once VDDL has fallen, leakage alone
+restores X = 0. That takes about 0.5 ms at ss and 125 C, 50 ms at tt and
+25 C and up to 1 s at -40 C (``restored_s`` of ``ls_wilson_powerdown``), so
+X stays high for that long after the core supply drops. The isolation cells
+of the next release are meant to cover this.
+
+The device lengths trade leakage for speed. The pull-downs MNA and MNB keep
+the minimum 0.45 um, because their drive from VDDL sets the lowest VDDL. The
+devices on VDD that only leak in one state (MPD, MPM, the output and feedback
+inverters) are longer, which keeps the static current at ff, 3.6 V and 125 C
+below the 1000 pA limit.
+
+Results on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+These values come from ``signoff run signoff/gestep.toml --only spec``
+(``build/signoff/gestep/spec/values.csv``) on the schematic. The VDDL-off,
+power-down and power-up figures are the highest X over -40, 25 and 125 C at
+each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - static current (pA)
+     - lowest VDDL (V)
+     - X, VDDL off (V)
+     - X after power-down (V)
+     - X after power-up (V)
+   * - typ_3p30V_25C
+     - 0.83
+     - 0.684
+     - 1.8e-7
+     - 1.8e-7
+     - 1.8e-7
+   * - slow_3p00V_125C
+     - 63
+     - 0.668
+     - 9.6e-8
+     - 9.6e-8
+     - 9.6e-8
+   * - ff_3p60V_125C
+     - 894
+     - 0.550
+     - 4.3e-7
+     - 4.3e-7
+     - 4.3e-7
+   * - sf_3p60V_m40C
+     - 0.78
+     - 0.760
+     - 3.0e-7
+     - 3.0e-7
+     - 3.0e-7
+   * - ss_3p60V_m40C
+     - 0.030
+     - 0.786
+     - 9.5e-8
+     - 9.5e-8
+     - 9.5e-8
+   * - fs_3p30V_25C
+     - 1.26
+     - 0.645
+     - 1.2e-7
+     - 1.2e-7
+     - 1.2e-7
+   * - limit
+     - 1000
+     - 0.9
+     - 0.3
+     - 0.3
+     - 0.3
+
+The stretch goal of 0.6 V for the lowest VDDL is missed at every corner but
+ff. At -40 C the hv input devices barely conduct below 0.8 V, so a lower
+figure needs another input stage. The edges, the energy and the comparison
+with the kit's ``sg13g2_LevelUp`` are in the shifter report, and the stage
+estimates in the sizing report.

@@ -46,6 +46,11 @@ def cmd_leakcheck(args):
     return leakcheck.run(args)
 
 
+def cmd_sizing(args):
+    from gestep.char import sizing
+    return sizing.run(args)
+
+
 def count(text):
     """A worker count: a whole number of at least 1."""
     try:
@@ -86,9 +91,12 @@ def parser():
 
     p = sub.add_parser("place", help="place and route cells into layout scripts",
                        description="Place and route each cell with CP-SAT and write its KLayout layout script. "
-                                   "With --all, z3 also checks every script and the closure table is printed.")
+                                   "With --all or --check, z3 also checks every script and the closure table "
+                                   "is printed.")
     cell_arguments(p, all_cells=True)
     option(p, "--solver", default="cpsat", choices=["cpsat"], help="solver")
+    p.add_argument("--check", action="store_true",
+                   help="check every written script with z3 and print the closure table, as --all does")
     option(p, "--out", default="layout", help="folder of the layout scripts; the committed view is layout/")
     p.set_defaults(func=cmd_place)
 
@@ -148,12 +156,27 @@ def parser():
     option(p, "--work", default="build/leakcheck", help="folder of the ngspice runs")
     option(p, "--jobs", type=count, default=spice.workers(), help="ngspice runs at once; the CPUs this process may use")
     p.set_defaults(func=cmd_leakcheck)
+
+    p = sub.add_parser("sizing", help="estimate each stage's delay from the schematic and set it beside ngspice",
+                       description="Estimate TP = Ctotal * (swing / 2) / I for every stage of the cell's *.STAGE "
+                                   "lines from ngspice .op runs of the schematic, run one transient for the real "
+                                   "delays, and write the report. PDK_ROOT must hold the kit and ngspice must be "
+                                   "on PATH.")
+    p.add_argument("cell", help="short cell name such as ls_wilson_1 (gestep_ls_wilson_1 is taken too)")
+    p.add_argument("--corner", action="append", help="a corner of --limits, repeatable (default: every corner)")
+    option(p, "--cells-dir", default="cells", help="folder of the CDL netlists")
+    option(p, "--limits", default="signoff/gestep.limits.toml", help="table of the corners")
+    option(p, "--out", default="doc/reports/sizing.rst", help="report to write")
+    option(p, "--work", default="build/sizing", help="folder of the ngspice runs")
+    option(p, "--jobs", type=count, default=spice.workers(), help="ngspice runs at once; the CPUs this process may use")
+    p.set_defaults(func=cmd_sizing)
     return top
 
 
 def main(argv=None):
     top = parser()
     args = top.parse_args(argv)
+    args.argv = list(sys.argv[1:] if argv is None else argv)
     if getattr(args, "all", False) and args.cells:
         top.error(f"{args.command}: name cells or give --all, not both")
     try:

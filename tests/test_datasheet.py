@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 PAGES = sorted((ROOT / "doc" / "datasheets").glob("gestep_*.md"))
 GDS = ROOT / "build" / "gds"
 LOGIC = ("inv_1", "nand2_1", "tie")
+# cells with a layout; a schematic still in design has no page
+DRAWN = sorted(path.stem.removeprefix("gestep_") for path in (ROOT / "layout").glob("gestep_*.py"))
 
 
 def write(tmp_path, libs=ROOT / "lib", gds=GDS, lef=ROOT / "lef", cells=()):
@@ -46,7 +48,7 @@ def edit(libs, corner, old, new):
 
 @pytest.fixture(scope="module")
 def rebuilt(tmp_path_factory):
-    code, out = write(tmp_path_factory.mktemp("rebuilt"))
+    code, out = write(tmp_path_factory.mktemp("rebuilt"), cells=DRAWN)
     assert code == 0
     return out
 

@@ -21,7 +21,7 @@ CORNERS = {corner.name: corner for corner in spice.corners(LIMITS)}
 @pytest.fixture(scope="module")
 def netlists():
     folder = ROOT / "build" / "extracted"
-    wanted = [folder / f"{path.stem}.spice" for path in (ROOT / "cells").glob("gestep_*.cdl")]
+    wanted = [folder / f"{path.stem}.spice" for path in (ROOT / "layout").glob("gestep_*.py")]
     if all(path.exists() for path in wanted):
         return folder
     if shutil.which("signoff") is None:

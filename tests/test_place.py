@@ -30,7 +30,7 @@ def solution(script):
 
 
 def test_all_cells_close(tmp_path):
-    result = place("--all", "--out", str(tmp_path))
+    result = place(*CELLS, "--check", "--out", str(tmp_path))
     assert result.returncode == 0, result.stdout + result.stderr
     assert "closed 5 of 5" in result.stdout
     for short in CELLS:
@@ -42,7 +42,7 @@ def test_all_cells_close(tmp_path):
 
 
 def test_committed_scripts_match(tmp_path):
-    assert place("--all", "--out", str(tmp_path)).returncode == 0
+    assert place(*CELLS, "--check", "--out", str(tmp_path)).returncode == 0
     for short in CELLS:
         name = f"gestep_{short}.py"
         assert (tmp_path / name).read_text() == (ROOT / "layout" / name).read_text(), name

@@ -58,7 +58,7 @@ def iverilog():
 
 
 def test_committed_models_are_rebuilt_exactly(tmp_path):
-    code, out = write(tmp_path)
+    code, out = write(tmp_path, cells=[model.stem.removeprefix("gestep_") for model in MODELS])
     assert code == 0
     assert MODELS
     assert sorted(p.name for p in out.iterdir()) == [p.name for p in MODELS]

@@ -49,7 +49,7 @@ def run(args):
     cells = cell_names(args.cells_dir, None if args.all else args.cells)
     rows = []
     for short in cells:
-        if args.all:
+        if args.all or args.check:
             try:
                 rows.append(place(short, args.cells_dir, args.out, args.solver, check=True))
             except Exception as error:

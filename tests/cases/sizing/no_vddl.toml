@@ -1,0 +1,6 @@
+# one corner that gives no VDDL
+[[corner]]
+name = "typ_3p30V_25C"
+process = "tt"
+vdd = 3.3
+temp = 25

@@ -22,8 +22,13 @@ These cells exist now:
 | `gestep_tap` | ties NWell to VDD and the substrate to VSS |
 | `gestep_fill_1` | one site of filler |
 
-The rest of the library (the level shifters, the flip-flop and the other logic
-cells) is planned, and each missing cell has a row on the pending
+The Wilson level shifter `gestep_ls_wilson_1` (X = A, A from the 1.2 V domain)
+exists as a schematic, `cells/gestep_ls_wilson_1.cdl`, with its testbenches in
+`benches/`. It has no layout yet, so `make` does not build it. The make targets
+build the cells that have a layout script in `layout/`.
+
+The rest of the library (the other level shifters, the flip-flop and the other
+logic cells) is planned, and each missing cell has a row on the pending
 list `signoff/pending`.
 
 ## Requirements
@@ -98,6 +103,7 @@ any command lists its options and defaults.
 | `verilog` | `python -m gestep verilog --out build/verilog` writes the models with delays from the typical Liberty |
 | `datasheet` | `python -m gestep datasheet inv_1 --out build/datasheets` writes one page and a layout picture |
 | `leakcheck` | `python -m gestep leakcheck` runs one `.op` for every leakage entry of `lib/` |
+| `sizing` | `python -m gestep sizing ls_wilson_1` estimates every stage's delay from the schematic, sets it beside ngspice and writes `doc/reports/sizing.rst` |
 
 `lib` and `leakcheck` start as many ngspice runs at once as this process has
 CPUs (`--jobs` sets the count). A layout script runs by itself too:
