@@ -1,7 +1,7 @@
 * gestep_ls_wilson_1 from X = 1, VDDL and A fall to 0 V in 1 us at 10 us
 * A is driven from VDDL, so it falls with it. Only leakage restores X = 0 once VDDL is off, which
 * takes about 1 s at -40 C, so the run lasts 10 s and also reports when X fell below 0.3 V.
-.options method=gear gmin=1e-18 abstol=1e-16
+.options method=gear gmin=1e-18 abstol=1e-16 reltol=1e-4
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vvddl vddl 0 pwl(0 {vddl} 10u {vddl} 11u 0)

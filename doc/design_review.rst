@@ -138,8 +138,8 @@ pending list ``signoff/pending``.
        corner.
      - ``benches/ls_wilson_minvddl.sp`` under the locked row
        ``wilson_min_vddl`` at every corner, including sf and ss at 3.6 V and
-       -40 C. The keeper is 0.30/4.00 um and MNA 2.96/0.45 um, and the
-       schematic flips down to 0.79 V at ss, 3.6 V, -40 C.
+       -40 C. The keeper is 0.30/6.00 um and MNA 2.96/0.60 um, and the
+       schematic flips down to 0.82 V at ss, 3.6 V, -40 C.
 
 Cases from a second review of the plan
 --------------------------------------
@@ -339,3 +339,81 @@ what was done:
      - low
      - The block is a later issue, and it needs the kit's filler generation.
      - ``plan:block:density``.
+
+Fresh review of the Wilson schematic
+------------------------------------
+
+One reviewer who had seen only the shifter requirements, the locked limits
+and the change read the first schematic of ``gestep_ls_wilson_1`` and its
+testbenches and ran simulations of their own. The table holds their eight
+findings with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - With VDDL and A at 0 V, MNA (2.96/0.45 um) leaked enough to win over
+       the mirror's copy of MNB's leakage in 8 of 120 mismatch samples at ff
+       (3.0 and 3.3 V, 25 and 125 C), and X stayed high with about 1 uA of
+       through-current.
+     - high
+     - MNA is 0.60 um long and the keeper 6.00 um, so MNA leaks less and
+       still wins at the lowest VDDL. The lowest VDDL rose from 0.79 to
+       0.82 V at ss, 3.6 V, -40 C.
+     - Our row ``wilson_vddl_off_mismatch`` (40 samples at ff, 25 and
+       125 C, 3.0 and 3.3 V); all 160 end low.
+   * - W2
+     - The VDDL-off rows never ran at VDD = 3.0 V, where the leakage balance
+       is narrowest.
+     - medium
+     - The rows ``wilson_vddl_off_all``, ``wilson_powerdown`` and
+       ``wilson_powerup`` run at 3.0, 3.3 and 3.6 V at every corner.
+     - Those rows.
+   * - W3
+     - The static current at ff, 3.6 V, 125 C has 11 % margin, and 14 of 30
+       mismatch samples exceed 1000 pA.
+     - medium
+     - Not fixed. The subthreshold mirror's copy of MNB's leakage spreads
+       widely, and cutting it costs the VDDL-off margin of W1.
+     - ``plan:case:wilson_static_mismatch``; the locked row holds the
+       nominal 893 pA.
+   * - W4
+     - After VDDL drops, X stays high for up to 1.25 s at -40 C, while the
+       document said 1 s.
+     - low
+     - The document gives the measured figure. Isolation cells must hold X
+       meanwhile.
+     - ``plan:case:wilson_restore_time``.
+   * - W5
+     - At its reported lowest VDDL the output crosses VDD/2 four times
+       (rises, dips, rises), and the lowest-VDDL testbench accepts that.
+     - low
+     - Not fixed. The band is about 5 mV wide, far from the 0.9 V limit.
+     - None yet.
+   * - W6
+     - ``gestep sizing`` reads corners from the locked limits only, so it
+       cannot run at our own corners, and it flags only stages outside a
+       factor of 3.
+     - low
+     - Not fixed.
+     - ``plan:report:sizing``.
+   * - W7
+     - The fault ``dropped_poly_to_contact`` is parked on the pending list,
+       because the undrawn cell puts the DRC check in error.
+     - low
+     - Not fixed. The cell must stay in the configuration for its rows to
+       judge the schematic. The placer test stands in until the cell is
+       drawn.
+     - ``gestep:faults:dropped_poly_to_contact``.
+   * - W8
+     - The kit comparison left out the load of pin A (about 12 fF of hv
+       gate, from a hand estimate).
+     - low
+     - The shifter report gives the estimate.
+     - ``doc/reports/shifters.rst``.

@@ -104,10 +104,10 @@ names in the schematic, so testbenches can probe them as ``v(xdut.MOUT)``.
      - 0.74/0.60
      - mirror output, charges MOUT
    * - MNA
-     - 2.96/0.45
+     - 2.96/0.60
      - pulls MOUT low when A is high
    * - MPK
-     - 0.30/4.00
+     - 0.30/6.00
      - keeper, holds MOUT at VDD while X is low
    * - MNO, MPO
      - 0.74/0.60, 1.48/0.60
@@ -125,29 +125,43 @@ but it then cut the mirror off with MOUT near 1.4 V, below the output
 inverter's trip point, and the fall took 6 ns at tt. Gated from XR, the
 mirror runs until X has fallen.
 
-With VDDL and A at 0 V both pull-downs are off. If MOUT were low, the mirror
-would copy MNB's leakage into MOUT and the keeper would leak into it too, so
-the pull-up of MOUT is the nMOS leakage of MNB, amplified, and it tracks the
-MNA leakage that it opposes at the skewed corners. MOUT therefore rises,
-X = 0 and the keeper holds that state. Once VDDL has fallen, leakage alone
-restores X = 0. That takes about 0.5 ms at ss and 125 C, 50 ms at tt and
-25 C and up to 1 s at -40 C (``restored_s`` of ``ls_wilson_powerdown``), so
-X stays high for that long after the core supply drops. The isolation cells
-of the next release are meant to cover this.
+With VDDL and A at 0 V both pull-downs are off, and only leakage decides the
+state. If MOUT were low, the mirror would copy MNB's leakage into it, and the
+keeper would leak into it too, against the leakage of MNA. The copy tracks the
+nMOS leakage that it opposes, so the balance holds at the skewed corners. MNA
+is 0.60 um long because at 0.45 um it leaked enough to win in some mismatch
+samples: ``signoff sim signoff/gestep.toml ls_wilson_off --schematic --corner
+ff_3p60V_125C --samples 40``, with ``--at vdd`` and ``--at temp`` set to each
+point, found X held high in 3 of 40 samples at 3.0 V and 125 C, 4 of 40 at
+3.0 V and 25 C and 1 of 40 at 3.3 V and 125 C. At 0.60 um every one of the 160
+samples of our row ``wilson_vddl_off_mismatch`` ends low, and the longer keeper
+makes up for MNA's lost drive. MOUT therefore rises, X = 0 and the keeper holds
+that state.
 
-The device lengths trade leakage for speed. The pull-downs MNA and MNB keep
-the minimum 0.45 um, because their drive from VDDL sets the lowest VDDL. The
-devices on VDD that only leak in one state (MPD, MPM, the output and feedback
-inverters) are longer, which keeps the static current at ff, 3.6 V and 125 C
-below the 1000 pA limit.
+Once VDDL has fallen, leakage alone restores X = 0. That takes about 0.5 ms
+at ss and 125 C, 50 ms at tt and 25 C and up to 1.25 s at -40 C
+(``restored_s`` of ``ls_wilson_powerdown``), so X stays high for that long
+after the core supply drops. The isolation cells of the next release are meant
+to cover this, and the case is on the pending list until then.
+
+The device lengths trade leakage for speed. MNB keeps the minimum 0.45 um,
+because its drive from VDDL sets the falling edge, and MNA gives up some drive
+for leakage as above. The devices on VDD that only leak in one state (MPD,
+MPM, the output and feedback inverters) are longer, which keeps the nominal
+static current at ff, 3.6 V and 125 C at 893 pA, below the 1000 pA limit. With
+mismatch that figure spreads from 624 to 1304 pA (30 samples of ``signoff sim
+signoff/gestep.toml ls_wilson_static --schematic --corner ff_3p60V_125C
+--samples 30``, median 972 pA), and 14 samples exceed the limit, because the
+subthreshold mirror copies MNB's leakage with a large spread. The locked row
+judges the nominal value only, and the case is on the pending list.
 
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 These values come from ``signoff run signoff/gestep.toml --only spec``
 (``build/signoff/gestep/spec/values.csv``) on the schematic. The VDDL-off,
-power-down and power-up figures are the highest X over -40, 25 and 125 C at
-each corner.
+power-down and power-up figures are the highest X over -40, 25 and 125 C and
+VDD of 3.0, 3.3 and 3.6 V at each process.
 
 .. list-table::
    :header-rows: 1
@@ -159,11 +173,11 @@ each corner.
      - X after power-down (V)
      - X after power-up (V)
    * - typ_3p30V_25C
-     - 0.83
-     - 0.684
-     - 1.8e-7
-     - 1.8e-7
-     - 1.8e-7
+     - 0.73
+     - 0.716
+     - 1.9e-7
+     - 1.9e-7
+     - 1.9e-7
    * - slow_3p00V_125C
      - 63
      - 0.668
@@ -171,26 +185,26 @@ each corner.
      - 9.6e-8
      - 9.6e-8
    * - ff_3p60V_125C
-     - 894
-     - 0.550
+     - 893
+     - 0.594
      - 4.3e-7
      - 4.3e-7
      - 4.3e-7
    * - sf_3p60V_m40C
      - 0.78
-     - 0.760
+     - 0.795
      - 3.0e-7
      - 3.0e-7
      - 3.0e-7
    * - ss_3p60V_m40C
      - 0.030
-     - 0.786
-     - 9.5e-8
-     - 9.5e-8
-     - 9.5e-8
+     - 0.821
+     - 9.6e-8
+     - 9.6e-8
+     - 9.6e-8
    * - fs_3p30V_25C
      - 1.26
-     - 0.645
+     - 0.684
      - 1.2e-7
      - 1.2e-7
      - 1.2e-7
@@ -201,8 +215,14 @@ each corner.
      - 0.3
      - 0.3
 
-The stretch goal of 0.6 V for the lowest VDDL is missed at every corner but
-ff. At -40 C the hv input devices barely conduct below 0.8 V, so a lower
-figure needs another input stage. The edges, the energy and the comparison
-with the kit's ``sg13g2_LevelUp`` are in the shifter report, and the stage
-estimates in the sizing report.
+Our row ``wilson_vddl_off_mismatch`` also holds X low in DC over 40 mismatch
+samples at ff, 25 and 125 C and 3.0 and 3.3 V. During a VDD ramp of 1 us with
+VDDL off, X follows VDD for a moment and peaks at 1.48 V at ss, -40 C and
+3.6 V (``x_fast_peak_v`` of ``ls_wilson_powerup``) before it settles low, so a
+load that acts on X during power-up must see VDD settled first.
+
+The stretch goal of 0.6 V for the lowest VDDL is met only at ff. At -40 C the
+hv input devices barely conduct below 0.8 V, so a lower figure needs another
+input stage. The edges, the energy and the comparison with the kit's
+``sg13g2_LevelUp`` are in the shifter report, and the stage estimates in the
+sizing report.

@@ -64,7 +64,7 @@ def probe(net):
 
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
-    """The figures of each bench at the corner's own temperature, from one signoff run."""
+    """The figures of each bench at the corner's own temperature and VDD, from one signoff run."""
     if shutil.which("signoff") is None:
         pytest.fail("the signoff command is not on PATH")
     out = tmp_path_factory.mktemp("signoff")
@@ -73,7 +73,7 @@ def figures(tmp_path_factory):
     assert done.returncode == 0, done.stdout + done.stderr
 
     found = {}
-    form = re.compile(rf"^(\S+) {TYP}(?: temp={CORNER.temp:g})?: (.*)$")
+    form = re.compile(rf"^(\S+) {TYP}(?: temp={CORNER.temp:g})?(?: vdd={CORNER.vdd:g})?: (.*)$")
     for line in done.stdout.splitlines():
         match = form.match(line)
         if match:

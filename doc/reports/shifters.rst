@@ -22,37 +22,37 @@ Results
    * - figure
      - ``gestep_ls_wilson_1``, VDDL 1.2 V
      - ``sg13g2_LevelUp``, VDDL 1.2 V
-     - ``gestep_ls_wilson_1``, VDDL 0.684 V
+     - ``gestep_ls_wilson_1``, VDDL 0.716 V
      - ``sg13g2_LevelUp``, VDDL 0.888 V
    * - rise delay into 5 fF (ps)
-     - 291 [A]
+     - 419 [A]
      - 531 [E]
-     - 11280 [G]
+     - 26711 [G]
      - 41012 [H]
    * - fall delay into 5 fF (ps)
-     - 1596 [A]
+     - 1655 [A]
      - 615 [E]
-     - 9758 [G]
+     - 7236 [G]
      - 86665 [H]
    * - rise transition (ps)
-     - 151 [A]
+     - 185 [A]
      - 98 [E]
-     - 3114 [G]
+     - 5689 [G]
      - 197 [H]
    * - fall transition (ps)
-     - 329 [A]
+     - 386 [A]
      - 110 [E]
-     - 703 [G]
+     - 657 [G]
      - 174 [H]
    * - energy per toggle (fJ)
-     - 509 [A]
+     - 578 [A]
      - 768 [E]
-     - 2377 [G]
+     - 4287 [G]
      - 15687 [H]
    * - VDD current, A = 0 (pA)
-     - 0.80 [B]
+     - 0.50 [B]
      - 1.19 [E]
-     - 0.80 [D]
+     - 0.50 [D]
      - 1.19 [F]
    * - VDD current, A = 1 (pA)
      - 0.69 [B]
@@ -67,10 +67,10 @@ Results
    * - VDDL current, A = 1 (pA)
      - 0.043 [B]
      - 154 [E]
-     - 0.038 [D]
+     - 0.039 [D]
      - 113 [F]
    * - lowest VDDL (V)
-     - 0.684 [C]
+     - 0.716 [C]
      - 0.888 [E]
      -
      -
@@ -86,23 +86,23 @@ was run from the project root with ``PDK_ROOT=/opt/pdk``.
    * - A
      - ``signoff sim signoff/gestep.toml ls_wilson_edges --schematic --corner typ_3p30V_25C --out build/levelup/signoff_ls_wilson_edges``
    * - B
-     - ``signoff sim signoff/gestep.toml ls_wilson_static --schematic --corner typ_3p30V_25C``
+     - ``signoff sim signoff/gestep.toml ls_wilson_static --schematic --corner typ_3p30V_25C --out build/levelup/signoff_ls_wilson_static``
    * - C
-     - ``signoff sim signoff/gestep.toml ls_wilson_minvddl --schematic --corner typ_3p30V_25C``
+     - ``signoff sim signoff/gestep.toml ls_wilson_minvddl --schematic --corner typ_3p30V_25C --out build/levelup/signoff_ls_wilson_minvddl``
    * - D
-     - ``signoff sim signoff/gestep.toml ls_wilson_static --schematic --corner typ_3p30V_25C --at vddl=0.684375 --out build/levelup/signoff_ls_wilson_static_low``
+     - ``signoff sim signoff/gestep.toml ls_wilson_static --schematic --corner typ_3p30V_25C --at vddl=0.715625 --out build/levelup/signoff_ls_wilson_static_low``
    * - E
      - ``build/venv/bin/python benches/levelup_compare.py``
    * - F
      - ``build/venv/bin/python benches/levelup_compare.py --vddl 0.8875 benches/ls_wilson_static.sp``
    * - G
-     - ``signoff sim signoff/gestep.toml ls_wilson_edges --schematic --corner typ_3p30V_25C --at vddl=0.684375 --out build/levelup/signoff_ls_wilson_edges_low``
+     - ``signoff sim signoff/gestep.toml ls_wilson_edges --schematic --corner typ_3p30V_25C --at vddl=0.715625 --out build/levelup/signoff_ls_wilson_edges_low``
    * - H
      - ``build/venv/bin/python benches/levelup_compare.py --vddl 0.8875 benches/ls_wilson_edges.sp``
 
 The lowest VDDL comes from a bisection that stops within 10 mV, well below
-the 0.20 V between the two cells. The runs at the lowest VDDL used
-the exact values of the search (0.684375 V and 0.8875 V).
+the 0.17 V between the two cells. The runs at the lowest VDDL used
+the exact values of the search (0.715625 V and 0.8875 V).
 
 How the kit cell is run
 -----------------------
@@ -140,12 +140,21 @@ Edges at the lowest VDDL
 
 The edge testbench holds each level of A for 100 ns, as the lowest-VDDL
 testbench does, and looks for each edge of X only after the edge of A that it
-follows. At its lowest VDDL our cell (run G) takes 11.3 ns to rise and 9.8 ns
-to fall. Its rise is slow because MNA barely beats the keeper there, and X
-first crosses VDD/2, dips below it once and then settles high, which the
-3.1 ns rise transition includes. The kit cell at its own lowest VDDL (run H)
+follows. At its lowest VDDL our cell (run G) takes 26.7 ns to rise and 7.2 ns
+to fall. Its rise is slow because MNA barely beats the keeper there, and the
+5.7 ns rise transition shows it. The kit cell at its own lowest VDDL (run H)
 takes 41 ns to rise and 87 ns to fall, and its cross-coupled pair fights the
 pull-downs for that long, so it draws 15.7 pJ per toggle.
+
+Input load
+----------
+
+Pin A of our cell drives MNA (2.96/0.60 um) as well as the input inverter,
+which is 2.4 um2 of hv gate. At about 4.8 fF/um2 of oxide that is about 12 fF
+by hand, not counting overlaps, so the VDDL-domain driver supplies about
+14 fC and 17 fJ for each rise to 1.2 V. The energy in the table leaves that
+charge out. The kit cell's input is a thin-oxide inverter with a smaller gate
+load.
 
 What was not run
 ----------------

@@ -69,23 +69,23 @@ These figures come from ``python -m gestep sizing ls_wilson_1``, which ran its d
    * - A rise
      - MOUT fall
      - 5.58
-     - 2.56
+     - 2.62
      - 0.00
-     - 8.14
-     - 166
-     - 81
-     - 109
-     - 0.74
+     - 8.21
+     - 103
+     - 131
+     - 187
+     - 0.70
    * - A rise
      - X rise
-     - 7.06
+     - 9.30
      - 1.53
      - 5.00
-     - 13.59
+     - 15.83
      - 208
-     - 108
-     - 167
-     - 0.65
+     - 125
+     - 215
+     - 0.58
    * - A rise
      - A to X
      - 
@@ -93,9 +93,9 @@ These figures come from ``python -m gestep sizing ls_wilson_1``, which ran its d
      - 
      - 
      - 
-     - 189
-     - 276
-     - 0.68
+     - 257
+     - 403
+     - 0.64
    * - A fall
      - AN rise
      - 2.18
@@ -119,23 +119,23 @@ These figures come from ``python -m gestep sizing ls_wilson_1``, which ran its d
    * - A fall
      - MOUT rise
      - 5.58
-     - 2.47
+     - 2.53
      - 0.00
-     - 8.05
-     - 6.18
-     - 2150
-     - 882
-     - 2.44
+     - 8.11
+     - 4.09
+     - 3268
+     - 907
+     - 3.60
    * - A fall
      - X fall
-     - 8.37
+     - 11.26
      - 1.26
      - 5.00
-     - 14.63
+     - 17.52
      - 289
-     - 83
-     - 222
-     - 0.38
+     - 100
+     - 257
+     - 0.39
    * - A fall
      - A to X
      - 
@@ -143,9 +143,9 @@ These figures come from ``python -m gestep sizing ls_wilson_1``, which ran its d
      - 
      - 
      - 
-     - 2445
-     - 1590
-     - 1.54
+     - 3579
+     - 1649
+     - 2.17
 
 ``slow_3p00V_125C`` (ss, VDDL 1.08 V, VDD 3 V, 125 C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -166,23 +166,23 @@ These figures come from ``python -m gestep sizing ls_wilson_1``, which ran its d
    * - A rise
      - MOUT fall
      - 5.28
-     - 2.55
+     - 2.58
      - 0.00
-     - 7.83
-     - 65.5
-     - 179
-     - 228
-     - 0.79
+     - 7.85
+     - 43.5
+     - 271
+     - 381
+     - 0.71
    * - A rise
      - X rise
-     - 6.75
+     - 8.90
      - 1.55
      - 5.00
-     - 13.30
+     - 15.45
      - 121
-     - 165
-     - 286
-     - 0.58
+     - 192
+     - 370
+     - 0.52
    * - A rise
      - A to X
      - 
@@ -190,9 +190,9 @@ These figures come from ``python -m gestep sizing ls_wilson_1``, which ran its d
      - 
      - 
      - 
-     - 344
-     - 514
-     - 0.67
+     - 462
+     - 752
+     - 0.62
    * - A fall
      - AN rise
      - 1.89
@@ -216,23 +216,23 @@ These figures come from ``python -m gestep sizing ls_wilson_1``, which ran its d
    * - A fall
      - MOUT rise
      - 5.28
-     - 2.48
+     - 2.50
      - 0.00
-     - 7.76
-     - 3.12
-     - 3727
-     - 1402
-     - 2.66
+     - 7.78
+     - 2.07
+     - 5628
+     - 1436
+     - 3.92
    * - A fall
      - X fall
-     - 7.95
+     - 10.69
      - 1.32
      - 5.00
-     - 14.27
+     - 17.02
      - 168
-     - 127
-     - 403
-     - 0.32
+     - 151
+     - 456
+     - 0.33
    * - A fall
      - A to X
      - 
@@ -240,9 +240,9 @@ These figures come from ``python -m gestep sizing ls_wilson_1``, which ran its d
      - 
      - 
      - 
-     - 4196
-     - 2673
-     - 1.57
+     - 6122
+     - 2759
+     - 2.22
 
 Stages outside a factor of 3
 ----------------------------
@@ -250,24 +250,28 @@ Stages outside a factor of 3
 * FBN fall after A fall at ``typ_3p30V_25C``: the estimate is 0.11 of the ngspice delay. The .op has
   every driving net at its final level, so it misses a driver that is still moving when FBN crosses
   50 %.
+* MOUT rise after A fall at ``typ_3p30V_25C``: the estimate is 3.60 times the ngspice delay, so the
+  current at half swing is well below its mean over the edge.
 * FBN fall after A fall at ``slow_3p00V_125C``: the estimate is 0.13 of the ngspice delay. The .op
   has every driving net at its final level, so it misses a driver that is still moving when FBN
   crosses 50 %.
-* X fall after A fall at ``slow_3p00V_125C``: the estimate is 0.32 of the ngspice delay. The .op has
+* MOUT rise after A fall at ``slow_3p00V_125C``: the estimate is 3.92 times the ngspice delay, so
+  the current at half swing is well below its mean over the edge.
+* X fall after A fall at ``slow_3p00V_125C``: the estimate is 0.33 of the ngspice delay. The .op has
   every driving net at its final level, so it misses a driver that is still moving when X crosses 50
   %.
 
 A stage by hand
 ---------------
 
-We take X rise after A rise at ``typ_3p30V_25C``. MPK (sg13_hv_pmos, 0.3 um by 4 um, 1.2 um2) has an
-oxide of 6.95 nm in the model at tt, so Cox = 3.9 eps0 / tox = 4.97 fF/um2 and Cox W L = 5.97 fF,
-where the model gives 4.55 fF with both overlaps at half swing. MNR (sg13_hv_nmos, 0.3 um by 1 um,
+We take X rise after A rise at ``typ_3p30V_25C``. MPK (sg13_hv_pmos, 0.3 um by 6 um, 1.8 um2) has an
+oxide of 6.95 nm in the model at tt, so Cox = 3.9 eps0 / tox = 4.97 fF/um2 and Cox W L = 8.95 fF,
+where the model gives 6.79 fF with both overlaps at half swing. MNR (sg13_hv_nmos, 0.3 um by 1 um,
 0.3 um2) has an oxide of 7.43 nm in the model at tt, so Cox = 3.9 eps0 / tox = 4.65 fF/um2 and Cox W
 L = 1.4 fF, where the model gives 1.32 fF with both overlaps at half swing. MPR (sg13_hv_pmos, 0.3
 um by 1 um, 0.3 um2) has an oxide of 6.95 nm in the model at tt, so Cox = 3.9 eps0 / tox = 4.97
 fF/um2 and Cox W L = 1.49 fF, where the model gives 1.19 fF with both overlaps at half swing. The
 drains and sources of MNO and MPO add 1.53 fF of junction, overlap and channel charge from the
-model, and the load is 5.00 fF. By hand, Ctotal is therefore 15.39 fF against 13.59 fF from the
-model. The .op with X held at 1.65 V gives I = 208 uA, so TP = 15.39 fF x 1.65 V / 208 uA = 122 ps.
-The table gives 108 ps, and ngspice 167 ps for the same rise of X.
+model, and the load is 5.00 fF. By hand, Ctotal is therefore 18.37 fF against 15.83 fF from the
+model. The .op with X held at 1.65 V gives I = 208 uA, so TP = 18.37 fF x 1.65 V / 208 uA = 145 ps.
+The table gives 125 ps, and ngspice 215 ps for the same rise of X.
