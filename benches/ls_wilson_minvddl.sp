@@ -1,6 +1,7 @@
 * gestep_ls_wilson_1 lowest VDDL at which X follows A both ways
 * A rises at 10 ns and falls 100 ns later. X must be above 90 % of VDD 100 ns after the rise and
-* below 10 % of VDD 100 ns after the fall. The search halves the interval from 0.2 V to the
+* below 10 % of VDD 100 ns after the fall, and cross VDD/2 exactly once in each half, so an output
+* that rises, dips and rises again counts as a failure. The search halves the interval from 0.2 V to the
 * corner's VDDL down to 10 mV. A cell that fails at the corner's own VDDL, or passes at 0.2 V, prints
 * an error line and no figure, so the row fails.
 .param vtest={vddl}
@@ -21,7 +22,14 @@ cload x vss 5f
 run
 meas tran xhi find v(x) at=$&after_rise
 meas tran xlo find v(x) at=$&after_fall
-if (xhi < 0.9 * $&full) | (xlo > 0.1 * $&full)
+let n = length(time)
+let above = v(x) gt $&full / 2
+let change = above[1,n-1] - above[0,n-2]
+let late = time[1,n-1] gt $&after_rise
+let ups = mean((change gt 0) and (late eq 0)) * (n - 1) + mean((change gt 0) and late) * (n - 1)
+let downs = mean((change lt 0) and (late eq 0)) * (n - 1) + mean((change lt 0) and late) * (n - 1)
+let clean = (mean((change gt 0) and (late eq 0)) * (n - 1) eq 1) & (mean((change lt 0) and late) * (n - 1) eq 1) & (ups + downs eq 2)
+if (xhi < 0.9 * $&full) | (xlo > 0.1 * $&full) | (clean eq 0)
   echo "error: X does not follow A at the corner's own VDDL"
   quit
 end
@@ -32,7 +40,14 @@ reset
 run
 meas tran xhi find v(x) at=$&after_rise
 meas tran xlo find v(x) at=$&after_fall
-if (xhi > 0.9 * $&full) & (xlo < 0.1 * $&full)
+let n = length(time)
+let above = v(x) gt $&full / 2
+let change = above[1,n-1] - above[0,n-2]
+let late = time[1,n-1] gt $&after_rise
+let ups = mean((change gt 0) and (late eq 0)) * (n - 1) + mean((change gt 0) and late) * (n - 1)
+let downs = mean((change lt 0) and (late eq 0)) * (n - 1) + mean((change lt 0) and late) * (n - 1)
+let clean = (mean((change gt 0) and (late eq 0)) * (n - 1) eq 1) & (mean((change lt 0) and late) * (n - 1) eq 1) & (ups + downs eq 2)
+if (xhi > 0.9 * $&full) & (xlo < 0.1 * $&full) & (clean eq 1)
   echo "error: X follows A even at 0.2 V, the bottom of the search"
   quit
 end
@@ -44,7 +59,14 @@ while $hi - $lo > 0.01
   run
   meas tran xhi find v(x) at=$&after_rise
   meas tran xlo find v(x) at=$&after_fall
-  if (xhi > 0.9 * $&full) & (xlo < 0.1 * $&full)
+  let n = length(time)
+  let above = v(x) gt $&full / 2
+  let change = above[1,n-1] - above[0,n-2]
+  let late = time[1,n-1] gt $&after_rise
+  let ups = mean((change gt 0) and (late eq 0)) * (n - 1) + mean((change gt 0) and late) * (n - 1)
+  let downs = mean((change lt 0) and (late eq 0)) * (n - 1) + mean((change lt 0) and late) * (n - 1)
+  let clean = (mean((change gt 0) and (late eq 0)) * (n - 1) eq 1) & (mean((change lt 0) and late) * (n - 1) eq 1) & (ups + downs eq 2)
+  if (xhi > 0.9 * $&full) & (xlo < 0.1 * $&full) & (clean eq 1)
     set hi = $mid
   else
     set lo = $mid

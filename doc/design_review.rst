@@ -139,7 +139,7 @@ pending list ``signoff/pending``.
      - ``benches/ls_wilson_minvddl.sp`` under the locked row
        ``wilson_min_vddl`` at every corner, including sf and ss at 3.6 V and
        -40 C. The keeper is 0.30/6.00 um and MNA 2.96/0.60 um, and the
-       schematic flips down to 0.82 V at ss, 3.6 V, -40 C.
+       schematic flips cleanly down to 0.86 V at ss, 3.6 V, -40 C.
 
 Cases from a second review of the plan
 --------------------------------------
@@ -365,7 +365,7 @@ findings with what was done.
      - high
      - MNA is 0.60 um long and the keeper 6.00 um, so MNA leaks less and
        still wins at the lowest VDDL. The lowest VDDL rose from 0.79 to
-       0.82 V at ss, 3.6 V, -40 C.
+       0.82 V at ss, 3.6 V, -40 C, by the first testbench (see W5).
      - Our row ``wilson_vddl_off_mismatch`` (40 samples at ff, 25 and
        125 C, 3.0 and 3.3 V); all 160 end low.
    * - W2
@@ -393,9 +393,12 @@ findings with what was done.
    * - W5
      - At its reported lowest VDDL the output crosses VDD/2 four times
        (rises, dips, rises), and the lowest-VDDL testbench accepts that.
-     - low
-     - Not fixed. The band is about 5 mV wide, far from the 0.9 V limit.
-     - None yet.
+     - medium
+     - The testbench counts the crossings and requires one on each edge.
+       The band was about 40 mV wide, not the 5 mV first estimated, so the
+       lowest VDDL at ss, 3.6 V, -40 C is 0.86 V instead of 0.82 V.
+     - ``benches/ls_wilson_minvddl.sp`` and its stub case
+       ``minvddl_glitch`` in ``tests/test_benches.py``.
    * - W6
      - ``gestep sizing`` reads corners from the locked limits only, so it
        cannot run at our own corners, and it flags only stages outside a

@@ -174,37 +174,37 @@ VDD of 3.0, 3.3 and 3.6 V at each process.
      - X after power-up (V)
    * - typ_3p30V_25C
      - 0.73
-     - 0.716
+     - 0.755
      - 1.9e-7
      - 1.9e-7
      - 1.9e-7
    * - slow_3p00V_125C
      - 63
-     - 0.668
+     - 0.709
      - 9.6e-8
      - 9.6e-8
      - 9.6e-8
    * - ff_3p60V_125C
      - 893
-     - 0.594
+     - 0.681
      - 4.3e-7
      - 4.3e-7
      - 4.3e-7
    * - sf_3p60V_m40C
      - 0.78
-     - 0.795
+     - 0.839
      - 3.0e-7
      - 3.0e-7
      - 3.0e-7
    * - ss_3p60V_m40C
      - 0.030
-     - 0.821
+     - 0.856
      - 9.6e-8
      - 9.6e-8
      - 9.6e-8
    * - fs_3p30V_25C
      - 1.26
-     - 0.684
+     - 0.723
      - 1.2e-7
      - 1.2e-7
      - 1.2e-7
@@ -221,8 +221,11 @@ VDDL off, X follows VDD for a moment and peaks at 1.48 V at ss, -40 C and
 3.6 V (``x_fast_peak_v`` of ``ls_wilson_powerup``) before it settles low, so a
 load that acts on X during power-up must see VDD settled first.
 
-The stretch goal of 0.6 V for the lowest VDDL is met only at ff. At -40 C the
-hv input devices barely conduct below 0.8 V, so a lower figure needs another
-input stage. The edges, the energy and the comparison with the kit's
+The lowest VDDL is the lowest at which X also crosses VDD/2 exactly once on
+each edge. Below it, in a band about 40 mV wide, X rises, dips below VDD/2 and
+rises again while its end levels are still right. The cause of the dip has
+not been analysed. The stretch goal of 0.6 V is missed at every corner
+(0.68 V at ff). At -40 C the hv input devices barely conduct below 0.8 V, so a
+lower figure needs another input stage. The edges, the energy and the comparison with the kit's
 ``sg13g2_LevelUp`` are in the shifter report, and the stage estimates in the
 sizing report.

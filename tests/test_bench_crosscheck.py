@@ -190,10 +190,25 @@ def follows(folder, level):
         "meas tran high find v(x) at=110n",
         "meas tran low find v(x) at=210n",
         *results(["high", "low"]),
+        "wrdata wave.txt v(x)",
         "quit",
         ".endc",
     ]
-    return simulate(folder, body, "follow")
+    values = simulate(folder, body, "follow")
+
+    # crossings of VDD/2 in each half, counted here from the waveform rather than in ngspice
+    points = [tuple(map(float, line.split()[:2])) for line in (Path(folder) / "wave.txt").read_text().splitlines()
+              if line.strip()]
+    assert len(points) > 100, "no waveform written"
+    for name, start, end in (("rise_crossings", 10e-9, 110e-9), ("fall_crossings", 110e-9, 210e-9)):
+        window = [v > VDD / 2 for t, v in points if start <= t <= end]
+        values[name] = sum(a != b for a, b in zip(window, window[1:]))
+    return values
+
+
+def clean(run):
+    return (run["high"] > 0.9 * VDD and run["low"] < 0.1 * VDD and run["rise_crossings"] == 1
+            and run["fall_crossings"] == 1)
 
 
 def test_minvddl_against_two_transients(figures, tmp_path):
@@ -201,10 +216,11 @@ def test_minvddl_against_two_transients(figures, tmp_path):
     below = level - 0.011
     with ThreadPoolExecutor(2) as pool:
         at_figure, under = pool.map(follows, [tmp_path / "at", tmp_path / "below"], [level, below])
-    print(f"\nminvddl: vddl_min_v {level:.6g} V gives X {at_figure['high']:.4g} V after the rise and "
-          f"{at_figure['low']:.4g} V after the fall; {below:.6g} V gives {under['high']:.4g} V and {under['low']:.4g} V")
-    assert at_figure["high"] > 0.9 * VDD and at_figure["low"] < 0.1 * VDD
-    assert not (under["high"] > 0.9 * VDD and under["low"] < 0.1 * VDD)
+    for name, run in ((f"{level:.6g} V", at_figure), (f"{below:.6g} V", under)):
+        print(f"\nminvddl: {name} gives X {run['high']:.4g} V after the rise and {run['low']:.4g} V after the fall, "
+              f"{run['rise_crossings']} and {run['fall_crossings']} crossings of VDD/2")
+    assert clean(at_figure)
+    assert not clean(under)
 
 
 # VDDL off

@@ -103,6 +103,14 @@ def test_minvddl_brackets_the_threshold(tmp_path, threshold, low, high):
     assert low < one(figures, "vddl_min_v") <= high
 
 
+@pytest.mark.parametrize("glitch, low, high", [(0.705, 0.705, 0.715), (0.56, 0.56, 0.57)])
+def test_minvddl_takes_a_dip_for_a_failure(tmp_path, glitch, low, high):
+    code, figures, errors = run_bench(tmp_path, "ls_wilson_minvddl", "minvddl_glitch",
+                                      f".param threshold=0.555 glitch={glitch}")
+    ran_cleanly(code, errors)
+    assert low < one(figures, "vddl_min_v") <= high
+
+
 @pytest.mark.parametrize("stub, threshold, words", [
     ("minvddl_never", None, "does not follow A at the corner's own VDDL"),
     ("minvddl_threshold", 1.205, "does not follow A at the corner's own VDDL"),

@@ -22,32 +22,32 @@ Results
    * - figure
      - ``gestep_ls_wilson_1``, VDDL 1.2 V
      - ``sg13g2_LevelUp``, VDDL 1.2 V
-     - ``gestep_ls_wilson_1``, VDDL 0.716 V
+     - ``gestep_ls_wilson_1``, VDDL 0.755 V
      - ``sg13g2_LevelUp``, VDDL 0.888 V
    * - rise delay into 5 fF (ps)
      - 419 [A]
      - 531 [E]
-     - 26711 [G]
+     - 5562 [G]
      - 41012 [H]
    * - fall delay into 5 fF (ps)
      - 1655 [A]
      - 615 [E]
-     - 7236 [G]
+     - 5276 [G]
      - 86665 [H]
    * - rise transition (ps)
      - 185 [A]
      - 98 [E]
-     - 5689 [G]
+     - 2659 [G]
      - 197 [H]
    * - fall transition (ps)
      - 386 [A]
      - 110 [E]
-     - 657 [G]
+     - 499 [G]
      - 174 [H]
    * - energy per toggle (fJ)
      - 578 [A]
      - 768 [E]
-     - 4287 [G]
+     - 1479 [G]
      - 15687 [H]
    * - VDD current, A = 0 (pA)
      - 0.50 [B]
@@ -70,7 +70,7 @@ Results
      - 0.039 [D]
      - 113 [F]
    * - lowest VDDL (V)
-     - 0.716 [C]
+     - 0.755 [C]
      - 0.888 [E]
      -
      -
@@ -90,19 +90,19 @@ was run from the project root with ``PDK_ROOT=/opt/pdk``.
    * - C
      - ``signoff sim signoff/gestep.toml ls_wilson_minvddl --schematic --corner typ_3p30V_25C --out build/levelup/signoff_ls_wilson_minvddl``
    * - D
-     - ``signoff sim signoff/gestep.toml ls_wilson_static --schematic --corner typ_3p30V_25C --at vddl=0.715625 --out build/levelup/signoff_ls_wilson_static_low``
+     - ``signoff sim signoff/gestep.toml ls_wilson_static --schematic --corner typ_3p30V_25C --at vddl=0.754687 --out build/levelup/signoff_ls_wilson_static_low``
    * - E
      - ``build/venv/bin/python benches/levelup_compare.py``
    * - F
      - ``build/venv/bin/python benches/levelup_compare.py --vddl 0.8875 benches/ls_wilson_static.sp``
    * - G
-     - ``signoff sim signoff/gestep.toml ls_wilson_edges --schematic --corner typ_3p30V_25C --at vddl=0.715625 --out build/levelup/signoff_ls_wilson_edges_low``
+     - ``signoff sim signoff/gestep.toml ls_wilson_edges --schematic --corner typ_3p30V_25C --at vddl=0.754687 --out build/levelup/signoff_ls_wilson_edges_low``
    * - H
      - ``build/venv/bin/python benches/levelup_compare.py --vddl 0.8875 benches/ls_wilson_edges.sp``
 
 The lowest VDDL comes from a bisection that stops within 10 mV, well below
-the 0.17 V between the two cells. The runs at the lowest VDDL used
-the exact values of the search (0.715625 V and 0.8875 V).
+the 0.13 V between the two cells. The runs at the lowest VDDL used
+the exact values of the search (0.754687 V and 0.8875 V).
 
 How the kit cell is run
 -----------------------
@@ -140,9 +140,10 @@ Edges at the lowest VDDL
 
 The edge testbench holds each level of A for 100 ns, as the lowest-VDDL
 testbench does, and looks for each edge of X only after the edge of A that it
-follows. At its lowest VDDL our cell (run G) takes 26.7 ns to rise and 7.2 ns
-to fall. Its rise is slow because MNA barely beats the keeper there, and the
-5.7 ns rise transition shows it. The kit cell at its own lowest VDDL (run H)
+follows. At its lowest VDDL our cell (run G) takes 5.6 ns to rise and 5.3 ns
+to fall. Its rise is slow because MNA barely beats the keeper there. Just
+below that VDDL the output rises, dips below VDD/2 and rises again, which the
+lowest-VDDL testbench counts as a failure. The kit cell at its own lowest VDDL (run H)
 takes 41 ns to rise and 87 ns to fall, and its cross-coupled pair fights the
 pull-downs for that long, so it draws 15.7 pJ per toggle.
 
