@@ -404,8 +404,10 @@ findings with what was done.
        cannot run at our own corners, and it flags only stages outside a
        factor of 3.
      - low
-     - Not fixed.
-     - ``plan:report:sizing``.
+     - The corner reader follows ``include``, so ``gestep sizing`` reads
+       every corner of ``signoff/gestep.toml``, and the report lists every
+       stage outside a factor of 2.
+     - ``tests/test_char.py`` (corner tables) and ``doc/reports/sizing.rst``.
    * - W7
      - The fault ``dropped_poly_to_contact`` is parked on the pending list,
        because the undrawn cell puts the DRC check in error.

@@ -165,7 +165,7 @@ def parser():
     p.add_argument("cell", help="short cell name such as ls_wilson_1 (gestep_ls_wilson_1 is taken too)")
     p.add_argument("--corner", action="append", help="a corner of --limits, repeatable (default: every corner)")
     option(p, "--cells-dir", default="cells", help="folder of the CDL netlists")
-    option(p, "--limits", default="signoff/gestep.limits.toml", help="table of the corners")
+    option(p, "--limits", default="signoff/gestep.toml", help="table of the corners, with the files it includes")
     option(p, "--out", default="doc/reports/sizing.rst", help="report to write")
     option(p, "--work", default="build/sizing", help="folder of the ngspice runs")
     option(p, "--jobs", type=count, default=spice.workers(), help="ngspice runs at once; the CPUs this process may use")

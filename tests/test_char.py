@@ -139,3 +139,21 @@ def test_energy_per_edge_against_a_second_simulation(netlists, tmp_path):
     assert rising_output - cv2 == pytest.approx(rise, rel=0.2)
     assert falling_output == pytest.approx(fall, rel=0.2, abs=0.002)
     assert rising_output > 5 * abs(falling_output)
+
+
+# corner tables with includes
+
+def test_corners_merge_an_included_table():
+    table = spice.corners(ROOT / "tests" / "cases" / "char" / "corners" / "config.toml")
+    assert [(c.name, c.process, c.vdd, c.temp) for c in table] == [
+        ("typ", "tt", 3.3, 25), ("slow", "ss", 3.0, 125), ("cold", "sf", 3.6, -40)]
+    assert table[0].params == {"vddl": 1.2}
+
+
+@pytest.mark.parametrize("case, words", [
+    ("lost_include.toml", "no corner table tests/cases/char/corners/nosuch.toml"),
+    ("half.toml", "corner cold is incomplete"),
+])
+def test_corner_tables_that_fail(case, words):
+    with pytest.raises(GestepError, match=words):
+        spice.corners(ROOT / "tests" / "cases" / "char" / "corners" / case)

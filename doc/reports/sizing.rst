@@ -244,22 +244,419 @@ These figures come from ``python -m gestep sizing ls_wilson_1``, which ran its d
      - 2759
      - 2.22
 
-Stages outside a factor of 3
+``ff_3p60V_125C`` (ff, VDDL 1.32 V, VDD 3.6 V, 125 C)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - stage
+     - gates (fF)
+     - drains and sources (fF)
+     - load (fF)
+     - Ctotal (fF)
+     - I (uA)
+     - estimate (ps)
+     - ngspice (ps)
+     - ratio
+   * - A rise
+     - MOUT fall
+     - 5.74
+     - 2.60
+     - 0.00
+     - 8.34
+     - 142
+     - 106
+     - 157
+     - 0.67
+   * - A rise
+     - X rise
+     - 9.61
+     - 1.58
+     - 5.00
+     - 16.19
+     - 229
+     - 127
+     - 208
+     - 0.61
+   * - A rise
+     - A to X
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 233
+     - 365
+     - 0.64
+   * - A fall
+     - AN rise
+     - 3.18
+     - 0.96
+     - 0.00
+     - 4.14
+     - 16.8
+     - 163
+     - 182
+     - 0.90
+   * - A fall
+     - FBN fall
+     - 0.00
+     - 1.24
+     - 0.00
+     - 1.24
+     - 111
+     - 20
+     - 170
+     - 0.12
+   * - A fall
+     - MOUT rise
+     - 5.74
+     - 2.48
+     - 0.00
+     - 8.21
+     - 3.49
+     - 4236
+     - 703
+     - 6.03
+   * - A fall
+     - X fall
+     - 11.64
+     - 1.28
+     - 5.00
+     - 17.92
+     - 285
+     - 113
+     - 271
+     - 0.42
+   * - A fall
+     - A to X
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 4532
+     - 1325
+     - 3.42
+
+``sf_3p60V_m40C`` (sf, VDDL 1.32 V, VDD 3.6 V, -40 C)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - stage
+     - gates (fF)
+     - drains and sources (fF)
+     - load (fF)
+     - Ctotal (fF)
+     - I (uA)
+     - estimate (ps)
+     - ngspice (ps)
+     - ratio
+   * - A rise
+     - MOUT fall
+     - 5.65
+     - 2.69
+     - 0.00
+     - 8.35
+     - 164
+     - 92
+     - 135
+     - 0.68
+   * - A rise
+     - X rise
+     - 9.48
+     - 1.54
+     - 5.00
+     - 16.02
+     - 309
+     - 93
+     - 155
+     - 0.60
+   * - A rise
+     - A to X
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 185
+     - 290
+     - 0.64
+   * - A fall
+     - AN rise
+     - 2.02
+     - 0.92
+     - 0.00
+     - 2.94
+     - 16.9
+     - 115
+     - 163
+     - 0.70
+   * - A fall
+     - FBN fall
+     - 0.00
+     - 1.25
+     - 0.00
+     - 1.25
+     - 124
+     - 18
+     - 160
+     - 0.11
+   * - A fall
+     - MOUT rise
+     - 5.65
+     - 2.59
+     - 0.00
+     - 8.24
+     - 6.51
+     - 2280
+     - 610
+     - 3.74
+   * - A fall
+     - X fall
+     - 11.54
+     - 1.21
+     - 5.00
+     - 17.75
+     - 372
+     - 86
+     - 197
+     - 0.43
+   * - A fall
+     - A to X
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 2498
+     - 1131
+     - 2.21
+
+``ss_3p60V_m40C`` (ss, VDDL 1.32 V, VDD 3.6 V, -40 C)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - stage
+     - gates (fF)
+     - drains and sources (fF)
+     - load (fF)
+     - Ctotal (fF)
+     - I (uA)
+     - estimate (ps)
+     - ngspice (ps)
+     - ratio
+   * - A rise
+     - MOUT fall
+     - 5.45
+     - 2.68
+     - 0.00
+     - 8.13
+     - 147
+     - 100
+     - 144
+     - 0.69
+   * - A rise
+     - X rise
+     - 9.05
+     - 1.52
+     - 5.00
+     - 15.57
+     - 236
+     - 119
+     - 182
+     - 0.65
+   * - A rise
+     - A to X
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 219
+     - 326
+     - 0.67
+   * - A fall
+     - AN rise
+     - 1.76
+     - 0.92
+     - 0.00
+     - 2.68
+     - 11.2
+     - 157
+     - 235
+     - 0.67
+   * - A fall
+     - FBN fall
+     - 0.00
+     - 1.27
+     - 0.00
+     - 1.27
+     - 110
+     - 21
+     - 204
+     - 0.10
+   * - A fall
+     - MOUT rise
+     - 5.45
+     - 2.58
+     - 0.00
+     - 8.04
+     - 6.08
+     - 2380
+     - 829
+     - 2.87
+   * - A fall
+     - X fall
+     - 10.97
+     - 1.23
+     - 5.00
+     - 17.20
+     - 350
+     - 88
+     - 204
+     - 0.43
+   * - A fall
+     - A to X
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 2646
+     - 1471
+     - 1.80
+
+``fs_3p30V_25C`` (fs, VDDL 1.2 V, VDD 3.3 V, 25 C)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - stage
+     - gates (fF)
+     - drains and sources (fF)
+     - load (fF)
+     - Ctotal (fF)
+     - I (uA)
+     - estimate (ps)
+     - ngspice (ps)
+     - ratio
+   * - A rise
+     - MOUT fall
+     - 5.58
+     - 2.63
+     - 0.00
+     - 8.22
+     - 116
+     - 116
+     - 166
+     - 0.70
+   * - A rise
+     - X rise
+     - 9.19
+     - 1.52
+     - 5.00
+     - 15.71
+     - 193
+     - 134
+     - 215
+     - 0.63
+   * - A rise
+     - A to X
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 251
+     - 381
+     - 0.66
+   * - A fall
+     - AN rise
+     - 2.51
+     - 0.92
+     - 0.00
+     - 3.43
+     - 8.67
+     - 237
+     - 289
+     - 0.82
+   * - A fall
+     - FBN fall
+     - 0.00
+     - 1.26
+     - 0.00
+     - 1.26
+     - 95.1
+     - 22
+     - 231
+     - 0.09
+   * - A fall
+     - MOUT rise
+     - 5.58
+     - 2.53
+     - 0.00
+     - 8.11
+     - 4.08
+     - 3282
+     - 1024
+     - 3.21
+   * - A fall
+     - X fall
+     - 11.11
+     - 1.27
+     - 5.00
+     - 17.38
+     - 306
+     - 94
+     - 230
+     - 0.41
+   * - A fall
+     - A to X
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 3635
+     - 1773
+     - 2.05
+
+Stages outside a factor of 2
 ----------------------------
 
-* FBN fall after A fall at ``typ_3p30V_25C``: the estimate is 0.11 of the ngspice delay. The .op has
-  every driving net at its final level, so it misses a driver that is still moving when FBN crosses
-  50 %.
-* MOUT rise after A fall at ``typ_3p30V_25C``: the estimate is 3.60 times the ngspice delay, so the
-  current at half swing is well below its mean over the edge.
-* FBN fall after A fall at ``slow_3p00V_125C``: the estimate is 0.13 of the ngspice delay. The .op
-  has every driving net at its final level, so it misses a driver that is still moving when FBN
-  crosses 50 %.
-* MOUT rise after A fall at ``slow_3p00V_125C``: the estimate is 3.92 times the ngspice delay, so
-  the current at half swing is well below its mean over the edge.
-* X fall after A fall at ``slow_3p00V_125C``: the estimate is 0.33 of the ngspice delay. The .op has
-  every driving net at its final level, so it misses a driver that is still moving when X crosses 50
-  %.
+The estimate takes the current at half swing with every input at its final level, so it misses a
+driver that is still moving and a current that changes over the edge. The stages where that shows by
+more than a factor of 2 are these.
+
+* FBN fall after A fall at ``typ_3p30V_25C``: the estimate is 0.11 of the ngspice delay.
+* MOUT rise after A fall at ``typ_3p30V_25C``: the estimate is 3.60 times the ngspice delay.
+* X fall after A fall at ``typ_3p30V_25C``: the estimate is 0.39 of the ngspice delay.
+* FBN fall after A fall at ``slow_3p00V_125C``: the estimate is 0.13 of the ngspice delay.
+* MOUT rise after A fall at ``slow_3p00V_125C``: the estimate is 3.92 times the ngspice delay.
+* X fall after A fall at ``slow_3p00V_125C``: the estimate is 0.33 of the ngspice delay.
+* FBN fall after A fall at ``ff_3p60V_125C``: the estimate is 0.12 of the ngspice delay.
+* MOUT rise after A fall at ``ff_3p60V_125C``: the estimate is 6.03 times the ngspice delay.
+* X fall after A fall at ``ff_3p60V_125C``: the estimate is 0.42 of the ngspice delay.
+* FBN fall after A fall at ``sf_3p60V_m40C``: the estimate is 0.11 of the ngspice delay.
+* MOUT rise after A fall at ``sf_3p60V_m40C``: the estimate is 3.74 times the ngspice delay.
+* X fall after A fall at ``sf_3p60V_m40C``: the estimate is 0.43 of the ngspice delay.
+* FBN fall after A fall at ``ss_3p60V_m40C``: the estimate is 0.10 of the ngspice delay.
+* MOUT rise after A fall at ``ss_3p60V_m40C``: the estimate is 2.87 times the ngspice delay.
+* X fall after A fall at ``ss_3p60V_m40C``: the estimate is 0.43 of the ngspice delay.
+* FBN fall after A fall at ``fs_3p30V_25C``: the estimate is 0.09 of the ngspice delay.
+* MOUT rise after A fall at ``fs_3p30V_25C``: the estimate is 3.21 times the ngspice delay.
+* X fall after A fall at ``fs_3p30V_25C``: the estimate is 0.41 of the ngspice delay.
 
 A stage by hand
 ---------------

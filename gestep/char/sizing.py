@@ -583,7 +583,7 @@ def worked(subckt, chains, sized):
 
 
 def notes(out):
-    """One item for every stage that the estimate misses by more than a factor of 3."""
+    """One item for every stage that the estimate misses by more than a factor of 2."""
     items = []
     for sized in out:
         for result in sized.results:
@@ -591,13 +591,10 @@ def notes(out):
             if result.delay <= 0:
                 items.append(f"{where}: {result.stage.net} crossed 50 % {pico(-result.delay)} ps before "
                              f"{result.stage.previous} did, so the split at 50 % does not hold for this stage.")
-            elif result.ratio < 1 / 3:
-                items.append(f"{where}: the estimate is {result.ratio:.2f} of the ngspice delay. The .op has "
-                             f"every driving net at its final level, so it misses a driver that is still "
-                             f"moving when {result.stage.net} crosses 50 %.")
-            elif result.ratio > 3:
-                items.append(f"{where}: the estimate is {result.ratio:.2f} times the ngspice delay, so the "
-                             f"current at half swing is well below its mean over the edge.")
+            elif result.ratio < 1 / 2:
+                items.append(f"{where}: the estimate is {result.ratio:.2f} of the ngspice delay.")
+            elif result.ratio > 2:
+                items.append(f"{where}: the estimate is {result.ratio:.2f} times the ngspice delay.")
     return items
 
 
@@ -652,7 +649,10 @@ def report(subckt, chains, out, command, work):
         lines += list_table(HEADER, rows(sized, chains)) + [""]
     items = notes(out)
     if items:
-        lines += heading("Stages outside a factor of 3", "-")
+        lines += heading("Stages outside a factor of 2", "-")
+        lines += paragraph("The estimate takes the current at half swing with every input at its final level, "
+                           "so it misses a driver that is still moving and a current that changes over the edge. "
+                           "The stages where that shows by more than a factor of 2 are these.")
         for item in items:
             lines += bullet(item)
         lines.append("")

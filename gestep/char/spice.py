@@ -29,15 +29,31 @@ class Corner:
     params: dict = field(default_factory=dict)
 
 
-def corners(path=LIMITS):
+def read_table(path):
     try:
-        data = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise GestepError(f"no corner table {path}") from None
     except tomllib.TOMLDecodeError as error:
         raise GestepError(f"{path} is garbled: {error}") from None
-    out = []
+
+
+def corner_entries(path):
+    """The [[corner]] tables of a file and of the files it includes, merged by name as signoff merges them."""
+    data = read_table(path)
+    included = data.get("include", [])
+    entries = {}
+    for other in [included] if isinstance(included, str) else included:
+        for entry in corner_entries(other):
+            entries[entry.get("name")] = dict(entry)
     for entry in data.get("corner", []):
+        entries.setdefault(entry.get("name"), {}).update(entry)
+    return list(entries.values())
+
+
+def corners(path=LIMITS):
+    out = []
+    for entry in corner_entries(path):
         try:
             corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
                             dict(entry.get("params", {})))

@@ -1,0 +1,1 @@
+include = "tests/cases/char/corners/nosuch.toml"
