@@ -2,7 +2,6 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -145,23 +144,8 @@ def figures(log, names, where):
 def run(deck, folder, vdd=VDD, vddl=VDDL):
     text = Path(deck).read_text()
     names = figure_names(text)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice.spiceinit())
-    (folder / "run.sp").write_text(rewrite(text, vdd, vddl, kit_files()))
-    where = folder / "run.sp"
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL, timeout=spice.RUN_LIMIT_SECONDS)
-    except FileNotFoundError:
-        raise Failure("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise Failure(f"{where}: ngspice did not finish") from None
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0:
-        raise Failure(f"{where}: ngspice exited with {done.returncode}")
-    return figures(log, names, where)
+    log = spice.execute(rewrite(text, vdd, vddl, kit_files()), folder, "run")
+    return figures(log, names, Path(folder) / "run.sp")
 
 
 def main(argv=None):

@@ -108,8 +108,8 @@ def spiceinit():
                      + [f"osdi {root / name}" for name in OSDI]) + "\n"
 
 
-def run(deck, folder, name="deck"):
-    """Run one deck in its own folder; return the RESULT values by name."""
+def execute(deck, folder, name="deck"):
+    """Run one deck in its own folder; return ngspice's log, or fail on any error it printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
@@ -129,8 +129,14 @@ def run(deck, folder, name="deck"):
     errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
     if errors:
         raise GestepError(f"{path}: {errors[0].strip()}")
+    return log
+
+
+def run(deck, folder, name="deck"):
+    """Run one deck in its own folder; return the RESULT values by name."""
+    path = Path(folder) / f"{name}.sp"
     values = {}
-    for line in log.splitlines():
+    for line in execute(deck, folder, name).splitlines():
         match = RESULT.match(line.strip())
         if not match:
             continue
