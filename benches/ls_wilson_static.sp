@@ -1,6 +1,7 @@
 * gestep_ls_wilson_1 settled supply current in both input states, by .op
 * One cell for each state, each with its own supplies. The state is set by .nodeset, so .op
-* settles on the state that the input selects rather than the first it finds.
+* settles on the state that the input selects rather than the first it finds. Only the ports
+* are named, as internal nets lose their names in a layout that does not match.
 .options gmin=1e-18 abstol=1e-16
 vvss vss 0 0
 
@@ -14,7 +15,7 @@ vvddl1 vddl1 0 {vddl}
 va1 a1 0 {vddl}
 xdut1 a1 x1 vddl1 vdd1 vss gestep_ls_wilson_1
 
-.nodeset v(x0)=0 v(xdut0.MOUT)={vdd} v(x1)={vdd} v(xdut1.MOUT)=0
+.nodeset v(x0)=0 v(x1)={vdd}
 .control
 op
 let idd0 = -i(vvdd0) * 1e12

@@ -20,15 +20,23 @@ reads them from the locked limits file.
    * - corner
      - process
      - VDD
+     - VDDL
      - temperature
    * - ``typ_3p30V_25C``
      - tt
      - 3.3 V
+     - 1.2 V
      - 25 C
    * - ``slow_3p00V_125C``
      - ss
      - 3.0 V
+     - 1.08 V
      - 125 C
+
+VDDL supplies only the level shifters. Their input A swings from 0 to VDDL, as
+it comes from the core domain, and their Liberty marks them as level shifters
+(``is_level_shifter``, ``level_shifter_type : LH``) with VDDL as a ``pg_pin``
+of its own in the ``voltage_map``.
 
 The standby corners come with the standby study.
 
@@ -40,8 +48,9 @@ one ``.control`` block: the input rises, the output settles, the input falls
 and the output settles again. Side inputs sit at the state that sensitises the
 arc; where several states do, each is run and every table entry takes the
 worst of them. The input is a straight ramp whose 20 % to 80 % time is the
-table's slew. Delays are measured at 50 % of VDD, slews from 20 % to 80 %, as
-the Liberty header states. A run fails if the output has not settled within
+table's slew. Delays are measured at 50 % of each pin's own swing, slews from
+20 % to 80 %, as the Liberty header states: a shifter's input at VDDL/2 and
+its output at VDD/2. A run fails if the output has not settled within
 1 % of its rail at the end of either half, and a failed measurement fails the
 run, so no table entry is ever filled in.
 
@@ -56,9 +65,11 @@ run, so no table entry is ever filled in.
      - 0.001, 0.005, 0.02, 0.06, 0.15
 
 The same transients give the pin capacitance (the input source's charge over
-the swing, averaged over the table) and the energy per edge. The energy is
-what the VDD supply delivers in each half, less the load's C x VDD^2 in the
-half where the output rises, so the Liberty tables hold internal energy only.
+the input's own swing, averaged over the table) and the energy per edge. The
+energy is what the VDD and VDDL supplies deliver in each half, less the static
+power over that half and the load's C x VDD^2 in the half where the output
+rises, so the Liberty tables hold internal energy only. The static power comes
+from two ``.op`` runs in the same deck, with the input high and low.
 These transients use ``method=gear``, because they integrate currents.
 
 Leakage comes from one ``.op`` per input state, with its ``when`` condition,

@@ -33,16 +33,19 @@ pending list ``signoff/pending``.
      - medium
      - n Activ ends at 1.88 um and p Activ starts at 3.16 um. Gate contacts
        go on track 5 (n), 7 (p) or 6 (shared).
-     - ``tests/test_template.py``. The DRC of ``gestep_dfrbp_1`` and the
-       shifters follows when they are drawn.
+     - ``tests/test_template.py``, and the sign-off DRC of
+       ``gestep_ls_wilson_1``, whose n gates take contacts on track 5 and p
+       gates on track 7. The DRC of ``gestep_dfrbp_1`` and the other shifters
+       follows when they are drawn (``plan:review:2``).
    * - 3
      - The LEF writer took pins from Metal1 only, so VDDL on Metal2 had no
        PIN and the Liberty ``pg_pin`` had no LEF pin to match.
      - high
      - Pins come from labelled Metal1 and Metal2, and VDDL is a USE POWER pin
        on Metal2. A port of the CDL without a PIN is an error.
-     - ``tests/test_lef.py``. The sign-off LEF check of
-       ``gestep_ls_wilson_1`` follows with that cell.
+     - ``tests/test_lef.py`` and the sign-off LEF check of
+       ``gestep_ls_wilson_1``, whose VDDL pin is a Metal2 strip on
+       x = 0.72 um over the cell's height.
    * - 4
      - The PMOS of the shifter's input inverter, which runs from VDDL, sat in
        the VDD well. The 2.1 V of back bias made the input stage 144 ns slow
@@ -51,8 +54,11 @@ pending list ``signoff/pending``.
      - Every shifter has its own NWell island at VDDL with its own tie and
        1.80 um of PWell to the VDD well (NW.b1). The placer puts each p device
        in the well of its body net.
-     - Not built yet. DRC and LVS of ``gestep_ls_wilson_1`` and the edge
-       bench at ss -40 C come with the shifter.
+     - The sign-off DRC, abutment and LVS of ``gestep_ls_wilson_1``, whose
+       input PMOS sits in the island with its body on VDDL, and the Liberty
+       and arc checks at the slow corner on its extracted netlist.
+       ``tests/test_place.py`` checks the island's distances from the rule
+       table.
    * - 5
      - ``tapcell -distance 28`` staggers the taps, so interior rows had a tap
        only every 55.68 um and N+ diffusion lay about 26 um from a tie
@@ -196,7 +202,9 @@ pending list.
      - high
      - An N+ tie to VDD inside every shifter's own VDD well, and a DRC and
        LVS case of two abutted shifters in a flipped pair.
-     - Not built yet (``plan:case:shifter_vdd_well_tie``).
+     - The tie is in ``gestep_ls_wilson_1`` (its DRC, abutment and LVS
+       pass). Two abutted shifters in both rows of a flipped pair come with
+       the routed block (``plan:case:shifter_vdd_well_tie``).
    * - R5
      - The dead-time row measures at 50 % of the gate swings, which can read
        10 ps while both output devices conduct for about 100 ps.
@@ -412,10 +420,9 @@ findings with what was done.
      - The fault ``dropped_poly_to_contact`` is parked on the pending list,
        because the undrawn cell puts the DRC check in error.
      - low
-     - Not fixed. The cell must stay in the configuration for its rows to
-       judge the schematic. The placer test stands in until the cell is
-       drawn.
-     - ``gestep:faults:dropped_poly_to_contact``.
+     - Fixed with the layout: the DRC check no longer errs, and the fault is
+       caught by the sign-off DRC again.
+     - The fault ``dropped_poly_to_contact`` in ``signoff run``.
    * - W8
      - The kit comparison left out the load of pin A (about 12 fF of hv
        gate, from a hand estimate).

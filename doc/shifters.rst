@@ -2,10 +2,9 @@ Level shifters
 ==============
 
 This page holds the requirements that the shifters and their testbenches
-must meet, and the design of ``gestep_ls_wilson_1``, which exists as a
-schematic (``cells/gestep_ls_wilson_1.cdl``) with its testbenches. None of
-the three shifters is drawn yet, and every item that needs a layout has a row
-on the pending list.
+must meet, and the design of ``gestep_ls_wilson_1``, which is drawn and
+characterised. The other two shifters are not built yet, and each of their
+items has a row on the pending list.
 
 All three shifters take A from the 1.2 V domain (VDDL) and drive X in the
 3.3 V domain (VDD), with X = A. Their ports are A, X, VDDL, VDD and VSS.
@@ -37,6 +36,15 @@ well between them that no tap of the row can reach, because taps stand only
 at the row ends and every 14 um. Each shifter must carry its own N+ tie to VDD
 inside its own VDD well, and the DRC and LVS cases must include two shifters
 abutted in both rows of a flipped pair.
+
+``gestep_ls_wilson_1`` is laid out by the placer with Metal2 jumpers, because
+one Metal1 trunk for each net does not route it. The cell is 53 sites wide
+(25.44 by 5.04 um, 128.2 um2). Its island, the PWell around it, the NWell
+bridge that joins the edge strip to the VDD well and the N+ tie to VDD are in
+the row template (Level shifter supply), and the p row starts at 8.23 um. The
+keeper's 6 um gate sets most of the rest. The kit's ``sg13g2_LevelUp``, with a
+thin-oxide input stage, covers 95.2 um2 (4.75 by 20.04 um, the extent of its
+shapes in the IO library).
 
 Defined state with VDDL off
 ---------------------------
@@ -155,13 +163,14 @@ signoff/gestep.toml ls_wilson_static --schematic --corner ff_3p60V_125C
 subthreshold mirror copies MNB's leakage with a large spread. The locked row
 judges the nominal value only, and the case is on the pending list.
 
-Results on the schematic
-~~~~~~~~~~~~~~~~~~~~~~~~
+Results on the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These values come from ``signoff run signoff/gestep.toml --only spec``
-(``build/signoff/gestep/spec/values.csv``) on the schematic. The VDDL-off,
-power-down and power-up figures are the highest X over -40, 25 and 125 C and
-VDD of 3.0, 3.3 and 3.6 V at each process.
+These values come from ``signoff run signoff/gestep.toml``
+(``build/signoff/gestep/spec/values.csv``) on the netlist that ``signoff
+extract`` writes from the layout. The VDDL-off, power-down and power-up
+figures are the highest X over -40, 25 and 125 C and VDD of 3.0, 3.3 and
+3.6 V at each process.
 
 .. list-table::
    :header-rows: 1
@@ -173,38 +182,38 @@ VDD of 3.0, 3.3 and 3.6 V at each process.
      - X after power-down (V)
      - X after power-up (V)
    * - typ_3p30V_25C
-     - 0.73
-     - 0.755
-     - 1.9e-7
-     - 1.9e-7
-     - 1.9e-7
+     - 0.59
+     - 0.700
+     - 1.8e-7
+     - 1.8e-7
+     - 1.8e-7
    * - slow_3p00V_125C
      - 63
-     - 0.709
-     - 9.6e-8
-     - 9.6e-8
-     - 9.6e-8
+     - 0.661
+     - 9.5e-8
+     - 9.5e-8
+     - 9.5e-8
    * - ff_3p60V_125C
-     - 893
-     - 0.681
-     - 4.3e-7
-     - 4.3e-7
-     - 4.3e-7
+     - 877
+     - 0.585
+     - 3.8e-7
+     - 3.8e-7
+     - 3.8e-7
    * - sf_3p60V_m40C
-     - 0.78
-     - 0.839
-     - 3.0e-7
-     - 3.0e-7
-     - 3.0e-7
+     - 0.26
+     - 0.769
+     - 2.7e-7
+     - 2.7e-7
+     - 2.7e-7
    * - ss_3p60V_m40C
      - 0.030
-     - 0.856
-     - 9.6e-8
-     - 9.6e-8
-     - 9.6e-8
+     - 0.795
+     - 9.5e-8
+     - 9.5e-8
+     - 9.5e-8
    * - fs_3p30V_25C
-     - 1.26
-     - 0.723
+     - 1.25
+     - 0.669
      - 1.2e-7
      - 1.2e-7
      - 1.2e-7
@@ -215,6 +224,10 @@ VDD of 3.0, 3.3 and 3.6 V at each process.
      - 0.3
      - 0.3
 
+On the schematic the static current at ff was 893 pA and the lowest VDDL
+0.856 V at ss, 3.6 V, -40 C. The extracted netlist gives a lower VDDL at every
+corner, by 0.05 to 0.10 V; we have not analysed why.
+
 Our row ``wilson_vddl_off_mismatch`` also holds X low in DC over 40 mismatch
 samples at ff, 25 and 125 C and 3.0 and 3.3 V. During a VDD ramp of 1 us with
 VDDL off, X follows VDD for a moment and peaks at 1.48 V at ss, -40 C and
@@ -224,8 +237,7 @@ load that acts on X during power-up must see VDD settled first.
 The lowest VDDL is the lowest at which X also crosses VDD/2 exactly once on
 each edge. Below it, in a band about 40 mV wide, X rises, dips below VDD/2 and
 rises again while its end levels are still right. The cause of the dip has
-not been analysed. The stretch goal of 0.6 V is missed at every corner
-(0.68 V at ff). At -40 C the hv input devices barely conduct below 0.8 V, so a
+not been analysed. The stretch goal of 0.6 V is met only at ff (0.585 V). At -40 C the hv input devices barely conduct below 0.8 V, so a
 lower figure needs another input stage. The edges, the energy and the comparison with the kit's
 ``sg13g2_LevelUp`` are in the shifter report, and the stage estimates in the
 sizing report.

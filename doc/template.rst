@@ -109,13 +109,71 @@ Level shifter supply
 --------------------
 
 The 1.2 V input supply of a level shifter (VDDL) is a Metal2 PIN with USE POWER
-on the second Metal2 track of the shifter, x = 0.72 um from its left edge,
-between the rails. It never runs on a shared rail. The input inverter of the
+on the second Metal2 track of the shifter, x = 0.72 um from its left edge, from
+the bottom edge to the top one. It never runs on a shared rail, and shifters
+stacked in a column join their VDDL pins by abutment. The input inverter of the
 shifter needs a PMOS body at VDDL, so the shifter holds an NWell island at VDDL
-under this track. The island must keep 1.80 um of PWell (NW.b1) to every VDD
-NWell, including the one that the flipped row above brings down to
-y = 4.82 um, so it lies below y = 3.02 um. No shifter is built yet, so this
-part of the template is a reservation.
+at its left end, in the height of the n row, with its own N+ tie. A Via1 on
+track 3 and a Metal1 wire join the pin to the tie and to the island device's
+source. The island keeps 1.80 um of PWell (NW.b1) to every VDD NWell.
+
+The numbers below are those of ``gestep_ls_wilson_1``, whose island device is
+0.74 um wide and 0.45 um long (the placer derives them from the device and the
+rule table).
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - x (um)
+     - y (um)
+     - reason
+   * - VDD NWell strip at the left edge
+     - 0 to 0.62
+     - 2.52 to 5.26
+     - a neighbour's p Activ 0.105 from the edge keeps NW.c1 (0.62); NW.a
+   * - VDDL island
+     - 2.42 to 5.30
+     - 0.52 to 2.50
+     - NW.b1 from the strip; NW.e1 around the tie, NW.c1 around the device
+   * - N+ tie to VDDL
+     - 3.04 to 3.34
+     - 1.14 to 1.88
+     - Cnt.a + 2 Cnt.c wide, pSD.d1 from the island's pSD
+   * - island device Activ
+     - 3.55 to 4.68
+     - 1.14 to 1.88
+     - pSD.c inside pSD; its gate contact on track 5
+   * - island pSD
+     - 3.37 to 4.86
+     - 0.74 to 2.52
+     - pSD.c, pSD.i1; it runs up into the row's pSD, as a gap would break pSD.b
+   * - n row
+     - from 5.92
+     -
+     - NW.d1 from the island
+   * - NWell bridge
+     - 0 to 7.10
+     - 4.30 to 5.26
+     - joins the strip to the VDD well 1.80 above the island, so the strip is
+       no floating well (NW.b1 to another cell's VDD well)
+   * - VDD NWell
+     - from 7.10
+     - 2.52 to 5.26
+     - NW.b1 from the island
+   * - N+ tie to VDD
+     - 7.72 to 8.02
+     - 3.14 to 4.64
+     - NW.e1 inside the VDD well, as the tap's; pSD leaves it 0.03 (pSD.d1)
+   * - p row
+     - from 8.23
+     -
+     - pSD.c past the pSD opening around the tie
+
+The island top (2.50 um) lies below y = 3.02 um, so it also keeps NW.b1 to the
+NWell that the flipped row above brings down to y = 4.82 um. The N+ tie to VDD
+answers the second review's case R4: two shifters side by side never bound a
+VDD well with no tie.
 
 Template numbers
 ----------------

@@ -17,6 +17,19 @@ N_GATE_TRACK = 5
 SHARED_GATE_TRACK = 6
 P_GATE_TRACK = 7
 WELL_TRACK = 6
+# a shifter's VDDL pin: the second Metal2 track from the left edge
+VDDL_M2_TRACK = 1
+
+
+def band_tracks(band, t=None):
+    """Metal1 tracks that a vertical piece of a row can reach: its own row and the gap."""
+    t = t or get()
+    if band == "n":
+        return tuple(range(t.first_track, P_GATE_TRACK + 1))
+    if band == "p":
+        return tuple(range(N_GATE_TRACK, t.last_track + 1))
+    # a shared gate's pad stays in the gap
+    return tuple(range(N_GATE_TRACK, P_GATE_TRACK + 1))
 
 
 def nm(value):
@@ -58,6 +71,8 @@ class Template:
     tap_distance: int = 0
     tap_width: int = 0
     island_top: int = 0
+    well_strip: int = 0
+    island_left: int = 0
     checks: list = field(default_factory=list)
 
     def rule(self, name):
@@ -121,6 +136,11 @@ def derive(rules=None):
     # a shifter's VDDL island keeps NW.b1 to the NWell that the flipped row above brings in
     t.island_top = t.row_height - t.rail_width // 2 - r("NW.b1")
 
+    # A shifter keeps a strip of VDD NWell at its left edge, so a neighbour's p Activ there still
+    # has NW.c1. The island then starts NW.b1 further in.
+    t.well_strip = r("NW.a")
+    t.island_left = t.well_strip + r("NW.b1")
+
     t.checks = [
         ("site width holds a Metal2 wire and its space", t.site_width >= r("Mn.a") + r("Mn.b")),
         ("track pitch holds a via pad and M1.b", t.track_pitch >= via_pad + r("M1.b")),
@@ -132,6 +152,9 @@ def derive(rules=None):
         ("TGO.a below n Activ in a lone cell", t.n_activ_bottom >= r("TGO.a")),
         ("n and p rows are equal", t.p_activ_top - t.p_activ_bottom == t.n_activ_top - t.n_activ_bottom),
         ("rows hold a contacted device", t.max_width >= r("Cnt.a") + 2 * r("Cnt.c")),
+        # the placer drops Cnt.b between stacks, because this makes it hold
+        ("Act.b and Cnt.c keep contacts of two stacks Cnt.b apart",
+         r("Act.b") + 2 * r("Cnt.c") + r("Cnt.a") >= r("Cnt.a") + r("Cnt.b")),
         ("p tie fits between TGO.a and NW.f1", t.ptie_top - t.tie_end >= r("Cnt.a") + 2 * r("Cnt.c")),
         ("n tie fits inside NW.e1", t.ntie_top - t.ntie_bottom >= r("Cnt.a") + 2 * r("Cnt.c")),
         ("tap pSD strips enclose a neighbour's P+ Activ", t.tap_psd_strip + t.activ_edge >= r("pSD.c")),
@@ -142,6 +165,7 @@ def derive(rules=None):
         ("a tap's NWell stands alone at a row end", min(t.tap_width, t.nwell_top - t.nwell_bottom) >= r("NW.a")),
         ("a VDDL island holds a contacted p device",
          t.island_top - 2 * r("NW.c1") - tie_least >= t.tie_end),
+        ("a shifter's well strip encloses a neighbour's p Activ", t.well_strip + t.activ_edge >= r("NW.c1")),
         ("rail is a legal Metal1 wire", t.rail_width >= r("M1.a")),
         ("first signal track is 2", t.first_track == 2),
     ]

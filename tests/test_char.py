@@ -1,15 +1,19 @@
+import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from gestep.char import libread, logic, measure, spice
+from gestep.char import cli, libread, liberty, logic, measure, spice
 from gestep.errors import GestepError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char"
 TYP = ROOT / "lib" / "typ_3p30V_25C" / "gestep_typ_3p30V_25C.lib"
+WILSON = ROOT / "cells" / "gestep_ls_wilson_1.cdl"
+INVERTER = ROOT / "cells" / "gestep_inv_1.cdl"
 
 
 @pytest.fixture(scope="module")
@@ -21,8 +25,12 @@ def netlists():
     return folder
 
 
+def corner(name):
+    return next(c for c in spice.corners(ROOT / "signoff" / "gestep.limits.toml") if c.name == name)
+
+
 def typ():
-    return next(c for c in spice.corners(ROOT / "signoff" / "gestep.limits.toml") if c.name == "typ_3p30V_25C")
+    return corner("typ_3p30V_25C")
 
 
 # functions and arcs
@@ -70,12 +78,12 @@ def test_unsettled_output_fails(netlists, monkeypatch, tmp_path):
     monkeypatch.setattr(measure, "window", lambda ramp, load: ramp + 20e-12)
     deck = measure.arc_deck(cell, typ(), netlists / "gestep_inv_1.spice", pin, out, sense, sides[0])
     with pytest.raises(GestepError):
-        measure.arc_tables(spice.run(deck, tmp_path, "arc"), typ(), sense)
+        measure.arc_tables(spice.run(deck, tmp_path, "arc"), cell, typ(), sense)
 
 
 def test_missing_measurement_fails():
     with pytest.raises(GestepError, match="missing"):
-        measure.arc_tables({}, typ(), "negative_unate")
+        measure.arc_tables({}, logic.read_cell(INVERTER), typ(), "negative_unate")
 
 
 def test_broken_deck_fails(tmp_path):
@@ -157,3 +165,217 @@ def test_corners_merge_an_included_table():
 def test_corner_tables_that_fail(case, words):
     with pytest.raises(GestepError, match=words):
         spice.corners(ROOT / "tests" / "cases" / "char" / "corners" / case)
+
+
+# shifters: the input swings on VDDL
+
+def deck_line(deck, start):
+    (line,) = [line for line in deck.splitlines() if line.startswith(start)]
+    return line
+
+
+def test_shifter_input_swings_and_is_measured_on_vddl():
+    cell = logic.read_cell(WILSON)
+    vddl = typ().params["vddl"]
+    deck = measure.arc_deck(cell, typ(), WILSON, "A", "X", "positive_unate", {})
+    source = deck_line(deck, "va ")
+    assert "{vddl} {t2} {vddl}" in source and "{vdd}" not in source
+    assert f".param vddl={vddl:g}" in deck and "vvddl vddl 0 {vddl}" in deck
+    assert f"trig v(a) val={vddl / 2:g} rise=1 targ v(x) val={3.3 / 2:g} rise=1" in deck
+    assert f"trig v(a) val={0.2 * vddl:g} rise=1 targ v(a) val={0.8 * vddl:g} rise=1" in deck
+    assert f"trig v(a) val={0.8 * vddl:g} fall=1 targ v(a) val={0.2 * vddl:g} fall=1" in deck
+    assert f"alterparam idle = {vddl:g}" in deck
+    assert "integ i(vvddl)" in deck and 'echo "RESULT iddl_high $&i(vvddl)"' in deck
+
+
+def test_cell_without_vddl_swings_on_vdd():
+    cell = logic.read_cell(INVERTER)
+    deck = measure.arc_deck(cell, typ(), INVERTER, "A", "Y", "negative_unate", {})
+    assert "{vdd} {t2} {vdd}" in deck_line(deck, "va ")
+    assert "trig v(a) val=1.65 rise=1 targ v(y) val=1.65 fall=1" in deck
+    assert "trig v(a) val=0.66 rise=1 targ v(a) val=2.64 rise=1" in deck
+    assert "alterparam idle = 3.3" in deck
+    assert "vvddl" not in deck and "{vddl}" not in deck
+
+
+def test_side_inputs_of_a_plain_cell_sit_at_vdd():
+    cell = logic.read_cell(ROOT / "cells" / "gestep_nand2_1.cdl")
+    deck = measure.arc_deck(cell, typ(), INVERTER, "A", "Y", "negative_unate", {"B": 1})
+    assert "vb b 0 {vdd}" in deck.splitlines()
+
+
+@pytest.mark.parametrize("name", ["typ_3p30V_25C", "slow_3p00V_125C"])
+def test_shifter_leakage_states_sit_at_vddl(name):
+    cell = logic.read_cell(WILSON)
+    deck = measure.leakage_deck(cell, corner(name), WILSON, cell.states())
+    assert [line for line in deck.splitlines() if line.startswith("alterparam")] == [
+        "alterparam s_a = 0", f"alterparam s_a = {corner(name).params['vddl']:g}"]
+
+
+@pytest.mark.parametrize("params, words", [
+    ({}, "corner typ has no vddl in its params, which gestep_ls_wilson_1 needs"),
+    ({"vddl": "1.2"}, "vddl '1.2' is not a number"),
+    ({"vddl": math.nan}, "is not a number"),
+    ({"vddl": True}, "is not a number"),
+    ({"vddl": 0}, "is not above 0 V"),
+    ({"vddl": 3.31}, "at most vdd 3.3 V"),
+])
+def test_bad_vddl_fails(params, words):
+    with pytest.raises(GestepError, match=words):
+        measure.input_high(logic.read_cell(WILSON), spice.Corner("typ", "tt", 3.3, 25, params))
+
+
+@pytest.mark.parametrize("vddl", [3.3, 0.001])
+def test_vddl_at_its_limits_passes(vddl):
+    assert measure.input_high(logic.read_cell(WILSON), spice.Corner("typ", "tt", 3.3, 25, {"vddl": vddl})) == vddl
+
+
+def test_corner_without_vddl_stops_the_run(tmp_path):
+    cell = logic.read_cell(WILSON)
+    with pytest.raises(GestepError) as error:
+        cli.characterise([spice.Corner("typ", "tt", 3.3, 25)], [cell], {cell.name: 20.0}, tmp_path,
+                         tmp_path / "lib", tmp_path / "work", 1)
+    assert "\n" not in str(error.value) and "has no vddl" in str(error.value)
+    assert not (tmp_path / "work").exists() and not (tmp_path / "lib").exists()
+
+
+# arc tables from made-up results
+
+def results(cell, sense, **changes):
+    """A full set of arc results that passes every check, before the changes."""
+    vdd = typ().vdd
+    values = {"idd_high": -2e-9, "idd_low": -1e-9, "iddl_high": -4e-10, "iddl_low": -3e-10}
+    for i, slew in enumerate(measure.SLEWS):
+        for j in range(len(measure.LOADS)):
+            key = f"{i}_{j}"
+            for name, value in {"d_rise": 4e-10, "d_fall": 1.6e-9, "s_rise": 2e-10, "s_fall": 4e-10,
+                                "si_rise": slew * 1e-9, "si_fall": slew * 1e-9, "qin_1": -1.2e-14, "qin_2": 1.2e-14,
+                                "qdd_1": -1e-13, "qdd_2": -3e-13, "qddl_1": -2e-14, "qddl_2": -5e-14,
+                                "end_1": vdd if sense == "positive_unate" else 0.0,
+                                "end_2": 0.0 if sense == "positive_unate" else vdd, "window": 1e-8}.items():
+                values[f"{name}_{key}"] = value
+    values.update(changes)
+    return values
+
+
+@pytest.mark.parametrize("factor, passes", [(1.009, True), (1.011, False), (0.991, True), (0.989, False)])
+def test_input_slew_must_match_the_table(factor, passes):
+    cell = logic.read_cell(WILSON)
+    values = results(cell, "positive_unate", si_fall_2_3=measure.SLEWS[2] * 1e-9 * factor)
+    if passes:
+        measure.arc_tables(values, cell, typ(), "positive_unate")
+    else:
+        with pytest.raises(GestepError, match="input fall slew .* at point 2_3"):
+            measure.arc_tables(values, cell, typ(), "positive_unate")
+
+
+def test_shifter_energy_counts_both_supplies_less_leakage_and_load():
+    cell = logic.read_cell(WILSON)
+    tables = measure.arc_tables(results(cell, "positive_unate"), cell, typ(), "positive_unate")
+    load = measure.LOADS[3] * 1e-12
+    high = 2e-9 * 3.3 + 4e-10 * 1.2
+    low = 1e-9 * 3.3 + 3e-10 * 1.2
+    rise = 1e-13 * 3.3 + 2e-14 * 1.2 - high * 1e-8 - load * 3.3 ** 2
+    fall = 3e-13 * 3.3 + 5e-14 * 1.2 - low * 1e-8
+    assert tables["rise_energy"][2][3] == pytest.approx(rise * 1e12)
+    assert tables["fall_energy"][2][3] == pytest.approx(fall * 1e12)
+    assert tables["cin_rise"][2][3] == pytest.approx(1.2e-14 / 1.2 * 1e12)
+    assert tables["cin_fall"][2][3] == pytest.approx(1.2e-14 / 1.2 * 1e12)
+
+
+def test_inverter_energy_charges_the_load_on_the_second_half():
+    cell = logic.read_cell(INVERTER)
+    tables = measure.arc_tables(results(cell, "negative_unate"), cell, typ(), "negative_unate")
+    load = measure.LOADS[3] * 1e-12
+    assert tables["rise_energy"][2][3] == pytest.approx((3e-13 * 3.3 - 1e-9 * 3.3 * 1e-8 - load * 3.3 ** 2) * 1e12)
+    assert tables["fall_energy"][2][3] == pytest.approx((1e-13 * 3.3 - 2e-9 * 3.3 * 1e-8) * 1e12)
+    assert tables["cin_rise"][2][3] == pytest.approx(1.2e-14 / 3.3 * 1e12)
+
+
+def test_shifter_without_vddl_current_fails():
+    cell = logic.read_cell(WILSON)
+    values = results(cell, "positive_unate")
+    del values["qddl_2_4_4"]
+    with pytest.raises(GestepError, match="qddl_2_4_4 is missing"):
+        measure.arc_tables(values, cell, typ(), "positive_unate")
+    with pytest.raises(GestepError, match="VDDL current of leakage state 1 is missing"):
+        measure.leakage_power({"idd_0": -1e-12, "iddl_0": -1e-12, "idd_1": -1e-12}, cell, typ(), 2)
+
+
+def test_shifter_leakage_adds_both_supplies():
+    cell = logic.read_cell(WILSON)
+    power = measure.leakage_power({"idd_0": -1e-12, "iddl_0": -2e-12}, cell, typ(), 1)
+    assert power == [pytest.approx(3.3 + 2 * 1.2)]
+
+
+# Liberty of a shifter
+
+def library(tmp_path, name):
+    """A Liberty of the inverter and the shifter at one corner, with made-up tables."""
+    cells = [logic.read_cell(INVERTER), logic.read_cell(WILSON)]
+    rows = [[0.1 * (i + 1) + j for j in range(len(measure.LOADS))] for i in range(len(measure.SLEWS))]
+    names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")
+    results = {cell.name: {"leakage": [(state, 1.0) for state in cell.states()],
+                           "arcs": [(pin, out, sense, {n: rows for n in names}) for pin, out, sense, _ in cell.arcs()],
+                           "cin": {pin: (0.012, 0.011) for pin in cell.inputs}} for cell in cells}
+    path = tmp_path / f"gestep_{name}.lib"
+    path.write_text(liberty.write(corner(name), cells, results, {cell.name: 20.0 for cell in cells}, "test"))
+    return path
+
+
+@pytest.mark.parametrize("name", ["typ_3p30V_25C", "slow_3p00V_125C"])
+def test_shifter_liberty_attributes(tmp_path, name):
+    vdd, vddl = corner(name).vdd, corner(name).params["vddl"]
+    group = libread.read(library(tmp_path, name))
+    maps = [value for key, value in group.attributes if key == "voltage_map"]
+    assert maps == [["VDD", f"{vdd:g}"], ["VDDL", f"{vddl:g}"], ["VSS", "0"]]
+
+    cell = group.child("cell", "gestep_ls_wilson_1")
+    assert cell.attribute("is_level_shifter") == "true" and cell.attribute("level_shifter_type") == "LH"
+    assert cell.attribute("input_voltage_range") == [f"{vddl:g}"] * 2
+    assert cell.attribute("output_voltage_range") == [f"{vdd:g}"] * 2
+    rails = {pin.names[0]: dict(pin.attributes) for pin in cell.children("pg_pin")}
+    assert rails["VDDL"] == {"voltage_name": "VDDL", "pg_type": "primary_power", "std_cell_main_rail": "false"}
+    assert rails["VDD"]["std_cell_main_rail"] == "true"
+    pin = cell.child("pin", "A")
+    assert (pin.attribute("related_power_pin"), pin.attribute("related_ground_pin"),
+            pin.attribute("level_shifter_data_pin")) == ("VDDL", "VSS", "true")
+    assert cell.child("pin", "X").attribute("related_power_pin") == "VDD"
+
+    plain = group.child("cell", "gestep_inv_1")
+    assert plain.attribute("is_level_shifter") is None and plain.attribute("input_voltage_range") is None
+    assert plain.child("pin", "A").attribute("related_power_pin") == "VDD"
+    assert [pin.names[0] for pin in plain.children("pg_pin")] == ["VDD", "VSS"]
+    assert "std_cell_main_rail" not in dict(plain.child("pg_pin", "VDD").attributes)
+
+
+def test_library_without_a_shifter_maps_no_vddl():
+    results = {"gestep_inv_1": {"cin": {"A": (0.004, 0.004)}}}
+    text = liberty.write(typ(), [logic.read_cell(INVERTER)], results, {"gestep_inv_1": 7.0}, "test")
+    assert "voltage_map (VDD, 3.3);\n  voltage_map (VSS, 0);\n" in text and "VDDL" not in text
+
+
+@pytest.mark.parametrize("kind, clean", [("LH", True), ("XY", False)])
+def test_shifter_liberty_reads_in_opensta_without_warning(tmp_path, kind, clean):
+    """The XY case shows that OpenSTA does report a bad level shifter attribute."""
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is not on PATH, so the Liberty cannot be read"
+    path = library(tmp_path, "slow_3p00V_125C")
+    path.write_text(path.read_text().replace("level_shifter_type : LH;", f"level_shifter_type : {kind};"))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell gestep_slow_3p00V_125C/gestep_ls_wilson_1\nexit\n")
+    done = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    assert " VDDL power" in log and " A input" in log, log
+    assert ("Warning" not in log and "Error" not in log) == clean, log
+
+
+def test_shifter_liberty_reads_in_yosys(tmp_path):
+    yosys = shutil.which("yosys")
+    assert yosys, "Yosys is not on PATH, so the Liberty cannot be read"
+    path = library(tmp_path, "typ_3p30V_25C")
+    done = subprocess.run([yosys, "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=120)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    assert "Imported 2 cell types" in log and "warning" not in log.lower(), log

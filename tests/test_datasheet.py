@@ -2,12 +2,16 @@
 
 import shutil
 import struct
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
 
+from gestep.char.logic import read_cell
 from gestep.cli import main
-from gestep.views.datasheet import CORNERS, HEADER, figure
+from gestep.errors import GestepError
+from gestep.views import lef
+from gestep.views.datasheet import CORNERS, HEADER, Liberty, figure, page
 
 ROOT = Path(__file__).resolve().parents[1]
 PAGES = sorted((ROOT / "doc" / "datasheets").glob("gestep_*.md"))
@@ -15,6 +19,9 @@ GDS = ROOT / "build" / "gds"
 LOGIC = ("inv_1", "nand2_1", "tie")
 # cells with a layout; a schematic still in design has no page
 DRAWN = sorted(path.stem.removeprefix("gestep_") for path in (ROOT / "layout").glob("gestep_*.py"))
+WILSON = ROOT / "cells" / "gestep_ls_wilson_1.cdl"
+# the shifter characterised on its schematic with an area of 20 um2, until it has a layout
+WILSON_LIBS = ROOT / "tests" / "cases" / "char" / "wilson_lib"
 
 
 def write(tmp_path, libs=ROOT / "lib", gds=GDS, lef=ROOT / "lef", cells=()):
@@ -67,7 +74,11 @@ def test_every_page_has_its_picture(rebuilt):
         assert f"![layout]({page.stem}.png)" in text
         width, height = png_size(rebuilt / f"{page.stem}.png")
         assert height == 400
-        assert 20 < width < height
+        # the picture spans the rail below and the NWell above the outline, with 3 % of margin
+        cell_width, _ = lef.size(ROOT / "lef", page.stem)
+        drawn = 5.04 + 0.22 + 0.22
+        margin = 0.03 * drawn
+        assert abs(width - 400 * (float(cell_width) + 2 * margin) / (drawn + 2 * margin)) <= 1
 
 
 def test_logic_pages_state_both_corners():
@@ -172,6 +183,41 @@ def test_other_units_fail(tmp_path, capsys):
     code, _ = write(tmp_path, libs=libs, cells=["inv_1"])
     assert code == 1
     assert "time_unit is '1ps'" in capsys.readouterr().err
+
+
+def shifter_page(libs=WILSON_LIBS):
+    return page(read_cell(WILSON), WILSON, Decimal("4.00"), Decimal("5.00"), [Liberty(libs, c) for c in CORNERS])
+
+
+def test_shifter_page_gives_both_supplies():
+    text = shifter_page()
+    assert ("The cell computes `X = A`. It is a level shifter. A is driven from VDDL and X from VDD, which are "
+            "1.2 V and 3.3 V at typ_3p30V_25C and 1.08 V and 3 V at slow_3p00V_125C.") in text
+    assert "Delays are measured from 50 % of VDDL at the input to 50 % of VDD at the output" in text
+    assert "The figures are the power drawn from VDD and VDDL together." in text
+    assert "| VDDL | inout |" in text and "| A to X | fall |" in text and "| `A` |" in text
+    assert len(text.splitlines()) <= 45
+
+
+def test_plain_page_says_nothing_of_vddl():
+    cell = read_cell(ROOT / "cells" / "gestep_inv_1.cdl")
+    width, height = lef.size(ROOT / "lef", cell.name)
+    text = page(cell, ROOT / "cells" / "gestep_inv_1.cdl", width, height, [Liberty(ROOT / "lib", c) for c in CORNERS])
+    assert "VDDL" not in text and "level shifter" not in text
+    assert "Delays are measured at 50 % of the supply and slews from 20 % to 80 %." in text
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("related_power_pin : VDDL;", "related_power_pin : VDD;", "pin A is related to VDD, but a level shifter"),
+    ("  voltage_map (VDDL, 1.08);\n", "", "has no voltage_map for VDDL"),
+    ("voltage_map (VDDL, 1.08);", "voltage_map (VDDL, low);", "voltage_map for VDDL is"),
+])
+def test_shifter_page_needs_vddl_in_the_liberty(tmp_path, old, new, words):
+    libs = tmp_path / "lib"
+    shutil.copytree(WILSON_LIBS, libs)
+    edit(libs, CORNERS[1], old, new)
+    with pytest.raises(GestepError, match=words):
+        shifter_page(libs)
 
 
 @pytest.mark.parametrize("value, text", [(20.3986, "20.40"), (161.981, "162.0"), (1.104, "1.104"),

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from gestep.char import leakcheck, spice
+from gestep.char import leakcheck, logic, measure, spice
 from gestep.cli import main
 from gestep.errors import GestepError
 
@@ -16,6 +16,9 @@ LIMITS = ROOT / "signoff" / "gestep.limits.toml"
 TYP = "typ_3p30V_25C"
 SLOW = "slow_3p00V_125C"
 CORNERS = {corner.name: corner for corner in spice.corners(LIMITS)}
+WILSON = ROOT / "cells" / "gestep_ls_wilson_1.cdl"
+# the shifter characterised on its schematic, until it has a layout
+WILSON_LIBS = ROOT / "tests" / "cases" / "char" / "wilson_lib"
 
 
 @pytest.fixture(scope="module")
@@ -290,3 +293,46 @@ def test_when_strings(text, words):
         return
     with pytest.raises(GestepError, match=words):
         leakcheck.parse_when(text, ["A", "B"])
+
+
+# the shifter: both decks drive a high input at VDDL
+
+@pytest.fixture
+def schematic(tmp_path):
+    """The shifter's schematic as a stand-in for its extracted netlist, with the kit's devices as subcircuits."""
+    folder = tmp_path / "schematic"
+    folder.mkdir()
+    text = re.sub(r"^M", "X", WILSON.read_text(), flags=re.M)
+    (folder / "gestep_ls_wilson_1.spice").write_text(text)
+    return folder
+
+
+@pytest.mark.parametrize("corner", [TYP, SLOW])
+def test_shifter_decks_agree_on_the_input_level(corner):
+    cell = logic.read_cell(WILSON)
+    states = cell.states()
+    ours = measure.leakage_deck(cell, CORNERS[corner], WILSON, states)
+    levels = [float(line.split("=")[1]) for line in ours.splitlines() if line.startswith("alterparam s_a")]
+    theirs = []
+    for state in states:
+        entry = leakcheck.Entry(CORNERS[corner], cell.name, logic.when(state), state=state)
+        deck = leakcheck.deck(cell, CORNERS[corner], WILSON, entry)
+        (line,) = [line for line in deck.splitlines() if line.startswith("vin_a ")]
+        theirs.append(float(line.split()[-1]))
+        assert f"vvddl vddl 0 {CORNERS[corner].params['vddl']:g}" in deck.splitlines()
+    assert levels == theirs == [0, CORNERS[corner].params["vddl"]]
+
+
+def test_shifter_liberty_passes_on_its_schematic(schematic, tmp_path):
+    entries = leakcheck.check(LIMITS, WILSON_LIBS, ROOT / "cells", schematic, tmp_path / "work", jobs=4)
+    assert [(entry.corner.name, entry.when) for entry in entries] == [(TYP, "!A"), (TYP, "A"), (SLOW, "!A"), (SLOW, "A")]
+    assert all(entry.passed() for entry in entries), [leakcheck.verdict(entry) for entry in entries]
+
+
+@pytest.mark.parametrize("params, words", [({}, "corner typ has no vddl for gestep_ls_wilson_1"),
+                                           ({"vddl": "1.2"}, "vddl '1.2' is not a number")])
+def test_shifter_deck_without_a_usable_vddl_fails(params, words):
+    cell = logic.read_cell(WILSON)
+    corner = spice.Corner("typ", "tt", 3.3, 25, params)
+    with pytest.raises(GestepError, match=words):
+        leakcheck.deck(cell, corner, WILSON, leakcheck.Entry(corner, cell.name, "A", state={"A": 1}))

@@ -139,7 +139,7 @@ def test_closure_cases_and_their_listed_misses(tmp_path):
     for line in result.stdout.splitlines():
         words = line.split()
         if len(words) >= 8 and (folder / f"gestep_{words[0]}.cdl").exists():
-            closed = words[1] in ("optimal", "feasible") and words[7] == "confirms"
+            closed = words[1] in ("optimal", "feasible") and words[7] in ("confirms", "feasible")
             rows[words[0]] = closed
     assert set(rows) == {p.stem.removeprefix("gestep_") for p in folder.glob("gestep_*.cdl")}, result.stdout
     unexpected = [name for name, closed in rows.items() if not closed and name not in listed]
@@ -148,3 +148,82 @@ def test_closure_cases_and_their_listed_misses(tmp_path):
         print(f"listed miss: {name}: {listed[name]}")
     assert not unexpected, f"cells that no longer close: {unexpected}\n{result.stdout}"
     assert not fixed, f"cells that now close; take them off misses.txt: {fixed}"
+
+
+def enclosure_gaps(model, values):
+    """Contact column to Activ end, in nm, wherever a stack ends between two slots."""
+    t = model.t
+    gaps = []
+    for slots in model.slots.values():
+        for s, share in enumerate(slots["share"]):
+            if values[share.name]:
+                continue
+            gaps.append((values[slots["activ_right"][s].name] - values[slots["right"][s].name]) * t.grid)
+            gaps.append((values[slots["left"][s + 1].name] - values[slots["activ_left"][s + 1].name]) * t.grid)
+    return gaps
+
+
+def test_inner_activ_enclosure_decides_a_case():
+    """Kept group: without Cnt.c between stacks a contact column slides to the Activ end."""
+    cell = read_cell(CASES / "thin", "twostacks")
+    t = template.get()
+    least = t.rule("Cnt.a") // 2 + t.rule("Cnt.c")
+
+    kept = CellModel(cell)
+    result = cpsat.solve(kept.model)
+    assert result["status"] == "optimal"
+    assert enclosure_gaps(kept, result["values"]) and min(enclosure_gaps(kept, result["values"])) >= least
+
+    dropped = CellModel(cell)
+    inner = [c for c in dropped.model.constraints if c.group == "cnt_c_activ_enclosure" and c.when]
+    assert inner
+    dropped.model.constraints = [c for c in dropped.model.constraints if c not in inner]
+    result = cpsat.solve(dropped.model)
+    assert result["status"] == "optimal"
+    assert min(enclosure_gaps(dropped, result["values"])) < least
+
+
+def test_removed_contact_space_is_implied():
+    """Dropped group: no solution puts two stacks' contact columns closer than Cnt.a + Cnt.b."""
+    from gestep.place.model import lin
+    cell = read_cell(CASES / "thin", "twostacks")
+    t = template.get()
+    model = CellModel(cell)
+    assert not [c for c in model.model.constraints if c.group == "cnt_b_contact_space"]
+    space = (t.rule("Cnt.a") + t.rule("Cnt.b")) // t.grid
+    slots = model.slots["n"]
+    model.model.add("probe", lin(slots["left"][1]) - lin(slots["right"][0]), "<=", space - 1)
+    model.model.add("probe", lin(slots["share"][0]), "==", 0)
+    model.model.objective = []
+    result = cpsat.solve(model.model)
+    assert result["values"] is None and result["reason"] == "INFEASIBLE"
+
+
+@pytest.mark.parametrize("case, words", [
+    ("twoisland", "both have their body on a well island"),
+    ("foldisland", "must be one finger"),
+    ("bodyless", "source or drain on its body"),
+])
+def test_island_device_limits(case, words):
+    with pytest.raises(GestepError, match=words):
+        read_cell(CASES / "island", case)
+
+
+def test_island_geometry_keeps_well_rules():
+    """The shifter's island, the PWell around it and the VDD tie, from the rule table."""
+    t = template.get()
+    model = CellModel.__new__(CellModel)
+    model.cell = read_cell(ROOT / "cells", "ls_wilson_1")
+    model.t = t
+    g = model.island_geometry()
+    r = t.rule
+    assert g["well"][0] - t.well_strip == r("NW.b1")
+    assert g["well_left"] - g["well"][2] == r("NW.b1")
+    assert g["well"][3] <= t.island_top and g["well"][3] < t.nwell_bottom
+    assert g["tie"][0] - g["well"][0] >= r("NW.e1") and g["well"][2] - g["activ_right"] >= r("NW.c1")
+    assert g["activ_left"] - g["tie"][2] >= r("pSD.d1") + r("pSD.c")
+    assert g["n_left"] - g["well"][2] >= r("NW.d1")
+    assert g["vdd_tie"][0] - g["well_left"] >= r("NW.e1")
+    assert g["p_left"] - g["psd_gap"][2] >= r("pSD.c")
+    assert g["bridge"] - g["well"][3] == r("NW.b1") and t.nwell_top - g["bridge"] >= r("NW.a")
+    assert t.m2_track_x(template.VDDL_M2_TRACK) == 720

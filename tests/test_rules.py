@@ -16,6 +16,7 @@ REPO = Path(__file__).resolve().parents[1]
 KIT = "ihp-sg13g2"
 VALUES = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 LAYERS = "libs.tech/klayout/tech/sg13g2.lyp"
+DECK = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
 
 
 def real_kit():
@@ -40,7 +41,7 @@ def run_rules(*args, pdk_root=None):
 @pytest.fixture
 def fake_pdk(tmp_path):
     pdk_root = tmp_path / "pdk"
-    for relative in (VALUES, LAYERS):
+    for relative in (VALUES, LAYERS, DECK):
         target = pdk_root / KIT / relative
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(real_kit() / relative, target)
@@ -117,6 +118,16 @@ BROKEN_KITS = {
     "Cnt.f as boolean": (lambda root: edit_values(root, set_value("Cnt_f", True)), ["Cnt.f", "garbled"]),
     "Cnt.f as null": (lambda root: edit_values(root, set_value("Cnt_f", None)), ["Cnt.f", "garbled"]),
     "Cnt.f negative": (lambda root: edit_values(root, set_value("Cnt_f", -0.11)), ["Cnt.f", "negative"]),
+    "deck missing": (remove(DECK), ["DRC deck not found"]),
+    "M2.c1 gone from the deck": (
+        lambda root: (root / KIT / DECK).write_text((root / KIT / DECK).read_text().replace('"M2.c1"', '"M2.cx"')),
+        ["M2.c1", "no value"],
+    ),
+    "M2.c1 twice with two values": (
+        lambda root: (root / KIT / DECK).write_text((root / KIT / DECK).read_text()
+                                                     + '\nend.().output("M2.c1", "Min. Metal2 endcap = 0.06")\n'),
+        ["M2.c1", "more than one"],
+    ),
     "layers missing": (remove(LAYERS), ["layer map not found"]),
     "layers malformed": (truncate(LAYERS), ["not valid XML"]),
     "Cont removed": (lambda root: edit_layer(root, "Cont.drawing", drop_layer), ["Cont.drawing", "missing"]),
@@ -211,9 +222,16 @@ def test_committed_values_equal_the_kit_values():
     table = tomllib.loads((REPO / "gestep/rules/sg13g2.toml").read_text())
 
     assert table["kit"] == KIT
-    assert list(table["rules"]) == rules.RULES
-    for name, value in table["rules"].items():
-        assert value == kit_values[name.replace(".", "_")], name
+    assert list(table["rules"]) == rules.RULES + rules.DECK_RULES
+    for name in rules.RULES:
+        assert table["rules"][name] == kit_values[name.replace(".", "_")], name
+
+
+def test_deck_rule_equals_the_deck_message():
+    text = (real_kit() / DECK).read_text()
+    table = tomllib.loads((REPO / "gestep/rules/sg13g2.toml").read_text())
+    assert 'output("M2.c1", "Min. Metal2 endcap enclosure of Via1' in text
+    assert f"= {table['rules']['M2.c1']}\")" in text.split('output("M2.c1"')[1].split("\n")[0]
 
 
 def test_committed_layers_equal_the_kit_layers():

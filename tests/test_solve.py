@@ -159,3 +159,39 @@ def test_the_disagreement_fault(tmp_path):
                              cwd=copy, capture_output=True, text=True, timeout=600)
     assert checked.returncode == 1
     assert "z3 check failed: constraint group coverage is violated" in checked.stdout
+
+
+def wilson():
+    values, objective = committed("ls_wilson_1")
+    return CellModel(read_cell(ROOT / "cells", "ls_wilson_1"), metal2=solution.uses_metal2(values)), values, objective
+
+
+def test_wilson_claims_feasibility_and_holds_it():
+    model, values, objective = wilson()
+    assert solution.status(ROOT / "layout" / "gestep_ls_wilson_1.py") == "feasible"
+    assert solution.uses_metal2(values) and model.metal2
+    assert z3solve.check(model.model, values, objective, claimed="feasible") is None
+
+
+def test_feasible_claim_still_fails_two_jumpers_on_one_track():
+    model, values, objective = wilson()
+    jumped = sorted(net for net, (jump, _) in model.jump.items() if values[jump.name])
+    assert len(jumped) >= 2
+    values[f"m2j_{jumped[1]}"] = values[f"m2j_{jumped[0]}"]
+    reason = z3solve.check(model.model, values, None, claimed="feasible")
+    assert reason == "constraint group mn_b_metal2 is violated" or reason.startswith("constraint group via1_landing")
+
+
+def test_feasible_claim_still_fails_a_wrong_score():
+    model, values, objective = wilson()
+    reason = z3solve.check(model.model, values, objective - 1, claimed="feasible")
+    assert reason == f"the solution scores {objective}, not the {objective - 1} that its header claims"
+
+
+@pytest.mark.parametrize("text, words", [("STATUS = 'maybe'", "neither optimal nor feasible"), ("", "no STATUS")])
+def test_status_garbled_or_missing(tmp_path, text, words):
+    source = (ROOT / "layout" / "gestep_inv_1.py").read_text()
+    path = tmp_path / "gestep_inv_1.py"
+    path.write_text(source.replace("STATUS = 'optimal'", text))
+    with pytest.raises(GestepError, match=words):
+        solution.status(path)

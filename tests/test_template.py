@@ -198,6 +198,8 @@ MOVES = [
     ("pSD.c", 0.42, 0.415, "tap pSD strips enclose a neighbour's P+ Activ"),
     ("pSD.d1", 0.315, 0.31, "tap pSD strips clear the N+ tie"),
     ("M1.a", 0.445, 0.44, "rail is a legal Metal1 wire"),
+    ("NW.a", 0.51, 0.515, "a shifter's well strip encloses a neighbour's p Activ"),
+    ("Cnt.b", 0.355, 0.35, "Act.b and Cnt.c keep contacts of two stacks Cnt.b apart"),
 ]
 
 

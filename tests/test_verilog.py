@@ -15,6 +15,8 @@ from gestep.views.verilog import nanoseconds, verilog_expression
 ROOT = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "lib" / "typ_3p30V_25C" / "gestep_typ_3p30V_25C.lib"
 MODELS = sorted((ROOT / "verilog").glob("gestep_*.v"))
+# the shifter characterised on its schematic, until it has a layout
+WILSON_LIB = ROOT / "tests" / "cases" / "char" / "wilson_lib" / "typ_3p30V_25C" / "gestep_typ_3p30V_25C.lib"
 SPECIFY = re.compile(r"^\s*\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);$", re.M)
 
 
@@ -86,7 +88,7 @@ def test_specify_delays_are_the_middle_of_the_liberty_tables():
                 values = [v for row in rows for v in row]
                 assert min(values) <= float(written) <= max(values)
             checked += 1
-    assert checked == 3
+    assert checked == 4
 
 
 def test_cells_without_arcs_have_no_specify():
@@ -206,6 +208,26 @@ def test_every_model_compiles(power):
     for model in MODELS:
         result = subprocess.run(command + [str(model)], capture_output=True, text=True, timeout=60)
         assert result.returncode == 0, f"{model.name}: {result.stdout}{result.stderr}"
+
+
+def test_shifter_lists_vddl_with_the_power_pins(tmp_path):
+    code, out = write(tmp_path, WILSON_LIB, cells=["ls_wilson_1"])
+    assert code == 0
+    model = out / "gestep_ls_wilson_1.v"
+    text = model.read_text()
+    guarded = text.split("`ifdef USE_POWER_PINS\n")[1].split("`endif")[0]
+    assert guarded.splitlines() == ["    ,", "    inout  wire VDDL,", "    inout  wire VDD,", "    inout  wire VSS"]
+    assert "    input  wire A,\n    output wire X\n`ifdef" in text
+    assert "    assign X = A;" in text
+
+    timing = libread.read(WILSON_LIB).child("cell", "gestep_ls_wilson_1").child("pin", "X").child("timing")
+    middle = [nanoseconds(libread.table(timing.child(name))[2][2][2]) for name in ("cell_rise", "cell_fall")]
+    assert SPECIFY.findall(text) == [("A", "X", *middle)]
+
+    for power in ([], ["-DUSE_POWER_PINS"]):
+        result = subprocess.run([iverilog(), "-g2012", "-o", "/dev/null", *power, str(model)],
+                                capture_output=True, text=True, timeout=60)
+        assert result.returncode == 0, result.stdout + result.stderr
 
 
 def test_inverter_follows_its_input_after_the_specify_delay(tmp_path):

@@ -3,15 +3,18 @@ Placer closure and the z3 cross-check
 
 Every cell of the library is placed by CP-SAT, and z3 then checks the written
 solution under the same constraints: first that it violates no constraint
-group, then that no solution scores lower. Both back ends compile the one
+group, then, for a solution that claims the optimum, that no solution scores
+lower and no other layout scores the same. Both back ends compile the one
 solver-neutral model, so no constraint is written twice.
 
 Closure
 -------
 
-``python -m gestep place --all`` gave this table (CPU time is the model build
-and the CP-SAT solve, one worker, seed 1, at most 200,000 conflicts over all
-stages of the lexicographic solve):
+``python -m gestep place CELL --check`` gave this table, the five small cells
+in one run and ``gestep_ls_wilson_1`` in another. CPU time is the model
+builds and the CP-SAT solves, one worker, seed 1: the Metal1 model, then
+either the proof that Metal2 saves no site or the model with Metal2, each
+stage stopping at 200,000 conflicts or 10 units of deterministic time.
 
 .. list-table::
    :header-rows: 1
@@ -19,63 +22,128 @@ stages of the lexicographic solve):
    * - cell
      - status
      - conflicts
+     - CPU (s)
      - width (sites)
-     - Metal2 segments
+     - Metal2 jumpers
      - wire length (um)
+     - variables/constraints
      - z3
    * - ``gestep_fill_1``
      - optimal
      - 0
+     - 0.01
      - 1
      - 0
      - 0.00
+     - 1/0
      - confirms
    * - ``gestep_inv_1``
      - optimal
      - 8
+     - 0.15
      - 3
      - 0
      - 1.38
+     - 98/215
      - confirms
    * - ``gestep_nand2_1``
      - optimal
-     - 118
+     - 141
+     - 0.67
      - 5
      - 0
      - 2.48
+     - 290/764
      - confirms
    * - ``gestep_tap``
      - optimal
      - 0
+     - 0.01
      - 4
      - 0
      - 0.00
+     - 3/3
      - confirms
    * - ``gestep_tie``
      - optimal
-     - 246
+     - 295
+     - 0.54
      - 5
      - 0
      - 2.26
+     - 188/499
      - confirms
+   * - ``gestep_ls_wilson_1``
+     - feasible
+     - 376,312
+     - 592.76
+     - 53
+     - 5
+     - 72.28
+     - 2,636/11,411
+     - feasible
 
-All five closed with no hint file, and no library cell is on the list of
-misses. ``tests/cases/place/closure`` holds six more cells that the library
-does not have yet. ``gestep_nor2_1`` and ``gestep_buf_2`` close there, and four
-are listed misses: ``inv_4`` and a NOR with folded series pMOS are infeasible
-in this model, and for ``nand3_1`` and ``aoi21_1`` CP-SAT finds the optimum but
-the z3 check stays undecided within its limit.
+The five small cells keep their layouts of the last release: the scripts
+changed only in the model's new variables and weights, and the geometry that
+they draw is the same line for line. Each closes in the Metal1 model, and
+CP-SAT proves that no layout with a Metal2 jumper saves a site.
+
+``gestep_ls_wilson_1`` has no solution in the Metal1 model (CP-SAT proves that
+in 501 conflicts), so it is placed with Metal2. A first solution with no
+objective takes 61,811 conflicts and 7.2 units of work. Every stage after it
+stops at its work limit, so the cell closes as feasible: its width of 53 sites
+is the most that the placer offers it (the longest row plus one site, plus
+half a site for each of its eight nets) and is not proven least, and neither
+are its five jumpers or its wire. z3
+confirms that the written solution holds every constraint group and scores
+what its header claims; it claims no optimum, so z3 is not asked for one. The
+cell is 25.44 by 5.04 um (128.2 um2), against 4.75 by 20.04 um (95.2 um2, the
+extent of its drawn shapes) for the kit's ``sg13g2_LevelUp`` in the IO
+library. Most of its width is the VDDL island with its PWell (the p row
+starts at 8.23 um) and the keeper's 6 um gate.
+
+The aim was two CPU-minutes for this cell. It takes about ten (608 s for the
+whole command, with the z3 check of the constraints), and the pending list
+holds that miss. Its search is slow because a first legal layout is hard to
+find at 53 sites: with room for 59 sites CP-SAT found one in 17,000
+conflicts, but then did not get below 59 within 50,000 more.
+
+``tests/cases/place/closure`` holds six cells that the library does not have
+yet. ``gestep_nor2_1`` and ``gestep_buf_2`` close there. ``inv_4`` and the NOR
+with folded series pMOS, infeasible with one trunk for each net, now reach the
+optimum of CP-SAT with one Metal2 jumper each, but z3 finds a second layout at
+the same score for ``inv_4`` (a flipped finger) and leaves the proof for the
+NOR undecided, so both stay listed misses, as do ``nand3_1`` and
+``aoi21_1``, whose proofs stay undecided.
+
+Model size
+----------
+
+The issue asked for fewer pairwise Metal1 terms. Two pairs of pieces may
+overlap when both carry one net. That was a variable for every pair and every
+net they could share; it is now one variable for each pair, with the net
+implied by each piece carrying at most one net. The shifter's model went from
+3,236 to 2,636 variables and its first solution from 86,682 to 61,811
+conflicts. Pairs that cannot meet are left out: only pieces of the two rows
+can meet, on the tracks that both can cover, and a trunk meets only the pieces
+that can cover one of its tracks. ``cnt_b_contact_space`` is removed, because
+Act.b and Cnt.c imply it (placer design). The offer of more tracks, of the
+island's fixed pieces and of second trunks makes the small cells' models a
+little larger than in the last release (``gestep_nand2_1`` from 283 to 290
+variables).
 
 CP-SAT beside z3
 ----------------
 
-``python -m gestep solve --all --solver z3`` solved each model with CP-SAT and
-with z3 from scratch in one process, then ran the z3 check on the CP-SAT
-solution. z3 minimises by descent: it finds a solution, asks for one that
-scores lower, and stops when none exists, with a resource limit (rlimit) of
-400,000,000 for each step. The check proves three things (no constraint group
-violated, no lower score, no other layout at the same score) with a limit of
-50,000,000 for each proof, and its rlimit column is what it spent.
+``python -m gestep solve CELL --solver z3`` solved each small cell's model with
+CP-SAT and with z3 from scratch in one process, then ran the z3 check on the
+CP-SAT solution. z3 minimises by descent: it finds a solution, asks for one
+that scores lower, and stops when none exists, with a resource limit (rlimit)
+of 400,000,000 for each step. The check proves three things (no constraint
+group violated, no lower score, no other layout at the same score) with a
+limit of 50,000,000 for each proof, and its rlimit column is what it spent.
+The shifter is not in this table: z3 from scratch does not reach a solution of
+its model within these limits.
 
 .. list-table::
    :header-rows: 1
@@ -98,72 +166,72 @@ violated, no lower score, no other layout at the same score) with a limit of
      - 0
      - 0.01
      - 0
-     - 0.02
+     - 0.05
      - 0
-     - 307
-     - 0.01
+     - 324
+     - 0.02
    * - ``gestep_inv_1``
      - 2
-     - 92
-     - 187
+     - 98
+     - 215
      - 8
-     - 0.03
-     - 32
-     - 0.34
-     - 171
-     - 186,468
+     - 0.07
+     - 30
+     - 1.82
+     - 176
+     - 185,417
      - 0.36
    * - ``gestep_nand2_1``
      - 4
-     - 283
-     - 642
-     - 118
-     - 0.24
-     - 6,383
-     - 88.88
-     - 1,873
-     - 15,867,098
-     - 14.10
+     - 290
+     - 764
+     - 141
+     - 0.56
+     - 10,851
+     - 636.16
+     - 1,052
+     - 7,750,411
+     - 15.74
    * - ``gestep_tap``
      - 0
      - 3
      - 3
      - 0
-     - 0.00
-     - 3
      - 0.01
+     - 3
+     - 0.02
      - 0
      - 1,322
-     - 0.01
+     - 0.02
    * - ``gestep_tie``
      - 3
-     - 178
-     - 405
-     - 246
-     - 0.13
-     - 696
-     - 5.58
-     - 1,177
-     - 3,348,255
-     - 4.66
+     - 188
+     - 499
+     - 295
+     - 0.40
+     - 437
+     - 12.43
+     - 1,001
+     - 4,115,661
+     - 8.65
 
 The objectives of the two back ends are equal for all five cells, and the check
 confirms every CP-SAT solution. z3's conflict counts move from run to run by up
 to a factor of two on the same model, so they are a scale, not a figure to
-compare.
+compare. z3's descent on ``gestep_nand2_1`` grew from 89 s to 636 s with the
+tracks over the rows, which it may now use.
 
 Growth with device count
 ------------------------
 
 From two devices (``gestep_inv_1``) to three (``gestep_tie``) and four
 (``gestep_nand2_1``), the model grows about threefold in variables and
-constraints for each doubling, and CP-SAT stays under a third of a CPU-second.
-z3's descent grows from 0.3 s to 5.6 s and 89 s, and the check from 0.4 s to
-4.7 s and 14 s, with its rlimit growing about eightyfold from two devices to
-four. The pairwise spacing constraints between pieces of Metal1 grow with the
-square of the column count. A six-device stack (``nand3_1`` in the closure
-cases) already leaves the check undecided, and in the fresh review of the
-first cells the kit's flip-flop topology (about 26 devices) gave a model of
-some 22,000 variables in which CP-SAT found no layout within its limit. An undecided check fails, so before the
-flip-flop and the shifters are drawn the model needs fewer pairwise terms (for
-example, constraints only between columns that can meet in x).
+constraints for each doubling, and CP-SAT stays under a CPU-second. The
+thirteen devices of ``gestep_ls_wilson_1`` with its second trunks give 2,636
+variables and 11,411 constraints, and CP-SAT needs minutes. The pairwise
+spacing constraints between pieces of Metal1 and trunks still grow with the
+square of the piece count (740 pairs in the shifter). The kit's flip-flop
+topology (about 26 devices) gave a model of some 22,000 variables in an
+earlier review, so the flip-flop will need the pairs cut further, for example
+by bounding each piece's x range so that pieces that can never meet get no
+pair.

@@ -16,14 +16,14 @@ def arc_task(job):
     cell, corner, netlist, pin, output, sense, side, folder = job
     deck = measure.arc_deck(cell, corner, netlist, pin, output, sense, side)
     values = spice.run(deck, folder, "arc")
-    return measure.arc_tables(values, corner, sense)
+    return measure.arc_tables(values, cell, corner, sense)
 
 
 def leakage_task(job):
     cell, corner, netlist, states, folder = job
     deck = measure.leakage_deck(cell, corner, netlist, states)
     values = spice.run(deck, folder, "leakage")
-    return measure.leakage_power(values, corner, len(states), corner.params.get("vddl"))
+    return measure.leakage_power(values, cell, corner, len(states))
 
 
 def combine(tables):
@@ -46,6 +46,12 @@ def mean(rows):
 
 def characterise(corners, cells, areas, netlists, out, work, jobs):
     started = time.time()
+
+    # a corner without the input level of a shifter stops the run before any deck is written
+    for corner in corners:
+        for cell in cells:
+            measure.input_high(cell, corner)
+
     jobs_arc, jobs_leak = [], []
     for corner in corners:
         for cell in cells:

@@ -192,6 +192,8 @@ def deck(cell, corner, netlist, entry):
     vddl = corner.params.get("vddl")
     if "VDDL" in cell.ports and vddl is None:
         raise GestepError(f"corner {corner.name} has no vddl for {cell.name}")
+    if "VDDL" in cell.ports and (isinstance(vddl, bool) or not isinstance(vddl, (int, float))):
+        raise GestepError(f"corner {corner.name}: vddl {vddl!r} is not a number")
     # Shifter inputs come from the 1.2 V domain, so a high input sits at VDDL.
     high = vddl if "VDDL" in cell.ports else corner.vdd
 

@@ -1,5 +1,7 @@
 """Timing, pin capacitance, energy and leakage of one cell, from the extracted netlist."""
 
+import math
+
 from gestep.char import spice
 from gestep.errors import GestepError
 
@@ -9,11 +11,31 @@ LOADS = [0.001, 0.005, 0.02, 0.06, 0.15]
 LOW, HIGH = 0.2, 0.8
 START = 0.1e-9
 SETTLED = 0.01
+# the input ramp is straight, so its measured slew is off the table index only by rounding
+SLEW_MATCH = 0.01
 
 
 def window(ramp, load):
     """Time after an input edge starts by which the output has settled, generously."""
     return ramp + 5e-9 + load * 1e-7
+
+
+def shifter(cell):
+    return "VDDL" in cell.ports
+
+
+def input_high(cell, corner):
+    """Level of a high input: VDDL for a cell with a VDDL port, VDD for any other cell."""
+    if not shifter(cell):
+        return corner.vdd
+    if "vddl" not in corner.params:
+        raise GestepError(f"corner {corner.name} has no vddl in its params, which {cell.name} needs for its VDDL port")
+    value = corner.params["vddl"]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise GestepError(f"corner {corner.name}: vddl {value!r} is not a number")
+    if not 0 < value <= corner.vdd:
+        raise GestepError(f"corner {corner.name}: vddl {value:g} V is not above 0 V and at most vdd {corner.vdd:g} V")
+    return float(value)
 
 
 def ports_line(cell, nets):
@@ -22,7 +44,7 @@ def ports_line(cell, nets):
 
 def supplies(cell, corner):
     lines = ["vvdd vdd 0 {vdd}", "vvss vss 0 0"]
-    if "VDDL" in cell.ports:
+    if shifter(cell):
         lines.append("vvddl vddl 0 {vddl}")
     return lines
 
@@ -30,23 +52,35 @@ def supplies(cell, corner):
 def arc_deck(cell, corner, netlist, pin, output, sense, side):
     """One ngspice run: the whole slew by load table of one arc, input rising then falling."""
     vdd = corner.vdd
+    high_in = input_high(cell, corner)
+    level = "{vddl}" if shifter(cell) else "{vdd}"
     lines = [spice.header(f"{cell.name} {pin} to {output} at {corner.name}", corner, netlist)]
     lines.append(ports_line(cell, {}))
     lines += supplies(cell, corner)
     for name, value in side.items():
-        lines.append(f"v{name.lower()} {name.lower()} 0 {'{vdd}' if value else 0}")
-    lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 {{t1}} 0 {{t1+ramp}} {{vdd}} {{t2}} {{vdd}} {{t2+ramp}} 0)")
+        lines.append(f"v{name.lower()} {name.lower()} 0 {level if value else 0}")
+
+    # idle is the input before the first edge, raised only for the .op of the high state
+    lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {{idle}} {{t1}} {{idle}} {{t1+ramp}} {level} "
+                 f"{{t2}} {level} {{t2+ramp}} {{idle}})")
     lines.append(f"cload {output.lower()} 0 {{cl}}")
     for other in cell.outputs:
         if other != output:
             lines.append(f"cidle_{other.lower()} {other.lower()} 0 1f")
-    lines.append(".param ramp=1n cl=1f t1=1n t2=10n")
+    lines.append(".param ramp=1n cl=1f t1=1n t2=10n idle=0")
     # these transients also integrate supply and input currents, which ring under trapezoidal steps
     lines.append(".options method=gear")
     lines.append(".control")
+
+    # static supply currents with the input high, then low
+    for state, idle in (("high", high_in), ("low", 0)):
+        lines += [f"alterparam idle = {idle:g}", "reset", "op",
+                  f'echo "RESULT idd_{state} $&i(vvdd)"']
+        if shifter(cell):
+            lines.append(f'echo "RESULT iddl_{state} $&i(vvddl)"')
+
     first_rises = sense == "positive_unate"
     src, out = pin.lower(), output.lower()
-    half, low, high = vdd / 2, LOW * vdd, HIGH * vdd
     for i, slew in enumerate(SLEWS):
         for j, load in enumerate(LOADS):
             ramp = slew * 1e-9 / (HIGH - LOW)
@@ -63,12 +97,17 @@ def arc_deck(cell, corner, netlist, pin, output, sense, side):
                 "reset",
                 f"tran {step:.3e} {stop:.6e}",
             ]
+
+            # delays from 50 % of the input's own swing to 50 % of VDD, slews on each pin's own swing
             edges = [("rise" if first_rises else "fall", "rise"), ("fall" if first_rises else "rise", "fall")]
             for out_edge, in_edge in edges:
                 lines += [
-                    f"meas tran d_{out_edge} trig v({src}) val={half:g} {in_edge}=1 targ v({out}) val={half:g} {out_edge}=1",
-                    f"meas tran s_{out_edge} trig v({out}) val={low if out_edge == 'rise' else high:g} {out_edge}=1 "
-                    f"targ v({out}) val={high if out_edge == 'rise' else low:g} {out_edge}=1",
+                    f"meas tran d_{out_edge} trig v({src}) val={high_in / 2:g} {in_edge}=1 "
+                    f"targ v({out}) val={vdd / 2:g} {out_edge}=1",
+                    f"meas tran s_{out_edge} trig v({out}) val={(LOW if out_edge == 'rise' else HIGH) * vdd:g} "
+                    f"{out_edge}=1 targ v({out}) val={(HIGH if out_edge == 'rise' else LOW) * vdd:g} {out_edge}=1",
+                    f"meas tran si_{in_edge} trig v({src}) val={(LOW if in_edge == 'rise' else HIGH) * high_in:g} "
+                    f"{in_edge}=1 targ v({src}) val={(HIGH if in_edge == 'rise' else LOW) * high_in:g} {in_edge}=1",
                 ]
             lines += [
                 f"meas tran qin_1 integ i(v{src}) from={t1:.6e} to={t2:.6e}",
@@ -78,51 +117,88 @@ def arc_deck(cell, corner, netlist, pin, output, sense, side):
                 f"meas tran end_1 find v({out}) at={t2 - 1e-12:.6e}",
                 f"meas tran end_2 find v({out}) at={stop - 1e-12:.6e}",
             ]
-            for name in ("d_rise", "s_rise", "d_fall", "s_fall", "qin_1", "qin_2", "qdd_1", "qdd_2",
-                         "end_1", "end_2"):
+            names = ["d_rise", "s_rise", "d_fall", "s_fall", "si_rise", "si_fall", "qin_1", "qin_2",
+                     "qdd_1", "qdd_2", "end_1", "end_2"]
+            if shifter(cell):
+                lines += [
+                    f"meas tran qddl_1 integ i(vvddl) from={t1:.6e} to={t2:.6e}",
+                    f"meas tran qddl_2 integ i(vvddl) from={t2:.6e} to={stop:.6e}",
+                ]
+                names += ["qddl_1", "qddl_2"]
+            for name in names:
                 lines.append(f'echo "RESULT {name}_{key} $&{name}"')
             lines.append(f'echo "RESULT window_{key} {t2 - t1:.6e}"')
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def arc_tables(values, corner, sense):
+def arc_tables(values, cell, corner, sense):
     """Tables in ns, pF-based energy (pJ) and pin charge, from one arc run's results."""
     vdd = corner.vdd
+    high_in = input_high(cell, corner)
+    vddl = high_in if shifter(cell) else 0.0
     first_rises = sense == "positive_unate"
+
+    def read(name):
+        return values[name] if name in values else _missing(name)
+
+    def power(state):
+        """Static power (W) with the input high or low, from both supplies."""
+        total = -read(f"idd_{state}") * vdd
+        if shifter(cell):
+            total -= read(f"iddl_{state}") * vddl
+        return total
+
+    static = {"high": power("high"), "low": power("low")}
     tables = {name: [[None] * len(LOADS) for _ in SLEWS] for name in
               ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy",
                "cin_rise", "cin_fall")}
-    for i in range(len(SLEWS)):
+    for i, slew in enumerate(SLEWS):
         for j, load in enumerate(LOADS):
             key = f"{i}_{j}"
-            get = lambda name: values[f"{name}_{key}"] if f"{name}_{key}" in values else _missing(name, key)
+            get = lambda name: read(f"{name}_{key}")
             ends = (get("end_1"), get("end_2"))
             wanted = (vdd, 0.0) if first_rises else (0.0, vdd)
             for end, target in zip(ends, wanted):
                 if abs(end - target) > SETTLED * vdd:
-                    raise GestepError(f"output has not settled at slew {SLEWS[i]} ns, load {load} pF "
+                    raise GestepError(f"output has not settled at slew {slew} ns, load {load} pF "
                                       f"({end:.3f} V against {target:g} V)")
+            for edge in ("rise", "fall"):
+                measured = get(f"si_{edge}") * 1e9
+                if abs(measured - slew) > SLEW_MATCH * slew:
+                    raise GestepError(f"input {edge} slew is {measured:.4g} ns at point {key}, "
+                                      f"against {slew} ns in the table")
             tables["cell_rise"][i][j] = get("d_rise") * 1e9
             tables["cell_fall"][i][j] = get("d_fall") * 1e9
             tables["rise_transition"][i][j] = get("s_rise") * 1e9
             tables["fall_transition"][i][j] = get("s_fall") * 1e9
-            supplied = [-get("qdd_1") * vdd, -get("qdd_2") * vdd]
+
+            # Internal energy of each half: what VDD and VDDL deliver, less the static power over the
+            # half in the state it ends in, less the load's C VDD^2 in the half where VDD charges it.
+            # The input source's own charge belongs to the driving cell and is not counted.
+            span = get("window")
+            supplied = []
+            for half, state in ((1, "high"), (2, "low")):
+                energy = -get(f"qdd_{half}") * vdd
+                if shifter(cell):
+                    energy -= get(f"qddl_{half}") * vddl
+                supplied.append(energy - static[state] * span)
             rise_index = 0 if first_rises else 1
             charge = load * 1e-12 * vdd * vdd
             tables["rise_energy"][i][j] = (supplied[rise_index] - charge) * 1e12
             tables["fall_energy"][i][j] = supplied[1 - rise_index] * 1e12
-            tables["cin_rise"][i][j] = get("qin_1") / vdd * -1e12
-            tables["cin_fall"][i][j] = get("qin_2") / vdd * 1e12
+            tables["cin_rise"][i][j] = get("qin_1") / high_in * -1e12
+            tables["cin_fall"][i][j] = get("qin_2") / high_in * 1e12
     return tables
 
 
-def _missing(name, key):
-    raise GestepError(f"measurement {name} at point {key} is missing")
+def _missing(name):
+    raise GestepError(f"measurement {name} is missing")
 
 
 def leakage_deck(cell, corner, netlist, states):
     """One .op for every input state; the supply current of each."""
+    high_in = input_high(cell, corner)
     lines = [spice.header(f"{cell.name} leakage at {corner.name}", corner, netlist)]
     lines.append(ports_line(cell, {}))
     lines += supplies(cell, corner)
@@ -138,24 +214,27 @@ def leakage_deck(cell, corner, netlist, states):
     lines.append(".control")
     for index, state in enumerate(states):
         for pin, value in state.items():
-            lines.append(f"alterparam s_{pin.lower()} = {corner.vdd if value else 0:g}")
+            lines.append(f"alterparam s_{pin.lower()} = {high_in if value else 0:g}")
         lines += ["reset", "op"]
         lines.append(f'echo "RESULT idd_{index} $&i(vvdd)"')
-        if "VDDL" in cell.ports:
+        if shifter(cell):
             lines.append(f'echo "RESULT iddl_{index} $&i(vvddl)"')
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def leakage_power(values, corner, count, vddl=None):
+def leakage_power(values, cell, corner, count):
     """Leakage power (pW) of each state, from the supplies' currents."""
+    vddl = input_high(cell, corner) if shifter(cell) else None
     out = []
     for index in range(count):
         key = f"idd_{index}"
         if key not in values:
             raise GestepError(f"leakage of state {index} is missing")
         power = -values[key] * corner.vdd
-        if f"iddl_{index}" in values:
+        if vddl is not None:
+            if f"iddl_{index}" not in values:
+                raise GestepError(f"VDDL current of leakage state {index} is missing")
             power += -values[f"iddl_{index}"] * vddl
         out.append(power * 1e12)
     return out

@@ -66,6 +66,7 @@ class HvStack(db.PCellDeclarationHelper):
         self.param("contacts", self.TypeString, "Contact columns x (um)", default=f"{e['source']} {e['drain']}")
         self.param("left", self.TypeDouble, "Activ left (um)", default=e["left"])
         self.param("right", self.TypeDouble, "Activ right (um)", default=e["right"])
+        self.param("low", self.TypeBoolean, "p device in the n row (a VDDL island)", default=False)
 
     def display_text_impl(self):
         return f"HvStack({self.kind}, w={self.w}, l={self.l})"
@@ -73,7 +74,7 @@ class HvStack(db.PCellDeclarationHelper):
     def produce_impl(self):
         insert(self.layout, self.cell, draw.stack(
             self.kind, um(self.w), um(self.l), floats(self.gates), floats(self.contacts),
-            um(self.left), um(self.right)))
+            um(self.left), um(self.right), low=self.low))
 
 
 class ContactRow(db.PCellDeclarationHelper):
@@ -106,13 +107,14 @@ class TapStrip(db.PCellDeclarationHelper):
         self.param("y0", self.TypeDouble, "Bottom (um)", default=e["tie_bottom"])
         self.param("x1", self.TypeDouble, "Right (um)", default=e["tie_right"])
         self.param("y1", self.TypeDouble, "Top (um)", default=e["tie_top"])
+        self.param("rail", self.TypeBoolean, "Metal1 up or down to the rail", default=True)
 
     def display_text_impl(self):
         return f"TapStrip({self.kind})"
 
     def produce_impl(self):
         insert(self.layout, self.cell, draw.tie_strip(
-            self.kind, um(self.x0), um(self.y0), um(self.x1), um(self.y1)))
+            self.kind, um(self.x0), um(self.y0), um(self.x1), um(self.y1), rail=self.rail))
 
 
 class Frame(db.PCellDeclarationHelper):
@@ -120,12 +122,17 @@ class Frame(db.PCellDeclarationHelper):
         super().__init__()
         self.param("sites", self.TypeInt, "Width in sites", default=1)
         self.param("psd", self.TypeBoolean, "pSD over the p row", default=True)
+        self.param("well_left", self.TypeDouble, "VDD NWell left edge, past a VDDL island (um)", default=0.0)
+        self.param("bridge", self.TypeDouble, "Bottom of the NWell bridge over a VDDL island (um)", default=0.0)
+        self.param("psd_gap", self.TypeString, "pSD opening x0 y0 x1 y1 for an N+ tie (um)", default="")
 
     def display_text_impl(self):
         return f"Frame({self.sites})"
 
     def produce_impl(self):
-        insert(self.layout, self.cell, draw.frame(self.sites, self.psd))
+        gap = floats(self.psd_gap) or None
+        insert(self.layout, self.cell, draw.frame(self.sites, self.psd, well_left=um(self.well_left),
+                                                  bridge=um(self.bridge), psd_gap=gap))
 
 
 class Library(db.Library):

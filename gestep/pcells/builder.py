@@ -25,18 +25,31 @@ class CellBuilder:
         self.top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
         self.count += 1
 
-    def frame(self, psd=True):
-        self.place("Frame", sites=self.sites, psd=psd)
+    def frame(self, psd=True, well_left=0.0, bridge=0.0, psd_gap=()):
+        self.place("Frame", sites=self.sites, psd=psd, well_left=well_left, bridge=bridge,
+                   psd_gap=" ".join(map(str, psd_gap)))
 
-    def stack(self, kind, w, l, gates, contacts, left, right):
+    def stack(self, kind, w, l, gates, contacts, left, right, low=False):
         self.place("HvStack", kind=kind, w=w, l=l, gates=" ".join(map(str, gates)),
-                   contacts=" ".join(map(str, contacts)), left=left, right=right)
+                   contacts=" ".join(map(str, contacts)), left=left, right=right, low=low)
 
     def gate_contact(self, x, y, l):
         self.place("ContactRow", on="poly", x=x, y0=y, y1=y, l=l)
 
-    def tap_strip(self, kind, x0, y0, x1, y1):
-        self.place("TapStrip", kind=kind, x0=x0, y0=y0, x1=x1, y1=y1)
+    def tap_strip(self, kind, x0, y0, x1, y1, rail=True):
+        self.place("TapStrip", kind=kind, x0=x0, y0=y0, x1=x1, y1=y1, rail=rail)
+
+    def well(self, x0, y0, x1, y1):
+        self.shape("NWell", x0, y0, x1, y1)
+
+    def implant(self, x0, y0, x1, y1):
+        self.shape("pSD", x0, y0, x1, y1)
+
+    def metal2(self, net, x0, y0, x1, y1):
+        self.shape("Metal2", x0, y0, x1, y1)
+
+    def via1(self, x0, y0, x1, y1):
+        self.shape("Via1", x0, y0, x1, y1)
 
     def shape(self, layer, x0, y0, x1, y1):
         shapes = draw.Shapes()
@@ -49,11 +62,11 @@ class CellBuilder:
     def metal1(self, net, x0, y0, x1, y1):
         self.shape("Metal1", x0, y0, x1, y1)
 
-    def pin(self, net, x0, y0, x1, y1):
-        self.shape("Metal1.pin", x0, y0, x1, y1)
+    def pin(self, net, x0, y0, x1, y1, layer="Metal1"):
+        self.shape(f"{layer}.pin", x0, y0, x1, y1)
         shapes = draw.Shapes()
         step = template.get().grid
-        shapes.label("Metal1.text", net, (um(x0) + um(x1)) // 2 // step * step,
+        shapes.label(f"{layer}.text", net, (um(x0) + um(x1)) // 2 // step * step,
                      (um(y0) + um(y1)) // 2 // step * step)
         pcells.insert(self.layout, self.top, shapes)
 

@@ -22,10 +22,10 @@ class Shapes:
         return self
 
 
-def row_span(kind, width, t=None):
-    """Activ y range of a device of this width, flush with the gap."""
+def row_span(kind, width, t=None, low=False):
+    """Activ y range of a device of this width, flush with the gap; low puts a p device in the n row."""
     t = t or template.get()
-    if kind == "n":
+    if kind == "n" or low:
         return t.n_activ_top - width, t.n_activ_top
     return t.p_activ_bottom, t.p_activ_bottom + width
 
@@ -77,11 +77,11 @@ def gate_contact(x, y, length, t=None):
     return out
 
 
-def stack(kind, width, length, gates, contacts, left, right, t=None):
+def stack(kind, width, length, gates, contacts, left, right, t=None, low=False):
     """A row of hv devices of one type on one Activ strip."""
     t = t or template.get()
     out = Shapes()
-    y0, y1 = row_span(kind, width, t)
+    y0, y1 = row_span(kind, width, t, low)
     out.box("Activ", left, y0, right, y1)
     cap = t.rule("Gat.c")
     for x in gates:
@@ -91,8 +91,8 @@ def stack(kind, width, length, gates, contacts, left, right, t=None):
     return out
 
 
-def tie_strip(kind, x0, y0, x1, y1, t=None):
-    """An N+ or P+ tie with a contact array and Metal1 down or up to its rail."""
+def tie_strip(kind, x0, y0, x1, y1, t=None, rail=True):
+    """An N+ or P+ tie with a contact array, and Metal1 down or up to its rail unless rail is False."""
     t = t or template.get()
     out = Shapes()
     out.box("Activ", x0, y0, x1, y1)
@@ -109,14 +109,21 @@ def tie_strip(kind, x0, y0, x1, y1, t=None):
     if kind == "p":
         out.box("pSD", x0 - t.rule("pSD.c1"), y0 - t.rule("pSD.c1"),
                 x1 + t.rule("pSD.c1"), y1 + t.rule("pSD.c1"))
+    if not rail:
+        out.box("Metal1", mx0, my0, mx1, my1)
+    elif kind == "p":
         out.box("Metal1", mx0, 0, mx1, my1)
     else:
         out.box("Metal1", mx0, my0, mx1, t.row_height)
     return out
 
 
-def frame(sites, psd=True, t=None):
-    """Outline, ThickGateOx, NWell, pSD and the labelled rails of a cell."""
+def frame(sites, psd=True, t=None, well_left=0, bridge=0, psd_gap=None):
+    """Outline, ThickGateOx, NWell, pSD and the labelled rails of a cell.
+
+    A shifter's VDD NWell starts at well_left, with a strip at the left edge that a bridge from y = bridge
+    joins to it over the VDDL island, and its pSD leaves psd_gap (x0, y0, x1, y1) open for the N+ tie to VDD.
+    """
     t = t or template.get()
     out = Shapes()
     width = sites * t.site_width
@@ -124,8 +131,17 @@ def frame(sites, psd=True, t=None):
     half = t.rail_width // 2
     out.box("prBoundary.boundary", 0, 0, width, height)
     out.box("ThickGateOx", 0, 0, width, height)
-    out.box("NWell", 0, t.nwell_bottom, width, t.nwell_top)
-    if psd:
+    if well_left:
+        out.box("NWell", 0, t.nwell_bottom, t.well_strip, t.nwell_top)
+        out.box("NWell", 0, bridge, well_left, t.nwell_top)
+    out.box("NWell", well_left, t.nwell_bottom, width, t.nwell_top)
+    if psd and psd_gap:
+        x0, y0, x1, y1 = psd_gap
+        out.box("pSD", 0, t.psd_bottom, x0, t.nwell_top)
+        out.box("pSD", x1, t.psd_bottom, width, t.nwell_top)
+        out.box("pSD", x0, t.psd_bottom, x1, y0)
+        out.box("pSD", x0, y1, x1, t.nwell_top)
+    elif psd:
         out.box("pSD", 0, t.psd_bottom, width, t.nwell_top)
     else:
         # a tap keeps pSD at its sides, so a neighbour's P+ Activ stays enclosed (pSD.c)

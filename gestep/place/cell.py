@@ -6,6 +6,7 @@ from pathlib import Path
 
 from gestep import template as template_module
 from gestep.errors import GestepError
+from gestep.pcells.draw import contact_rows, metal1_extent, row_span
 from gestep.place.model import Linear, Model, lin
 from gestep.views.cdl import read_cdl
 
@@ -13,7 +14,6 @@ MODELS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
 BODIES = {"n": "VSS", "p": "VDD"}
 KNOWN_PARAMS = {"w", "l", "m", "ng"}
 SUPPLIES = ("VDD", "VSS")
-GAP = tuple(range(template_module.N_GATE_TRACK, template_module.P_GATE_TRACK + 1))
 
 
 @dataclass
@@ -38,6 +38,8 @@ class Cell:
     nets: list = field(default_factory=list)
     internal: set = field(default_factory=set)
     ties: tuple = ()
+    island: Finger = None
+    island_body: str = ""
 
 
 def on_grid(value_nm, step):
@@ -74,9 +76,11 @@ def read_cell(cells_dir, short, t=None):
             raise GestepError(f"{subckt.name}: device {device.name} is a {device.type}; "
                               f"the template places only {', '.join(MODELS)}")
         kind = MODELS[model]
-        if device.bulk != BODIES[kind]:
+        island = kind == "p" and device.bulk in subckt.ports and device.bulk not in SUPPLIES
+        if device.bulk != BODIES[kind] and not island:
             raise GestepError(f"{subckt.name}: device {device.name} has its body on {device.bulk}; "
-                              f"the template puts {kind} bodies on {BODIES[kind]}")
+                              f"the template puts {kind} bodies on {BODIES[kind]}, or a p body on a "
+                              f"supply port of its own in a well island")
         for key in ("w", "l"):
             if key not in device.params:
                 raise GestepError(f"{subckt.name}: device {device.name} has no {key}")
@@ -96,6 +100,22 @@ def read_cell(cells_dir, short, t=None):
         if length < least:
             raise GestepError(f"{subckt.name}: device {device.name} has l below {least / 1000} um")
         multiplier = int(multiplier)
+        if island:
+            # one p device in one island is all that a shifter's input inverter needs
+            if cell.island is not None:
+                raise GestepError(f"{subckt.name}: devices {cell.island.name} and {device.name} both have "
+                                  f"their body on a well island; the placer draws one island device")
+            if multiplier != 1 or width > t.max_width:
+                raise GestepError(f"{subckt.name}: island device {device.name} must be one finger of at most "
+                                  f"{t.max_width / 1000} um")
+            if device.bulk not in (device.source, device.drain):
+                raise GestepError(f"{subckt.name}: island device {device.name} must have its source or drain "
+                                  f"on its body {device.bulk}")
+            source, drain = ((device.source, device.drain) if device.source == device.bulk
+                             else (device.drain, device.source))
+            cell.island = Finger(device.name, "p", drain, device.gate, source, width, length, device.name)
+            cell.island_body = device.bulk
+            continue
         folds = math.ceil(width / t.max_width)
         if width % (folds * t.grid):
             raise GestepError(f"{subckt.name}: device {device.name} of w = {width / 1000} um "
@@ -112,28 +132,33 @@ def read_cell(cells_dir, short, t=None):
     cell.rows.setdefault("n", [])
     cell.rows.setdefault("p", [])
 
-    for supply in SUPPLIES:
+    supplies = SUPPLIES + ((cell.island_body,) if cell.island else ())
+    everything = list(cell.fingers.values()) + ([cell.island] if cell.island else [])
+    for supply in supplies:
         for finger in cell.fingers.values():
             if supply in (finger.drain, finger.source) and supply != BODIES[finger.kind]:
                 raise GestepError(f"{subckt.name}: device {finger.name} connects diffusion to {supply}, "
                                   f"which the {finger.kind} row cannot reach")
-            if finger.gate in SUPPLIES:
+        for finger in everything:
+            if finger.gate in supplies:
                 raise GestepError(f"{subckt.name}: device {finger.name} has its gate on {finger.gate}")
+    if cell.island and cell.island.drain in supplies:
+        raise GestepError(f"{subckt.name}: island device {cell.island.name} has both ends on supplies")
 
     nets = []
-    for finger in cell.fingers.values():
+    for finger in everything:
         for net in (finger.drain, finger.gate, finger.source):
-            if net not in SUPPLIES and net not in nets:
+            if net not in supplies and net not in nets:
                 nets.append(net)
     for port in cell.ports:
-        if port not in SUPPLIES and port not in nets:
+        if port not in supplies and port not in nets:
             raise GestepError(f"{subckt.name}: port {port} reaches no device")
     cell.nets = nets
 
     # a net between exactly two diffusions and nothing else needs no contact where they share
     for net in nets:
-        terminals = [f for f in cell.fingers.values() for n in (f.drain, f.source) if n == net]
-        gates = [f for f in cell.fingers.values() if f.gate == net]
+        terminals = [f for f in everything for n in (f.drain, f.source) if n == net]
+        gates = [f for f in everything if f.gate == net]
         if net not in cell.ports and not gates and len(terminals) == 2:
             cell.internal.add(net)
 
@@ -153,8 +178,9 @@ def read_cell(cells_dir, short, t=None):
 class CellModel:
     """Builds the solver-neutral model of a cell and decodes a solution into geometry."""
 
-    def __init__(self, cell, t=None):
+    def __init__(self, cell, t=None, metal2=False):
         self.cell = cell
+        self.metal2 = metal2
         self.t = t or template_module.get()
         self.model = Model()
         self.x_vars = []
@@ -173,14 +199,19 @@ class CellModel:
         f_offset = self.rule("Cnt.f") + self.rule("Cnt.a") // 2
         extension = self.rule("Act.c")
 
+        self.island = self.island_geometry() if cell.island else None
+        starts = {"n": t.activ_edge, "p": t.activ_edge}
+        if self.island:
+            starts = {"n": self.island["n_left"], "p": self.island["p_left"]}
         widest = 0
         for kind in ("n", "p"):
             span = sum(cell.fingers[f].length + 2 * (t.rule("Cnt.f") + t.rule("Cnt.a") + t.rule("Cnt.c"))
                        + t.rule("Act.b") for f in cell.rows[kind])
-            widest = max(widest, span)
+            widest = max(widest, span + starts[kind])
         if cell.ties:
             widest = max(widest, 2 * t.tie_side + t.rule("Cnt.a") + 2 * t.rule("Cnt.c"))
-        self.max_sites = max(1, math.ceil(widest / t.site_width) + 1)
+        # room past the rows for trunk ends and jogs, about half a site for each net
+        self.max_sites = max(1, math.ceil(widest / t.site_width) + 1 + math.ceil(len(cell.nets) / 2))
         limit = self.max_sites * site
         self.sites = m.int_var("sites", 1, self.max_sites)
         width = lin(self.sites, site)
@@ -279,8 +310,6 @@ class CellModel:
                       when=[(share[s], False)])
                 m.add("act_b_activ_space", lin(activ_left[s + 1]) - lin(activ_right[s]), ">=", self.rule("Act.b"),
                       when=[(share[s], False)])
-                m.add("cnt_b_contact_space", lin(left_col[s + 1]) - lin(right_col[s]), ">=",
-                      self.rule("Cnt.a") + self.rule("Cnt.b"), when=[(share[s], False)])
 
             for s in range(count):
                 left_when = [(bare[s - 1], False)] if s > 0 else []
@@ -301,12 +330,13 @@ class CellModel:
             m.add("cnt_c_activ_enclosure", lin(activ_right[-1]) - lin(right_col[-1]), ">=", enclosure)
             m.add("act_c_gate_extension", lin(gx[0]) - lin(activ_left[0]) - half[0], ">=", extension)
             m.add("act_c_gate_extension", lin(activ_right[-1]) - lin(gx[-1]) - half[-1], ">=", extension)
-            m.add("cell_edge", lin(activ_left[0]), ">=", self.grid(t.activ_edge))
+            m.add("cell_edge", lin(activ_left[0]), ">=", self.grid(starts[kind]))
             m.add("cell_edge", lin(activ_right[-1]) - width, "<=", -self.grid(t.activ_edge))
             for s in range(count):
                 m.add("order", lin(activ_left[s]) - lin(left_col[s]), "<=", 0)
                 m.add("order", lin(right_col[s]) - lin(activ_right[s]), "<=", 0)
 
+            spans = {d: self.blocked(kind, cell.fingers[d].width) for d in names}
             for s in range(count):
                 for side, column in (("left", left_col[s]), ("right", right_col[s])):
                     gone = None
@@ -324,8 +354,22 @@ class CellModel:
                         lower = expression - lin(gone) if gone is not None else expression
                         m.add("columns", lin(var) - lower, ">=", 0)
                         member[net] = lin(var)
+
+                    # tracks under the contacts' own Metal1, and those it passes on the way to a rail or trunk
+                    blocks, below, above, supply = {}, {}, {}, {}
+                    for k in template_module.band_tracks(kind, t):
+                        blocks[k] = sum((lin(assign[d, s]) for d in names if k in spans[d]), Linear({}))
+                        if gone is not None:
+                            blocks[k] = blocks[k] - lin(gone)
+                        below[k] = sum((lin(assign[d, s]) for d in names if k < min(spans[d])), Linear({}))
+                        above[k] = sum((lin(assign[d, s]) for d in names if k > max(spans[d])), Linear({}))
+                        supply[k] = sum((lin(z[d, s, phase]) for d in names for phase in (0, 1)
+                                         if side_net(d, phase, side) == BODIES[kind]
+                                         and (k < min(spans[d]) if kind == "n" else k > max(spans[d]))),
+                                        Linear({}))
                     self.columns.append({"name": f"{kind}_{s}_{side}", "row": kind, "x": lin(column),
-                                         "half": self.t.rule("Cnt.a") // 2, "member": member, "gone": gone})
+                                         "half": self.t.rule("Cnt.a") // 2, "member": member, "gone": gone,
+                                         "blocks": blocks, "below": below, "above": above, "supply": supply})
 
             self.slots[kind] = {"names": names, "assign": assign, "flip": flip, "gx": gx, "left": left_col,
                                 "right": right_col, "activ_left": activ_left, "activ_right": activ_right,
@@ -360,44 +404,170 @@ class CellModel:
         m.add("tie_width", lin(self.tie_right) - lin(self.tie_left), ">=",
               self.rule("Cnt.a") + 2 * self.rule("Cnt.c"))
 
+    def island_geometry(self):
+        """The VDDL island at the left end and the VDD tie past it, fixed from the rules, in nm."""
+        t, finger = self.t, self.cell.island
+        r = t.rule
+        tie = r("Cnt.a") + 2 * r("Cnt.c")
+        enclosure = r("Cnt.a") // 2 + r("Cnt.c")
+        offset = r("Cnt.f") + r("Cnt.a") // 2
+        y0, y1 = row_span("p", finger.width, t, low=True)
+        spread = max(r("NW.c1"), r("NW.e1"))
+        g = {"y0": y0, "y1": y1}
+        g["tie"] = (t.island_left + r("NW.e1"), y0, t.island_left + r("NW.e1") + tie, y1)
+        g["activ_left"] = g["tie"][2] + r("pSD.d1") + r("pSD.c")
+        g["source"] = g["activ_left"] + enclosure
+        g["gate"] = g["source"] + offset + finger.length // 2
+        g["drain"] = g["gate"] + finger.length // 2 + offset
+        g["activ_right"] = g["drain"] + enclosure
+        g["well"] = (t.island_left, y0 - spread, g["activ_right"] + r("NW.c1"), y1 + spread)
+        # the island's pSD runs up into the row's own, as a gap between them would break pSD.b
+        g["psd"] = (g["activ_left"] - r("pSD.c"), y0 - r("pSD.i1"), g["activ_right"] + r("pSD.c"), t.psd_bottom)
+        g["n_left"] = g["well"][2] + r("NW.d1")
+        g["well_left"] = g["well"][2] + r("NW.b1")
+        tie_left = g["well_left"] + r("NW.e1")
+        g["vdd_tie"] = (tie_left, t.ntie_bottom, tie_left + tie, t.ntie_top)
+        g["psd_gap"] = (g["vdd_tie"][0] - r("pSD.d1"), g["vdd_tie"][1] - r("pSD.d1"),
+                        g["vdd_tie"][2] + r("pSD.d1"), g["vdd_tie"][3] + r("pSD.d1"))
+        g["p_left"] = max(g["psd_gap"][2] + r("pSD.c"), g["vdd_tie"][2] + r("Act.b"))
+        # the edge strip joins the VDD well over the island, so it is no floating well of its own
+        g["bridge"] = g["well"][3] + r("NW.b1")
+
+        # the VDDL trunk runs on the lowest track through the island's contacts, to a Via1 under the pin
+        bottom, top = metal1_extent(y0, y1, t)
+        g["track"] = next(k for k in range(template_module.TRACKS) if bottom <= t.track_y(k) <= top)
+        g["pin_x"] = t.m2_track_x(template_module.VDDL_M2_TRACK)
+        g["blocked"] = sorted(set(self.blocked("n", finger.width)) | {g["track"]})
+        g["clear"] = g["source"] + r("Cnt.a") // 2 + r("M1.b") + r("M1.a") // 2
+
+        checks = [
+            ("island keeps NW.d1 to the n row of the flipped row below", g["well"][1] >= r("NW.d1") - t.n_activ_bottom),
+            ("island keeps NW.b1 to the NWell of the flipped row above", g["well"][3] <= t.island_top),
+            ("island keeps NW.b1 below the VDD well", t.nwell_bottom - g["well"][3] >= 0),
+            ("island pSD keeps pSD.i1 above its gate", g["psd"][3] - y1 >= r("pSD.i1")),
+            ("the bridge over the island is a legal NWell", t.nwell_top - g["bridge"] >= r("NW.a")),
+            ("pSD keeps pSD.a below and above the VDD tie", min(g["psd_gap"][1] - t.psd_bottom,
+                                                               t.nwell_top - g["psd_gap"][3]) >= r("pSD.a")),
+            ("island pSD keeps pSD.d to the n row", g["n_left"] - g["psd"][2] >= r("pSD.d")),
+            ("island device keeps Act.c past its gate", g["activ_right"] - g["gate"] - finger.length // 2 >= r("Act.c")),
+            ("VDD tie lies in the VDD well", g["vdd_tie"][1] - t.nwell_bottom >= r("NW.e1")),
+        ]
+        failed = [name for name, ok in checks if not ok]
+        if failed:
+            raise GestepError(f"{self.cell.name}: the well island breaks: {'; '.join(failed)}")
+        return g
+
+    def blocked(self, kind, width, low=False):
+        """Tracks where a via-wide trunk would come within M1.b of a contact column's Metal1."""
+        t = self.t
+        bottom, top = metal1_extent(*row_span(kind, width, t, low), t)
+        half = t.rule("V1.a") // 2 + t.rule("V1.c")
+        space = t.rule("M1.b")
+        return [k for k in range(1, template_module.TRACKS)
+                if t.track_y(k) - half - space < top and t.track_y(k) + half + space > bottom]
+
+    def island_pieces(self):
+        """Fixed pieces of Metal1 that the island and the VDD tie put into the routing."""
+        t, g, finger = self.t, self.island, self.cell.island
+        tracks = template_module.band_tracks("n", t)
+        spans = self.blocked("n", finger.width)
+        one, none = Linear({}, 1), Linear({})
+        column = {"name": "island_drain", "row": "n", "x": Linear({}, self.grid(g["drain"])),
+                  "half": t.rule("Cnt.a") // 2, "member": {finger.drain: one}, "gone": None,
+                  "blocks": {k: one if k in spans else none for k in tracks},
+                  "below": {k: one if k < min(spans) else none for k in tracks},
+                  "above": {k: one if k > max(spans) else none for k in tracks},
+                  "supply": {k: none for k in tracks}}
+        self.columns.append(column)
+        self.pads.append({"name": f"pad_{finger.name}", "row": "n", "x": Linear({}, self.grid(g["gate"])),
+                          "half": self.pad_half(), "track": template_module.N_GATE_TRACK, "net": finger.gate,
+                          "fingers": (finger.name,), "island": True})
+
+        # the VDD tie's Metal1 runs up to the rail
+        x0, y0, x1, y1 = g["vdd_tie"]
+        rows = contact_rows(y0, y1, t)
+        bottom = rows[0] - t.rule("Cnt.a") // 2 - t.rule("M1.c1")
+        half = t.rule("V1.a") // 2 + t.rule("V1.c")
+        lowest = next(k for k in range(1, template_module.TRACKS + 1)
+                      if t.track_y(k) + half + t.rule("M1.b") > bottom)
+        tracks = template_module.band_tracks("p", t)
+        self.fixed = [{"name": "vdd_tie", "row": "p", "x": Linear({}, self.grid((x0 + x1) // 2)),
+                       "half": (x1 - x0) // 2 - t.rule("Cnt.c") + t.rule("M1.c1"), "member": {},
+                       "cover": {k: one if k >= lowest else none for k in tracks}}]
+
     def build_routing(self, limit, width):
         m, t, cell = self.model, self.t, self.cell
         spacing = self.rule("M1.b")
         wire_half = self.grid(t.rule("M1.a")) // 2
         edge = self.grid(t.metal1_edge)
+        site = self.grid(t.site_width)
+        offset = self.grid(t.m2_offset)
+        landing = -(-(t.rule("V1.a") // 2 + t.rule("V1.c1")) // self.t.grid) - wire_half
+        self.fixed = []
+        if self.island:
+            self.island_pieces()
+        all_tracks = range(t.first_track, t.last_track + 1)
 
-        self.on = {}
-        self.lo = {}
-        self.hi = {}
-        self.used = {}
-        for net in cell.nets:
-            used = m.bool_var(f"used_{net}")
-            self.used[net] = used
-            on = {track: m.bool_var(f"on_{net}_{track}") for track in GAP}
-            self.on[net] = on
-            m.add("tracks", sum((lin(v) for v in on.values()), Linear({})) - lin(used), "==", 0)
-            lo = m.int_var(f"lo_{net}", 0, limit)
-            hi = m.int_var(f"hi_{net}", 0, limit)
-            self.x_vars += [lo, hi]
-            self.lo[net], self.hi[net] = lo, hi
-            m.add("tracks", lin(hi) - lin(lo), ">=", 0)
-            m.add("edge_metal1", lin(lo), ">=", edge + wire_half, when=[(used, True)])
-            m.add("edge_metal1", lin(hi) - width, "<=", -(edge + wire_half), when=[(used, True)])
-            m.add("tracks", lin(lo), "==", 0, when=[(used, False)])
-            m.add("tracks", lin(hi), "==", 0, when=[(used, False)])
-            if net not in cell.internal:
-                m.add("tracks", lin(used), "==", 1)
-
-        # every terminal lies on its trunk
+        # One trunk per net; with Metal2 a net may take a second trunk, joined to the first by a Metal2 jumper,
+        # and every piece of the net picks one of the two.
+        bands = {net: set() for net in cell.nets}
         for column in self.columns:
-            for net, member in column["member"].items():
-                var = next(iter(member.terms))
-                m.add("trunk_span", lin(self.lo[net]) - column["x"], "<=", 0, when=[(var, True)])
-                m.add("trunk_span", lin(self.hi[net]) - column["x"], ">=", 0, when=[(var, True)])
-                m.add("tracks", lin(var) - lin(self.used[net]), "<=", 0)
+            for net in column["member"]:
+                bands[net].add(column["row"])
         for pad in self.pads:
-            m.add("trunk_span", lin(self.lo[pad["net"]]) - pad["x"], "<=", 0)
-            m.add("trunk_span", lin(self.hi[pad["net"]]) - pad["x"], ">=", 0)
+            bands[pad["net"]].add(pad["row"])
+        self.trunks = {}
+        self.jump = {}
+        for net in cell.nets:
+            if self.metal2 and net not in cell.internal:
+                tracks = sorted(set().union(*(template_module.band_tracks(b, t) for b in bands[net])))
+                self.trunks[net] = [self.make_trunk(net, "", tracks, limit, width, edge, wire_half),
+                                    self.make_trunk(net, "2", tracks, limit, width, edge, wire_half, second=True)]
+            else:
+                tracks = set(all_tracks)
+                for band in bands[net]:
+                    tracks &= set(template_module.band_tracks(band, t))
+                self.trunks[net] = [self.make_trunk(net, "", sorted(tracks), limit, width, edge, wire_half)]
+
+        pieces = [c for c in self.columns] + [p for p in self.pads]
+        for piece in pieces:
+            nets = piece["member"] if "member" in piece else {piece["net"]: Linear({}, 1)}
+            piece["nets"] = nets
+            if any(len(self.trunks[net]) == 2 for net in nets):
+                piece["choice"] = m.bool_var(f"second_{piece['name']}")
+            else:
+                piece["choice"] = None
+
+        # the two columns at a shared diffusion are one, so they take one trunk
+        for kind, slots in self.slots.items():
+            for s, share in enumerate(slots["share"]):
+                a = next(c for c in self.columns if c["name"] == f"{kind}_{s}_right")
+                b = next(c for c in self.columns if c["name"] == f"{kind}_{s + 1}_left")
+                if a["choice"] is not None and b["choice"] is not None:
+                    m.add("trunk_choice", lin(a["choice"]) - lin(b["choice"]), "==", 0, when=[(share, True)])
+
+        def options(piece, net):
+            """The trunks a piece of this net may take, with the choice that selects each."""
+            trunks = self.trunks[net]
+            if len(trunks) == 1 or piece["choice"] is None:
+                return [(trunks[0], [])]
+            return [(trunks[0], [(piece["choice"], False)]), (trunks[1], [(piece["choice"], True)])]
+
+        self.options = options
+
+        # every terminal lies on its trunk, and its trunk lies in tracks that its row can reach
+        for piece in pieces:
+            band = set(template_module.band_tracks(piece["row"], t))
+            for net, member in piece["nets"].items():
+                on_net = [(next(iter(member.terms)), True)] if member.terms else []
+                for trunk, when in options(piece, net):
+                    m.add("trunk_span", lin(trunk["lo"]) - piece["x"], "<=", 0, when=on_net + when)
+                    m.add("trunk_span", lin(trunk["hi"]) - piece["x"], ">=", 0, when=on_net + when)
+                    chosen = member + (sum((lin(v) if p else Linear({}, 1) - lin(v) for v, p in when), Linear({})))
+                    m.add("tracks", chosen - lin(trunk["used"]), "<=", len(when))
+                    for k, var in trunk["on"].items():
+                        if k not in band:
+                            m.add("band_tracks", lin(var) + chosen, "<=", len(when) + 1)
 
         # gate-only nets need trunk length for M1.d
         area = round(t.rules["M1.d"] * 1e6)
@@ -405,136 +575,191 @@ class CellModel:
         span = -(-(length - t.rule("M1.a")) // self.t.grid)
         for net in cell.nets:
             if not any(net in c["member"] for c in self.columns):
-                m.add("m1_d_area", lin(self.hi[net]) - lin(self.lo[net]), ">=", span)
+                for trunk in self.trunks[net]:
+                    m.add("m1_d_area", lin(trunk["hi"]) - lin(trunk["lo"]), ">=", span, when=[(trunk["used"], True)])
 
-        # gap coverage of every vertical piece of Metal1
-        self.cover = {}
+        # track coverage of every vertical piece of Metal1
         for column in self.columns:
             cover = {}
-            for track in GAP:
-                var = m.bool_var(f"cov_{column['name']}_{track}")
-                cover[track] = var
+            for k in template_module.band_tracks(column["row"], t):
+                var = m.bool_var(f"cov_{column['name']}_{k}")
+                cover[k] = lin(var)
+                if column["blocks"][k].terms or column["blocks"][k].const:
+                    m.add("coverage", lin(var) - column["blocks"][k], ">=", 0)
+                if column["supply"][k].terms:
+                    m.add("coverage", lin(var) - column["supply"][k], ">=", 0)
                 for net, member in column["member"].items():
-                    if column["row"] == "n":
-                        reach = [self.on[net][k] for k in GAP if k >= track]
-                    else:
-                        reach = [self.on[net][k] for k in GAP if k <= track]
-                    m.add("coverage", lin(var) - member - sum((lin(v) for v in reach), Linear({})), ">=", -1)
-            self.cover[column["name"]] = cover
+                    for trunk, when in options(column, net):
+                        up = [lin(trunk["on"][j]) for j in trunk["on"] if j >= k]
+                        down = [lin(trunk["on"][j]) for j in trunk["on"] if j <= k]
+                        if up:
+                            m.add("coverage", lin(var) - member - sum(up, Linear({})) + column["below"][k], ">=", -1,
+                                  when=when)
+                        if down:
+                            m.add("coverage", lin(var) - member - sum(down, Linear({})) + column["above"][k], ">=", -1,
+                                  when=when)
+            column["cover"] = cover
         for pad in self.pads:
             cover = {}
-            for track in GAP:
-                if track == pad["track"]:
-                    cover[track] = Linear({}, 1)
+            for k in template_module.band_tracks(pad["row"], t):
+                if k == pad["track"]:
+                    cover[k] = Linear({}, 1)
                     continue
-                var = m.bool_var(f"cov_{pad['name']}_{track}")
-                cover[track] = lin(var)
-                if track > pad["track"]:
-                    reach = [self.on[pad["net"]][k] for k in GAP if k >= track]
-                else:
-                    reach = [self.on[pad["net"]][k] for k in GAP if k <= track]
-                m.add("coverage", lin(var) - sum((lin(v) for v in reach), Linear({})), ">=", 0)
-            self.cover[pad["name"]] = cover
-
-        def cover_of(piece, track):
-            value = self.cover[piece["name"]][track]
-            return value if isinstance(value, Linear) else lin(value)
+                var = m.bool_var(f"cov_{pad['name']}_{k}")
+                cover[k] = lin(var)
+                for trunk, when in options(pad, pad["net"]):
+                    reach = [lin(trunk["on"][j]) for j in trunk["on"] if (j >= k if k > pad["track"] else j <= k)]
+                    if reach:
+                        m.add("coverage", lin(var) - sum(reach, Linear({})), ">=", 0, when=when)
+            pad["cover"] = cover
 
         def member_of(piece, net):
             if "member" in piece:
                 return piece["member"].get(net, Linear({}))
             return Linear({}, 1 if piece["net"] == net else 0)
 
-        # vertical against vertical, where rows or pads can meet
-        pieces = [dict(c, kind="column") for c in self.columns] + [dict(p, kind="pad") for p in self.pads]
+        def constant(linear, value):
+            return not linear.terms and linear.const == value
 
-        def may_meet(a, b):
-            rows = {a["row"], b["row"]}
-            if a["kind"] == "column" and b["kind"] == "column":
-                return rows == {"n", "p"}
-            if a["kind"] == "pad" and b["kind"] == "pad":
-                return rows == {"n", "p"}
-            column, pad = (a, b) if a["kind"] == "column" else (b, a)
-            return pad["row"] in ("n", "p") and pad["row"] != column["row"]
+        pieces = ([dict(c, kind="column") for c in self.columns] + [dict(p, kind="pad") for p in self.pads]
+                  + [dict(f, kind="fixed") for f in self.fixed])
 
+        # vertical against vertical, where the two rows can meet; pieces of one row keep their spacing by the
+        # row's own rules, and the pad of a shared gate lies between both rows
         count = 0
         for i, a in enumerate(pieces):
             for b in pieces[i + 1:]:
-                if not may_meet(a, b):
+                if {a["row"], b["row"]} != {"n", "p"}:
+                    continue
+                tracks = [k for k in a["cover"] if k in b["cover"]
+                          and not constant(a["cover"][k], 0) and not constant(b["cover"][k], 0)]
+                if not tracks:
                     continue
                 count += 1
-                apart = a["half"] + b["half"] + spacing * self.t.grid
-                apart = -(-apart // self.t.grid)
+                apart = -(-(a["half"] + b["half"] + spacing * self.t.grid) // self.t.grid)
                 left = m.bool_var(f"left_{count}")
                 right = m.bool_var(f"right_{count}")
                 m.add("m1_b_vertical", b["x"] - a["x"], ">=", apart, when=[(left, True)])
                 m.add("m1_b_vertical", a["x"] - b["x"], ">=", apart, when=[(right, True)])
-                same = m.bool_var(f"same_{count}")
-                both = Linear({})
-                for net in cell.nets:
-                    ma, mb = member_of(a, net), member_of(b, net)
-                    if not ma.terms and not ma.const or not mb.terms and not mb.const:
-                        continue
-                    var = m.bool_var(f"both_{count}_{net}")
-                    m.add("m1_b_vertical", lin(var) - ma, "<=", 0)
-                    m.add("m1_b_vertical", lin(var) - mb, "<=", 0)
-                    both = both + lin(var)
-                m.add("m1_b_vertical", lin(same) - both, "<=", 0)
-                for track in GAP:
-                    m.add("m1_b_vertical", cover_of(a, track) + cover_of(b, track) - lin(left) - lin(right) - lin(same),
-                          "<=", 1)
+                # one net on both pieces lets them overlap; a piece carries at most one net, so "b has
+                # a's net" needs no variable of its own for each net
+                common = [net for net in cell.nets
+                          if not constant(member_of(a, net), 0) and not constant(member_of(b, net), 0)]
+                same = Linear({})
+                if common:
+                    var = m.bool_var(f"same_{count}")
+                    same = lin(var)
+                    m.add("m1_b_vertical", same - sum((member_of(a, net) for net in common), Linear({})), "<=", 0)
+                    for net in cell.nets:
+                        if not constant(member_of(a, net), 0):
+                            m.add("m1_b_vertical", same + member_of(a, net) - member_of(b, net), "<=", 1)
+                for k in tracks:
+                    m.add("m1_b_vertical", a["cover"][k] + b["cover"][k] - lin(left) - lin(right) - same, "<=", 1)
 
         # trunks against vertical pieces of other nets
-        for net in cell.nets:
+        trunks = [trunk for net in cell.nets for trunk in self.trunks[net]]
+        for trunk in trunks:
+            net = trunk["net"]
             for piece in pieces:
+                if constant(member_of(piece, net), 1):
+                    continue
+                tracks = [k for k in trunk["on"] if k in piece["cover"] and not constant(piece["cover"][k], 0)]
+                if not tracks:
+                    continue
                 count += 1
                 clear = -(-(piece["half"] + spacing * self.t.grid + wire_half * self.t.grid) // self.t.grid)
                 left = m.bool_var(f"left_{count}")
                 right = m.bool_var(f"right_{count}")
-                m.add("m1_b_trunk", piece["x"] - lin(self.lo[net]), "<=", -clear, when=[(left, True)])
-                m.add("m1_b_trunk", piece["x"] - lin(self.hi[net]), ">=", clear, when=[(right, True)])
-                for track in GAP:
-                    m.add("m1_b_trunk", lin(self.on[net][track]) + cover_of(piece, track) - lin(left) - lin(right)
+                m.add("m1_b_trunk", piece["x"] - lin(trunk["lo"]), "<=", -clear, when=[(left, True)])
+                m.add("m1_b_trunk", piece["x"] - lin(trunk["hi"]), ">=", clear, when=[(right, True)])
+                for k in tracks:
+                    m.add("m1_b_trunk", lin(trunk["on"][k]) + piece["cover"][k] - lin(left) - lin(right)
                           - member_of(piece, net), "<=", 1)
 
+        # the island's VDDL trunk, tie and source column, left of a fixed x
+        if self.island:
+            clear = -(-self.island["clear"] // self.t.grid)
+            for trunk in trunks:
+                for k in self.island["blocked"]:
+                    if k in trunk["on"]:
+                        m.add("m1_b_island", lin(trunk["lo"]), ">=", clear, when=[(trunk["on"][k], True)])
+
         # trunks against trunks on one track
-        nets = cell.nets
-        for i, a in enumerate(nets):
-            for b in nets[i + 1:]:
+        for i, a in enumerate(trunks):
+            for b in trunks[i + 1:]:
+                if a["net"] == b["net"]:
+                    continue
+                tracks = [k for k in a["on"] if k in b["on"]]
+                if not tracks:
+                    continue
                 count += 1
                 gap = 2 * wire_half + spacing
                 before = m.bool_var(f"before_{count}")
                 after = m.bool_var(f"after_{count}")
-                m.add("m1_b_trunk", lin(self.lo[b]) - lin(self.hi[a]), ">=", gap, when=[(before, True)])
-                m.add("m1_b_trunk", lin(self.lo[a]) - lin(self.hi[b]), ">=", gap, when=[(after, True)])
-                for track in GAP:
-                    m.add("m1_b_trunk", lin(self.on[a][track]) + lin(self.on[b][track]) - lin(before) - lin(after),
-                          "<=", 1)
+                m.add("m1_b_trunk", lin(b["lo"]) - lin(a["hi"]), ">=", gap, when=[(before, True)])
+                m.add("m1_b_trunk", lin(a["lo"]) - lin(b["hi"]), ">=", gap, when=[(after, True)])
+                for k in tracks:
+                    m.add("m1_b_trunk", lin(a["on"][k]) + lin(b["on"][k]) - lin(before) - lin(after), "<=", 1)
 
-        # pins: each port trunk covers its own Metal2 track with a Via1 landing
-        site = self.grid(t.site_width)
-        offset = self.grid(t.m2_offset)
-        landing = -(-(t.rule("V1.a") // 2 + t.rule("V1.c1")) // self.t.grid) - wire_half
+        # Metal2: the pin landings of the ports, and a jumper to each second trunk
+        first = template_module.VDDL_M2_TRACK + 1 if self.island else 0
         self.landing = {}
-        ports = [net for net in cell.nets if net in cell.ports]
-        for net in ports:
-            index = m.int_var(f"m2_{net}", 0, self.max_sites - 1)
+        uses = []
+        for net in [net for net in cell.nets if net in cell.ports]:
+            trunk = self.trunks[net][0]
+            index = m.int_var(f"m2_{net}", first, self.max_sites - 1)
             self.landing[net] = index
-            m.add("pin_access", lin(self.lo[net]) - lin(index, site), "<=", offset - landing)
-            m.add("pin_access", lin(self.hi[net]) - lin(index, site), ">=", offset + landing)
-        for i, a in enumerate(ports):
-            for b in ports[i + 1:]:
+            m.add("pin_access", lin(trunk["lo"]) - lin(index, site), "<=", offset - landing)
+            m.add("pin_access", lin(trunk["hi"]) - lin(index, site), ">=", offset + landing)
+            uses.append((index, None))
+        for net, pair in self.trunks.items():
+            if len(pair) != 2:
+                continue
+            jump = pair[1]["used"]
+            index = m.int_var(f"m2j_{net}", first, self.max_sites - 1)
+            self.jump[net] = (jump, index)
+            for trunk in pair:
+                m.add("via1_landing", lin(trunk["lo"]) - lin(index, site), "<=", offset - landing, when=[(jump, True)])
+                m.add("via1_landing", lin(trunk["hi"]) - lin(index, site), ">=", offset + landing, when=[(jump, True)])
+            # the first trunk is the left one, so the two never swap names
+            m.add("trunk_order", lin(pair[1]["lo"]) - lin(pair[0]["lo"]), ">=", 1, when=[(jump, True)])
+            uses.append((index, jump))
+        for i, (a, on_a) in enumerate(uses):
+            for b, on_b in uses[i + 1:]:
                 count += 1
                 below = m.bool_var(f"below_{count}")
-                m.add("pin_access", lin(self.landing[b]) - lin(self.landing[a]), ">=", 1, when=[(below, True)])
-                m.add("pin_access", lin(self.landing[a]) - lin(self.landing[b]), ">=", 1, when=[(below, False)])
+                when = [(v, True) for v in (on_a, on_b) if v is not None]
+                m.add("mn_b_metal2", lin(b) - lin(a), ">=", 1, when=when + [(below, True)])
+                m.add("mn_b_metal2", lin(a) - lin(b), ">=", 1, when=when + [(below, False)])
+
+    def make_trunk(self, net, part, tracks, limit, width, edge, wire_half, second=False):
+        m, cell = self.model, self.cell
+        tag = f"{net}:{part}" if part else net
+        used = m.bool_var(f"used_{tag}")
+        on = {k: m.bool_var(f"on_{tag}_{k}") for k in tracks}
+        if not on:
+            raise GestepError(f"{cell.name}: net {net} has pieces in rows that share no Metal1 track")
+        m.add("tracks", sum((lin(v) for v in on.values()), Linear({})) - lin(used), "==", 0)
+        lo = m.int_var(f"lo_{tag}", 0, limit)
+        hi = m.int_var(f"hi_{tag}", 0, limit)
+        self.x_vars += [lo, hi]
+        m.add("tracks", lin(hi) - lin(lo), ">=", 0)
+        m.add("edge_metal1", lin(lo), ">=", edge + wire_half, when=[(used, True)])
+        m.add("edge_metal1", lin(hi) - width, "<=", -(edge + wire_half), when=[(used, True)])
+        m.add("tracks", lin(lo), "==", 0, when=[(used, False)])
+        m.add("tracks", lin(hi), "==", 0, when=[(used, False)])
+        if net not in cell.internal and not second:
+            m.add("tracks", lin(used), "==", 1)
+        return {"net": net, "part": part, "tag": tag, "used": used, "on": on, "lo": lo, "hi": hi}
 
     def build_objective(self):
         m, cell = self.model, self.cell
         pitch = self.grid(self.t.track_pitch)
         homes = {}
-        for finger in cell.fingers.values():
-            home = template_module.N_GATE_TRACK if finger.kind == "n" else template_module.P_GATE_TRACK
+        fingers = list(cell.fingers.values()) + ([cell.island] if cell.island else [])
+        for finger in fingers:
+            kind = "n" if finger is cell.island else finger.kind
+            home = template_module.N_GATE_TRACK if kind == "n" else template_module.P_GATE_TRACK
             for net in (finger.drain, finger.source):
                 homes.setdefault(net, []).append(home)
         for pad in self.pads:
@@ -546,18 +771,20 @@ class CellModel:
         worst_wire = 0
         limit = self.max_sites * self.grid(self.t.site_width)
         for net in cell.nets:
-            wire = wire + lin(self.hi[net]) - lin(self.lo[net])
-            cost_max = 0
-            for track, var in self.on[net].items():
-                cost = sum(abs(track - home) for home in homes.get(net, [])) * pitch
-                wire = wire + lin(var, cost)
-                track_sum = track_sum + lin(var, track)
-                cost_max = max(cost_max, cost)
-            worst_track += max(GAP)
-            worst_wire += limit + cost_max
+            for trunk in self.trunks[net]:
+                wire = wire + lin(trunk["hi"]) - lin(trunk["lo"])
+                cost_max = 0
+                for track, var in trunk["on"].items():
+                    cost = sum(abs(track - home) for home in homes.get(net, [])) * pitch
+                    wire = wire + lin(var, cost)
+                    track_sum = track_sum + lin(var, track)
+                    cost_max = max(cost_max, cost)
+                worst_track += max(trunk["on"])
+                worst_wire += limit + cost_max
+        indices = list(self.landing.values()) + [index for _, index in self.jump.values()]
         x_sum = sum((lin(v) for v in self.x_vars), Linear({}))
-        x_sum = x_sum + sum((lin(v) for v in self.landing.values()), Linear({}))
-        worst_x = (len(self.x_vars) + len(self.landing)) * limit
+        x_sum = x_sum + sum((lin(v) for v in indices), Linear({}))
+        worst_x = (len(self.x_vars) + len(indices)) * limit
 
         order_sum = Linear({})
         worst_order = 0
@@ -580,18 +807,23 @@ class CellModel:
             for left, right in zip(slots["activ_left"], slots["activ_right"]):
                 activ = activ + lin(right) - lin(left)
                 worst_activ += limit
+        metal2 = sum((lin(jump) for jump, _ in self.jump.values()), Linear({}))
         wire_weight = x_weight * (worst_x + 1)
         activ_weight = wire_weight * (worst_wire + 1)
-        width_weight = activ_weight * (worst_activ + 1)
-        self.weights = {"sites": width_weight, "activ": activ_weight, "wire": wire_weight, "x": x_weight, "tracks": track_weight,
-                        "order": order_weight}
+        metal2_weight = activ_weight * (worst_activ + 1)
+        width_weight = metal2_weight * (len(self.jump) + 1)
+        self.weights = {"sites": width_weight, "metal2": metal2_weight, "activ": activ_weight, "wire": wire_weight,
+                        "x": x_weight, "tracks": track_weight, "order": order_weight}
         m.minimize(width_weight, lin(self.sites), "sites")
+        if self.jump:
+            m.minimize(metal2_weight, metal2, "Metal2 segments")
         m.minimize(activ_weight, activ, "Activ length")
         m.minimize(wire_weight, wire, "wire length")
         m.minimize(x_weight, x_sum, "column x sum")
         m.minimize(track_weight, track_sum, "track sum")
         m.minimize(order_weight, order_sum, "flips and pin tracks")
-        self.terms = {"sites": lin(self.sites), "activ": activ, "wire": wire, "x": x_sum, "tracks": track_sum, "order": order_sum}
+        self.terms = {"sites": lin(self.sites), "metal2": metal2, "activ": activ, "wire": wire, "x": x_sum,
+                      "tracks": track_sum, "order": order_sum}
 
     def decode(self, values):
         """Builder calls, in um, for a solution."""
@@ -599,7 +831,12 @@ class CellModel:
         um = lambda grid_units: round(grid_units * self.t.grid / 1000, 3)
         nm_um = lambda value: round(value / 1000, 3)
         wire = t.rule("M1.a") // 2
-        calls = [("frame", {"psd": not cell.ties})]
+        g = self.island
+        if g:
+            calls = [("frame", {"psd": not cell.ties, "well_left": nm_um(g["well_left"]),
+                                "bridge": nm_um(g["bridge"]), "psd_gap": [nm_um(x) for x in g["psd_gap"]]})]
+        else:
+            calls = [("frame", {"psd": not cell.ties})]
         if cell.ties:
             x0, x1 = um(values[self.tie_left.name]), um(values[self.tie_right.name])
             calls.append(("tap_strip", {"kind": "p", "x0": x0, "y0": nm_um(t.tie_end), "x1": x1,
@@ -609,6 +846,50 @@ class CellModel:
         wires = []
         pins = []
         column_nets = {}
+
+        def trunk_y(trunk):
+            return t.track_y(next(k for k, var in trunk["on"].items() if values[var.name]))
+
+        def track_y(net, piece=None):
+            trunks = self.trunks[net]
+            second = (len(trunks) == 2 and piece is not None and piece["choice"] is not None
+                      and values[piece["choice"].name])
+            return trunk_y(trunks[1 if second else 0])
+
+        # columns by row and x, for the trunk that each one took
+        placed = {}
+        for column in self.columns:
+            if column["gone"] is not None and values[column["gone"].name]:
+                continue
+            placed[(column["row"], column["x"].value(values))] = column
+
+        via_x = t.rule("V1.a") // 2 + t.rule("V1.c1")
+        via_y = t.rule("V1.a") // 2 + t.rule("V1.c")
+        via = t.rule("V1.a") // 2
+        if g:
+            finger = cell.island
+            calls.append(("well", {"x0": nm_um(g["well"][0]), "y0": nm_um(g["well"][1]), "x1": nm_um(g["well"][2]),
+                                   "y1": nm_um(g["well"][3])}))
+            calls.append(("implant", {"x0": nm_um(g["psd"][0]), "y0": nm_um(g["psd"][1]), "x1": nm_um(g["psd"][2]),
+                                      "y1": nm_um(g["psd"][3])}))
+            calls.append(("tap_strip", {"kind": "n", "x0": nm_um(g["tie"][0]), "y0": nm_um(g["tie"][1]),
+                                        "x1": nm_um(g["tie"][2]), "y1": nm_um(g["tie"][3]), "rail": False}))
+            calls.append(("stack", {"kind": "p", "w": nm_um(finger.width), "l": nm_um(finger.length),
+                                    "gates": [nm_um(g["gate"])], "contacts": [nm_um(g["source"]), nm_um(g["drain"])],
+                                    "left": nm_um(g["activ_left"]), "right": nm_um(g["activ_right"]), "low": True}))
+            x0, y0, x1, y1 = g["vdd_tie"]
+            calls.append(("tap_strip", {"kind": "n", "x0": nm_um(x0), "y0": nm_um(y0), "x1": nm_um(x1),
+                                        "y1": nm_um(y1)}))
+            column_nets[("n", self.grid(g["drain"]))] = (finger.drain, finger.width)
+            y = t.track_y(g["track"])
+            body = cell.island_body
+            wires.append((body, g["pin_x"] - via_x, y - via_y, g["source"] + wire, y + via_y))
+            half = t.rule("Mn.a") // 2
+            metal2 = [(g["pin_x"] - half, 0, g["pin_x"] + half, t.row_height)]
+            vias = [(g["pin_x"] - via, y - via, g["pin_x"] + via, y + via)]
+            pins.append((body, g["pin_x"] - half, 0, g["pin_x"] + half, t.row_height, "Metal2"))
+        else:
+            metal2, vias = [], []
 
         for kind, slots in self.slots.items():
             names = slots["names"]
@@ -642,8 +923,8 @@ class CellModel:
                 start = s + 1
 
         for pad in self.pads:
-            x = values[next(iter(pad["x"].terms)).name]
-            finger = cell.fingers[pad["fingers"][0]]
+            x = values[next(iter(pad["x"].terms)).name] if pad["x"].terms else pad["x"].const
+            finger = cell.island if pad.get("island") else cell.fingers[pad["fingers"][0]]
             y = t.track_y(pad["track"])
             half = finger.length // 2
             if pad["row"] == "both":
@@ -656,49 +937,75 @@ class CellModel:
                                    "y1": nm_um(poly[3])}))
             calls.append(("gate_contact", {"x": um(x), "y": nm_um(y), "l": nm_um(finger.length)}))
             net = pad["net"]
-            track = self.track_of(values, net)
-            if track != pad["track"]:
-                low, high = sorted((y, t.track_y(track)))
+            target = track_y(net, pad)
+            if target != y:
+                low, high = sorted((y, target))
                 wires.append((net, x * self.t.grid - wire, low - wire, x * self.t.grid + wire, high + wire))
 
-        from gestep.pcells.draw import metal1_extent, row_span
         for (kind, x), (net, width) in sorted(column_nets.items()):
-            bottom, top = metal1_extent(*row_span(kind, width, t), t)
+            low = g is not None and kind == "n" and x == self.grid(g["drain"]) and net == cell.island.drain
+            bottom, top = metal1_extent(*row_span("p" if low else kind, width, t, low), t)
             xc = x * self.t.grid
             if net == "VSS":
                 wires.append((net, xc - wire, 0, xc + wire, bottom))
             elif net == "VDD":
                 wires.append((net, xc - wire, top, xc + wire, t.row_height))
             else:
-                y = t.track_y(self.track_of(values, net))
-                if kind == "n":
+                y = track_y(net, placed.get((kind, x)))
+                if y + wire > top:
                     wires.append((net, xc - wire, top, xc + wire, y + wire))
-                else:
+                elif y - wire < bottom:
                     wires.append((net, xc - wire, y - wire, xc + wire, bottom))
 
-        # port trunks take the height of a Via1 landing along their length, so no notch forms at the pad
-        via_x = t.rule("V1.a") // 2 + t.rule("V1.c1")
-        via_y = t.rule("V1.a") // 2 + t.rule("V1.c")
+        # trunks that carry a Via1 take its height along their length, so no notch forms at the pad
+        fat = set()
+        for net in self.landing:
+            fat.add(self.trunks[net][0]["tag"])
+        for net, (jump, index) in self.jump.items():
+            if values[jump.name]:
+                fat.update(trunk["tag"] for trunk in self.trunks[net])
         for net in cell.nets:
-            if not values[self.used[net].name]:
-                continue
-            y = t.track_y(self.track_of(values, net))
-            lo, hi = values[self.lo[net].name] * self.t.grid, values[self.hi[net].name] * self.t.grid
-            half = via_y if net in self.landing else wire
-            wires.append((net, lo - wire, y - half, hi + wire, y + half))
+            for trunk in self.trunks[net]:
+                if not values[trunk["used"].name]:
+                    continue
+                y = trunk_y(trunk)
+                lo, hi = values[trunk["lo"].name] * self.t.grid, values[trunk["hi"].name] * self.t.grid
+                half = via_y if trunk["tag"] in fat else wire
+                wires.append((net, lo - wire, y - half, hi + wire, y + half))
             if net in self.landing:
+                y = track_y(net)
                 x = t.m2_track_x(values[self.landing[net].name])
-                pins.append((net, x - via_x, y - via_y, x + via_x, y + via_y))
+                pins.append((net, x - via_x, y - via_y, x + via_x, y + via_y, "Metal1"))
+
+        # Metal2 jumpers: Via1 on both trunks, long enough for Mn.d
+        half = t.rule("Mn.a") // 2
+        enclose = t.rule("M2.c1")
+        least = -(-round(t.rules["Mn.d"] * 1e6) // t.rule("Mn.a"))
+        for net, (jump, index) in self.jump.items():
+            if not values[jump.name]:
+                continue
+            x = t.m2_track_x(values[index.name])
+            ys = sorted(trunk_y(trunk) for trunk in self.trunks[net])
+            for y in ys:
+                vias.append((x - via, y - via, x + via, y + via))
+            y0, y1 = ys[0] - via - enclose, ys[1] + via + enclose
+            grow = max(0, least - (y1 - y0))
+            grow += grow % (2 * self.t.grid)
+            metal2.append((x - half, y0 - grow // 2, x + half, y1 + grow // 2))
 
         for net, x0, y0, x1, y1 in wires:
             calls.append(("metal1", {"net": net, "x0": nm_um(x0), "y0": nm_um(y0), "x1": nm_um(x1), "y1": nm_um(y1)}))
-        for net, x0, y0, x1, y1 in pins:
-            calls.append(("pin", {"net": net, "x0": nm_um(x0), "y0": nm_um(y0), "x1": nm_um(x1), "y1": nm_um(y1)}))
+        for x0, y0, x1, y1 in metal2:
+            calls.append(("metal2", {"net": "", "x0": nm_um(x0), "y0": nm_um(y0), "x1": nm_um(x1), "y1": nm_um(y1)}))
+        for x0, y0, x1, y1 in vias:
+            calls.append(("via1", {"x0": nm_um(x0), "y0": nm_um(y0), "x1": nm_um(x1), "y1": nm_um(y1)}))
+        for net, x0, y0, x1, y1, layer in pins:
+            arguments = {"net": net, "x0": nm_um(x0), "y0": nm_um(y0), "x1": nm_um(x1), "y1": nm_um(y1)}
+            if layer != "Metal1":
+                arguments["layer"] = layer
+            calls.append(("pin", arguments))
         return calls
 
     def pad_half(self):
         """Half the length of a gate contact's Metal1 pad, endcaps included."""
         return self.t.rule("Cnt.a") // 2 + self.t.rule("M1.c1")
-
-    def track_of(self, values, net):
-        return next(track for track, var in self.on[net].items() if values[var.name])

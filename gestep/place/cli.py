@@ -13,19 +13,35 @@ def place(short, cells_dir, out, solver="cpsat", check=False):
     hints = Path(cells_dir) / f"gestep_{short}.hints.toml"
     if hints.exists():
         raise GestepError(f"{hints} exists; hint files are not read yet, so {short} does not close")
-    model = CellModel(cell)
     started = time.process_time()
+    model = CellModel(cell)
     result = cpsat.solve(model.model)
+    conflicts = result["conflicts"]
+    metal2 = result["values"] is None
+    if not metal2:
+        # a Metal2 jumper costs more than any wire, so it can only win by saving a site
+        wider = CellModel(cell, metal2=True)
+        wider.model.add("fewer_sites", wider.sites, "<=", result["values"]["sites"] - 1)
+        wider.model.objective = []
+        proof = cpsat.solve(wider.model)
+        conflicts += proof["conflicts"]
+        metal2 = proof["values"] is not None
+        if not metal2 and proof["reason"] != "INFEASIBLE":
+            result["status"] = "feasible"
+    if metal2:
+        model = CellModel(cell, metal2=True)
+        result = cpsat.solve(model.model)
+        conflicts += result["conflicts"]
     result["cpu"] = time.process_time() - started
-    row = {"cell": short, "status": result["status"], "conflicts": result["conflicts"], "cpu": result["cpu"],
+    row = {"cell": short, "status": result["status"], "conflicts": conflicts, "cpu": result["cpu"],
            "sites": None, "metal2": 0, "wire_um": None, "z3": "-",
            "size": f"{len(model.model.variables)}/{len(model.model.constraints)}"}
     if result["values"] is None:
-        row["reason"] = (f"CP-SAT: {result['reason']} after {result['conflicts']} conflicts; the model offers "
-                         f"Metal1 trunks on the gap tracks only and no Metal2 wiring")
+        row["reason"] = f"CP-SAT: {result['reason']} after {conflicts} conflicts, with Metal2 jumpers offered"
         return row
     values = result["values"]
     row["sites"] = values["sites"]
+    row["metal2"] = model.terms["metal2"].value(values)
     row["wire_um"] = model.terms["wire"].value(values) * model.t.grid / 1000
     text = writer.script(model, result, solver, short)
     path = writer.write(Path(out) / f"{cell.name}.py", text)
@@ -34,10 +50,10 @@ def place(short, cells_dir, out, solver="cpsat", check=False):
         # z3 judges what was written, not what CP-SAT returned
         try:
             written, objective = solution.read(path)
-            reason = z3solve.check(model.model, written, objective)
+            reason = z3solve.check(model.model, written, objective, claimed=solution.status(path))
         except GestepError as error:
             reason = str(error)
-        row["z3"] = "confirms" if reason is None else "fails"
+        row["z3"] = "fails" if reason else "confirms" if result["status"] == "optimal" else "feasible"
         if reason:
             row["reason"] = f"z3: {reason}"
     return row

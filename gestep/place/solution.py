@@ -34,3 +34,20 @@ def read(path):
     if isinstance(found["OBJECTIVE"], bool) or not isinstance(found["OBJECTIVE"], int):
         raise GestepError(f"{path}: OBJECTIVE is garbled")
     return values, found["OBJECTIVE"]
+
+
+def uses_metal2(values):
+    """A solution of the model that offers Metal2 jumpers names their tracks."""
+    return any(name.startswith("m2j_") for name in values)
+
+
+def status(path):
+    """The STATUS that a solution block claims: optimal, or feasible within the solver's limits."""
+    tree = ast.parse(Path(path).read_text())
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and len(node.targets) == 1 and getattr(node.targets[0], "id", "") == "STATUS":
+            value = ast.literal_eval(node.value)
+            if value not in ("optimal", "feasible"):
+                raise GestepError(f"{path}: STATUS {value!r} is neither optimal nor feasible")
+            return value
+    raise GestepError(f"{path} has no STATUS in its solution block")

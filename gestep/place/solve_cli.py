@@ -9,9 +9,11 @@ from gestep.views.cdl import cell_names, each_cell, failures
 
 def check_cell(short, cells_dir, layout_dir):
     """None when z3 confirms the committed solution, else the one-line reason."""
-    model = CellModel(read_cell(cells_dir, short))
-    values, objective = solution.read(Path(layout_dir) / f"gestep_{short}.py")
-    return z3solve.check(model.model, values, objective)
+    cell = read_cell(cells_dir, short)
+    path = Path(layout_dir) / f"gestep_{short}.py"
+    values, objective = solution.read(path)
+    model = CellModel(cell, metal2=solution.uses_metal2(values))
+    return z3solve.check(model.model, values, objective, claimed=solution.status(path))
 
 
 def compare_cell(short, cells_dir):
@@ -44,7 +46,10 @@ def run(args):
             if reason:
                 print(f"gestep_{short}: z3 check failed: {reason}", flush=True)
             else:
-                print(f"gestep_{short}: z3 confirms the CP-SAT solution, feasible and optimal", flush=True)
+                claim = solution.status(Path(args.layout_dir) / f"gestep_{short}.py")
+                print(f"gestep_{short}: z3 confirms the CP-SAT solution, "
+                      f"{'feasible and optimal' if claim == 'optimal' else 'feasible; no optimum is claimed'}",
+                      flush=True)
             return reason
 
         reasons, broken = each_cell(cells, check)

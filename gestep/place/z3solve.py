@@ -76,8 +76,11 @@ def solve(model, rlimit=SOLVE_RLIMIT):
     return result
 
 
-def check(model, values, objective_claimed=None, rlimit=RLIMIT, stats=None):
-    """Fail naming a violated constraint group, or when z3 finds a lower score; None when proven."""
+def check(model, values, objective_claimed=None, rlimit=RLIMIT, stats=None, claimed="optimal"):
+    """Fail naming a violated constraint group, or when z3 finds a lower score; None when proven.
+
+    A solution that claims only feasibility is checked for its constraints and score alone.
+    """
     missing = sorted(set(model.variables) - set(values))
     if missing:
         raise GestepError(f"the solution block lacks {len(missing)} variables, first {missing[0]}")
@@ -90,8 +93,9 @@ def check(model, values, objective_claimed=None, rlimit=RLIMIT, stats=None):
         if not var.lo <= values[name] <= var.hi:
             return f"variable {name} = {values[name]} lies outside {var.lo}..{var.hi}"
     for constraint, formula in compiled.constraints:
-        verdict = z3.simplify(z3.substitute(formula, *zip(compiled.vars.values(), map(z3.IntVal, (
-            values[name] for name in compiled.vars)))))
+        names = {var.name for var in constraint.linear.terms} | {var.name for var, _ in constraint.when}
+        pairs = [(compiled.vars[name], z3.IntVal(values[name])) for name in sorted(names)]
+        verdict = z3.simplify(z3.substitute(formula, *pairs)) if pairs else z3.simplify(formula)
         if z3.is_false(verdict):
             return f"constraint group {constraint.group} is violated"
         if not z3.is_true(verdict):
@@ -100,6 +104,8 @@ def check(model, values, objective_claimed=None, rlimit=RLIMIT, stats=None):
     score = model.objective_value(values)
     if objective_claimed is not None and score != objective_claimed:
         return f"the solution scores {score}, not the {objective_claimed} that its header claims"
+    if claimed == "feasible":
+        return None
     solver = z3.Solver()
     solver.set("rlimit", rlimit)
     solver.add(compiled.bounds)

@@ -98,6 +98,23 @@ class Liberty:
                               f"{SLEW} ns and {LOAD} pF")
         return rows[row[0]][column[0]]
 
+    def voltage(self, rail):
+        """The voltage_map of a supply rail, in V."""
+        for key, value in self.library.attributes:
+            if key == "voltage_map" and isinstance(value, list) and value[:1] == [rail]:
+                try:
+                    return float(value[1])
+                except (IndexError, ValueError):
+                    raise GestepError(f"{self.path}: voltage_map for {rail} is {value}") from None
+        raise GestepError(f"{self.path} has no voltage_map for {rail}")
+
+    def supply(self, name, pin):
+        group = self.cell(name).child("pin", pin)
+        value = group.attribute("related_power_pin") if group is not None else None
+        if value is None:
+            raise GestepError(f"{self.path}: {name} gives no related_power_pin for {pin}")
+        return value
+
     def leakage(self, name):
         """{when: pW}, with None as the key of a state-independent value."""
         out = {}
@@ -140,6 +157,9 @@ def page(cell, cdl, width, height, liberties):
             lines[-1] += " The outputs are constant, so the cell has no timing arcs."
     else:
         lines.append(summary(cdl, name))
+    shifter = "VDDL" in cell.ports
+    if shifter:
+        lines[-1] += " " + shifting(cell, liberties)
 
     # pins
     lines += ["", "## Pins", ""]
@@ -164,9 +184,9 @@ def page(cell, cdl, width, height, liberties):
               f"The cell is {width} um wide and {height} um high, so its area is {area} um2."]
 
     if arcs:
-        lines += timing(cell, arcs, liberties)
+        lines += timing(cell, arcs, liberties, shifter)
     if logic:
-        lines += leakage(cell, liberties)
+        lines += leakage(cell, liberties, shifter)
         paths = " and ".join(f"`{lib.shown}`" for lib in liberties)
         generators = sorted({lib.generator for lib in liberties})
         lines += ["", f"The figures come from {paths}, written by `{'` and `'.join(generators)}`."]
@@ -175,7 +195,21 @@ def page(cell, cdl, width, height, liberties):
     return "\n".join(lines) + "\n"
 
 
-def timing(cell, arcs, liberties):
+def shifting(cell, liberties):
+    """Sentences on a level shifter's two supplies, for the opening paragraph."""
+    for lib in liberties:
+        for pin in cell.inputs:
+            supply = lib.supply(cell.name, pin)
+            if supply != "VDDL":
+                raise GestepError(f"{lib.path}: {cell.name} pin {pin} is related to {supply}, "
+                                  "but a level shifter takes its inputs from VDDL")
+    levels = " and ".join(f"{lib.voltage('VDDL'):g} V and {lib.voltage('VDD'):g} V at {lib.corner}"
+                          for lib in liberties)
+    return (f"It is a level shifter. {' and '.join(cell.inputs)} is driven from VDDL and "
+            f"{' and '.join(cell.outputs)} from VDD, which are {levels}.")
+
+
+def timing(cell, arcs, liberties, shifter=False):
     first = liberties[0]
     for lib in liberties[1:]:
         if lib.thresholds != first.thresholds:
@@ -185,10 +219,14 @@ def timing(cell, arcs, liberties):
         raise GestepError(f"{first.path}: delays start at {middle} % of the input and end at {output} % "
                           "of the output, which this page cannot state")
 
+    if shifter:
+        points = (f"Delays are measured from {middle} % of VDDL at the input to {middle} % of VDD at the output, "
+                  f"and output slews from {low} % to {high} % of VDD.")
+    else:
+        points = f"Delays are measured at {middle} % of the supply and slews from {low} % to {high} %."
     lines = ["", "## Timing", "",
              f"Delays and output slews are given at an input slew of {SLEW} ns and a load of {LOAD} pF, "
-             "which are grid points of the Liberty tables, so nothing is interpolated. "
-             f"Delays are measured at {middle} % of the supply and slews from {low} % to {high} %.", ""]
+             "which are grid points of the Liberty tables, so nothing is interpolated. " + points, ""]
     header = ["arc", "output edge"]
     for lib in liberties:
         header += [f"delay at {lib.corner} (ns)", f"slew at {lib.corner} (ns)"]
@@ -202,7 +240,7 @@ def timing(cell, arcs, liberties):
     return lines + table(header, rows)
 
 
-def leakage(cell, liberties):
+def leakage(cell, liberties, shifter=False):
     states = [when(state) for state in cell.states()] if cell.inputs else [None]
     rows = []
     found = [lib.leakage(cell.name) for lib in liberties]
@@ -213,7 +251,8 @@ def leakage(cell, liberties):
     for state in states:
         rows.append([f"`{state}`" if state else "any"] + [figure(values[state]) for values in found])
     header = ["input state"] + [f"{lib.corner} (pW)" for lib in liberties]
-    return ["", "## Leakage", ""] + table(header, rows)
+    note = ["The figures are the power drawn from VDD and VDDL together.", ""] if shifter else []
+    return ["", "## Leakage", ""] + note + table(header, rows)
 
 
 def picture(gds, name, properties):

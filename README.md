@@ -21,11 +21,11 @@ These cells exist now:
 | `gestep_tie` | HI = 1, LO = 0, with no output driving a gate back |
 | `gestep_tap` | ties NWell to VDD and the substrate to VSS |
 | `gestep_fill_1` | one site of filler |
+| `gestep_ls_wilson_1` | X = A, A from the 1.2 V domain (VDDL), Wilson current-mirror level shifter |
 
-The Wilson level shifter `gestep_ls_wilson_1` (X = A, A from the 1.2 V domain)
-exists as a schematic, `cells/gestep_ls_wilson_1.cdl`, with its testbenches in
-`benches/`. It has no layout yet, so `make` does not build it. The make targets
-build the cells that have a layout script in `layout/`.
+The shifter's testbenches are in `benches/`. It takes its 1.2 V supply on its
+own Metal2 pin, VDDL, on x = 0.72 um. Placing it takes about ten CPU-minutes,
+far more than the other cells (see `doc/reports/placer.rst`).
 
 The rest of the library (the other level shifters, the flip-flop and the other
 logic cells) is planned, and each missing cell has a row on the pending
