@@ -429,3 +429,68 @@ findings with what was done.
      - low
      - The shifter report gives the estimate.
      - ``doc/reports/shifters.rst``.
+
+Findings while drawing the Wilson shifter
+-----------------------------------------
+
+``signoff run`` and our own runs found these while ``gestep_ls_wilson_1`` was
+laid out. Each was fixed in the generator or the testbench. No rule was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The island's pSD ended 0.40 um above the island device (pSD.i1), and
+       the row's pSD began 0.24 um higher, so the two broke pSD.b (0.31 um).
+     - medium
+     - The island's pSD runs up into the row's own.
+     - The sign-off DRC of ``gestep_ls_wilson_1``.
+   * - D2
+     - The opening in the pSD around the N+ tie to VDD ran up to the top edge,
+       and a flipped tap above left pSD gaps under 0.31 um there (pSD.b in the
+       abutment check).
+     - medium
+     - The opening stops 0.03 um above the tie (pSD.d1), so pSD closes over
+       it.
+     - The sign-off abutment check; the template's check of pSD.a above and
+       below the tie.
+   * - D3
+     - The NWell strip at the left edge, which keeps a neighbour's p Activ
+       enclosed, was a well of its own with no tie. Next to another cell's VDD
+       well 1.68 um away the kit's deck saw two nets and flagged NW.b1.
+     - high
+     - An NWell bridge 1.80 um above the island joins the strip to the
+       shifter's VDD well, at no cost in width.
+     - The sign-off abutment check; ``tests/test_place.py`` (island geometry).
+   * - D4
+     - A Metal2 jumper ended 0.005 um past its Via1 (Mn.c), but the kit's
+       deck also checks an endcap of 0.05 um (M2.c1), which its value table
+       lacks.
+     - medium
+     - The rule table reads M2.c1 from the message in the kit's full deck, and
+       the generator fails if that message is missing or gives two values.
+     - ``tests/test_rules.py``; the sign-off DRC.
+   * - D5
+     - The static-current testbench set ``.nodeset`` on the internal net MOUT.
+       In a layout that does not match, that net loses its name, ngspice
+       stopped, and the fault ``wilson_mfb_static`` gave an error instead of a
+       failing row.
+     - medium
+     - The testbench names only ports; the same states come out (877 pA at ff
+       before and after).
+     - The fault ``wilson_mfb_static``. ``benches/ls_wilson_off.sp`` still
+       names MOUT, so a mismatched layout makes it stop rather than fail.
+   * - D6
+     - The z3 check substituted every variable of the model into each
+       constraint, which for the shifter's 11,411 constraints ran for over
+       ten minutes.
+     - low
+     - Each constraint gets only its own variables; the shifter's check takes
+       seconds.
+     - ``tests/test_solve.py`` (the shifter's committed solution).

@@ -10,8 +10,9 @@ solver-neutral model, so no constraint is written twice.
 Closure
 -------
 
-``python -m gestep place CELL --check`` gave this table, the five small cells
-in one run and ``gestep_ls_wilson_1`` in another. CPU time is the model
+``make place`` in the CI run of the commit that drew ``gestep_ls_wilson_1``
+(``python -m gestep place`` of all six cells with ``--check``) gave this
+table. CPU time is the model
 builds and the CP-SAT solves, one worker, seed 1: the Metal1 model, then
 either the proof that Metal2 saves no site or the model with Metal2, each
 stage stopping at 200,000 conflicts or 10 units of deterministic time.
@@ -49,7 +50,7 @@ stage stopping at 200,000 conflicts or 10 units of deterministic time.
    * - ``gestep_nand2_1``
      - optimal
      - 141
-     - 0.67
+     - 0.70
      - 5
      - 0
      - 2.48
@@ -67,7 +68,7 @@ stage stopping at 200,000 conflicts or 10 units of deterministic time.
    * - ``gestep_tie``
      - optimal
      - 295
-     - 0.54
+     - 0.32
      - 5
      - 0
      - 2.26
@@ -76,7 +77,7 @@ stage stopping at 200,000 conflicts or 10 units of deterministic time.
    * - ``gestep_ls_wilson_1``
      - feasible
      - 376,312
-     - 592.76
+     - 442.90
      - 53
      - 5
      - 72.28
@@ -102,9 +103,9 @@ extent of its drawn shapes) for the kit's ``sg13g2_LevelUp`` in the IO
 library. Most of its width is the VDDL island with its PWell (the p row
 starts at 8.23 um) and the keeper's 6 um gate.
 
-The aim was two CPU-minutes for this cell. It takes about ten (608 s for the
-whole command, with the z3 check of the constraints), and the pending list
-holds that miss. Its search is slow because a first legal layout is hard to
+The aim was two CPU-minutes for this cell. It takes seven and a half in that
+run (an earlier run on a machine busy with other jobs took 593 s for the same
+376,312 conflicts), and the pending list holds that miss. Its search is slow because a first legal layout is hard to
 find at 53 sites: with room for 59 sites CP-SAT found one in 17,000
 conflicts, but then did not get below 59 within 50,000 more.
 

@@ -24,7 +24,7 @@ These cells exist now:
 | `gestep_ls_wilson_1` | X = A, A from the 1.2 V domain (VDDL), Wilson current-mirror level shifter |
 
 The shifter's testbenches are in `benches/`. It takes its 1.2 V supply on its
-own Metal2 pin, VDDL, on x = 0.72 um. Placing it takes about ten CPU-minutes,
+own Metal2 pin, VDDL, on x = 0.72 um. Placing it takes about eight CPU-minutes,
 far more than the other cells (see `doc/reports/placer.rst`).
 
 The rest of the library (the other level shifters, the flip-flop and the other
