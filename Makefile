@@ -26,7 +26,7 @@ rules: install
 
 # the layout scripts are rebuilt into build/ and compared with the committed ones by signoff
 place: install
-	$(PYTHON) -m gestep place $(CELLS) --check --solver cpsat --out build/layout
+	$(PYTHON) -m gestep place $(CELLS) --check --pending signoff/pending --solver cpsat --out build/layout
 
 cells: install
 	@test -n "$(wildcard build/layout/gestep_*.py)" || { echo "no layout scripts in build/layout; run make place"; exit 1; }

@@ -494,3 +494,106 @@ laid out. Each was fixed in the generator or the testbench. No rule was eased.
      - Each constraint gets only its own variables; the shifter's check takes
        seconds.
      - ``tests/test_solve.py`` (the shifter's committed solution).
+
+Fresh review of the placer change
+---------------------------------
+
+One reviewer who had seen only the requirements of the shifter layout and
+the change to the placer, the PCells and the template read the diff, placed
+the library and the closure cases, built rows of the shifter beside other
+cells and ran the kit's DRC on them, and solved the model with random
+objectives. The table holds the twelve findings with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A solution that claimed only feasibility was checked by z3 for its
+       constraints and score, but never for a lower score, so a poor layout
+       counted as closed.
+     - high
+     - z3 asks for a lower score on every solution and fails when it finds
+       one or cannot decide. Only "confirms" counts as closed. A cell with
+       its layout and a ``plan:place:CELL`` row is a listed miss of ``make
+       place``.
+     - ``tests/test_solve.py`` (a feasible claim with a lower score, an
+       undecided check), ``tests/test_place.py`` (listed and unlisted miss);
+       ``plan:place:gestep_ls_wilson_1``.
+   * - P2
+     - A piece of a net was excused from M1.b against both trunks of its net,
+       though it hangs on one; a pad came 0.05 um from the other trunk in
+       ``buf_2`` with Metal2 (the kit flagged M1.b).
+     - high
+     - Each piece has a variable for each trunk it may hang on, and the
+       excuse holds only there; two pieces may meet only on one trunk.
+     - ``tests/test_place.py`` (a Metal1 spacing check of ``buf_2`` layouts
+       under random objectives; seed 25 failed before the fix).
+   * - P3
+     - The rule that the second trunk starts right of the first forbids two
+       trunks that start at one x, which cost ``nor2fold_1`` one unit of wire.
+     - medium
+     - Not fixed.
+     - ``plan:placer:trunk_order``.
+   * - P4
+     - A trunk with no piece on it was drawn (a 0.16 um square, or a second
+       trunk holding only its Via1, below M1.d).
+     - medium
+     - A trunk is used only if a piece hangs on it, and every second trunk
+       takes the M1.d length.
+     - The same Metal1 spacing test and the sign-off DRC.
+   * - P5
+     - The island check let an island come within NW.b of the island of a
+       shifter mirrored below it about VSS.
+     - medium
+     - The rule table holds NW.b, and the placer checks it. The shifter's
+       island keeps 1.04 um to its mirror, below NW.b1, so two shifters on
+       different VDDL domains must not be stacked mirrored about one VSS rail.
+     - ``tests/test_place.py`` (island geometry).
+   * - P6
+     - ``decode`` failed when a column of a net with one trunk had its free
+       trunk choice at 1.
+     - medium
+     - The choice is held at 0 unless the column carries a net with two
+       trunks, and ``decode`` reads it only then.
+     - The spacing test decodes random layouts.
+   * - P7
+     - The z3 check of the shifter ran for about 700 CPU-s.
+     - low
+     - Found and fixed before the review ended (D6).
+     - ``tests/test_solve.py``.
+   * - P8
+     - Two shifters side by side put N+ Activ more than 20 um from a
+       substrate tie (LU.b), since the cell had no P+ tie.
+     - medium
+     - A P+ tie to VSS in the PWell left of the island, under the VDDL wire.
+     - The sign-off DRC and abutment of ``gestep_ls_wilson_1``; two
+       shifters in the routed block come with it.
+   * - P9
+     - The width cap of 53 sites equals the shifter's width, so a change that
+       cost one site would make it infeasible rather than wider.
+     - low
+     - Not fixed.
+     - ``plan:place:gestep_ls_wilson_1``.
+   * - P10
+     - The proof that Metal2 saves no site in a Metal1 cell has no z3 check.
+     - low
+     - Not fixed.
+     - ``plan:placer:metal1_proof``.
+   * - P11
+     - ``inv_4`` had a second optimum (two flipped fingers).
+     - low
+     - With the fixes of P2 and P4, z3 confirms ``inv_4``; it left the
+       closure misses.
+     - ``tests/test_place.py`` (closure cases).
+   * - P12
+     - The jumper's geometry had no template checks (Mn.a against V1.a and
+       Mn.c, V1.b on adjacent tracks).
+     - low
+     - Both are template checks.
+     - ``tests/test_template.py``.

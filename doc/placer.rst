@@ -121,7 +121,9 @@ its size). A jumper never shares a Metal2 track with a port or with the VDDL
 pin. When the Metal1 model has an optimum, a second solve checks that no
 layout with Metal2 saves a site; a jumper costs more than any wire, so that
 proof makes the Metal1 optimum the optimum of both. The solution block names
-the jumpers' tracks (``m2j_NET``), so the z3 check rebuilds the same model.
+the jumpers' tracks (``m2j_NET``), so the z3 check rebuilds the same model. A
+piece keeps M1.b from every trunk it does not hang on, its own net's other
+trunk included, and a trunk that no piece hangs on is not drawn.
 
 The objective is lexicographic: the cell width in sites, then the number of
 Metal2 jumpers, then the total length of Activ (every extra um of drain is
@@ -140,8 +142,11 @@ with one worker and seed 1, and each stage stops after 200,000 conflicts or 10
 units of CP-SAT's deterministic time, which is a count of work and not of
 seconds. A rerun therefore gives the same script on any machine with the same
 OR-Tools version, which ``pyproject.toml`` pins. A cell whose stage stopped at
-its limit is written with status ``feasible``, and its z3 check then confirms
-the constraints and the score only. Fingers of one device keep their order,
+its limit is written with status ``feasible``. Its z3 check still asks for a
+lower score, and a found or undecided one fails; only the uniqueness of the
+optimum is not asked. ``make place`` passes ``--pending signoff/pending``, and
+a cell with a ``plan:place:CELL`` row that has its layout but fails the z3
+check is printed as a listed miss and does not fail the command. Fingers of one device keep their order,
 so identical fingers never make two equal layouts. The width is searched up
 to the longest row plus one site, plus half a site for each net as room for
 trunk ends.
@@ -152,8 +157,10 @@ Limits of this version
 These are on the pending list.
 
 * ``gestep_ls_wilson_1`` closes only as feasible: its stages stop at their
-  limits, so neither its width nor its wire is proven least, and it takes far
-  more than the two CPU-minutes we aim for (placer report).
+  limits, so neither its width nor its wire is proven least, z3 cannot decide
+  whether a lower score exists, and it takes far more than the two
+  CPU-minutes we aim for (placer report).
+* A second trunk must start right of the first, which can cost wire.
 * Folded devices with many terminals on one net may still need more than two
   trunks. ``tests/cases/place/closure`` holds such cells as listed misses.
 * Gate pairing is fixed before the solve (first n device with the first free p

@@ -195,7 +195,7 @@ figures are the highest X over -40, 25 and 125 C and VDD of 3.0, 3.3 and
      - 9.5e-8
    * - ff_3p60V_125C
      - 877
-     - 0.585
+     - 0.594
      - 3.8e-7
      - 3.8e-7
      - 3.8e-7
@@ -206,7 +206,7 @@ figures are the highest X over -40, 25 and 125 C and VDD of 3.0, 3.3 and
      - 2.7e-7
      - 2.7e-7
    * - ss_3p60V_m40C
-     - 0.030
+     - 0.031
      - 0.795
      - 9.5e-8
      - 9.5e-8
@@ -226,7 +226,7 @@ figures are the highest X over -40, 25 and 125 C and VDD of 3.0, 3.3 and
 
 On the schematic the static current at ff was 893 pA and the lowest VDDL
 0.856 V at ss, 3.6 V, -40 C. The extracted netlist gives a lower VDDL at every
-corner, by 0.05 to 0.10 V; we have not analysed why.
+corner, by 0.048 to 0.087 V; we have not analysed why.
 
 Our row ``wilson_vddl_off_mismatch`` also holds X low in DC over 40 mismatch
 samples at ff, 25 and 125 C and 3.0 and 3.3 V. During a VDD ramp of 1 us with
@@ -237,7 +237,7 @@ load that acts on X during power-up must see VDD settled first.
 The lowest VDDL is the lowest at which X also crosses VDD/2 exactly once on
 each edge. Below it, in a band about 40 mV wide, X rises, dips below VDD/2 and
 rises again while its end levels are still right. The cause of the dip has
-not been analysed. The stretch goal of 0.6 V is met only at ff (0.585 V). At -40 C the hv input devices barely conduct below 0.8 V, so a
+not been analysed. The stretch goal of 0.6 V is met only at ff (0.594 V). At -40 C the hv input devices barely conduct below 0.8 V, so a
 lower figure needs another input stage. The edges, the energy and the comparison with the kit's
 ``sg13g2_LevelUp`` are in the shifter report, and the stage estimates in the
 sizing report.

@@ -152,6 +152,11 @@ rule table).
      - from 5.92
      -
      - NW.d1 from the island
+   * - P+ tie to VSS
+     - 1.37 to 1.67
+     - 0.27 to 0.57
+     - in the PWell left of the island (NW.f1), under the VDDL wire on
+       track 3, so that two shifters side by side keep LU.b
    * - NWell bridge
      - 0 to 7.10
      - 4.30 to 5.26

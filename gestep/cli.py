@@ -98,6 +98,8 @@ def parser():
     p.add_argument("--check", action="store_true",
                    help="check every written script with z3 and print the closure table, as --all does")
     option(p, "--out", default="layout", help="folder of the layout scripts; the committed view is layout/")
+    option(p, "--pending", help="pending list whose plan:place:CELL rows name cells that may fail the z3 check; "
+                                "they are printed as listed misses and do not fail the command")
     p.set_defaults(func=cmd_place)
 
     p = sub.add_parser("solve", help="solve a cell with z3, or check the CP-SAT solution with z3",

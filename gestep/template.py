@@ -166,6 +166,8 @@ def derive(rules=None):
         ("a VDDL island holds a contacted p device",
          t.island_top - 2 * r("NW.c1") - tie_least >= t.tie_end),
         ("a shifter's well strip encloses a neighbour's p Activ", t.well_strip + t.activ_edge >= r("NW.c1")),
+        ("a Metal2 wire holds a Via1 with Mn.c", r("Mn.a") >= r("V1.a") + 2 * r("Mn.c")),
+        ("Via1 on adjacent tracks keep V1.b", t.track_pitch - r("V1.a") >= r("V1.b")),
         ("rail is a legal Metal1 wire", t.rail_width >= r("M1.a")),
         ("first signal track is 2", t.first_track == 2),
     ]

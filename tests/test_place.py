@@ -139,7 +139,7 @@ def test_closure_cases_and_their_listed_misses(tmp_path):
     for line in result.stdout.splitlines():
         words = line.split()
         if len(words) >= 8 and (folder / f"gestep_{words[0]}.cdl").exists():
-            closed = words[1] in ("optimal", "feasible") and words[7] in ("confirms", "feasible")
+            closed = words[1] in ("optimal", "feasible") and words[7] == "confirms"
             rows[words[0]] = closed
     assert set(rows) == {p.stem.removeprefix("gestep_") for p in folder.glob("gestep_*.cdl")}, result.stdout
     unexpected = [name for name, closed in rows.items() if not closed and name not in listed]
@@ -227,3 +227,76 @@ def test_island_geometry_keeps_well_rules():
     assert g["p_left"] - g["psd_gap"][2] >= r("pSD.c")
     assert g["bridge"] - g["well"][3] == r("NW.b1") and t.nwell_top - g["bridge"] >= r("NW.a")
     assert t.m2_track_x(template.VDDL_M2_TRACK) == 720
+    assert 2 * g["well"][1] >= r("NW.b") and g["well"][0] - g["vss_tie"][2] >= r("NW.f1")
+
+
+def metal1_spacing_errors(calls, space):
+    """Pairs of Metal1 islands closer than space, in um, from the builder calls of a layout."""
+    boxes = [(a["x0"], a["y0"], a["x1"], a["y1"]) for method, a in calls if method == "metal1"]
+    for method, a in calls:
+        if method == "gate_contact":
+            half, cap = 0.08, 0.13
+            boxes.append((a["x"] - cap, a["y"] - half, a["x"] + cap, a["y"] + half))
+        if method == "stack":
+            from gestep.pcells.draw import metal1_extent, row_span
+            t = template.get()
+            y0, y1 = metal1_extent(*row_span(a["kind"], round(a["w"] * 1000), t, a.get("low", False)), t)
+            boxes += [(x - 0.08, y0 / 1000, x + 0.08, y1 / 1000) for x in a["contacts"]]
+    parent = list(range(len(boxes)))
+
+    def root(i):
+        while parent[i] != i:
+            i = parent[i]
+        return i
+
+    def gap(a, b):
+        dx = max(a[0] - b[2], b[0] - a[2], 0)
+        dy = max(a[1] - b[3], b[1] - a[3], 0)
+        return (dx * dx + dy * dy) ** 0.5, dx == 0 and dy == 0 and (a[0] <= b[2] and b[0] <= a[2])
+
+    for i, a in enumerate(boxes):
+        for j in range(i):
+            if gap(a, boxes[j])[1]:
+                parent[root(i)] = root(j)
+    return [(a, b) for i, a in enumerate(boxes) for j, b in enumerate(boxes[:i])
+            if root(i) != root(j) and gap(a, b)[0] < space - 1e-9]
+
+
+@pytest.mark.parametrize("seed", [1, 2, 25])
+def test_metal2_layouts_keep_metal1_spacing(seed):
+    """Review probe: a piece of a net near that net's other trunk must keep M1.b, as any other."""
+    import random
+    cell = read_cell(CASES / "closure", "buf_2")
+    model = CellModel(cell, metal2=True)
+    rng = random.Random(seed)
+    names = sorted(name for name in model.model.variables if name.startswith(("lo_", "hi_", "on_", "second_")))
+    from gestep.place.model import expr
+    model.model.objective = [("probe", 1, expr(*((rng.choice((-1, 1)), model.model.variables[n]) for n in names)))]
+    result = cpsat.solve(model.model, conflicts=20000)
+    assert result["values"] is not None
+    assert metal1_spacing_errors(model.decode(result["values"]), 0.18) == []
+
+
+def test_listed_miss_does_not_fail_the_command(tmp_path):
+    """nand3_1 of the closure cases routes but its z3 check is undecided, so only a pending row lets it through."""
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    shutil.copy(CASES / "closure" / "gestep_nand3_1.cdl", cells)
+    pending = tmp_path / "pending"
+    pending.write_text("plan:place:gestep_nand3_1   z3 leaves the proof undecided\n")
+    listed = place("nand3_1", "--check", "--cells-dir", str(cells), "--out", str(tmp_path / "a"), "--pending", str(pending))
+    assert listed.returncode == 0, listed.stdout + listed.stderr
+    assert "listed miss: nand3_1: z3 leaves the proof undecided" in listed.stdout
+
+    pending.write_text("plan:place:gestep_inv_1   another cell\n")
+    unlisted = place("nand3_1", "--check", "--cells-dir", str(cells), "--out", str(tmp_path / "b"), "--pending", str(pending))
+    assert unlisted.returncode == 1 and "listed miss" not in unlisted.stdout
+
+
+@pytest.mark.parametrize("text, words", [(None, "not found"), ("plan:place:gestep_inv_1\n", "has no reason")])
+def test_pending_list_missing_or_garbled(tmp_path, text, words):
+    pending = tmp_path / "pending"
+    if text is not None:
+        pending.write_text(text)
+    result = place("inv_1", "--check", "--out", str(tmp_path / "out"), "--pending", str(pending))
+    assert result.returncode != 0 and words in result.stdout + result.stderr

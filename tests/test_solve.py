@@ -170,7 +170,20 @@ def test_wilson_claims_feasibility_and_holds_it():
     model, values, objective = wilson()
     assert solution.status(ROOT / "layout" / "gestep_ls_wilson_1.py") == "feasible"
     assert solution.uses_metal2(values) and model.metal2
-    assert z3solve.check(model.model, values, objective, claimed="feasible") is None
+    assert model.model.violated(values) == []
+    # a feasible claim still asks for a lower score, and an undecided answer fails
+    with pytest.raises(GestepError, match="did not decide optimality"):
+        z3solve.check(model.model, values, objective, rlimit=1000, claimed="feasible")
+
+
+def test_feasible_claim_fails_on_a_lower_score():
+    model = model_of("nand2_1")
+    values, objective = committed("nand2_1")
+    track = next(k for k in (5, 6, 7) if values[f"on_Y_{k}"])
+    model.model.add("test", lin(model.model.variables[f"on_Y_{track}"]), "==", 0)
+    worse = cpsat.solve(model.model)
+    reason = z3solve.check(model_of("nand2_1").model, worse["values"], worse["objective"], claimed="feasible")
+    assert reason.startswith("z3 finds a solution that scores ")
 
 
 def test_feasible_claim_still_fails_two_jumpers_on_one_track():

@@ -200,6 +200,8 @@ MOVES = [
     ("M1.a", 0.445, 0.44, "rail is a legal Metal1 wire"),
     ("NW.a", 0.51, 0.515, "a shifter's well strip encloses a neighbour's p Activ"),
     ("Cnt.b", 0.355, 0.35, "Act.b and Cnt.c keep contacts of two stacks Cnt.b apart"),
+    ("Mn.c", 0.01, 0.005, "a Metal2 wire holds a Via1 with Mn.c"),
+    ("V1.b", 0.235, 0.23, "Via1 on adjacent tracks keep V1.b"),
 ]
 
 

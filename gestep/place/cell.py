@@ -433,6 +433,17 @@ class CellModel:
         # the edge strip joins the VDD well over the island, so it is no floating well of its own
         g["bridge"] = g["well"][3] + r("NW.b1")
 
+        # A P+ tie to VSS in the PWell left of the island, low enough to pass under the VDDL wire, so
+        # that two shifters side by side keep every N+ Activ within LU.b of a substrate tie.
+        # long enough for Act.d and pSD.k, and NW.f1 from the island
+        rim = 2 * r("pSD.c1")
+        length = max(-(-t.rules["Act.d"] * 1e6 // tie), -(-t.rules["pSD.k"] * 1e6 // (tie + rim)) - rim)
+        length = -(-round(length) // t.grid) * t.grid
+        right = t.island_left - r("NW.f1")
+        g["vss_tie"] = (right - length, t.tie_end, right, t.tie_end + tie)
+        tie_metal = contact_rows(g["vss_tie"][1], g["vss_tie"][3], t)[-1] + r("Cnt.a") // 2 + r("M1.c1")
+        via_half = r("V1.a") // 2 + r("V1.c")
+
         # the VDDL trunk runs on the lowest track through the island's contacts, to a Via1 under the pin
         bottom, top = metal1_extent(y0, y1, t)
         g["track"] = next(k for k in range(template_module.TRACKS) if bottom <= t.track_y(k) <= top)
@@ -446,6 +457,11 @@ class CellModel:
             ("island keeps NW.b1 below the VDD well", t.nwell_bottom - g["well"][3] >= 0),
             ("island pSD keeps pSD.i1 above its gate", g["psd"][3] - y1 >= r("pSD.i1")),
             ("the bridge over the island is a legal NWell", t.nwell_top - g["bridge"] >= r("NW.a")),
+            ("the island keeps NW.b to the island of a shifter mirrored below", 2 * g["well"][1] >= r("NW.b")),
+            ("the VSS tie keeps NW.f1 to the island", g["well"][0] - g["vss_tie"][2] >= r("NW.f1")),
+            ("the VSS tie keeps Act.b to a neighbour at the left edge", g["vss_tie"][0] >= t.activ_edge + r("Act.b")),
+            ("the VSS tie keeps M1.b below a trunk on track 2",
+             t.track_y(t.first_track) - via_half - tie_metal >= r("M1.b")),
             ("pSD keeps pSD.a below and above the VDD tie", min(g["psd_gap"][1] - t.psd_bottom,
                                                                t.nwell_top - g["psd_gap"][3]) >= r("pSD.a")),
             ("island pSD keeps pSD.d to the n row", g["n_left"] - g["psd"][2] >= r("pSD.d")),
@@ -538,6 +554,12 @@ class CellModel:
             else:
                 piece["choice"] = None
 
+        # a choice selects a trunk only where the piece carries a net that has two
+        for piece in pieces:
+            if piece["choice"] is not None:
+                split = [member for net, member in piece["nets"].items() if len(self.trunks[net]) == 2]
+                m.add("trunk_choice", lin(piece["choice"]) - sum(split, Linear({})), "<=", 0)
+
         # the two columns at a shared diffusion are one, so they take one trunk
         for kind, slots in self.slots.items():
             for s, share in enumerate(slots["share"]):
@@ -554,6 +576,28 @@ class CellModel:
             return [(trunks[0], [(piece["choice"], False)]), (trunks[1], [(piece["choice"], True)])]
 
         self.options = options
+
+        # whether a piece hangs on a given trunk: it carries the trunk's net and chose that trunk
+        attached = {}
+        for piece in pieces:
+            for net, member in piece["nets"].items():
+                for trunk, when in options(piece, net):
+                    if not when:
+                        attached[piece["name"], trunk["tag"]] = member
+                        continue
+                    (choice, positive), = when
+                    picked = lin(choice) if positive else Linear({}, 1) - lin(choice)
+                    var = m.bool_var(f"att_{piece['name']}_{trunk['tag']}")
+                    m.add("trunk_choice", lin(var) - member, "<=", 0)
+                    m.add("trunk_choice", lin(var) - picked, "<=", 0)
+                    m.add("trunk_choice", lin(var) - member - picked, ">=", -1)
+                    attached[piece["name"], trunk["tag"]] = lin(var)
+
+        # a trunk with nothing on it would be a stray piece of Metal1
+        for net, trunks in self.trunks.items():
+            for trunk in trunks:
+                on_it = [value for (name, tag), value in attached.items() if tag == trunk["tag"]]
+                m.add("tracks", lin(trunk["used"]) - sum(on_it, Linear({})), "<=", 0)
 
         # every terminal lies on its trunk, and its trunk lies in tracks that its row can reach
         for piece in pieces:
@@ -574,8 +618,9 @@ class CellModel:
         length = -(-area // t.rule("M1.a"))
         span = -(-(length - t.rule("M1.a")) // self.t.grid)
         for net in cell.nets:
-            if not any(net in c["member"] for c in self.columns):
-                for trunk in self.trunks[net]:
+            for trunk in self.trunks[net]:
+                # a second trunk may hold one gate contact only, so it takes the length too
+                if trunk["part"] or not any(net in c["member"] for c in self.columns):
                     m.add("m1_d_area", lin(trunk["hi"]) - lin(trunk["lo"]), ">=", span, when=[(trunk["used"], True)])
 
         # track coverage of every vertical piece of Metal1
@@ -653,15 +698,26 @@ class CellModel:
                     for net in cell.nets:
                         if not constant(member_of(a, net), 0):
                             m.add("m1_b_vertical", same + member_of(a, net) - member_of(b, net), "<=", 1)
+                    choices = [piece.get("choice") for piece in (a, b)]
+                    if choices[0] is not None and choices[1] is not None:
+                        m.add("m1_b_vertical", same + lin(choices[0]) - lin(choices[1]), "<=", 1)
+                        m.add("m1_b_vertical", same - lin(choices[0]) + lin(choices[1]), "<=", 1)
+                    elif choices[0] is not None or choices[1] is not None:
+                        chosen = choices[0] if choices[0] is not None else choices[1]
+                        m.add("m1_b_vertical", same + lin(chosen), "<=", 1)
                 for k in tracks:
                     m.add("m1_b_vertical", a["cover"][k] + b["cover"][k] - lin(left) - lin(right) - same, "<=", 1)
 
         # trunks against vertical pieces of other nets
         trunks = [trunk for net in cell.nets for trunk in self.trunks[net]]
+
+        def hangs(piece, trunk):
+            return attached.get((piece["name"], trunk["tag"]), Linear({}))
+
         for trunk in trunks:
             net = trunk["net"]
             for piece in pieces:
-                if constant(member_of(piece, net), 1):
+                if constant(hangs(piece, trunk), 1):
                     continue
                 tracks = [k for k in trunk["on"] if k in piece["cover"] and not constant(piece["cover"][k], 0)]
                 if not tracks:
@@ -674,7 +730,7 @@ class CellModel:
                 m.add("m1_b_trunk", piece["x"] - lin(trunk["hi"]), ">=", clear, when=[(right, True)])
                 for k in tracks:
                     m.add("m1_b_trunk", lin(trunk["on"][k]) + piece["cover"][k] - lin(left) - lin(right)
-                          - member_of(piece, net), "<=", 1)
+                          - hangs(piece, trunk), "<=", 1)
 
         # the island's VDDL trunk, tie and source column, left of a fixed x
         if self.island:
@@ -879,6 +935,9 @@ class CellModel:
                                     "left": nm_um(g["activ_left"]), "right": nm_um(g["activ_right"]), "low": True}))
             x0, y0, x1, y1 = g["vdd_tie"]
             calls.append(("tap_strip", {"kind": "n", "x0": nm_um(x0), "y0": nm_um(y0), "x1": nm_um(x1),
+                                        "y1": nm_um(y1)}))
+            x0, y0, x1, y1 = g["vss_tie"]
+            calls.append(("tap_strip", {"kind": "p", "x0": nm_um(x0), "y0": nm_um(y0), "x1": nm_um(x1),
                                         "y1": nm_um(y1)}))
             column_nets[("n", self.grid(g["drain"]))] = (finger.drain, finger.width)
             y = t.track_y(g["track"])

@@ -53,7 +53,7 @@ def place(short, cells_dir, out, solver="cpsat", check=False):
             reason = z3solve.check(model.model, written, objective, claimed=solution.status(path))
         except GestepError as error:
             reason = str(error)
-        row["z3"] = "fails" if reason else "confirms" if result["status"] == "optimal" else "feasible"
+        row["z3"] = "fails" if reason else "confirms"
         if reason:
             row["reason"] = f"z3: {reason}"
     return row
@@ -86,7 +86,29 @@ def run(args):
               f"{row['cpu']:>6.2f} {row['z3']:<8} {row.get('size', '-'):>16}")
     closed = [r for r in rows if r["status"] in ("optimal", "feasible") and r["z3"] != "fails"]
     print(f"closed {len(closed)} of {len(rows)}, {sum(r['cpu'] for r in rows):.2f} CPU-s in CP-SAT")
+    listed = listed_misses(args.pending) if getattr(args, "pending", None) else {}
     misses = [r for r in rows if r not in closed]
+    unlisted = []
     for row in misses:
         print(f"not closed: {row['cell']}: {row.get('reason', row['status'])}")
-    return 1 if misses else 0
+        # a listed cell must still have its layout; only the z3 verdict may be open
+        if f"gestep_{row['cell']}" in listed and row["sites"] is not None:
+            print(f"listed miss: {row['cell']}: {listed['gestep_' + row['cell']]}")
+        else:
+            unlisted.append(row)
+    return 1 if unlisted else 0
+
+
+def listed_misses(path):
+    """Cells that the pending list holds as placer misses, with their reasons."""
+    path = Path(path)
+    if not path.is_file():
+        raise GestepError(f"pending list {path} not found")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].startswith("plan:place:"):
+            if len(words) < 2:
+                raise GestepError(f"{path}: {words[0]} has no reason")
+            found[words[0].removeprefix("plan:place:")] = words[1].strip()
+    return found

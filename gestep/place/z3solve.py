@@ -79,7 +79,7 @@ def solve(model, rlimit=SOLVE_RLIMIT):
 def check(model, values, objective_claimed=None, rlimit=RLIMIT, stats=None, claimed="optimal"):
     """Fail naming a violated constraint group, or when z3 finds a lower score; None when proven.
 
-    A solution that claims only feasibility is checked for its constraints and score alone.
+    A solution that claims only feasibility must still have no lower score; only its uniqueness is not asked.
     """
     missing = sorted(set(model.variables) - set(values))
     if missing:
@@ -104,8 +104,6 @@ def check(model, values, objective_claimed=None, rlimit=RLIMIT, stats=None, clai
     score = model.objective_value(values)
     if objective_claimed is not None and score != objective_claimed:
         return f"the solution scores {score}, not the {objective_claimed} that its header claims"
-    if claimed == "feasible":
-        return None
     solver = z3.Solver()
     solver.set("rlimit", rlimit)
     solver.add(compiled.bounds)
@@ -121,6 +119,9 @@ def check(model, values, objective_claimed=None, rlimit=RLIMIT, stats=None, clai
         return f"z3 finds a solution that scores {lower}, below the {score} of this one"
     if verdict == z3.unknown:
         raise GestepError(f"z3 did not decide optimality within rlimit {rlimit}: {solver.reason_unknown()}")
+    if claimed == "feasible":
+        # no lower score exists, so the solution is optimal after all; only an optimum must be unique
+        return None
 
     # the optimum must be unique, so a legal layout with other choices at the same score is caught too
     layout = [name for name in compiled.vars if name.startswith(LAYOUT_PREFIXES)]

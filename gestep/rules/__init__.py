@@ -18,11 +18,11 @@ TABLE = Path(__file__).with_name("sg13g2.toml")
 # Rule names as in the layout rules document; the value table spells them with "_".
 RULES = [
     "grid",
-    "NW.a", "NW.b1", "NW.c1", "NW.d1", "NW.e1", "NW.f1",
+    "NW.a", "NW.b", "NW.b1", "NW.c1", "NW.d1", "NW.e1", "NW.f1",
     "Act.a", "Act.b", "Act.c", "Act.d",
     "TGO.a", "TGO.b", "TGO.c", "TGO.f",
     "Gat.a3", "Gat.a4", "Gat.b", "Gat.b1", "Gat.c", "Gat.d", "Gat.e",
-    "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i1", "pSD.j1",
+    "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i1", "pSD.j1", "pSD.k",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
     "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d",
     "V1.a", "V1.b", "V1.c", "V1.c1",
