@@ -575,7 +575,6 @@ class CellModel:
                 return [(trunks[0], [])]
             return [(trunks[0], [(piece["choice"], False)]), (trunks[1], [(piece["choice"], True)])]
 
-        self.options = options
 
         # whether a piece hangs on a given trunk: it carries the trunk's net and chose that trunk
         attached = {}

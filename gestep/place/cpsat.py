@@ -45,11 +45,9 @@ def solve(model, conflicts=CONFLICTS, seed=SEED, work=WORK):
     status = "optimal"
     seconds = 0.0
     values = None
-    for index, (name, _, lin) in enumerate(terms or [("none", 1, None)]):
+    for name, _, lin in terms or [("none", 1, None)]:
         if lin is not None:
             cp.Minimize(linear(lin) + lin.const)
-        elif index:
-            break
         solver = cp_model.CpSolver()
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = seed
