@@ -3,6 +3,10 @@
 export PDK_ROOT ?= /opt/pdk
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+# klayout-pex needs Python 3.12, so it has a venv of its own
+PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
+KPEX_VENV := build/kpex-venv
+KPEX_VERSION := 0.6.12
 CONFIG := signoff/gestep.toml
 # the drawn cells; a CDL with no layout script yet is a schematic in design and is not built
 CELLS := $(patsubst layout/gestep_%.py,%,$(wildcard layout/gestep_*.py))
@@ -10,7 +14,7 @@ SCRIPTS := $(CELLS:%=build/layout/gestep_%.py)
 GDS := $(CELLS:%=build/gds/gestep_%.gds)
 SOURCES := $(wildcard gestep/*.py gestep/*/*.py) gestep/rules/sg13g2.toml
 
-.PHONY: all install rules place cells lef lib verilog datasheet leakcheck views update drc z3 lvs pex test pending clean
+.PHONY: all install kpex-venv rules place cells lef lib verilog datasheet leakcheck views update drc z3 lvs pex shifters test pending clean
 
 all: views
 
@@ -19,6 +23,14 @@ install: $(VENV)/installed
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+kpex-venv: $(KPEX_VENV)/installed
+
+$(KPEX_VENV)/installed:
+	@test -x $(PYTHON312) || { echo "no Python 3.12 at $(PYTHON312), which klayout-pex needs; set PYTHON312"; exit 1; }
+	$(PYTHON312) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/pip install --quiet --disable-pip-version-check klayout-pex==$(KPEX_VERSION)
 	touch $@
 
 rules: install
@@ -72,8 +84,16 @@ z3: install
 lvs:
 	signoff run $(CONFIG) --only lvs
 
-pex:
+# the sign-off extraction (Magic), then every shifter a second time with klayout-pex
+pex: install kpex-venv
 	signoff extract $(CONFIG)
+	KPEX=$(KPEX_VENV)/bin/kpex $(PYTHON) -m gestep kpex --out build/kpex
+
+# the shifter report, rebuilt into build/ and compared with the committed one
+shifters: install
+	$(PYTHON) -m gestep shifters --pending signoff/pending --out build/reports/shifters.rst
+	@diff -u doc/reports/shifters.rst build/reports/shifters.rst || \
+	  { echo "doc/reports/shifters.rst differs from the rebuilt report in build/reports"; exit 1; }
 
 # the faults' own commands call python, which must be the one with our packages
 test: install
@@ -87,4 +107,5 @@ pending:
 	@grep -v -E '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 
 clean:
-	rm -rf build/layout build/gds build/lef build/lib build/char build/verilog build/datasheets build/signoff build/extracted
+	rm -rf build/layout build/gds build/lef build/lib build/char build/verilog build/datasheets build/signoff build/extracted \
+	  build/kpex build/shifters build/reports

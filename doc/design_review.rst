@@ -427,8 +427,10 @@ findings with what was done.
      - The kit comparison left out the load of pin A (about 12 fF of hv
        gate, from a hand estimate).
      - low
-     - The shifter report gives the estimate.
-     - ``doc/reports/shifters.rst``.
+     - The shifter report gives pin A's capacitance from the typical
+       Liberty (11.4 fF, close to the hand estimate) and the energy that the
+       VDDL driver spends on it.
+     - ``doc/reports/shifters.rst``, from ``python -m gestep shifters``.
 
 Findings while drawing the Wilson shifter
 -----------------------------------------
@@ -597,3 +599,66 @@ objectives. The table holds the twelve findings with what was done.
      - low
      - Both are template checks.
      - ``tests/test_template.py``.
+
+Findings of the second extraction
+---------------------------------
+
+These came up while ``gestep_ls_wilson_1`` was extracted with klayout-pex
+0.6.12 and run on its benches (``python -m gestep kpex`` and
+``python -m gestep shifters``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - klayout-pex writes its devices without ``pre_layout=0``, so the kit's
+       hv models added their own estimate of the wiring charge on top of the
+       extracted capacitors. The fall delay at tt came out 8 % slower than on
+       the Magic netlist while klayout-pex had less wiring on every net.
+     - medium
+     - ``python -m gestep kpex`` adds ``pre_layout=0`` to every device that
+       does not set it, as Magic's netlist does. The fall delay is then 11 %
+       faster, in line with the smaller wiring.
+     - ``tests/test_kpex.py``; the shifter report.
+   * - K2
+     - In RC mode the klayout-pex netlist splits each net into pieces joined
+       by resistors of 0.1 to 17 ohm. With the static bench's
+       ``gmin=1e-18`` ngspice's ``.op`` failed every stepping method at tt
+       and took a transient operating point that gave -0.65 uA from VDD.
+     - medium
+     - The second extraction runs in CC mode, as Magic's is capacitance only.
+       The resistors are far below the channels' and do not move the figures
+       in the report.
+     - The static rows of the shifter report, which match Magic's to 0.1 %.
+   * - K3
+     - klayout-pex runs the kit's LVS with device combining off, so it reports
+       "Netlists don't match" on the two fingers of MNA, although every net
+       pairs.
+     - low
+     - Our check joins parallel fingers and compares every device of the
+       renamed netlist with the CDL, terminal by terminal. Net names come
+       from kpex's own cross-reference.
+     - ``tests/test_kpex.py``; ``make pex``.
+   * - K4
+     - klayout-pex gives 20 to 36 % less wiring capacitance than Magic on
+       every signal net of the shifter (MOUT 2.86 against 4.30 fF, and 1.17
+       against 2.14 fF between MOUT and XR). Both read the same coefficients
+       from the kit, and a probe outside the repository found them equal for
+       area and fringe terms. The gap is the Metal1 sidewall term: for two
+       Metal1 wires 10 um long, 0.18 to 1.0 um apart, kpex 0.6.12 gave 1.17
+       to 0.15 fF and Magic 8.3.629 2.21 to 0.30 fF. kpex's sidewall
+       extractor halves the kit's coefficient for each pair of facing edges,
+       where this Magic applies it whole. With kpex's sidewall doubled, every
+       net came within -3 to +6 % of Magic in that probe.
+     - medium
+     - Not fixed. The report shows the nets and pairs and the cause. Every
+       figure of the report still agrees within 15 % (largest -11 %), because
+       the devices carry most of each stage's charge. Which convention is
+       right needs a field solver, and FasterCap is not on this machine.
+     - ``plan:kpex:gestep_ls_wilson_1:wiring``; the shifter report.

@@ -238,6 +238,12 @@ The lowest VDDL is the lowest at which X also crosses VDD/2 exactly once on
 each edge. Below it, in a band about 40 mV wide, X rises, dips below VDD/2 and
 rises again while its end levels are still right. The cause of the dip has
 not been analysed. The stretch goal of 0.6 V is met only at ff (0.594 V). At -40 C the hv input devices barely conduct below 0.8 V, so a
-lower figure needs another input stage. The edges, the energy and the comparison with the kit's
-``sg13g2_LevelUp`` are in the shifter report, and the stage estimates in the
-sizing report.
+lower figure needs another input stage.
+
+The edges, the energy, the static current in each state and the lowest VDDL
+on both extractions (Magic and klayout-pex), beside the kit's
+``sg13g2_LevelUp`` on the same testbenches, are in the shifter report, which
+``make shifters`` rebuilds in CI. Every figure of the two extractions agrees
+within 15 %, although klayout-pex puts 20 to 36 % less wiring on each signal
+net (design review K4). The stage estimates on the schematic are in the sizing
+report.

@@ -51,6 +51,16 @@ def cmd_sizing(args):
     return sizing.run(args)
 
 
+def cmd_kpex(args):
+    from gestep.char import kpex
+    return kpex.run(args)
+
+
+def cmd_shifters(args):
+    from gestep.char import shifters
+    return shifters.run(args)
+
+
 def count(text):
     """A worker count: a whole number of at least 1."""
     try:
@@ -172,6 +182,37 @@ def parser():
     option(p, "--work", default="build/sizing", help="folder of the ngspice runs")
     option(p, "--jobs", type=count, default=spice.workers(), help="ngspice runs at once; the CPUs this process may use")
     p.set_defaults(func=cmd_sizing)
+
+    p = sub.add_parser("kpex", help="extract the shifters a second time with klayout-pex",
+                       description="Extract each cell with klayout-pex (2.5D engine, RC, the kit's ihp-sg13g2 "
+                                   "technology), name its nets from kpex's own LVS and check its devices against "
+                                   "the CDL. kpex comes from KPEX or build/kpex-venv.")
+    p.add_argument("cells", nargs="*", help="short cell names such as ls_wilson_1; none means every shifter "
+                                            "(every CDL with a VDDL port)")
+    option(p, "--cells-dir", default="cells", help="folder of the CDL netlists")
+    option(p, "--gds-dir", default="build/gds", help="folder of the cell GDS")
+    option(p, "--out", default="build/kpex", help="folder of the renamed netlists")
+    option(p, "--work", default="build/kpex/runs", help="folder of the kpex runs")
+    p.set_defaults(func=cmd_kpex)
+
+    p = sub.add_parser("shifters", help="run the shifter benches on both extractions and the kit's LevelUp",
+                       description="Run each shifter's edge, static and lowest-VDDL benches on the netlists of "
+                                   "signoff extract (Magic) and klayout-pex, and the kit's sg13g2_LevelUp on the "
+                                   "same benches, at the typical and slow corners and two loads; set the stage "
+                                   "estimates beside the extracted delays, and write the report.")
+    p.add_argument("cells", nargs="*", help="short cell names; none means every shifter")
+    option(p, "--netlist", default="both", choices=["magic", "kpex", "both"], help="extractions to run")
+    option(p, "--cells-dir", default="cells", help="folder of the CDL netlists")
+    option(p, "--magic", default="build/extracted", help="folder of the netlists from signoff extract")
+    option(p, "--kpex", default="build/kpex", help="folder of the netlists from python -m gestep kpex")
+    option(p, "--libs", default="lib", help="folder of the Liberty, one folder per corner, for the energy check")
+    option(p, "--pending", help="pending list that must hold a plan:kpex row for every difference beyond 15 %% "
+                                "and no row for a difference that is gone")
+    option(p, "--limits", default="signoff/gestep.toml", help="table of the corners, with the files it includes")
+    option(p, "--out", default="doc/reports/shifters.rst", help="report to write")
+    option(p, "--work", default="build/shifters", help="folder of the ngspice runs")
+    option(p, "--jobs", type=count, default=spice.workers(), help="ngspice runs at once; the CPUs this process may use")
+    p.set_defaults(func=cmd_shifters)
     return top
 
 

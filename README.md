@@ -41,6 +41,10 @@ These tools must be on `PATH`:
 - Netgen
 - ngspice
 - `signoff`, the sign-off command
+- Python 3.12 with venv for klayout-pex, the second extraction of the shifters;
+  `make pex` installs klayout-pex 0.6.12 into `build/kpex-venv` from
+  `/root/.pyenv/versions/3.12.1/bin/python` (set `PYTHON312` for another one),
+  because klayout-pex does not install on the project's Python 3.11
 
 `PDK_ROOT` must point at the directory that holds `ihp-sg13g2`, for example:
 
@@ -79,7 +83,8 @@ sign-off compares the committed layout scripts and LEF with the rebuilt ones.
 | `leakcheck` | own `.op` decks for every Liberty leakage entry, within 5 % or 1 fA |
 | `drc` | sign-off DRC and abutment |
 | `lvs` | sign-off LVS |
-| `pex` | extraction by `signoff extract` |
+| `pex` | extraction by `signoff extract` (Magic), then every shifter again by klayout-pex into `build/kpex/` |
+| `shifters` | the shifter report on both extractions and the kit's LevelUp into `build/reports/`, compared with `doc/reports/shifters.rst` |
 | `test` | pytest, the leakage check, the sign-off, then the pending list |
 
 CI runs `.ci/run`.
@@ -104,8 +109,10 @@ any command lists its options and defaults.
 | `datasheet` | `python -m gestep datasheet inv_1 --out build/datasheets` writes one page and a layout picture |
 | `leakcheck` | `python -m gestep leakcheck` runs one `.op` for every leakage entry of `lib/` |
 | `sizing` | `python -m gestep sizing ls_wilson_1` estimates every stage's delay from the schematic, sets it beside ngspice and writes `doc/reports/sizing.rst` |
+| `kpex` | `python -m gestep kpex` extracts every shifter with klayout-pex, names its nets from kpex's LVS and checks its devices against the CDL |
+| `shifters` | `python -m gestep shifters` runs the shifter benches on both extractions and on `sg13g2_LevelUp`, and writes `doc/reports/shifters.rst` |
 
-`lib` and `leakcheck` start as many ngspice runs at once as this process has
+`lib`, `leakcheck` and `shifters` start as many ngspice runs at once as this process has
 CPUs (`--jobs` sets the count). A layout script runs by itself too:
 
 ```
