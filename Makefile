@@ -8,13 +8,14 @@ PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
 KPEX_VENV := build/kpex-venv
 KPEX_VERSION := 0.6.12
 CONFIG := signoff/gestep.toml
+STANDBY := signoff/gestep_standby.toml
 # the drawn cells; a CDL with no layout script yet is a schematic in design and is not built
 CELLS := $(patsubst layout/gestep_%.py,%,$(wildcard layout/gestep_*.py))
 SCRIPTS := $(CELLS:%=build/layout/gestep_%.py)
 GDS := $(CELLS:%=build/gds/gestep_%.gds)
 SOURCES := $(wildcard gestep/*.py gestep/*/*.py) gestep/rules/sg13g2.toml
 
-.PHONY: all install kpex-venv rules place cells lef lib verilog datasheet leakcheck views update drc z3 lvs pex shifters test pending clean
+.PHONY: all install kpex-venv rules place cells lef lib standby verilog datasheet leakcheck views update drc z3 lvs pex shifters leakage test pending clean
 
 all: views
 
@@ -51,10 +52,20 @@ cells: install
 lef: install
 	$(PYTHON) -m gestep lef $(CELLS) --gds-dir build/gds --out build/lef
 
-# Liberty from scratch: extraction, then every arc and leakage state at both corners
+# Liberty from scratch: extraction, every arc and leakage state at both 3.3 V corners, then the standby
+# study, which sets the standby supply, and the logic cells' Liberty there
 lib: install
 	signoff extract $(CONFIG)
 	$(PYTHON) -m gestep lib $(CELLS) --out build/lib
+	$(PYTHON) -m gestep standby --out build/reports/standby.rst --config build/standby/gestep_standby.toml
+	$(PYTHON) -m gestep lib --limits build/standby/gestep_standby.toml --out build/lib
+
+# the standby study's report and configuration, compared with the committed ones
+standby:
+	@diff -u $(STANDBY) build/standby/gestep_standby.toml || \
+	  { echo "$(STANDBY) differs from the one the standby study wrote"; exit 1; }
+	@diff -u doc/reports/standby.rst build/reports/standby.rst || \
+	  { echo "doc/reports/standby.rst differs from the rebuilt report in build/reports"; exit 1; }
 
 verilog: install
 	$(PYTHON) -m gestep verilog $(CELLS) --lib build/lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib --out build/verilog
@@ -64,6 +75,7 @@ datasheet: install
 
 leakcheck: install
 	$(PYTHON) -m gestep leakcheck --libs lib
+	$(PYTHON) -m gestep leakcheck --libs lib --limits $(STANDBY)
 
 views: place cells lef lib verilog datasheet
 
@@ -74,6 +86,8 @@ update: views
 	for corner in build/lib/*/; do mkdir -p lib/$$(basename $$corner); cp $$corner*.lib lib/$$(basename $$corner)/; done
 	cp build/verilog/*.v verilog/
 	cp build/datasheets/*.md build/datasheets/*.png doc/datasheets/
+	cp build/standby/gestep_standby.toml $(STANDBY)
+	cp build/reports/standby.rst doc/reports/
 
 drc:
 	signoff run $(CONFIG) --only drc,abutment
@@ -89,6 +103,12 @@ pex: install kpex-venv
 	signoff extract $(CONFIG)
 	KPEX=$(KPEX_VENV)/bin/kpex $(PYTHON) -m gestep kpex --out build/kpex
 
+# the leakage report against the kit's cells, which klayout-pex extracts, compared with the committed one
+leakage: install kpex-venv
+	KPEX=$(KPEX_VENV)/bin/kpex $(PYTHON) -m gestep leakage --out build/reports/leakage.rst
+	@diff -u doc/reports/leakage.rst build/reports/leakage.rst || \
+	  { echo "doc/reports/leakage.rst differs from the rebuilt report in build/reports"; exit 1; }
+
 # the shifter report, rebuilt into build/ and compared with the committed one
 shifters: install
 	$(PYTHON) -m gestep shifters --pending signoff/pending --out build/reports/shifters.rst
@@ -99,7 +119,9 @@ shifters: install
 test: install
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m gestep leakcheck --libs lib
+	$(PYTHON) -m gestep leakcheck --libs lib --limits $(STANDBY)
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(STANDBY)
 	@$(MAKE) --no-print-directory pending
 
 pending:

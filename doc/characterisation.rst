@@ -38,7 +38,39 @@ it comes from the core domain, and their Liberty marks them as level shifters
 (``is_level_shifter``, ``level_shifter_type : LH``) with VDDL as a ``pg_pin``
 of its own in the ``voltage_map``.
 
-The standby corners come with the standby study.
+The always-on logic also runs from a reduced supply in standby, and the logic
+cells (``gestep_inv_1``, ``gestep_nand2_1`` and ``gestep_tie``) have a Liberty
+at two more corners. ``python -m gestep standby`` picks the standby supply V_sb
+from DC transfer and delay sweeps of every logic cell (the standby report) and
+writes ``signoff/gestep_standby.toml``, the sign-off configuration of these
+corners. ``make lib`` runs the study and characterises the standby corners after
+the 3.3 V ones, and ``make test`` runs ``signoff run`` on both configurations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD
+     - temperature
+     - input slew index
+   * - ``typ_standby``
+     - tt
+     - V_sb = 0.85 V
+     - 25 C
+     - 16 times the 3.3 V one
+   * - ``slow_standby``
+     - ss
+     - 0.9 x V_sb = 0.765 V
+     - -40 C, the slower of -40 and 125 C there
+     - 256 times the 3.3 V one
+
+The values are those of the committed configuration. Edges at the standby
+supply are tens to hundreds of times slower than at 3.3 V, so each standby
+corner widens its input slew index by the power of 4 that the study gives
+(``index_scale`` in the corner's ``params``), keeps the load index, and the
+characteriser lengthens an arc's window by 4, 16 or 64 times until every point
+settles. The shifters keep VDD at 3.3 V and are not in the standby library.
 
 Method
 ------

@@ -95,8 +95,11 @@ pending list ``signoff/pending``.
      - The sweep starts at 0.2 V over five corners and three temperatures,
        ``gestep_dfrbp_1`` must reach CLK to Q within 1 us, and the study
        fails when its result lies on a sweep bound.
-     - Not built yet. The standby study and its tests come with the
-       characteriser.
+     - ``python -m gestep standby`` and ``tests/test_standby.py`` (a pass at
+       the bottom of the sweep and a search that reaches 3.3 V both fail).
+       The study names the criterion just below each lowest supply (the
+       delay set V_sb = 0.85 V). The flip-flop's CLK to Q joins the rule
+       with ``gestep_dfrbp_1``.
    * - 9
      - With A = 0 and VDDL off, both pull-downs of a Wilson stage are off and
        only leakage holds the output node. X rose to 1 after 79 us at ff
@@ -662,3 +665,44 @@ These came up while ``gestep_ls_wilson_1`` was extracted with klayout-pex
        the devices carry most of each stage's charge. Which convention is
        right needs a field solver, and FasterCap is not on this machine.
      - ``plan:kpex:gestep_ls_wilson_1:wiring``; the shifter report.
+
+Findings of the standby study
+-----------------------------
+
+These came up while the standby supply was chosen and the standby Liberty
+was characterised (``python -m gestep standby`` and ``python -m gestep lib``
+on ``signoff/gestep_standby.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - ``gestep_nand2_1`` keeps less than 25 % of VDD as NML from 2.4 to
+       3.0 V upward, by corner, on both inputs (24.8 % at ss, -40 C and
+       3.2 V). Its switching point sits low, because one pMOS pulls up against
+       two nMOS in series. ``gestep_inv_1`` keeps 25 % up to 3.3 V.
+     - low
+     - Not fixed: the standby supplies (0.765 and 0.85 V) are far below the
+       band, and the 25 % rule is the study's own. A wider nMOS stack would
+       move the point up at a cost in layout.
+     - ``plan:case:nand2_noise_margin``; the standby report lists every such
+       sweep.
+   * - S2
+     - At the standby supply the cells' own edges take up to hundreds of
+       nanoseconds, while the 3.3 V slew index stops at 3 ns and the 3.3 V
+       windows at about 20 ns. The first standby tables were extrapolations,
+       and windows stretched with a print step stretched alike gave an
+       output slew of 45 ns where ngspice gives 28 ns.
+     - medium
+     - Each standby corner widens its slew index by a power of 4 from the
+       study (16 and 256), the characteriser lengthens a window by 4, 16 or
+       64 times until every point settles, and the time step follows the slew
+       index only, never the window.
+     - ``signoff run signoff/gestep_standby.toml`` (arcs at grid points and
+       bends).

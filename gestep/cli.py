@@ -61,6 +61,16 @@ def cmd_shifters(args):
     return shifters.run(args)
 
 
+def cmd_standby(args):
+    from gestep.char import standby
+    return standby.run(args)
+
+
+def cmd_leakage(args):
+    from gestep.char import leakage
+    return leakage.run(args)
+
+
 def count(text):
     """A worker count: a whole number of at least 1."""
     try:
@@ -213,6 +223,32 @@ def parser():
     option(p, "--work", default="build/shifters", help="folder of the ngspice runs")
     option(p, "--jobs", type=count, default=spice.workers(), help="ngspice runs at once; the CPUs this process may use")
     p.set_defaults(func=cmd_shifters)
+
+    p = sub.add_parser("standby", help="choose the standby supply from DC transfer and delay sweeps",
+                       description="Sweep VDD from 0.2 V to 3.3 V for every logic cell at five processes and three "
+                                   "temperatures, find each cell's lowest supply with both noise margins at 25 %% "
+                                   "of VDD and its delay into 20 fF under 1 us, set V_sb, and write the report and "
+                                   "the standby sign-off configuration.")
+    p.add_argument("cells", nargs="*", help="short cell names; none means every logic cell")
+    option(p, "--cells-dir", default="cells", help="folder of the CDL netlists")
+    option(p, "--netlists", default="build/extracted", help="folder of the netlists from signoff extract")
+    option(p, "--out", default="doc/reports/standby.rst", help="report to write")
+    option(p, "--config", default="signoff/gestep_standby.toml", help="standby configuration to write")
+    option(p, "--work", default="build/standby", help="folder of the ngspice runs")
+    option(p, "--jobs", type=count, default=spice.workers(), help="ngspice runs at once; the CPUs this process may use")
+    p.set_defaults(func=cmd_standby)
+
+    p = sub.add_parser("leakage", help="set our inverter and NAND2 leakage beside the kit's 1.2 V cells",
+                       description="Run one .op for every input state of gestep_inv_1 and gestep_nand2_1 and of the "
+                                   "kit's sg13g2_inv_1 and sg13g2_nand2_1 (extracted by klayout-pex) at 1.2 V, and "
+                                   "of ours at the standby supply and 3.3 V, at four corners, and write the report.")
+    option(p, "--cells-dir", default="cells", help="folder of the CDL netlists")
+    option(p, "--netlists", default="build/extracted", help="folder of the netlists from signoff extract")
+    option(p, "--standby", default="signoff/gestep_standby.toml", help="standby configuration, for V_sb")
+    option(p, "--out", default="doc/reports/leakage.rst", help="report to write")
+    option(p, "--work", default="build/leakage", help="folder of the runs")
+    option(p, "--jobs", type=count, default=spice.workers(), help="ngspice runs at once; the CPUs this process may use")
+    p.set_defaults(func=cmd_leakage)
     return top
 
 

@@ -75,10 +75,66 @@ def test_non_unate_arc_is_refused():
 def test_unsettled_output_fails(netlists, monkeypatch, tmp_path):
     cell = logic.read_cell(ROOT / "cells" / "gestep_inv_1.cdl")
     pin, out, sense, sides = cell.arcs()[0]
-    monkeypatch.setattr(measure, "window", lambda ramp, load: ramp + 20e-12)
+    monkeypatch.setattr(measure, "window", lambda ramp, load, scale=1: ramp + 20e-12)
     deck = measure.arc_deck(cell, typ(), netlists / "gestep_inv_1.spice", pin, out, sense, sides[0])
     with pytest.raises(GestepError):
         measure.arc_tables(spice.run(deck, tmp_path, "arc"), cell, typ(), sense)
+
+
+def arc_job(tmp_path):
+    cell = logic.read_cell(ROOT / "cells" / "gestep_inv_1.cdl")
+    pin, out, sense, sides = cell.arcs()[0]
+    return (cell, typ(), tmp_path / "none.spice", pin, out, sense, sides[0], tmp_path)
+
+
+@pytest.mark.parametrize("misses, scale", [(0, 1), (1, 4), (3, 64)])
+def test_arc_window_grows_until_it_settles(monkeypatch, tmp_path, misses, scale):
+    scales = []
+
+    def deck(*args):
+        scales.append(args[-1])
+        return "deck"
+
+    def tables(values, *args):
+        if len(scales) <= misses:
+            raise measure.Unsettled("output has not settled")
+        return {"scale": scales[-1]}
+
+    monkeypatch.setattr(measure, "arc_deck", deck)
+    monkeypatch.setattr(spice, "run", lambda *args: {})
+    monkeypatch.setattr(measure, "arc_tables", tables)
+    assert cli.arc_task(arc_job(tmp_path)) == {"scale": scale}
+    assert scales == list(cli.WINDOW_SCALES[:misses + 1])
+
+
+def test_arc_that_never_settles_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(measure, "arc_deck", lambda *args: "deck")
+    monkeypatch.setattr(spice, "run", lambda *args: (_ for _ in ()).throw(
+        GestepError("arc.sp: Error: measure  d_rise  trig(TARG) : out of interval")))
+    with pytest.raises(GestepError, match="even in a window 64 times"):
+        cli.arc_task(arc_job(tmp_path))
+
+
+def test_other_arc_errors_are_not_retried(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(measure, "arc_deck", lambda *args: calls.append(args) or "deck")
+    monkeypatch.setattr(spice, "run", lambda *args: (_ for _ in ()).throw(GestepError("ngspice exited with 1")))
+    with pytest.raises(GestepError, match="exited with 1"):
+        cli.arc_task(arc_job(tmp_path))
+    assert len(calls) == 1
+
+
+@pytest.mark.parametrize("scale, words", [(0.5, "1 or more"), ("16", "not a number"), (True, "not a number")])
+def test_bad_index_scale_fails(scale, words):
+    corner = spice.Corner("standby", "tt", 0.85, 25, {"index_scale": scale})
+    with pytest.raises(GestepError, match=words):
+        measure.slews(corner)
+
+
+def test_index_scale_widens_the_slew_index_and_its_liberty():
+    corner = spice.Corner("standby", "tt", 0.85, 25, {"index_scale": 16})
+    assert measure.slews(corner) == pytest.approx([0.32, 1.6, 6.4, 19.2, 48.0])
+    assert measure.slews(typ()) == measure.SLEWS
 
 
 def test_missing_measurement_fails():

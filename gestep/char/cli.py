@@ -12,11 +12,25 @@ from gestep.views.cdl import cell_names, each_cell, failures
 GENERATOR = "python -m gestep lib"
 
 
+# windows of 1, 4, 16 and 64 times the 3.3 V one; the standby corners need the longer ones
+WINDOW_SCALES = (1, 4, 16, 64)
+
+
 def arc_task(job):
+    """One arc's tables, in the shortest window in which every point settles."""
     cell, corner, netlist, pin, output, sense, side, folder = job
-    deck = measure.arc_deck(cell, corner, netlist, pin, output, sense, side)
-    values = spice.run(deck, folder, "arc")
-    return measure.arc_tables(values, cell, corner, sense)
+    for scale in WINDOW_SCALES:
+        deck = measure.arc_deck(cell, corner, netlist, pin, output, sense, side, scale)
+        try:
+            values = spice.run(deck, folder, "arc")
+            return measure.arc_tables(values, cell, corner, sense)
+        except GestepError as error:
+            # a measure that finds no crossing in its window is the same miss as an unsettled output
+            if not isinstance(error, measure.Unsettled) and "out of interval" not in str(error):
+                raise
+            last = error
+    raise GestepError(f"{cell.name} {pin} to {output} at {corner.name}: {last}, even in a window "
+                      f"{WINDOW_SCALES[-1]} times the 3.3 V one")
 
 
 def leakage_task(job):
@@ -128,6 +142,10 @@ def run(args):
             raise GestepError(f"unknown corner {sorted(unknown)[0]}; {args.limits} holds "
                               f"{', '.join(c.name for c in corners)}")
         corners = [c for c in corners if c.name in args.corner]
+    # a configuration with its own [library] cells, such as the standby one, names its cells
+    listed = spice.read_table(args.limits).get("library", {}).get("cells")
+    if not args.cells and listed:
+        args.cells = list(listed)
     names = cell_names(args.cells_dir, args.cells)
 
     def read(short):

@@ -269,7 +269,7 @@ def run_kpex(cell, gds, cdl, folder):
     (folder / "kpex.out").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
     if done.returncode != 0:
         raise GestepError(f"kpex on {cell} exited with {done.returncode}; see {folder / 'kpex.out'}")
-    run = folder / f"{cell}__{cell}"
+    run = folder / f"{Path(gds).stem}__{cell}"
     netlist = run / f"{cell}_k25d_pex_netlist.spice"
     lvsdb = run / f"{cell}.lvsdb.gz"
     for path in (netlist, lvsdb):
@@ -281,11 +281,15 @@ def run_kpex(cell, gds, cdl, folder):
 def extract(cell, gds_dir, cells_dir, out, work):
     name = f"{PREFIX}{cell}"
     gds = Path(gds_dir) / f"{name}.gds"
-    cdl = Path(cells_dir) / f"{name}.cdl"
     if not gds.is_file():
         raise GestepError(f"no layout {gds}; run make cells")
-    subckt = read_cdl(cdl)
-    raw, lvsdb = run_kpex(name, gds, cdl, Path(work) / cell)
+    return extract_cell(name, gds, Path(cells_dir) / f"{name}.cdl", read_cdl(Path(cells_dir) / f"{name}.cdl"),
+                        out, Path(work) / cell)
+
+
+def extract_cell(name, gds, cdl, subckt, out, work):
+    """kpex on one cell of a GDS against its CDL (which may hold other cells), renamed and checked."""
+    raw, lvsdb = run_kpex(name, gds, cdl, work)
     pairs = net_pairs(lvsdb, name)
     path = Path(out) / f"{name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -15,9 +15,22 @@ SETTLED = 0.01
 SLEW_MATCH = 0.01
 
 
-def window(ramp, load):
-    """Time after an input edge starts by which the output has settled, generously."""
-    return ramp + 5e-9 + load * 1e-7
+def slews(corner):
+    """The input slew index of a corner: the 3.3 V one, times the corner's index_scale where it sets one."""
+    scale = corner.params.get("index_scale", 1)
+    if isinstance(scale, bool) or not isinstance(scale, (int, float)) or not scale >= 1:
+        raise GestepError(f"corner {corner.name}: index_scale {scale!r} is not a number of 1 or more")
+    return [slew * scale for slew in SLEWS]
+
+
+class Unsettled(GestepError):
+    """An output that has not settled, or not crossed, within its window."""
+
+
+def window(ramp, load, scale=1):
+    """Time after an input edge starts by which the output has settled, generously at 3.3 V; a slow corner
+    such as the standby supply takes a larger scale."""
+    return ramp + (5e-9 + load * 1e-7) * scale
 
 
 def shifter(cell):
@@ -49,7 +62,7 @@ def supplies(cell, corner):
     return lines
 
 
-def arc_deck(cell, corner, netlist, pin, output, sense, side):
+def arc_deck(cell, corner, netlist, pin, output, sense, side, scale=1):
     """One ngspice run: the whole slew by load table of one arc, input rising then falling."""
     vdd = corner.vdd
     high_in = input_high(cell, corner)
@@ -81,13 +94,14 @@ def arc_deck(cell, corner, netlist, pin, output, sense, side):
 
     first_rises = sense == "positive_unate"
     src, out = pin.lower(), output.lower()
-    for i, slew in enumerate(SLEWS):
+    for i, slew in enumerate(slews(corner)):
         for j, load in enumerate(LOADS):
             ramp = slew * 1e-9 / (HIGH - LOW)
             t1 = START
-            t2 = t1 + window(ramp, load)
-            stop = t2 + window(ramp, load)
-            step = max(1e-12, min(5e-12, ramp / 20))
+            t2 = t1 + window(ramp, load, scale)
+            stop = t2 + window(ramp, load, scale)
+            # print step and largest time step; a corner with a wider slew index takes them wider too
+            step = max(1e-12, min(5e-12 * slews(corner)[0] / SLEWS[0], ramp / 20))
             key = f"{i}_{j}"
             lines += [
                 f"alterparam ramp = {ramp:.6e}",
@@ -153,7 +167,7 @@ def arc_tables(values, cell, corner, sense):
     tables = {name: [[None] * len(LOADS) for _ in SLEWS] for name in
               ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy",
                "cin_rise", "cin_fall")}
-    for i, slew in enumerate(SLEWS):
+    for i, slew in enumerate(slews(corner)):
         for j, load in enumerate(LOADS):
             key = f"{i}_{j}"
             get = lambda name: read(f"{name}_{key}")
@@ -161,7 +175,7 @@ def arc_tables(values, cell, corner, sense):
             wanted = (vdd, 0.0) if first_rises else (0.0, vdd)
             for end, target in zip(ends, wanted):
                 if abs(end - target) > SETTLED * vdd:
-                    raise GestepError(f"output has not settled at slew {slew} ns, load {load} pF "
+                    raise Unsettled(f"output has not settled at slew {slew} ns, load {load} pF "
                                       f"({end:.3f} V against {target:g} V)")
             for edge in ("rise", "fall"):
                 measured = get(f"si_{edge}") * 1e9

@@ -64,7 +64,9 @@ make test
 of every cell that exists. `make test` runs pytest and then the sign-off.
 
 The library counts as signed off only when the last line printed by `signoff`
-is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on the
+is `SIGNOFF PASS`, for both configurations: `signoff/gestep.toml` (every cell
+at the 3.3 V corners) and `signoff/gestep_standby.toml` (the logic cells at the
+standby supply). `SIGNOFF OPEN` means that everything that failed is on the
 pending list.
 
 The other targets run single steps. Views are rebuilt into `build/`, and the
@@ -75,7 +77,8 @@ sign-off compares the committed layout scripts and LEF with the rebuilt ones.
 | `place` | CP-SAT for every cell into `build/layout/` |
 | `cells` | GDS into `build/gds/` from the layout scripts in `build/layout/` |
 | `lef` | LEF abstracts into `build/lef/` |
-| `lib` | `signoff extract`, then Liberty at both 3.3 V corners into `build/lib/` |
+| `lib` | `signoff extract`, Liberty at both 3.3 V corners, the standby study, then the logic cells' Liberty at both standby corners, all into `build/` |
+| `standby` | compares the standby configuration and report that `lib` wrote with `signoff/gestep_standby.toml` and `doc/reports/standby.rst` |
 | `verilog` | functional models with specify blocks from the typical Liberty into `build/verilog/` |
 | `datasheet` | one page and a layout picture per cell into `build/datasheets/` |
 | `update` | all of the above, then copies the rebuilt views over the committed ones |
@@ -84,8 +87,9 @@ sign-off compares the committed layout scripts and LEF with the rebuilt ones.
 | `drc` | sign-off DRC and abutment |
 | `lvs` | sign-off LVS |
 | `pex` | extraction by `signoff extract` (Magic), then every shifter again by klayout-pex into `build/kpex/` |
+| `leakage` | the leakage report against the kit's 1.2 V cells into `build/reports/`, compared with `doc/reports/leakage.rst` |
 | `shifters` | the shifter report on both extractions and the kit's LevelUp into `build/reports/`, compared with `doc/reports/shifters.rst` |
-| `test` | pytest, the leakage check, the sign-off, then the pending list |
+| `test` | pytest, the leakage check of both configurations, `signoff run` on `signoff/gestep.toml` and `signoff/gestep_standby.toml`, then the pending list |
 
 CI runs `.ci/run`.
 
@@ -110,9 +114,11 @@ any command lists its options and defaults.
 | `leakcheck` | `python -m gestep leakcheck` runs one `.op` for every leakage entry of `lib/` |
 | `sizing` | `python -m gestep sizing ls_wilson_1` estimates every stage's delay from the schematic, sets it beside ngspice and writes `doc/reports/sizing.rst` |
 | `kpex` | `python -m gestep kpex` extracts every shifter with klayout-pex, names its nets from kpex's LVS and checks its devices against the CDL |
+| `standby` | `python -m gestep standby` sweeps every logic cell from 0.2 V to 3.3 V, sets the standby supply and writes `doc/reports/standby.rst` and `signoff/gestep_standby.toml` |
+| `leakage` | `python -m gestep leakage` sets the leakage of `gestep_inv_1` and `gestep_nand2_1` beside the kit's cells and writes `doc/reports/leakage.rst` |
 | `shifters` | `python -m gestep shifters` runs the shifter benches on both extractions and on `sg13g2_LevelUp`, and writes `doc/reports/shifters.rst` |
 
-`lib`, `leakcheck` and `shifters` start as many ngspice runs at once as this process has
+`lib`, `leakcheck`, `standby`, `leakage` and `shifters` start as many ngspice runs at once as this process has
 CPUs (`--jobs` sets the count). A layout script runs by itself too:
 
 ```
