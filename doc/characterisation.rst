@@ -63,14 +63,17 @@ the 3.3 V ones, and ``make test`` runs ``signoff run`` on both configurations.
      - ss
      - 0.9 x V_sb = 0.765 V
      - -40 C, the slower of -40 and 125 C there
-     - 256 times the 3.3 V one
+     - 128 times the 3.3 V one
 
 The values are those of the committed configuration. Edges at the standby
 supply are tens to hundreds of times slower than at 3.3 V, so each standby
-corner widens its input slew index by the power of 4 that the study gives
-(``index_scale`` in the corner's ``params``), keeps the load index, and the
+corner widens its input slew index by the power of 2 that the study gives
+(``index_scale`` in the corner's ``params``). Its tables take nine points a
+side (0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.2, 2.0 and 3.0 ns times the scale, and
+1, 2, 5, 10, 20, 40, 60, 100 and 150 fF), because with five the sign-off's
+checks between grid points missed by 5 to 8 %. At such a corner the
 characteriser lengthens an arc's window by 4, 16 or 64 times until every point
-settles. The shifters keep VDD at 3.3 V and are not in the standby library.
+settles; at the 3.3 V corners an unsettled output fails the run. The shifters keep VDD at 3.3 V and are not in the standby library.
 
 Method
 ------

@@ -706,3 +706,81 @@ on ``signoff/gestep_standby.toml``).
        index only, never the window.
      - ``signoff run signoff/gestep_standby.toml`` (arcs at grid points and
        bends).
+
+Fresh review of the standby change
+----------------------------------
+
+One reviewer who had seen only the standby requirements and the change read
+the diff and ran the study on the inverter with its own second simulations.
+No finding made V_sb or the standby Liberty wrong. The findings and what was
+done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The transfer function at VIL was printed but never judged, and VIH,
+       VOH and VOL had no second simulation.
+     - medium
+     - The study runs the transfer function and the operating point at both
+       unity-gain points of the worked inverter and fails on a gain more
+       than 0.1 from 1 in size or an output more than 5 mV from the curve.
+     - ``tests/test_standby.py`` (cases just past both tolerances).
+   * - V2
+     - The delay into 20 fF had no second simulation. With a largest step of
+       1 ns the sweep reads 2 to 7 % low against 10 ps steps.
+     - medium
+     - The worked inverter's delays at V_sb are run again with 10 ps steps;
+       the study fails beyond 10 %.
+     - ``tests/test_standby.py``; the standby report.
+   * - V3
+     - The leakage report's comparison with the libraries had no bound, and
+       the kit's Liberty counts the gate current that our runs left in the
+       input sources.
+     - medium
+     - The comparison takes the power from VDD and from the inputs held
+       high, and fails outside 0.7 to 1.4. The report says that our own row
+       repeats the characteriser's method.
+     - ``tests/test_leakage.py`` (cases just past both ends).
+   * - V4
+     - A V_sb that rounded to exactly 3.3 V, the top of the sweep, was
+       accepted.
+     - medium
+     - V_sb on or above the top fails, and a sweep that first passes at its
+       second point is a result.
+     - ``tests/test_standby.py``.
+   * - V5
+     - The window retry applied to the 3.3 V corners too, where an unsettled
+       output had failed the run, and the scale that served is recorded
+       nowhere.
+     - low
+     - Only a corner with a widened slew index retries. The scale is still
+       not recorded.
+     - ``tests/test_char.py``.
+   * - V6
+     - Rounding the slew scale up to a power of 4 took a ratio of 79 to 256,
+       so the slow standby index started above the cells' own light-load
+       transitions.
+     - low
+     - Powers of 2. With the slow index at 128 times, the sign-off's checks
+       between grid points then missed by 5 to 8 % on five-point tables, so
+       the standby tables take nine points a side.
+     - ``tests/test_standby.py``; ``signoff run signoff/gestep_standby.toml``.
+   * - V7
+     - Two tests accepted any error, and the "never" branch was tested only
+       through the log parser.
+     - low
+     - The tests match their messages, and a deck whose output never moves
+       gives "never" on both edges.
+     - ``tests/test_standby.py``, ``tests/test_leakage.py``.
+   * - V8
+     - The first failing sweep waited for every other submitted deck.
+     - low
+     - The pool cancels the runs that have not started.
+     - None; it costs time only.

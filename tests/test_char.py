@@ -81,10 +81,11 @@ def test_unsettled_output_fails(netlists, monkeypatch, tmp_path):
         measure.arc_tables(spice.run(deck, tmp_path, "arc"), cell, typ(), sense)
 
 
-def arc_job(tmp_path):
+def arc_job(tmp_path, corner=None):
     cell = logic.read_cell(ROOT / "cells" / "gestep_inv_1.cdl")
     pin, out, sense, sides = cell.arcs()[0]
-    return (cell, typ(), tmp_path / "none.spice", pin, out, sense, sides[0], tmp_path)
+    corner = corner or spice.Corner("typ_standby", "tt", 0.85, 25, {"index_scale": 16})
+    return (cell, corner, tmp_path / "none.spice", pin, out, sense, sides[0], tmp_path)
 
 
 @pytest.mark.parametrize("misses, scale", [(0, 1), (1, 4), (3, 64)])
@@ -115,6 +116,16 @@ def test_arc_that_never_settles_fails(monkeypatch, tmp_path):
         cli.arc_task(arc_job(tmp_path))
 
 
+def test_unsettled_arc_at_a_3v3_corner_is_not_retried(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(measure, "arc_deck", lambda *args: calls.append(args) or "deck")
+    monkeypatch.setattr(spice, "run", lambda *args: {})
+    monkeypatch.setattr(measure, "arc_tables", lambda *args: (_ for _ in ()).throw(measure.Unsettled("not settled")))
+    with pytest.raises(measure.Unsettled, match="not settled"):
+        cli.arc_task(arc_job(tmp_path, typ()))
+    assert len(calls) == 1
+
+
 def test_other_arc_errors_are_not_retried(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(measure, "arc_deck", lambda *args: calls.append(args) or "deck")
@@ -133,8 +144,10 @@ def test_bad_index_scale_fails(scale, words):
 
 def test_index_scale_widens_the_slew_index_and_its_liberty():
     corner = spice.Corner("standby", "tt", 0.85, 25, {"index_scale": 16})
-    assert measure.slews(corner) == pytest.approx([0.32, 1.6, 6.4, 19.2, 48.0])
-    assert measure.slews(typ()) == measure.SLEWS
+    assert measure.slews(corner) == pytest.approx([0.32, 0.8, 1.6, 3.2, 6.4, 11.2, 19.2, 32.0, 48.0])
+    assert measure.loads(corner) == measure.DENSE_LOADS
+    assert measure.slews(typ()) == measure.SLEWS and measure.loads(typ()) == measure.LOADS
+    assert liberty.template("delay", corner) == "delay_9x9" and liberty.template("delay", typ()) == "delay_5x5"
 
 
 def test_missing_measurement_fails():

@@ -17,21 +17,21 @@ def kit_liberty():
 
 
 def test_kit_liberty_leakage_by_state():
-    # 43.5374 pW with A low and 82.469 pW with A high, at 1.2 V
-    found = leakage.liberty_leakage(kit_liberty(), "sg13g2_inv_1", ["A"], 1.2)
-    assert found[frozenset({("A", 0)})] == pytest.approx(43.5374e-12 / 1.2)
-    assert found[frozenset({("A", 1)})] == pytest.approx(82.469e-12 / 1.2)
+    # 43.5374 pW with A low and 82.469 pW with A high
+    found = leakage.liberty_leakage(kit_liberty(), "sg13g2_inv_1", ["A"])
+    assert found[frozenset({("A", 0)})] == pytest.approx(43.5374e-12)
+    assert found[frozenset({("A", 1)})] == pytest.approx(82.469e-12)
 
 
 def test_kit_liberty_reads_star_as_and():
-    found = leakage.liberty_leakage(kit_liberty(), "sg13g2_nand2_1", ["A", "B"], 1.2)
+    found = leakage.liberty_leakage(kit_liberty(), "sg13g2_nand2_1", ["A", "B"])
     assert len(found) == 4
 
 
 def test_our_liberty_leakage_by_state():
-    found = leakage.liberty_leakage(OURS, "gestep_nand2_1", ["A", "B"], 3.3)
+    found = leakage.liberty_leakage(OURS, "gestep_nand2_1", ["A", "B"])
     assert set(found) == {frozenset({("A", a), ("B", b)}) for a in (0, 1) for b in (0, 1)}
-    assert all(0 < value < 1e-12 for value in found.values())
+    assert all(0 < value < 1e-11 for value in found.values())
 
 
 @pytest.mark.parametrize("change, words", [
@@ -45,14 +45,14 @@ def test_garbled_liberty_fails(tmp_path, change, words):
     path.write_text(change(text))
     assert path.read_text() != text
     with pytest.raises(GestepError, match=words):
-        leakage.liberty_leakage(path, "gestep_inv_1", ["A"], 3.3)
+        leakage.liberty_leakage(path, "gestep_inv_1", ["A"])
 
 
 def test_missing_cell_or_liberty_fails(tmp_path):
     with pytest.raises(GestepError, match="has no cell gestep_none_1"):
-        leakage.liberty_leakage(OURS, "gestep_none_1", ["A"], 3.3)
+        leakage.liberty_leakage(OURS, "gestep_none_1", ["A"])
     with pytest.raises(GestepError, match="no Liberty file"):
-        leakage.liberty_leakage(tmp_path / "none.lib", "gestep_inv_1", ["A"], 3.3)
+        leakage.liberty_leakage(tmp_path / "none.lib", "gestep_inv_1", ["A"])
 
 
 @pytest.mark.parametrize("entries", [[("a", 30.0), ("b", 28.1), ("c", 1000.0)],
@@ -74,14 +74,14 @@ def entry(tmp_path):
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(GestepError):
+    with pytest.raises(GestepError, match="exited with 1|none.spice"):
         leakage.measure(INV, entry(tmp_path), tmp_path / "none.spice", INV.states())
 
 
 def test_garbled_netlist_fails(tmp_path):
     netlist = tmp_path / "bad.spice"
     netlist.write_text(".subckt gestep_inv_1 A Y VDD VSS\nthis is no element\n.ends\n")
-    with pytest.raises(GestepError):
+    with pytest.raises(GestepError, match="exited with 1"):
         leakage.measure(INV, entry(tmp_path), netlist, INV.states())
 
 
@@ -99,3 +99,27 @@ def test_standby_supply_from_the_configuration(tmp_path):
     path.write_text('[[corner]]\nname = "slow_standby"\nprocess = "ss"\nvdd = 0.765\ntemp = -40\n')
     with pytest.raises(GestepError, match="no corner typ_standby"):
         leakage.standby_supply(path)
+
+
+@pytest.mark.parametrize("ratio, passes", [(0.71, True), (1.39, True), (0.69, False), (1.41, False), (2.0, False)])
+def test_band_just_past_each_end(ratio, passes):
+    rows = [("sg13g2_inv_1", "A", 1e-12, 1e-12), ("sg13g2_inv_1", "!A", 1e-12, ratio * 1e-12)]
+    if passes:
+        leakage.check_band(rows)
+    else:
+        with pytest.raises(GestepError, match="sg13g2_inv_1 when !A"):
+            leakage.check_band(rows)
+
+
+def test_power_counts_the_inputs_held_high(tmp_path, monkeypatch):
+    log = {"idd_0": -1e-12, "iin_0_a": 0.0, "idd_1": -2e-12, "iin_1_a": -0.5e-12}
+    monkeypatch.setattr(leakage.spice, "run", lambda *args: log)
+    found = leakage.measure(INV, entry(tmp_path), tmp_path / "any.spice", INV.states())
+    assert found.currents == pytest.approx([1e-12, 2e-12])
+    assert found.powers == pytest.approx([1.2e-12, 1.2 * 2.5e-12])
+
+
+def test_missing_input_current_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(leakage.spice, "run", lambda *args: {"idd_0": -1e-12, "idd_1": -2e-12})
+    with pytest.raises(GestepError, match="no current of input A"):
+        leakage.measure(INV, entry(tmp_path), tmp_path / "any.spice", INV.states())

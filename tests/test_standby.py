@@ -117,6 +117,44 @@ def test_pass_at_the_bottom_of_the_sweep_fails():
         standby.deciding(sweep((True, True, True)), 0)
 
 
+def test_pass_just_above_the_bottom_is_a_result():
+    first = sweep((False, True, True))
+    assert standby.lowest(first) == (1, 0.25)
+    assert standby.deciding(first, 1) == {"A to Y": ["delay"]}
+
+
+# second simulations, just past each tolerance
+
+@pytest.mark.parametrize("gain, level, words", [
+    (-1.09, 0.836, None),
+    (-0.91, 0.836, None),
+    (-1.11, 0.836, "gain of -1.11"),
+    (-0.89, 0.836, "gain of -0.89"),
+    (-2.0, 0.836, "gain of -2"),
+    (-1.0, 0.8409, None),
+    (-1.0, 0.8411, "0.8411 V at the output"),
+    (-1.0, 0.8309, "0.8309 V at the output"),
+])
+def test_unity_gain_point_against_the_second_simulation(gain, level, words):
+    if words is None:
+        standby.judge_point("VIL", gain, level, 0.836)
+    else:
+        with pytest.raises(GestepError, match=words):
+            standby.judge_point("VIL", gain, level, 0.836)
+
+
+@pytest.mark.parametrize("fine, coarse, passes", [
+    (3.0e-9, 2.71e-9, True), (3.0e-9, 3.29e-9, True), (3.0e-9, 2.69e-9, False), (3.0e-9, 3.31e-9, False),
+    (3.0e-9, 6.0e-9, False), (math.inf, 3.0e-9, False),
+])
+def test_sweep_delay_against_the_fine_step_run(fine, coarse, passes):
+    if passes:
+        standby.judge_delay("rise", fine, coarse)
+    else:
+        with pytest.raises(GestepError, match="largest step"):
+            standby.judge_delay("rise", fine, coarse)
+
+
 @pytest.mark.parametrize("entries", [[("a", 0.6), ("b", 0.65), ("c", 0.55)], [("c", 0.55), ("b", 0.65), ("a", 0.6)]])
 def test_worst_in_both_orders(entries):
     assert standby.worst(entries) == ("b", 0.65)
@@ -134,12 +172,18 @@ def test_standby_supply_by_hand(highest, wanted):
     assert standby.standby_supply(highest) == Decimal(wanted)
 
 
-def test_standby_supply_above_the_sweep_fails():
-    with pytest.raises(GestepError, match="above the sweep"):
-        standby.standby_supply(2.95)
+@pytest.mark.parametrize("highest", [2.826, 2.87, 2.875])
+def test_standby_supply_on_or_above_the_top_fails(highest):
+    # from 2.826 V up V_sb rounds to 3.30 V, the top of the sweep
+    with pytest.raises(GestepError, match="on or above the sweep"):
+        standby.standby_supply(highest)
 
 
-@pytest.mark.parametrize("delay, scale", [(1.0, 1), (1.01, 4), (16.0, 16), (16.1, 64)])
+def test_standby_supply_just_below_the_top():
+    assert standby.standby_supply(2.825) == Decimal("3.25")
+
+
+@pytest.mark.parametrize("delay, scale", [(1.0, 1), (1.01, 2), (16.0, 16), (16.1, 32)])
 def test_index_scale_just_past_each_power(delay, scale):
     assert standby.index_scale(delay, 1.0) == scale
 
@@ -195,8 +239,22 @@ def test_missing_netlist_fails(tmp_path):
 
 def test_garbled_netlist_fails(tmp_path):
     (tmp_path / "gestep_inv_1.spice").write_text(".subckt gestep_inv_1 A Y VDD VSS\nthis is no element\n.ends\n")
-    with pytest.raises(GestepError):
+    with pytest.raises(GestepError, match="exited with 1"):
         standby.sweep_all([INV], tmp_path, tmp_path / "work", 1, ["tt"], [25], [Decimal("1.0")])
+
+
+def never_flips(tmp_path):
+    path = tmp_path / "gestep_inv_1.spice"
+    path.write_text("* an inverter whose output never moves, for the tests\n.subckt gestep_inv_1 A Y VDD VSS\n"
+                    "R1 Y VSS 1k\nC1 A VSS 1f\n.ends\n")
+    return tmp_path
+
+
+def test_output_that_never_crosses_is_never(tmp_path):
+    sweeps = standby.sweep_all([INV], never_flips(tmp_path), tmp_path / "work", 1, ["tt"], [25], [Decimal("1.0")])
+    point = sweeps[0].points["A to Y"][0]
+    assert point.rise == math.inf and point.fall == math.inf
+    assert point.failures() == ["no unity-gain point", "delay"]
 
 
 def test_inverter_at_one_supply(tmp_path):

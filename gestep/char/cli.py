@@ -12,14 +12,16 @@ from gestep.views.cdl import cell_names, each_cell, failures
 GENERATOR = "python -m gestep lib"
 
 
-# windows of 1, 4, 16 and 64 times the 3.3 V one; the standby corners need the longer ones
+# windows of 1, 4, 16 and 64 times the 3.3 V one, for a corner with a widened slew index; at the 3.3 V
+# corners an output that has not settled in the first window fails the run
 WINDOW_SCALES = (1, 4, 16, 64)
 
 
 def arc_task(job):
     """One arc's tables, in the shortest window in which every point settles."""
     cell, corner, netlist, pin, output, sense, side, folder = job
-    for scale in WINDOW_SCALES:
+    scales = WINDOW_SCALES if measure.index_scale(corner) > 1 else WINDOW_SCALES[:1]
+    for scale in scales:
         deck = measure.arc_deck(cell, corner, netlist, pin, output, sense, side, scale)
         try:
             values = spice.run(deck, folder, "arc")
@@ -29,8 +31,10 @@ def arc_task(job):
             if not isinstance(error, measure.Unsettled) and "out of interval" not in str(error):
                 raise
             last = error
+    if len(scales) == 1:
+        raise last
     raise GestepError(f"{cell.name} {pin} to {output} at {corner.name}: {last}, even in a window "
-                      f"{WINDOW_SCALES[-1]} times the 3.3 V one")
+                      f"{scales[-1]} times the 3.3 V one")
 
 
 def leakage_task(job):
@@ -44,12 +48,12 @@ def combine(tables):
     """Elementwise worst of the side states: the slowest delay and slew, the largest energy."""
     out = {}
     for name in tables[0]:
+        rows, columns = len(tables[0][name]), len(tables[0][name][0])
         if name.startswith("cin"):
-            out[name] = [[sum(t[name][i][j] for t in tables) / len(tables) for j in range(len(measure.LOADS))]
-                         for i in range(len(measure.SLEWS))]
+            out[name] = [[sum(t[name][i][j] for t in tables) / len(tables) for j in range(columns)]
+                         for i in range(rows)]
         else:
-            out[name] = [[max(t[name][i][j] for t in tables) for j in range(len(measure.LOADS))]
-                         for i in range(len(measure.SLEWS))]
+            out[name] = [[max(t[name][i][j] for t in tables) for j in range(columns)] for i in range(rows)]
     return out
 
 

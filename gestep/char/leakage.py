@@ -21,6 +21,8 @@ KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 KIT_CDL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 OUR_LIBERTY = "lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib"
+# .op power against each library's own leakage; outside this band the run or the setup is wrong
+BAND = (0.7, 1.4)
 
 
 @dataclass
@@ -31,6 +33,7 @@ class Entry:
     vdd: float
     folder: Path
     currents: list = None
+    powers: list = None
 
     def key(self):
         return (self.cell, self.process, self.temp, self.vdd)
@@ -86,6 +89,7 @@ def deck(cell, entry, netlist, states):
         for pin, value in state.items():
             lines.append(f"alterparam s_{pin.lower()} = {entry.vdd if value else 0:g}")
         lines += ["reset", "op", f'echo "RESULT idd_{index} $&i(vvdd)"']
+        lines += [f'echo "RESULT iin_{index}_{pin.lower()} $&i(v{pin.lower()})"' for pin in cell.inputs]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -102,6 +106,17 @@ def measure(cell, entry, netlist, states):
             raise GestepError(f"{entry.folder / 'leakage.log'}: state {index} draws {current:g} A from VDD")
         currents.append(current)
     entry.currents = currents
+
+    # power from VDD and from the inputs held high, whose sources feed the gate current of a thin oxide
+    entry.powers = []
+    for index, state in enumerate(states):
+        power = currents[index] * entry.vdd
+        for pin, value in state.items():
+            key = f"iin_{index}_{pin.lower()}"
+            if key not in values:
+                raise GestepError(f"{entry.folder / 'leakage.log'}: no current of input {pin} in state {index}")
+            power += -values[key] * entry.vdd if value else 0.0
+        entry.powers.append(power)
     return entry
 
 
@@ -149,8 +164,8 @@ def study(cells_dir, netlists, standby, work, jobs):
     return entries, {ours: logic.read_cell(Path(cells_dir) / f"{ours}.cdl").states() for ours, _ in PAIRS}
 
 
-def liberty_leakage(path, cell, inputs, vdd):
-    """Leakage of each input state of CELL in a Liberty, as a current in A at VDD, by frozen (pin, level)."""
+def liberty_leakage(path, cell, inputs):
+    """Leakage power of each input state of CELL in a Liberty, in W, by frozen (pin, level)."""
     library = libread.read(path)
     group = next((g for g in library.groups if g.kind == "cell" and g.names and g.names[0] == cell), None)
     if group is None:
@@ -172,26 +187,35 @@ def liberty_leakage(path, cell, inputs, vdd):
                 state[name] = 0 if term.strip().startswith("!") else 1
         if set(state) != set(inputs):
             raise GestepError(f"{path}: leakage_power of {cell} when {text} does not give every input")
-        out[frozenset(state.items())] = libread.numbers(value, "value")[0] * scales[unit] / vdd
+        out[frozenset(state.items())] = libread.numbers(value, "value")[0] * scales[unit]
     return out
 
 
 def cross_checks(entries, states):
-    """Our .op against each library's own leakage at its typical corner: (label, state, library, ours)."""
+    """Our .op power against each library's own leakage at its typical corner: (cell, state, library, .op)."""
     root = spice.pdk_root()
     rows = []
     for ours, theirs in PAIRS:
         inputs = list(states[ours][0])
-        kit = liberty_leakage(root / KIT_LIBERTY, theirs, inputs, KIT_VDD)
-        own = liberty_leakage(OUR_LIBERTY, ours, inputs, OURS_VDD)
+        kit = liberty_leakage(root / KIT_LIBERTY, theirs, inputs)
+        own = liberty_leakage(OUR_LIBERTY, ours, inputs)
         for index, state in enumerate(states[ours]):
             key = frozenset(state.items())
             if key not in kit or key not in own:
                 raise GestepError(f"no Liberty leakage of {theirs if key not in kit else ours} "
                                   f"when {logic.when(state)}")
-            rows.append((theirs, logic.when(state), kit[key], entries[(theirs, "tt", 25, KIT_VDD)].currents[index]))
-            rows.append((ours, logic.when(state), own[key], entries[(ours, "tt", 25, OURS_VDD)].currents[index]))
+            rows.append((theirs, logic.when(state), kit[key], entries[(theirs, "tt", 25, KIT_VDD)].powers[index]))
+            rows.append((ours, logic.when(state), own[key], entries[(ours, "tt", 25, OURS_VDD)].powers[index]))
     return rows
+
+
+def check_band(rows):
+    """Every .op power within the band of its library's figure."""
+    low, high = BAND
+    missed = [f"{cell} when {state}: {simulated / library:.3g}" for cell, state, library, simulated in rows
+              if not low <= simulated / library <= high]
+    if missed:
+        raise GestepError(f".op power over Liberty leakage outside {low:g} to {high:g}: " + "; ".join(missed))
 
 
 def pico(value):
@@ -241,12 +265,14 @@ def report(entries, states, standby, command, work, cross):
     lines += heading("Against the libraries", "-")
     lines += paragraph(
         f"The same runs at tt and 25 C set beside each library's own leakage at its typical corner: the kit's "
-        f"Liberty at {KIT_VDD:g} V and ours (``{OUR_LIBERTY}``) at {OURS_VDD:g} V, each power divided by its "
-        f"supply. The kit's figure also holds the gate current of its thin oxide, which in our runs flows "
-        f"partly through the input sources.")
+        f"Liberty at {KIT_VDD:g} V and ours (``{OUR_LIBERTY}``) at {OURS_VDD:g} V. Here the power is what VDD "
+        f"and the inputs held high deliver, because the kit's thin oxide passes gate current that the input "
+        f"sources feed. Our Liberty comes from the characteriser's own ``.op`` of the same netlist, so its row "
+        f"is a rerun of that method rather than an independent check. The report fails when a ratio lies "
+        f"outside {BAND[0]:g} to {BAND[1]:g}.")
     body = [[f"``{cell}``", state, pico(library), pico(simulated), f"{simulated / library:.2f}"]
             for cell, state, library, simulated in cross]
-    lines += table(["cell", "state", "Liberty (pA)", ".op here (pA)", ".op over Liberty"], body) + [""]
+    lines += table(["cell", "state", "Liberty (pW)", ".op here (pW)", ".op over Liberty"], body) + [""]
     lines += heading("Runs", "-")
     lines += paragraph(
         f"Every figure here comes from ``{command}``. The run of an entry is the folder "
@@ -273,6 +299,7 @@ def run(args):
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     cross = cross_checks(entries, states)
+    check_band(cross)
     out.write_text(report(entries, states, standby, command_line(args), args.work, cross))
     print(f"wrote {out}")
     return 0

@@ -1,7 +1,7 @@
 """Writes one Liberty library for one corner."""
 
 from gestep.char.logic import when
-from gestep.char.measure import HIGH, LOADS, LOW, input_high, shifter, slews
+from gestep.char.measure import HIGH, LOW, input_high, loads, shifter, slews
 
 UNITS = """\
   delay_model : table_lookup;
@@ -38,12 +38,16 @@ def index(values):
     return '"' + ", ".join(number(v) for v in values) + '"'
 
 
+def template(kind, corner):
+    return f"{kind}_{len(slews(corner))}x{len(loads(corner))}"
+
+
 def table(name, template, values, indent, corner):
     pad = " " * indent
     rows = ", \\\n".join(f'{pad}    "' + ", ".join(number(v) for v in row) + '"' for row in values)
     return (f"{pad}{name} ({template}) {{\n"
             f"{pad}  index_1 ({index(slews(corner))});\n"
-            f"{pad}  index_2 ({index(LOADS)});\n"
+            f"{pad}  index_2 ({index(loads(corner))});\n"
             f"{pad}  values ( \\\n{rows} \\\n{pad}  );\n"
             f"{pad}}}\n")
 
@@ -64,12 +68,12 @@ def write(corner, cells, results, areas, generator):
            f"    process : 1;\n    temperature : {number(corner.temp)};\n    voltage : {number(corner.vdd)};\n  }}\n",
            f"  default_operating_conditions : {corner.name};\n",
            *(f"  voltage_map ({rail}, {number(value)});\n" for rail, value in voltages),
-           "  lu_table_template (delay_5x5) {\n"
+           f"  lu_table_template ({template('delay', corner)}) {{\n"
            "    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n"
-           f"    index_1 ({index(slews(corner))});\n    index_2 ({index(LOADS)});\n  }}\n",
-           "  power_lut_template (energy_5x5) {\n"
+           f"    index_1 ({index(slews(corner))});\n    index_2 ({index(loads(corner))});\n  }}\n",
+           f"  power_lut_template ({template('energy', corner)}) {{\n"
            "    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n"
-           f"    index_1 ({index(slews(corner))});\n    index_2 ({index(LOADS)});\n  }}\n"]
+           f"    index_1 ({index(slews(corner))});\n    index_2 ({index(loads(corner))});\n  }}\n"]
     for cell in cells:
         out.append(cell_group(cell, corner, results.get(cell.name, {}), areas[cell.name]))
     out.append("}\n")
@@ -122,17 +126,17 @@ def cell_group(cell, corner, result, area):
                    f'      function : "{function}";\n')
         arcs = [arc for arc in result.get("arcs", []) if arc[1] == pin]
         if arcs:
-            out.append(f"      max_capacitance : {number(LOADS[-1])};\n")
+            out.append(f"      max_capacitance : {number(loads(corner)[-1])};\n")
         for related, _, sense, tables in arcs:
             out.append(f'      timing () {{\n        related_pin : "{related}";\n'
                        f"        timing_sense : {sense};\n        timing_type : combinational;\n")
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                out.append(table(name, "delay_5x5", tables[name], 8, corner))
+                out.append(table(name, template("delay", corner), tables[name], 8, corner))
             out.append("      }\n")
         for related, _, sense, tables in arcs:
             out.append(f'      internal_power () {{\n        related_pin : "{related}";\n')
-            out.append(table("rise_power", "energy_5x5", tables["rise_energy"], 8, corner))
-            out.append(table("fall_power", "energy_5x5", tables["fall_energy"], 8, corner))
+            out.append(table("rise_power", template("energy", corner), tables["rise_energy"], 8, corner))
+            out.append(table("fall_power", template("energy", corner), tables["fall_energy"], 8, corner))
             out.append("      }\n")
         out.append("    }\n")
     out.append("  }\n")

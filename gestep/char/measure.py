@@ -15,12 +15,27 @@ SETTLED = 0.01
 SLEW_MATCH = 0.01
 
 
-def slews(corner):
-    """The input slew index of a corner: the 3.3 V one, times the corner's index_scale where it sets one."""
+# a corner with a widened slew index spans two decades more in slew, so its tables take nine points a side
+DENSE_SLEWS = [0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.2, 2.0, 3.0]
+DENSE_LOADS = [0.001, 0.002, 0.005, 0.01, 0.02, 0.04, 0.06, 0.1, 0.15]
+
+
+def index_scale(corner):
     scale = corner.params.get("index_scale", 1)
     if isinstance(scale, bool) or not isinstance(scale, (int, float)) or not scale >= 1:
         raise GestepError(f"corner {corner.name}: index_scale {scale!r} is not a number of 1 or more")
-    return [slew * scale for slew in SLEWS]
+    return scale
+
+
+def slews(corner):
+    """The input slew index of a corner: the 3.3 V one, or the dense one times the corner's index_scale
+    where it sets a scale above 1."""
+    scale = index_scale(corner)
+    return SLEWS if scale == 1 else [slew * scale for slew in DENSE_SLEWS]
+
+
+def loads(corner):
+    return LOADS if index_scale(corner) == 1 else DENSE_LOADS
 
 
 class Unsettled(GestepError):
@@ -95,13 +110,13 @@ def arc_deck(cell, corner, netlist, pin, output, sense, side, scale=1):
     first_rises = sense == "positive_unate"
     src, out = pin.lower(), output.lower()
     for i, slew in enumerate(slews(corner)):
-        for j, load in enumerate(LOADS):
+        for j, load in enumerate(loads(corner)):
             ramp = slew * 1e-9 / (HIGH - LOW)
             t1 = START
             t2 = t1 + window(ramp, load, scale)
             stop = t2 + window(ramp, load, scale)
             # print step and largest time step; a corner with a wider slew index takes them wider too
-            step = max(1e-12, min(5e-12 * slews(corner)[0] / SLEWS[0], ramp / 20))
+            step = max(1e-12, min(5e-12 * index_scale(corner), ramp / 20))
             key = f"{i}_{j}"
             lines += [
                 f"alterparam ramp = {ramp:.6e}",
@@ -164,11 +179,11 @@ def arc_tables(values, cell, corner, sense):
         return total
 
     static = {"high": power("high"), "low": power("low")}
-    tables = {name: [[None] * len(LOADS) for _ in SLEWS] for name in
+    tables = {name: [[None] * len(loads(corner)) for _ in slews(corner)] for name in
               ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy",
                "cin_rise", "cin_fall")}
     for i, slew in enumerate(slews(corner)):
-        for j, load in enumerate(LOADS):
+        for j, load in enumerate(loads(corner)):
             key = f"{i}_{j}"
             get = lambda name: read(f"{name}_{key}")
             ends = (get("end_1"), get("end_2"))

@@ -28,6 +28,12 @@ RAMP = 1e-9
 START = 10e-9
 HOLD = 1.5e-6
 TRAN_STEP = 1e-9
+# the second simulations of the worked inverter: gain magnitude at a unity-gain point, output level there,
+# and the delay from a run with a 10 ps largest step against the sweep's
+GAIN_TOLERANCE = 0.1
+LEVEL_TOLERANCE = 5e-3
+FINE_STEP = 10e-12
+DELAY_TOLERANCE = 0.1
 
 
 def grid():
@@ -183,7 +189,7 @@ def logic_cells(cells_dir, wanted=None):
     return out
 
 
-def deck(cell, arc, process, temp, vdds, netlist, folder):
+def deck(cell, arc, process, temp, vdds, netlist, folder, max_step=None):
     """One run: at every supply, the DC transfer of the arc written to a file, then both edges into 20 fF."""
     corner = spice.Corner(f"{process}_{temp:g}", process, 3.3, temp, {})
     lines = [spice.header(f"{cell.name} {arc.label()} from {vdds[0]} V to {vdds[-1]} V at {process}, "
@@ -214,7 +220,7 @@ def deck(cell, arc, process, temp, vdds, netlist, folder):
             "reset",
             f"dc v{pin} 0 {volts:g} {volts / DC_STEPS:g}",
             f"wrdata {folder / f'dc_{index}.txt'} v({pin}) v({out})",
-            f"tran {TRAN_STEP:g} {stop:g}",
+            f"tran {TRAN_STEP:g} {stop:g}" + (f" 0 {max_step:g}" if max_step else ""),
         ]
         # a delay is measured only where the output starts its half below 50 % and ends it above, or the
         # other way round, so that the crossing exists
@@ -263,10 +269,10 @@ def results(log, count, where):
     return values
 
 
-def run_arc(cell, arc, process, temp, vdds, netlist, folder):
+def run_arc(cell, arc, process, temp, vdds, netlist, folder, max_step=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    log = spice.execute(deck(cell, arc, process, temp, vdds, netlist, folder.resolve()), folder, "sweep")
+    log = spice.execute(deck(cell, arc, process, temp, vdds, netlist, folder.resolve(), max_step), folder, "sweep")
     delays = results(log, len(vdds), folder / "sweep.sp")
     points = []
     for index, vdd in enumerate(vdds):
@@ -286,19 +292,26 @@ def sweep_all(cells, netlists, work, jobs, processes=PROCESSES, temps=TEMPS, vdd
     sweeps = [Sweep(cell.name, process, temp, arcs_of(cell)) for cell in cells for process in processes
               for temp in temps]
     by_name = {cell.name: cell for cell in cells}
+    for cell in cells:
+        netlist = Path(netlists) / f"{cell.name}.spice"
+        if not netlist.is_file():
+            raise GestepError(f"no extracted netlist {netlist}; run signoff extract first")
     tasks = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for sweep in sweeps:
-            cell = by_name[sweep.cell]
-            netlist = Path(netlists) / f"{cell.name}.spice"
-            if not netlist.is_file():
-                raise GestepError(f"no extracted netlist {netlist}; run signoff extract first")
-            for number, arc in enumerate(sweep.arcs):
-                folder = Path(work) / cell.name / f"{sweep.process}_{sweep.temp:g}" / f"arc{number}"
-                tasks.append((sweep, arc, pool.submit(run_arc, cell, arc, sweep.process, sweep.temp, vdds,
-                                                      netlist, folder)))
-        for sweep, arc, future in tasks:
-            sweep.points[arc.label()] = future.result()
+        try:
+            for sweep in sweeps:
+                cell = by_name[sweep.cell]
+                netlist = Path(netlists) / f"{cell.name}.spice"
+                for number, arc in enumerate(sweep.arcs):
+                    folder = Path(work) / cell.name / f"{sweep.process}_{sweep.temp:g}" / f"arc{number}"
+                    tasks.append((sweep, arc, pool.submit(run_arc, cell, arc, sweep.process, sweep.temp, vdds,
+                                                          netlist, folder)))
+            for sweep, arc, future in tasks:
+                sweep.points[arc.label()] = future.result()
+        except BaseException:
+            # the first failure stops the runs that have not started
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
     return sweeps
 
 
@@ -336,14 +349,14 @@ def standby_supply(highest):
     """V_sb: 0.9 x V_sb at least 0.1 V above the highest lowest supply, rounded up to 50 mV."""
     wanted = (Decimal(str(highest)) + HEADROOM) / SLOW_SHARE
     value = (wanted / ROUND).to_integral_value(rounding=ROUND_CEILING) * ROUND
-    if value > Decimal(HIGH_MV) / 1000:
-        raise GestepError(f"V_sb of {value} V lies above the sweep's top of {HIGH_MV / 1000:g} V")
+    if value >= Decimal(HIGH_MV) / 1000:
+        raise GestepError(f"V_sb of {value} V lies on or above the sweep's top of {HIGH_MV / 1000:g} V")
     return value
 
 
 def hand_gain(cell, arc, process, temp, vdd, vin, netlist, folder):
-    """Small-signal gain of the arc at one input level, from ngspice's transfer function: a second simulation
-    of the unity-gain point that the DC curve gave."""
+    """Small-signal gain and output level of the arc at one input level, from ngspice's transfer function and
+    operating point: a second simulation of a unity-gain point that the DC curve gave."""
     corner = spice.Corner(f"{process}_{temp:g}", process, float(vdd), temp, {})
     lines = [spice.header(f"{cell.name} {arc.label()} gain at {vin:.6g} V, {process}, {temp:g} C", corner, netlist),
              f"xdut {' '.join(port.lower() for port in cell.ports)} {cell.name}",
@@ -351,12 +364,31 @@ def hand_gain(cell, arc, process, temp, vdd, vin, netlist, folder):
     for pin in cell.inputs:
         level = vin if pin == arc.pin else arc.side[pin] * float(vdd)
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {level:.9g}")
-    lines += [".control", f"tf v({arc.output.lower()}) v{arc.pin.lower()}",
+    lines += [".control", "op", f'echo "RESULT level $&v({arc.output.lower()})"',
+              f"tf v({arc.output.lower()}) v{arc.pin.lower()}",
               'echo "RESULT gain $&transfer_function"', "quit", ".endc", ".end", ""]
     values = spice.run("\n".join(lines), folder, "gain")
-    if "gain" not in values:
-        raise GestepError(f"{folder}: ngspice printed no transfer function")
-    return values["gain"]
+    for name in ("gain", "level"):
+        if name not in values:
+            raise GestepError(f"{folder}: ngspice printed no {name}")
+    return values["gain"], values["level"]
+
+
+def judge_point(name, gain, level, wanted):
+    """A unity-gain point of the DC curve against the second simulation there."""
+    if abs(abs(gain) - 1) > GAIN_TOLERANCE:
+        raise GestepError(f"at {name} the transfer function gives a gain of {gain:.4g}, not within "
+                          f"{GAIN_TOLERANCE:g} of 1 in size, so the DC curve's unity-gain point is off")
+    if abs(level - wanted) > LEVEL_TOLERANCE:
+        raise GestepError(f"at {name} the operating point gives {level:.4f} V at the output against "
+                          f"{wanted:.4f} V from the DC curve")
+
+
+def judge_delay(edge, fine, coarse):
+    """The sweep's delay against the run with a 10 ps largest step."""
+    if not (0 < fine < math.inf) or abs(coarse - fine) > DELAY_TOLERANCE * fine:
+        raise GestepError(f"the {edge} delay is {coarse:.4g} s in the sweep against {fine:.4g} s with a "
+                          f"{FINE_STEP * 1e12:g} ps largest step")
 
 
 @dataclass
@@ -434,28 +466,44 @@ def worst_delay(sweeps, process, temp, supply):
 
 
 def index_scale(delay, base):
-    """The power of 4 by which a corner's slew index grows over the 3.3 V one: the first at or above the
+    """The power of 2 by which a corner's slew index grows over the 3.3 V one: the first at or above the
     ratio of its slowest edge to that at tt, 25 C and 3.3 V."""
     if not (0 < base < math.inf and 0 < delay < math.inf):
         raise GestepError(f"delays of {delay:g} s and {base:g} s give no slew index scale")
     scale = 1
     while scale < delay / base:
-        scale *= 4
+        scale *= 2
     return scale
 
 
 def worked(cells, checks, vsb, netlists, folder):
-    """The inverter's low unity-gain point at tt, 25 C and V_sb, from its curve and from ngspice's gain."""
+    """The inverter at tt, 25 C and V_sb: both unity-gain points of its curve and its delays, each against a
+    second simulation."""
     cell = next((cell for cell in cells if len(cell.inputs) == 1), cells[0])
     sweep = next(sweep for sweep in checks if sweep.cell == cell.name and sweep.process == "tt" and sweep.temp == 25)
     arc = sweep.arcs[0]
     index = 1
     curve = Path(folder).parent / "check" / cell.name / "tt_25" / "arc0" / f"dc_{index}.txt"
     vin, vout = read_curve(curve)
-    nml, nmh, vil, vih, vol, voh = unity_gain(vin, vout)
-    gain = hand_gain(cell, arc, "tt", 25, vsb, vil, Path(netlists) / f"{cell.name}.spice", folder)
+    margins = unity_gain(vin, vout)
+    if margins is None:
+        raise GestepError(f"{curve}: the curve of {cell.name} has no unity-gain point at {vsb} V")
+    nml, nmh, vil, vih, vol, voh = margins
+    netlist = Path(netlists) / f"{cell.name}.spice"
+    inverting = arc.sense == "negative_unate"
+    gain_low, level_low = hand_gain(cell, arc, "tt", 25, vsb, vil, netlist, Path(folder) / "vil")
+    gain_high, level_high = hand_gain(cell, arc, "tt", 25, vsb, vih, netlist, Path(folder) / "vih")
+    judge_point("VIL", gain_low, level_low, voh if inverting else vol)
+    judge_point("VIH", gain_high, level_high, vol if inverting else voh)
+
+    coarse = sweep.points[arc.label()][index]
+    fine = run_arc(cell, arc, "tt", 25, [vsb], netlist, Path(folder) / "fine", FINE_STEP)[0]
+    judge_delay("rise", fine.rise, coarse.rise)
+    judge_delay("fall", fine.fall, coarse.fall)
     return {"cell": cell.name, "arc": arc.label(), "vdd": float(vsb), "curve": curve, "nml": nml, "nmh": nmh,
-            "vil": vil, "vih": vih, "vol": vol, "voh": voh, "gain": gain}
+            "vil": vil, "vih": vih, "vol": vol, "voh": voh, "gain": gain_low, "gain_high": gain_high,
+            "level": level_low, "level_high": level_high, "rise": coarse.rise, "fall": coarse.fall,
+            "fine_rise": fine.rise, "fine_fall": fine.fall}
 
 
 # report
@@ -568,7 +616,7 @@ def report(result, command, work, library):
     lines += paragraph(
         f"The standby Liberty keeps the 3.3 V load index and scales the input slew index by "
         f"{result.scales['typ_standby']} at ``typ_standby`` and {result.scales['slow_standby']} at "
-        f"``slow_standby``: the first power of 4 at or above the ratio of the corner's slowest edge into "
+        f"``slow_standby``: the first power of 2 at or above the ratio of the corner's slowest edge into "
         f"{LOAD * 1e15:g} fF to that at tt, 25 C and 3.3 V.")
 
     lines += heading("One transfer curve by hand", "-")
@@ -578,8 +626,17 @@ def report(result, command, work, library):
         f"through 1 at VIH = {hand['vih']:.4f} V with VOL = {hand['vol']:.4f} V. So NML = {hand['vil']:.4f} - "
         f"{hand['vol']:.4f} = {hand['nml']:.4f} V and NMH = {hand['voh']:.4f} - {hand['vih']:.4f} = "
         f"{hand['nmh']:.4f} V, {hand['nml'] / hand['vdd'] * 100:.1f} % and {hand['nmh'] / hand['vdd'] * 100:.1f} % "
-        f"of VDD. A second simulation, ngspice's small-signal transfer function at an input of exactly VIL, "
-        f"gives a gain of {hand['gain']:.3f}, against -1 at a unity-gain point.")
+        f"of VDD. A second simulation, ngspice's small-signal transfer function and operating point at an "
+        f"input of exactly VIL, gives a gain of {hand['gain']:.3f} and an output of {hand['level']:.4f} V, and "
+        f"at VIH {hand['gain_high']:.3f} and {hand['level_high']:.4f} V. The study fails if a gain is more "
+        f"than {GAIN_TOLERANCE:g} from 1 in size or an output more than {LEVEL_TOLERANCE * 1e3:g} mV from the "
+        f"curve's.")
+    lines += paragraph(
+        f"The same inverter's delays into {LOAD * 1e15:g} fF at that supply are {nano(hand['rise'])} ns (rise) "
+        f"and {nano(hand['fall'])} ns (fall) in the sweep, whose transient takes steps of up to "
+        f"{TRAN_STEP * 1e9:g} ns. With steps of at most {FINE_STEP * 1e12:g} ps they are {nano(hand['fine_rise'])} "
+        f"and {nano(hand['fine_fall'])} ns. The study fails if the two differ by more than "
+        f"{DELAY_TOLERANCE * 100:g} %.")
 
     lines += heading("Runs", "-")
     lines += paragraph(f"Every figure here comes from ``{command}``, which ran its decks under ``{work}/``: the "
