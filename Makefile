@@ -15,7 +15,7 @@ SCRIPTS := $(CELLS:%=build/layout/gestep_%.py)
 GDS := $(CELLS:%=build/gds/gestep_%.gds)
 SOURCES := $(wildcard gestep/*.py gestep/*/*.py) gestep/rules/sg13g2.toml
 
-.PHONY: all install kpex-venv rules place cells lef lib standby verilog datasheet leakcheck views update drc z3 lvs pex shifters leakage test pending clean
+.PHONY: all install kpex-venv rules place cells lef lib standby verilog datasheet leakcheck views block update drc z3 lvs pex shifters leakage test pending clean
 
 all: views
 
@@ -79,6 +79,25 @@ leakcheck: install
 
 views: place cells lef lib verilog datasheet
 
+# the routed block: Yosys, an equivalence check against the RTL, OpenROAD, then the GDS with our cells
+block: install
+	mkdir -p build/block
+	TMPDIR=/tmp yosys -q -l build/block/synth.log block/synth.ys
+	TMPDIR=/tmp yosys -q -l build/block/equiv.log block/equiv.ys
+	openroad -exit -threads 1 -no_init block/flow.tcl > build/block/flow.log 2>&1 || \
+	  { tail -20 build/block/flow.log; echo "openroad failed; see build/block/flow.log"; exit 1; }
+	$(PYTHON) block/stream.py build/block/aon_ctrl.def build/gds build/block/aon_ctrl.gds --png build/block/aon_ctrl.png
+	$(PYTHON) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=$(CURDIR)/build/block/aon_ctrl.gds \
+	  --topcell=aon_ctrl --run_mode=deep --mp=1 --density_thr=1 --antenna_only \
+	  --run_dir=$(CURDIR)/build/block/antenna > build/block/antenna.log 2>&1 || \
+	  { tail -5 build/block/antenna.log; echo "the kit's antenna rules fail on the block"; exit 1; }
+	@# the kit's density rules fail on so small a block (plan:block:density); the table itself must be there
+	-$(PYTHON) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=$(CURDIR)/build/block/aon_ctrl.gds \
+	  --topcell=aon_ctrl --run_mode=deep --mp=1 --density_thr=1 --density_only \
+	  --run_dir=$(CURDIR)/build/block/density > build/block/density.log 2>&1
+	@grep -q "Density %" build/block/density.log || { echo "no density table in build/block/density.log"; exit 1; }
+	@echo "density of the block:"; grep "Density %" build/block/density.log | sed 's/.*: /  /'
+
 # copy the rebuilt views over the committed ones
 update: views
 	cp build/layout/gestep_*.py layout/
@@ -130,4 +149,4 @@ pending:
 
 clean:
 	rm -rf build/layout build/gds build/lef build/lib build/char build/verilog build/datasheets build/signoff build/extracted \
-	  build/kpex build/shifters build/reports
+	  build/kpex build/shifters build/reports build/block build/standby build/leakage

@@ -66,8 +66,10 @@ pending list ``signoff/pending``.
      - high
      - ``tapcell -distance 14``, with the tap as endcap at both row ends and
        its ties at least 0.62 um inside its outline.
-     - The tap geometry is built now, and ``tests/test_template.py`` checks
-       the tie insets. The DRC of the routed block follows with the block.
+     - ``tests/test_template.py`` checks the tie insets. ``block/flow.tcl``
+       runs ``tapcell -distance 14`` with ``gestep_tap`` as end cap, and the
+       routed block passes the kit's DRC, latch-up rules included, in
+       ``signoff run`` (routed).
    * - 6
      - Leakage read from the end of a transient rang by nanoamperes, and a
        1 pA floor in the check passed a zeroed, doubled or swapped entry
@@ -206,8 +208,8 @@ pending list.
      - An N+ tie to VDD inside every shifter's own VDD well, and a DRC and
        LVS case of two abutted shifters in a flipped pair.
      - The tie is in ``gestep_ls_wilson_1`` (its DRC, abutment and LVS
-       pass). Two abutted shifters in both rows of a flipped pair come with
-       the routed block (``plan:case:shifter_vdd_well_tie``).
+       pass). The routed block holds two abutted shifters in each row of a
+       flipped pair and passes DRC and LVS in ``signoff run`` (routed).
    * - R5
      - The dead-time row measures at 50 % of the gate swings, which can read
        10 ps while both output devices conduct for about 100 ps.
@@ -784,3 +786,57 @@ done:
      - low
      - The pool cancels the runs that have not started.
      - None; it costs time only.
+
+Findings of the routed block
+----------------------------
+
+These came up while ``aon_ctrl`` was placed, routed and signed off
+(``make block`` and ``signoff run``, routed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - With Metal1 rails alone, nothing in the block joined the rows' VDD
+       rails or their VSS rails, so ``check_power_grid`` failed on both and
+       an LVS would see one net per rail.
+     - high
+     - A ring of Metal2 and Metal3 in the margin joins every rail at both
+       ends, with Via1 only outside the core.
+     - ``check_power_grid`` on VDD, VSS and VDDL in ``block/flow.tcl``;
+       LVS of the block in ``signoff run``.
+   * - B2
+     - A Metal2 special wire for VDDL over the shifter column made
+       ``check_placement`` fail (DPL-0010, blocked layers), because the
+       shifters use Metal2 inside.
+     - medium
+     - The shifters' own VDDL pins, full height on one x, join each column
+       end to end. Legs and a bar in the bottom margin take VDDL to the
+       block pins.
+     - ``check_placement`` and ``check_power_grid -net VDDL`` in the flow.
+   * - B3
+     - ``place_inst -status FIXED`` is refused. The database's name for DEF
+       FIXED is FIRM.
+     - low
+     - The flow uses FIRM, with a comment.
+     - ``make block``.
+   * - B4
+     - The flow's platform tracks do not match our grid. In a probe with
+       them, 35 of 167 Metal2 wires lay on our tracks.
+     - low
+     - The flow makes its own tracks, Metal1 at y = k x 0.42 um and Metal2 at
+       x = 0.24 + k x 0.48 um.
+     - ``make block`` (zero routing violations).
+   * - B5
+     - A block needs the kit's DEF layer map and our cell GDS together, and a
+       placed cell without a layout would stream as an empty cell.
+     - medium
+     - ``block/stream.py`` takes each placed cell's GDS and stops on one
+       that is missing.
+     - ``tests/test_block.py``.

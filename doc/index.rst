@@ -16,3 +16,6 @@ the placer and the findings that shaped the design.
    reports/placer
    reports/sizing
    reports/shifters
+   reports/standby
+   reports/leakage
+   block

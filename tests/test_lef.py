@@ -1,6 +1,8 @@
 """Tests of the CDL reader and the LEF writer."""
 
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -10,8 +12,9 @@ from gestep import rules
 from gestep.cli import main
 from gestep.errors import GestepError
 from gestep.views.cdl import parse_value, read_cdl
-from gestep.views.lef import um
+from gestep.views.lef import antenna_lines, um
 
+ROOT = Path(__file__).resolve().parents[1]
 CDL = Path(__file__).parent / "cases" / "cdl"
 TABLE = rules.load()
 
@@ -424,3 +427,36 @@ def test_one_failing_cell_leaves_the_others_written(tmp_path, capsys):
     assert (output / "gestep_inv_1.lef").read_text().startswith("# Generated")
     errors = capsys.readouterr().err.splitlines()
     assert errors[0].startswith("error: gestep_tap: ") and errors[-1] == "error: 1 of 2 cells failed: tap"
+
+
+# antenna data
+
+def test_antenna_areas_of_the_inverter_by_hand(tmp_path):
+    # gates of 0.74 and 1.48 um by 0.45 um on A; drains of the same widths, 0.34 um long, on Y
+    gds = tmp_path / "gds" / "gestep_inv_1.gds"
+    gds.parent.mkdir(parents=True)
+    subprocess.run([sys.executable, str(ROOT / "layout" / "gestep_inv_1.py"), str(gds)], check=True,
+                   capture_output=True)
+    assert run_lef(tmp_path, ["inv_1"], ROOT / "cells") == 0
+    text = (tmp_path / "lef" / "gestep_inv_1.lef").read_text()
+    assert "    ANTENNAGATEAREA 0.999 ;" in block(text, "  PIN A", "  END A")
+    assert "    ANTENNADIFFAREA 0.7548 ;" in block(text, "  PIN Y", "  END Y")
+    assert 0.74 * 0.45 + 1.48 * 0.45 == pytest.approx(0.999)
+    assert 0.74 * 0.34 + 1.48 * 0.34 == pytest.approx(0.7548)
+    assert "ANTENNA" not in "\n".join(block(text, "  PIN VDD", "  END VDD"))
+
+
+@pytest.mark.parametrize("direction, gate, diffusion, lines", [
+    ("I", 0.999, 0.0, ["    ANTENNAGATEAREA 0.999 ;"]),
+    ("O", 0.0, 0.7548, ["    ANTENNADIFFAREA 0.7548 ;"]),
+    ("O", 0.333, 0.2516, ["    ANTENNAGATEAREA 0.333 ;", "    ANTENNADIFFAREA 0.2516 ;"]),
+    ("B", 0.0, 1.0, []),
+])
+def test_antenna_lines(direction, gate, diffusion, lines):
+    assert antenna_lines("gestep_x", "P", direction, gate, diffusion) == lines
+
+
+@pytest.mark.parametrize("direction, words", [("I", "reaches no gate"), ("O", "reaches no diffusion")])
+def test_pin_off_every_device_fails(direction, words):
+    with pytest.raises(GestepError, match=words):
+        antenna_lines("gestep_x", "P", direction, 0.0, 0.0)

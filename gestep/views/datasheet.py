@@ -255,7 +255,7 @@ def leakage(cell, liberties, shifter=False):
     return ["", "## Leakage", ""] + note + table(header, rows)
 
 
-def picture(gds, name, properties):
+def picture(gds, name, properties, height=PICTURE_HEIGHT):
     if not gds.is_file():
         raise GestepError(f"GDS of {name} not found: {gds}")
     view = lay.LayoutView()
@@ -276,8 +276,8 @@ def picture(gds, name, properties):
     box = cellview.cell.dbbox()
     margin = box.height() * 0.03
     box = box.enlarged(margin, margin)
-    width = round(PICTURE_HEIGHT * box.width() / box.height())
-    return view.get_pixels_with_options(width, PICTURE_HEIGHT, 0, 2, 0, box)
+    width = round(height * box.width() / box.height())
+    return view.get_pixels_with_options(width, height, 0, 2, 0, box)
 
 
 def run(args):

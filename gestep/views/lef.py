@@ -9,6 +9,7 @@ import klayout.db as db
 from gestep import rules
 from gestep import template as row_template
 from gestep.errors import GestepError
+from gestep.views import antenna
 from gestep.views.cdl import DIRECTIONS, PREFIX, cell_names, each_cell, failures, read_cdl
 
 SITE = "gestep_hv"
@@ -169,6 +170,7 @@ def abstract(name, subckt, path, table, row):
     layout, cell = read_gds(path, name)
     width, height = outline(layout, cell, table, row, path)
     pins, obstructions = find_pins(layout, cell, table, subckt, name, path)
+    gates, diffusions, devices = antenna.areas(layout, cell, table)
 
     lines = header(path.name) + [
         f"MACRO {name}",
@@ -188,6 +190,10 @@ def abstract(name, subckt, path, table, row):
         ]
         if port in RAILS:
             lines.append("    SHAPE ABUTMENT ;")
+        # a cell with no transistor (a tap, a filler) has no antenna data
+        if devices:
+            lines += antenna_lines(name, port, subckt.directions[port], gates.get(port, 0.0),
+                                   diffusions.get(port, 0.0))
         lines.append("    PORT")
         for layer in PIN_LAYERS:
             if pins[port][layer]:
@@ -205,6 +211,28 @@ def abstract(name, subckt, path, table, row):
 
     lines += [f"END {name}", "", "END LIBRARY"]
     return "\n".join(lines) + "\n"
+
+
+def antenna_lines(name, port, direction, gate, diffusion):
+    """Gate area on an input and diffusion area on an output, for the router's antenna check; an input on no
+    gate or an output on no diffusion is an error of the layout."""
+    lines = []
+    if direction == "I":
+        if gate <= 0:
+            raise GestepError(f"{name}: input {port} reaches no gate in the layout")
+        lines.append(f"    ANTENNAGATEAREA {area(gate)} ;")
+    elif direction == "O":
+        if diffusion <= 0:
+            raise GestepError(f"{name}: output {port} reaches no diffusion in the layout")
+        if gate > 0:
+            lines.append(f"    ANTENNAGATEAREA {area(gate)} ;")
+        lines.append(f"    ANTENNADIFFAREA {area(diffusion)} ;")
+    return lines
+
+
+def area(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return text or "0"
 
 
 def site(row):

@@ -40,6 +40,7 @@ These tools must be on `PATH`:
 - Magic
 - Netgen
 - ngspice
+- Yosys and OpenROAD, for the routed block
 - `signoff`, the sign-off command
 - Python 3.12 with venv for klayout-pex, the second extraction of the shifters;
   `make pex` installs klayout-pex 0.6.12 into `build/kpex-venv` from
@@ -89,6 +90,7 @@ sign-off compares the committed layout scripts and LEF with the rebuilt ones.
 | `pex` | extraction by `signoff extract` (Magic), then every shifter again by klayout-pex into `build/kpex/` |
 | `leakage` | the leakage report against the kit's 1.2 V cells into `build/reports/`, compared with `doc/reports/leakage.rst` |
 | `shifters` | the shifter report on both extractions and the kit's LevelUp into `build/reports/`, compared with `doc/reports/shifters.rst` |
+| `block` | the routed block `aon_ctrl` into `build/block/`: Yosys, an equivalence check, OpenROAD, the GDS and a picture, the kit's antenna rules and its density table |
 | `test` | pytest, the leakage check of both configurations, `signoff run` on `signoff/gestep.toml` and `signoff/gestep_standby.toml`, then the pending list |
 
 CI runs `.ci/run`.
@@ -145,3 +147,4 @@ klayout -zz -r gestep/pcells/load.py -rd lib=gestep
 | `tests/` | pytest |
 | `doc/` | design documents, reports and datasheets |
 | `benches/` | ngspice benches of our own specification rows |
+| `block/` | the routed block: RTL, Yosys scripts, the OpenROAD flow and the GDS streamer |
