@@ -81,6 +81,7 @@ views: place cells lef lib verilog datasheet
 
 # the routed block: Yosys, an equivalence check against the RTL, OpenROAD, then the GDS with our cells
 block: install
+	rm -rf build/block
 	mkdir -p build/block
 	TMPDIR=/tmp yosys -q -l build/block/synth.log block/synth.ys
 	TMPDIR=/tmp yosys -q -l build/block/equiv.log block/equiv.ys
@@ -91,12 +92,11 @@ block: install
 	  --topcell=aon_ctrl --run_mode=deep --mp=1 --density_thr=1 --antenna_only \
 	  --run_dir=$(CURDIR)/build/block/antenna > build/block/antenna.log 2>&1 || \
 	  { tail -5 build/block/antenna.log; echo "the kit's antenna rules fail on the block"; exit 1; }
-	@# the kit's density rules fail on so small a block (plan:block:density); the table itself must be there
-	-$(PYTHON) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=$(CURDIR)/build/block/aon_ctrl.gds \
-	  --topcell=aon_ctrl --run_mode=deep --mp=1 --density_thr=1 --density_only \
-	  --run_dir=$(CURDIR)/build/block/density > build/block/density.log 2>&1
-	@grep -q "Density %" build/block/density.log || { echo "no density table in build/block/density.log"; exit 1; }
-	@echo "density of the block:"; grep "Density %" build/block/density.log | sed 's/.*: /  /'
+	@# the kit's density rules fail on so small a block (plan:block:density); any other failure stops here
+	@status=0; $(PYTHON) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+	  --path=$(CURDIR)/build/block/aon_ctrl.gds --topcell=aon_ctrl --run_mode=deep --mp=1 --density_thr=1 \
+	  --density_only --run_dir=$(CURDIR)/build/block/density > build/block/density.log 2>&1 || status=$$?; \
+	  $(PYTHON) block/density.py build/block/density.log $$status
 
 # copy the rebuilt views over the committed ones
 update: views

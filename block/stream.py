@@ -51,6 +51,8 @@ def stream(def_path, gds_dir, out_path):
         if cell.name != DESIGN and not cell.name.startswith("VIA_"):
             placed.append(cell.name)
             cell.clear()
+    if not placed:
+        raise SystemExit(f"stream: {def_path} places no cell")
 
     # layouts of the placed cells
     for name in placed:

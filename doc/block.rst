@@ -50,12 +50,14 @@ from an input, because the library has no buffer to drive one.
 Synthesis
 ---------
 
-``block/synth.ys`` maps the RTL with Yosys. ABC's Liberty mapper needs a buffer
-cell, and an earlier probe stopped with "ABC failed with status B" on our
-Liberty, so ABC maps to NAND and NOT gates (``abc -g NAND``) and
-``block/cells_map.v`` puts ``gestep_nand2_1`` and ``gestep_inv_1`` in their
-place. ``hilomap`` places one ``gestep_tie`` for each constant level. The
-script fails if any other cell is left. ``block/equiv.ys`` then proves the
+``block/synth.ys`` maps the RTL with Yosys. ABC maps to NAND and NOT gates
+(``abc -g NAND``) and ``block/cells_map.v`` puts ``gestep_nand2_1`` and
+``gestep_inv_1`` in their place, which needs no buffer in the library. An
+earlier probe of ABC's Liberty mapper (``abc -liberty``) on our cells stopped
+with "ABC failed with status B". On this design with Yosys 0.69 the Liberty
+mapper also works, and a review run found the same 20 inverters and 21 NAND2s.
+``hilomap`` places one ``gestep_tie`` for each constant bit. The script fails
+if any other cell is left. ``block/equiv.ys`` then proves the
 netlist equal to the RTL with the cells' Verilog models (``equiv_simple`` and
 ``equiv_induct``).
 
@@ -77,7 +79,10 @@ Floorplan and routing
   Metal3 in the margin, with no power via over a cell;
 * VDDL: the shifters' Metal2 pins run the full cell height, so each column of
   shifters is one line; a leg carries each column to a block pin on the bottom
-  edge, and a bar between the core and the ring joins the two legs;
+  edge, and a bar between the core and the ring joins the two legs. A Metal2
+  strap over the column, as the plan has it, makes ``check_placement`` fail
+  (DPL-0010, blocked layers), because the shifters use Metal2 inside
+  (``plan:block:vddl_strap``);
 * global and detailed placement, ``gestep_fill_1`` in every gap, global and
   detailed routing on Metal2 to Metal4. The flow fails if detailed routing
   leaves a violation.
@@ -86,7 +91,8 @@ Floorplan and routing
 buffer is drawn (``plan:block:repair_design``). After the flow, ``make block``
 streams the GDS with KLayout and our cell GDS merged in (``block/stream.py``),
 runs the kit's antenna rules, which must pass, and prints the kit's density
-table.
+table (``block/density.py``), which fails on a crashed run, a missing layer or
+a failed rule that is not a density rule.
 
 Results
 -------
@@ -121,7 +127,7 @@ From ``make block`` in the work tree, on the committed views:
    * - ``signoff run --only routed``
      - every row cell used as drawn, LVS 178 devices match, DRC no violation
    * - ``make block`` time
-     - 35 s wall, 35 s CPU
+     - 38 s wall, 38 s CPU (the CI run of commit 5dc7fb9)
 
 The kit's density rules fail, as expected for a block this small with no
 fill shapes (``plan:block:density``):
@@ -164,4 +170,6 @@ Each has its row on the pending list:
   ``gestep_nand2_1``, which each cover one track; the router found an access
   point on every pin of this block;
 * the kit's filler generation for the density rules;
+* a VDDL strap over the shifter column, which OpenROAD's placement check
+  refuses;
 * timing and parasitics of the block.

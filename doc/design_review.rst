@@ -840,3 +840,59 @@ These came up while ``aon_ctrl`` was placed, routed and signed off
      - ``block/stream.py`` takes each placed cell's GDS and stops on one
        that is missing.
      - ``tests/test_block.py``.
+
+Fresh review of the block change
+--------------------------------
+
+One reviewer who had seen only the block requirements and the change built
+the block in a clone, ran variants of the flow and checked the antenna figures
+by hand. No finding was of high severity. The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - The block documents claimed that ABC's Liberty mapper needs a buffer,
+       but on this design Yosys 0.69 maps with ``abc -liberty`` too, to the
+       same 20 inverters and 21 NAND2s.
+     - medium
+     - The documents say that both work here, that an earlier probe stopped
+       with "status B", and why NAND and NOT with a techmap are kept.
+     - ``doc/block.rst``; ``block/synth.ys``.
+   * - Q2
+     - The plan's Metal2 strap over the shifter column is not built, and only
+       the review table said why.
+     - low
+     - ``doc/block.rst`` says so and ``plan:block:vddl_strap`` lists it.
+     - The pending list.
+   * - Q3
+     - The density step ignored every exit status, and one table line was
+       enough to pass it.
+     - low
+     - ``block/density.py`` fails on an exit status other than 0 or 1, a
+       missing layer, or a failed rule outside the density deck.
+     - ``tests/test_block.py``.
+   * - Q4
+     - ``hilomap`` places one tie per constant bit, not per level.
+     - low
+     - The document says per bit.
+     - ``doc/block.rst``.
+   * - Q5
+     - The garbled-DEF test passed on any failure, and a DEF with no
+       component streamed an empty block.
+     - low
+     - ``block/stream.py`` stops on a DEF that places no cell; the tests
+       match their messages.
+     - ``tests/test_block.py``.
+   * - Q6
+     - ``make block`` left the last good database and GDS in place, so a
+       local ``make test`` after a failed flow judged the old block.
+     - low
+     - ``make block`` empties ``build/block`` first.
+     - ``make block``.

@@ -446,6 +446,19 @@ def test_antenna_areas_of_the_inverter_by_hand(tmp_path):
     assert "ANTENNA" not in "\n".join(block(text, "  PIN VDD", "  END VDD"))
 
 
+def test_antenna_area_of_a_shared_drain_by_hand(tmp_path):
+    # nand2_1: Y takes the n drain (1.48 x 0.34 um) and the drain that both pMOS share (1.48 x 0.38 um)
+    gds = tmp_path / "gds" / "gestep_nand2_1.gds"
+    gds.parent.mkdir(parents=True)
+    subprocess.run([sys.executable, str(ROOT / "layout" / "gestep_nand2_1.py"), str(gds)], check=True,
+                   capture_output=True)
+    assert run_lef(tmp_path, ["nand2_1"], ROOT / "cells") == 0
+    text = (tmp_path / "lef" / "gestep_nand2_1.lef").read_text()
+    assert 1.48 * 0.34 + 1.48 * 0.38 == pytest.approx(1.0656)
+    assert "    ANTENNADIFFAREA 1.0656 ;" in block(text, "  PIN Y", "  END Y")
+    assert "    ANTENNAGATEAREA 1.332 ;" in block(text, "  PIN A", "  END A")
+
+
 @pytest.mark.parametrize("direction, gate, diffusion, lines", [
     ("I", 0.999, 0.0, ["    ANTENNAGATEAREA 0.999 ;"]),
     ("O", 0.0, 0.7548, ["    ANTENNADIFFAREA 0.7548 ;"]),
