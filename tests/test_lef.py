@@ -431,14 +431,19 @@ def test_one_failing_cell_leaves_the_others_written(tmp_path, capsys):
 
 # antenna data
 
+def drawn_lef(tmp_path, short):
+    """The abstract of one of our cells, from the GDS of its committed layout script."""
+    gds = tmp_path / "gds" / f"gestep_{short}.gds"
+    gds.parent.mkdir(parents=True)
+    subprocess.run([sys.executable, str(ROOT / "layout" / f"gestep_{short}.py"), str(gds)], check=True,
+                   capture_output=True)
+    assert run_lef(tmp_path, [short], ROOT / "cells") == 0
+    return (tmp_path / "lef" / f"gestep_{short}.lef").read_text()
+
+
 def test_antenna_areas_of_the_inverter_by_hand(tmp_path):
     # gates of 0.74 and 1.48 um by 0.45 um on A; drains of the same widths, 0.34 um long, on Y
-    gds = tmp_path / "gds" / "gestep_inv_1.gds"
-    gds.parent.mkdir(parents=True)
-    subprocess.run([sys.executable, str(ROOT / "layout" / "gestep_inv_1.py"), str(gds)], check=True,
-                   capture_output=True)
-    assert run_lef(tmp_path, ["inv_1"], ROOT / "cells") == 0
-    text = (tmp_path / "lef" / "gestep_inv_1.lef").read_text()
+    text = drawn_lef(tmp_path, "inv_1")
     assert "    ANTENNAGATEAREA 0.999 ;" in block(text, "  PIN A", "  END A")
     assert "    ANTENNADIFFAREA 0.7548 ;" in block(text, "  PIN Y", "  END Y")
     assert 0.74 * 0.45 + 1.48 * 0.45 == pytest.approx(0.999)
@@ -448,12 +453,7 @@ def test_antenna_areas_of_the_inverter_by_hand(tmp_path):
 
 def test_antenna_area_of_a_shared_drain_by_hand(tmp_path):
     # nand2_1: Y takes the n drain (1.48 x 0.34 um) and the drain that both pMOS share (1.48 x 0.38 um)
-    gds = tmp_path / "gds" / "gestep_nand2_1.gds"
-    gds.parent.mkdir(parents=True)
-    subprocess.run([sys.executable, str(ROOT / "layout" / "gestep_nand2_1.py"), str(gds)], check=True,
-                   capture_output=True)
-    assert run_lef(tmp_path, ["nand2_1"], ROOT / "cells") == 0
-    text = (tmp_path / "lef" / "gestep_nand2_1.lef").read_text()
+    text = drawn_lef(tmp_path, "nand2_1")
     assert 1.48 * 0.34 + 1.48 * 0.38 == pytest.approx(1.0656)
     assert "    ANTENNADIFFAREA 1.0656 ;" in block(text, "  PIN Y", "  END Y")
     assert "    ANTENNAGATEAREA 1.332 ;" in block(text, "  PIN A", "  END A")
