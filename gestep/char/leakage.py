@@ -141,6 +141,7 @@ def study(cells_dir, netlists, standby, work, jobs):
     spice.ready()
     kit = kit_netlists(Path(work) / "kit", Path(work) / "kit" / "netlists")
     tasks = []
+    states_of = {}
     for ours, theirs in PAIRS:
         our_cell = logic.read_cell(Path(cells_dir) / f"{ours}.cdl")
         subckt = read_cdl(kit[theirs][1])
@@ -148,7 +149,7 @@ def study(cells_dir, netlists, standby, work, jobs):
                               {port: DIRECTIONS[letter] for port, letter in subckt.directions.items()})
         if sorted(our_cell.inputs) != sorted(kit_cell.inputs):
             raise GestepError(f"{ours} and {theirs} have other inputs")
-        states = our_cell.states()
+        states = states_of[ours] = our_cell.states()
         for process, temp in POINTS:
             for cell, netlist, vdd in ((our_cell, Path(netlists) / f"{ours}.spice", KIT_VDD),
                                        (our_cell, Path(netlists) / f"{ours}.spice", standby),
@@ -161,13 +162,13 @@ def study(cells_dir, netlists, standby, work, jobs):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(measure, *task) for task in tasks]
         entries = {future.result().key(): future.result() for future in futures}
-    return entries, {ours: logic.read_cell(Path(cells_dir) / f"{ours}.cdl").states() for ours, _ in PAIRS}
+    return entries, states_of
 
 
 def liberty_leakage(path, cell, inputs):
     """Leakage power of each input state of CELL in a Liberty, in W, by frozen (pin, level)."""
     library = libread.read(path)
-    group = next((g for g in library.groups if g.kind == "cell" and g.names and g.names[0] == cell), None)
+    group = library.child("cell", cell)
     if group is None:
         raise GestepError(f"{path} has no cell {cell}")
     unit = library.attribute("leakage_power_unit")

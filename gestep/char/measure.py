@@ -191,7 +191,7 @@ def arc_tables(values, cell, corner, sense):
             for end, target in zip(ends, wanted):
                 if abs(end - target) > SETTLED * vdd:
                     raise Unsettled(f"output has not settled at slew {slew} ns, load {load} pF "
-                                      f"({end:.3f} V against {target:g} V)")
+                                    f"({end:.3f} V against {target:g} V)")
             for edge in ("rise", "fall"):
                 measured = get(f"si_{edge}") * 1e9
                 if abs(measured - slew) > SLEW_MATCH * slew:

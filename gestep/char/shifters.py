@@ -443,7 +443,7 @@ def energy_check(result):
 
 def liberty_cell(path, cell):
     library = libread.read(path)
-    group = next((g for g in library.groups if g.kind == "cell" and g.names and g.names[0] == cell), None)
+    group = library.child("cell", cell)
     if group is None:
         raise GestepError(f"{path} has no cell {cell}")
     return group
