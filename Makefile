@@ -136,7 +136,7 @@ shifters: install
 
 # the faults' own commands call python, which must be the one with our packages
 test: install
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n auto
 	$(PYTHON) -m gestep leakcheck --libs lib
 	$(PYTHON) -m gestep leakcheck --libs lib --limits $(STANDBY)
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)

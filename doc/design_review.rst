@@ -896,3 +896,254 @@ by hand. No finding was of high severity. The findings and what was done:
      - low
      - ``make block`` empties ``build/block`` first.
      - ``make block``.
+
+Review of the placer split
+--------------------------
+
+One reviewer who had seen only the requirements and the plan worked five
+cases on a copy of the first release's placer, with the spacing rules turned
+into exact gap widths to stand in for the split (Review of the placer split).
+The rows below give what the split as built does with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - With every gap at its kind's width, ``gestep_ls_wilson_1`` had no
+       layout up to 73 sites; its only known layout leaves 7.175 um after MNA
+       and starts the p row 1.385 um late. Placement alone offered 48 sites
+       with many tied orders.
+     - high
+     - A spacer per gap and a start offset per row, costed after width and
+       Activ; the crossing bound counts blocked tracks; an order that does
+       not route is repaired with the best spacers that route and then cut
+       whole. This is not enough: the split's first placement of the shifter
+       (48 sites) is proven dead in Metal1 at any spacers and does not route
+       with jumpers, which took 226 CPU-s of CP-SAT, and even the gate positions of the committed layout do not
+       route with every contact column at its least offset. The shifter is
+       placed by the first release's single model through its hint file.
+     - Not met. ``plan:place:gestep_ls_wilson_1`` and
+       ``plan:placer:wilson_cpu`` list it, and
+       ``test_wilson_is_placed_by_its_hint`` only holds the committed script
+       to 53 sites and its hint file; no test places the shifter with the
+       split.
+   * - T2
+     - With fixed gap widths, the patch that drops ``cnt_f_contact_to_gate``
+       moved nothing, so the fault was not caught.
+     - medium
+     - One offset variable per row and gap kind, bounded below by the named
+       groups and kept at its bound by the left-packing term. The patch drops
+       Cnt.f for the end kind of the n row, and ``off_n_end`` falls to the
+       Cnt.j bound (0.08 um from the gate edge to the contact centre, so the
+       contact touches the gate).
+     - ``test_dropped_contact_rule_pulls_column_onto_gate``; the sign-off
+       fault ``dropped_poly_to_contact`` (drc).
+   * - T3
+     - ``gestep_nand2_1`` with one gate pairing routes only with a jumper and
+       ties the other on width and Activ, so a loop that took the first
+       routed placement would give up a Metal2 track of the block.
+     - medium
+     - The loop routes in Metal1 first and cuts a placement that routes only
+       with a jumper while placements of the same width and Activ remain.
+       The first placement of ``gestep_nand2_1`` is cut that way and the
+       second routes in Metal1.
+     - ``test_nand2_routes_in_metal1_after_cutting_a_jumper_placement``.
+   * - T4
+     - Models built by iterating Python sets change with ``PYTHONHASHSEED``,
+       and CP-SAT's results differ between 1, 2 and 4 workers.
+     - medium
+     - Every model is built in sorted order, including two groups of the
+       first release's single model that still iterated sets; the worker
+       count is a constant (2); the closure table gives each proof's rlimit
+       spend, and a proof over a quarter of its rlimit fails the cell.
+     - ``test_models_do_not_follow_the_hash_seed``,
+       ``test_placer_repeats_itself_byte_for_byte``.
+   * - T5
+     - ``gestep_dfrbp_1``'s characterisation broke its budget line, and pytest
+       and the z3 checks had none.
+     - high
+     - pytest runs in parallel worker processes; the closing note of the
+       issue gives pytest's and the z3 checks' CPU time. The flip-flop's part
+       comes with that cell.
+     - ``.ci/run`` stage times; ``plan:review:T5``.
+
+Findings while building the placer split
+----------------------------------------
+
+These came up while the split was built and the closure cases were placed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A cut that forbids an order with its spacers or smaller ones let the
+       loop walk through the spacers of an order that can never route:
+       ``gestep_inv_1`` with the Cnt.f fault tried 40 placements that
+       differed only in spacers.
+     - high
+     - Before an order is cut, the placement model with that order held and
+       the routing model on its positions are solved as one. That proves
+       that no spacers route it, or gives its best spacers, and the whole
+       order is then cut.
+     - The z3 cut proof, which repeats that solve for every cut order.
+   * - P2
+     - ``gestep_aoi21_1`` and ``gestep_nand3_1`` find no routable order
+       within five placements, and ``gestep_nor2fold_1`` none either, though
+       the first release's single model routes the first two. Each of those
+       orders passes the crossing bound and is then proven dead by the
+       repair's presolve; most of the time goes into the placement solves
+       (149 CPU-s for ``gestep_aoi21_1`` in the review's run). Which rule kills the orders
+       was not measured beyond one probe: on ``gestep_nand3_1``'s first order,
+       dropping any one of six groups makes it routable.
+     - high
+     - None yet. The loop walks the orders one at a time.
+     - ``tests/cases/place/closure/misses.txt``; ``plan:placer:crossing``.
+   * - P3
+     - For the shifter, CP-SAT did not prove the optimum of the net spans or
+       the pairing within 60 units of work on 4 workers (1,420 CPU-s).
+     - medium
+     - Only width, Activ and spacers are proven; the tie-breaks get 0.2
+       units each and only choose among placements that tie. The z3
+       placement proof is on the proven terms.
+     - ``doc/placer.rst``.
+   * - P4
+     - An interrupted ``Thread.join`` left the solve thread marked as ended,
+       and the process aborted at exit ("terminate called without an active
+       exception").
+     - medium
+     - The main thread waits on an event, not on the join.
+     - ``test_interrupt_stops_place_and_writes_nothing``.
+   * - P5
+     - An order cut in the Metal1 search is proven dead in Metal1 only. A
+       jumper layout of it that is narrower than the Metal1 result is found
+       only where the placement itself routes with jumpers.
+     - low
+     - None; listed.
+     - ``plan:placer:metal1_proof``.
+   * - P6
+     - The three closure cases written from the planned topologies
+       (``gestep_ls_xlatch_1``, ``gestep_lsdrv_4``, ``gestep_dfrbp_1``) cost
+       far more than the test budget: the half latch stops at three
+       placements after 274 CPU-s with no layout, and the other two have no
+       first placement after 15 CPU-minutes each.
+     - high
+     - They stand in ``tests/cases/place/large`` and are not placed in CI.
+     - ``plan:placer:model_size``.
+   * - P7
+     - The z3 check passed a script with the chosen placement's own order
+       added as a cut, and a jumper layout written at ``--limit 1`` although
+       a Metal1 layout of the same width and Activ exists.
+     - medium
+     - The cut proof also routes each cut placement as placed, and the
+       placement proof of a jumper layout asks whether the Metal1 crossing
+       bound admits an uncut placement as narrow and as short.
+     - ``tests/test_solve.py``.
+   * - P8
+     - A cut dropped from the block whose placement ties the chosen one on
+       width, Activ and spacers passes the check.
+     - low
+     - None; the tie-breaks are not proven, so a proof on the full score
+       would refuse layouts that the loop may rightly write.
+     - ``test_dropped_cut_is_found`` as a listed miss;
+       ``plan:placer:tie_proof``.
+
+Fresh review of the placer split
+--------------------------------
+
+One reviewer who had seen only the requirements of the split and the change
+read the diff, placed the small cells and the closure cases, edited solution
+blocks, sent Ctrl-C at a sweep of delays and searched for placements that the
+crossing bound refuses but that route. The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Ctrl-C during the z3 check of ``place --check buf_2``: in 3 of 14
+       trials z3's unknown was taken as a failed check and the script renamed
+       into place, the interrupt was lost in a destructor and the run ended
+       with exit 0, or it came back as a ctypes error and the next cell went
+       on.
+     - high
+     - z3's unknown after an interrupt raises Interrupted, and between queries
+       the signal only sets a flag that is raised once the check returns.
+       Ten trials at delays from 0.5 to 4 s after the loop routed gave one
+       line and no file each.
+     - ``test_interrupt_during_the_z3_check``.
+   * - F2
+     - The closure test read the status column as one word, so rows of
+       "not closed" were lost and the test failed.
+     - high
+     - The table prints ``open`` for a cell with no layout.
+     - ``test_closure_cases_and_their_listed_misses``.
+   * - F3
+     - The crossing bound blocked the gap entry track of a column twice where
+       the finger's own contact Metal1 already covers it (n widths of 0.15 to
+       0.38 um and others), so it could refuse a placement that routes.
+     - medium
+     - The entry track counts only for fingers whose contact Metal1 leaves it
+       free. No test compares the bound with the routing model's coverage for
+       every width.
+     - The library's layouts did not change.
+   * - F4
+     - The placer design said that no placement at all is narrower or
+       shorter in Activ, but an order cut in the Metal1 search is proven dead
+       in Metal1 only.
+     - medium
+     - The text says so (P5).
+     - ``plan:placer:metal1_proof``.
+   * - F5
+     - The loop cut an order whole even when its repair stopped at its limit,
+       and kept the status ``optimal``.
+     - medium
+     - Such a repair leaves the result ``feasible``, and the log line says
+       that the repair gave no routing.
+     - Not seen on any case; all repairs so far were decided.
+   * - F6
+     - The placer report still described the single model.
+     - medium
+     - It was rewritten in a later commit of the change than the one
+       reviewed.
+     - ``doc/reports/placer.rst``.
+   * - F7
+     - Row T5 claimed parallel pytest workers that the reviewed commit did
+       not have, and row T1 claimed a test that places no cell.
+     - medium
+     - pytest-xdist came in a later commit; T1 is marked as not met.
+     - This table.
+   * - F8
+     - A cut with a slot left empty crashed the check with a traceback, and
+       the check's one-line errors named the cell, not the file.
+     - low
+     - The check refuses such a cut with one line that names the file.
+     - ``test_cut_that_leaves_a_slot_empty``.
+   * - F9
+     - A script that fails the z3 check is still renamed into place, which
+       the design text did not say.
+     - low
+     - The text says so: a listed miss keeps its layout.
+     - ``doc/placer.rst``.
+   * - F10
+     - Row P2 blamed the crossing bound without a measurement.
+     - low
+     - P2 now gives what was measured.
+     - This table.
+

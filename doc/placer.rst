@@ -1,13 +1,42 @@
 Placer
 ======
 
-``python -m gestep place CELL --solver cpsat`` lays out the inside of one cell.
-It reads ``cells/gestep_CELL.cdl``, builds one constraint model, solves it with
-CP-SAT and writes ``layout/gestep_CELL.py``, a KLayout script that places our
-PCells and draws the wires. The script starts with a solution block that holds
-every variable of the model, so that a second solver can later check the same
-answer. ``make place`` writes the scripts into ``build/layout/`` instead, and
-the sign-off compares them with the committed ones.
+``python -m gestep place CELL`` lays out the inside of one cell. It reads
+``cells/gestep_CELL.cdl``, finds a placement of the devices with one CP-SAT
+model, routes that placement with a second CP-SAT model, and writes
+``layout/gestep_CELL.py``, a KLayout script that places our PCells and draws
+the wires. The two models meet in a loop: a placement that does not route is
+cut, and the next best one is tried. The script starts with a solution block
+that holds every variable of both models and the placements that the loop
+cut, so that z3 can later check the same answer. ``make place`` writes the
+scripts into ``build/layout/`` instead, and the sign-off compares them with the
+committed ones.
+
+The code is split by what it does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - module
+     - does
+   * - ``gestep/netlist.py``
+     - reads a CDL netlist; the characteriser and the view writers read it too
+   * - ``gestep/place/netlist.py``
+     - turns the netlist into fingers in two rows, the island device and the
+       gate pairs that may share a poly line
+   * - ``gestep/place/placement.py``
+     - the placement model
+   * - ``gestep/place/routing.py``
+     - the routing model of one placement
+   * - ``gestep/place/loop.py``
+     - the loop between them
+   * - ``gestep/place/geometry.py``
+     - the well island, blocked tracks and the builder calls of a layout
+   * - ``gestep/place/cpsat.py``, ``z3solve.py``
+     - the two back ends of the solver-neutral model in ``model.py``
+   * - ``gestep/place/single.py``
+     - the first release's single model, for cells whose hint file asks for it
 
 Devices and rows
 ----------------
@@ -16,12 +45,13 @@ Every transistor must be an ``sg13_hv_nmos`` with its body on VSS or an
 ``sg13_hv_pmos`` with its body on VDD, with one exception for level shifters
 below. Anything else stops the placer with an error that names the device, and
 no script is written. A device wider than the template's 1.48 um row is folded
-into equal fingers. n devices go into the n row and p devices into the p row. A
-gate net that has an n and a p device of equal length is given one poly line
-through the gap (a paired gate), with its contact on track 6. An unpaired gate
-has its contact on track 5 (n) or 7 (p). A CDL line ``*.TIES VDD VSS`` marks a
-tap: the cell gets an N+ and a P+ tie that span its width less 0.62 um at each
-side.
+into equal fingers, and fingers of one device keep their order, so identical
+fingers never make two equal layouts. n devices go into the n row and p devices
+into the p row. An n and a p gate of one net and one length may share a poly
+line through the gap (a paired gate) with its contact on track 6; the
+placement model chooses the pairs. An unpaired gate has its contact on track 5
+(n) or 7 (p). A CDL line ``*.TIES VDD VSS`` marks a tap: the cell gets an N+
+and a P+ tie that span its width less 0.62 um at each side.
 
 One p device may have its body on a supply port of its own (VDDL in a
 shifter), with its source on that port. It goes into a well island at the left
@@ -35,149 +65,228 @@ tie. The island device's drain column and gate contact enter the routing as
 pieces at fixed x, and no trunk on the tracks of the VDDL wiring may pass left
 of the island device's source.
 
-The model
----------
+Placement model
+---------------
 
 All x positions are integers on the kit's 5 nm grid. Each row has one slot
-per device. Booleans place each device in one slot and choose its flip, and a
+per finger. Booleans place each finger in one slot and choose its flip, and a
 Boolean per junction says whether two neighbours share diffusion. Sharing needs
 the same net on both sides and the same width and length. A shared net that
 touches nothing else (the middle of a series stack) gets no contact.
 
-Each design rule that the model needs is one named constraint group, so a
-planted fault can drop exactly one of them.
+Each gap between neighbouring gates is of one kind, and each kind has one
+offset variable for each row. The variables are bounded below by named rule
+groups, so a planted fault can drop exactly one bound, and a left-packing term
+of the objective keeps each at its bound.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 22 36 42
+
+   * - offset
+     - spans
+     - bounded by
+   * - ``off_ROW_contact``
+     - gate edge to the contact column of a shared diffusion
+     - ``cnt_f_contact_to_gate`` (Cnt.f), ``cnt_j_contact_off_gate``
+   * - ``off_ROW_end``
+     - gate edge to the contact column at a diffusion break or a row end
+     - ``cnt_f_contact_to_gate``, ``cnt_j_contact_off_gate``,
+       ``act_c_gate_extension`` (with the enclosure, Act.c)
+   * - ``off_ROW_enclosure``
+     - that column to the end of its Activ
+     - ``cnt_c_activ_enclosure`` (Cnt.c)
+   * - ``off_ROW_bare``
+     - gate to gate across a shared diffusion with no contact
+     - ``gat_b1_gate_space`` (Gat.b1)
+   * - ``off_ROW_break``
+     - Activ end to Activ start at a break
+     - ``act_b_activ_space`` (Act.b); Cnt.b between the two columns follows
+       from it and Cnt.c, which the template checks
+
+On top of its kind, each gap takes a spacer (``sp_ROW_K``, after the contact of
+a shared diffusion, between the Activ ends of a break), and each row a start
+offset (``start_ROW``). A spacer gives a paired gate or a wire the room that no
+kind gives. The rows end 0.105 um inside the cell's side edges
+(``cell_edge``, half of Act.b), so that any two cells abut; a shifter's rows
+start past its island instead.
+
+The objective is lexicographic: the width in sites, then the length of Activ
+(every extra um of drain is junction leakage in standby), then the sum of the
+spacers and start offsets, then the gates left unpaired, the sum of the net
+spans, the left packing, the gate x weighted by a rank for each finger, and
+last the flips. The first three terms are proven at each step. The rest only
+choose among placements that tie on them, and CP-SAT gives each of those stages
+0.2 units of work, so a stage may stop short without changing the status.
+
+The placement model bounds the routing demand. At every contact column and
+every gate, the nets whose span crosses it in each band of Metal1 tracks may
+not outnumber the band's tracks less those that the pieces standing there
+block: the contact's own Metal1, the pad of a gate, and for a column of a net
+that has pieces in both rows the track by which it must enter the gap, where
+its own contact Metal1 does not cover that track already. The
+loop keeps two copies of the model. The Metal1 copy puts every net on one
+trunk in the band that its rows allow (tracks 5 to 7 for a net in both rows),
+and the jumper copy only bounds the nets of one row by that row's tracks.
+
+Routing model
+-------------
+
+The routing model takes one placement as fixed. Each signal net has one
+horizontal trunk on one of the signal tracks 2 to 10. Contact columns run
+vertically from their diffusion to the trunk, and VSS and VDD columns run to
+their rails. Gate contacts sit on their own track and rise or fall to the trunk
+when it is on another track. A piece of the n row reaches tracks 2 to 7 and a
+piece of the p row tracks 5 to 10, so no Metal1 crosses the other row; the pad
+of a paired gate stays in the gap. Each vertical piece records which tracks it
+covers: those under its own contacts' Metal1 (which depends on the width of its
+device), those on the way to its trunk and, for a supply column, those on the
+way to its rail. A trunk of another net keeps M1.b from every piece that covers
+its track. Each port's trunk reaches over one Metal2 track
+(x = 0.24 + k x 0.48 um), and no two ports share a Metal2 track. The trunk of a
+port is drawn at the 0.21 um height of a Via1 landing along its whole length.
+
+With jumpers, every net may take a second trunk on any track its pieces reach,
+each piece chooses one of the two, and the two are joined by a vertical Metal2
+jumper on a Metal2 track, with a Via1 on each trunk (V1.a, V1.c1, Mn.a, Mn.c,
+M2.c1 and Mn.d set its size). A jumper never shares a Metal2 track with a port
+or with the VDDL pin, and the first trunk is the left one.
+
+Every rule between metal shapes stays its own named group.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
 
    * - group
      - keeps
-   * - ``cnt_f_contact_to_gate``
-     - every diffusion contact column 0.11 um from its gate (Cnt.f)
-   * - ``cnt_j_contact_off_gate``
-     - every contact column off its gate (Cnt.j)
-   * - ``cnt_c_activ_enclosure``
-     - Activ 0.07 um around the end columns of each diffusion strip (Cnt.c)
-   * - ``act_c_gate_extension``
-     - 0.23 um of Activ past the outer gates (Act.c)
-   * - ``act_b_activ_space``
-     - the gap at a diffusion break (Act.b); Cnt.b between the two contact
-       columns follows from it and Cnt.c, which the template checks
-   * - ``gat_b1_gate_space``
-     - 0.25 um between gates that share diffusion without a contact (Gat.b1)
-   * - ``cell_edge``, ``edge_metal1``
-     - Activ 0.105 um and Metal1 0.09 um inside the side edges, half of Act.b
-       and M1.b, so that any two cells abut; a shifter's rows start past its
-       island instead
    * - ``m1_b_vertical``, ``m1_b_trunk``, ``m1_b_island``
      - Metal1 spacing between pieces of different nets, and to the island's
        VDDL wiring (M1.b)
-   * - ``coverage``, ``band_tracks``
-     - which tracks each vertical piece covers, and that a piece reaches only
-       trunks in its own row or the gap
+   * - ``coverage``, ``band_tracks``, ``tracks``, ``trunk_span``
+     - which tracks each vertical piece covers, that a piece reaches only
+       trunks in its own row or the gap, and that a trunk spans its pieces
+   * - ``edge_metal1``
+     - Metal1 0.09 um inside the side edges (half of M1.b)
    * - ``m1_d_area``
      - the area of a net that has no diffusion contact, such as an input (M1.d)
    * - ``pin_access``
      - each port covers its own Metal2 track with room for a Via1 landing
    * - ``via1_landing``, ``mn_b_metal2``, ``trunk_choice``, ``trunk_order``
-     - a Metal2 jumper lands on both trunks of its net, no two Metal2 uses
-       share a track, the two columns of a shared diffusion take one trunk, and
-       the first trunk is the left one
-   * - ``nw_e1_tie_inset``, ``tie_width``
-     - the tap's ties 0.62 um inside its sides (NW.e1, NW.f1)
+     - a jumper lands on both trunks of its net, no two Metal2 uses share a
+       track, each piece hangs on one trunk, and the first trunk is the left one
 
-A review dropped constraint groups at random on a copy of the model. Dropping
-``cnt_b_contact_space`` changed no cell, because Act.b plus twice the contact
-enclosure (0.21 + 2 x 0.15 = 0.51 um) already exceeds Cnt.a + Cnt.b (0.34 um).
-That group is removed, the template checks the inequality, and
-``tests/test_place.py`` shows that no solution of a two-stack case puts the
-columns closer. The same review found no change from dropping the enclosure
-of the inner stack ends, but only because no drawn cell then had two stacks
-in one row. It stays, and a test shows the case it decides: without it a
-contact column of ``tests/cases/place/thin/gestep_twostacks.cdl`` slides to
-the end of its Activ.
+Its objective is the number of jumpers, then the wire length (trunk spans plus
+the vertical distance from each terminal's home track to its trunk), then the
+trunk ends, the track indices and last the Metal2 track of each port weighted by
+its place in the port list. Every stage of it is proven.
 
-Routing is on Metal1 first. Each signal net has one horizontal trunk on one
-of the signal tracks 2 to 10. Contact columns run vertically from their
-diffusion to the trunk, and VSS and VDD columns run to their rails. Gate
-contacts sit on their own track and rise or fall to the trunk when it is on
-another track. A piece of the n row reaches tracks 2 to 7 and a piece of the
-p row tracks 5 to 7 and 8 to 10, so no Metal1 crosses the other row; the pad
-of a paired gate stays in the gap. Each vertical piece records which tracks
-it covers: those under its own contacts' Metal1 (which depends on the width
-of the device in its slot), those on the way to its trunk and, for a supply
-column, those on the way to its rail. A trunk of another net must keep M1.b
-from every piece that covers its track. Each port's trunk reaches over one
-Metal2 track (x = 0.24 + k x 0.48 um), and no two ports share a Metal2 track.
-The trunk of a port is drawn at the 0.21 um height of a Via1 landing along its
-whole length.
+The loop
+--------
 
-When that model has no solution, the placer builds it again with Metal2: every
-net may take a second trunk on any track its pieces reach, each piece chooses
-one of the two, and the two are joined by a vertical Metal2 jumper on a Metal2
-track, with a Via1 on each trunk (V1.a, V1.c1, Mn.a, Mn.c, M2.c1 and Mn.d set
-its size). A jumper never shares a Metal2 track with a port or with the VDDL
-pin. When the Metal1 model has an optimum, a second solve checks that no
-layout with Metal2 saves a site; a jumper costs more than any wire, so that
-proof makes the Metal1 optimum the optimum of both. The solution block names
-the jumpers' tracks (``m2j_NET``), so the z3 check rebuilds the same model. A
-piece keeps M1.b from every trunk it does not hang on, its own net's other
-trunk included, and a trunk that no piece hangs on is not drawn.
+The loop is a branch and bound over orders, where an order is the slots,
+flips, sharing and pairs of a placement.
 
-The objective is lexicographic: the cell width in sites, then the number of
-Metal2 jumpers, then the total length of Activ (every extra um of drain is
-junction leakage in standby), then the wire length (trunk spans plus the
-vertical distance from each terminal's home track to the trunk), then the sum
-of all x positions (so every spacing rule is tight against its left
-neighbour), then the sum of the trunk track indices, and last the flips and
-the Metal2 track of each port weighted by its place in the port list. The last
-two make the optimum unique. The model states it as one weighted sum, with
-weights chosen so that no lower term can outweigh one step of a higher term,
-and that sum is what z3 checks. CP-SAT first finds any solution with no
-objective, which is far quicker, and then minimises the terms one after
+1. Solve the Metal1 copy of the placement model to its optimum, outside the
+   cuts so far.
+2. Route that placement in Metal1. If it routes, it is the result, because no
+   uncut placement scores lower.
+3. If it does not, solve the placement model and the routing model as one,
+   with the order held and the spacers free. This repair either proves that no
+   spacers let the order route or gives the best spacers that do, which is a
+   candidate. A repair that stops at its work limit leaves the result
+   ``feasible``. The placement is also routed with jumpers and kept in case the
+   loop stops at its limit.
+4. Cut the order (with every spacer), and go to step 1. Stop when the next
+   placement cannot beat the best candidate.
+
+When the Metal1 search is done, the same search runs on the jumper copy for a
+placement that is narrower or shorter in Activ than the Metal1 result, since a
+jumper may only win by saving width or Activ. The loop stops after a fixed
+number of placements (40, ``--limit`` sets it). A cell that reaches it is
+written with its best jumper layout and status ``limit``, counts as not
+closed, and must have a ``plan:place:CELL`` row on the pending list.
+
+The plan had a cut forbid an order with its spacers or smaller ones. That cut
+let the loop walk through the spacers of an order that can never route, one
+placement at a time, so the repair step proves the order dead (or finds its
+best spacers) before it is cut whole.
+
+Solvers
+-------
+
+CP-SAT runs with seed 1, ``interleave_search`` and two workers, a constant of
+the code, because its results differ between 1, 2 and 4 workers. It first
+finds any solution with no objective and then minimises the terms one after
 another, each stage hinted with the last solution and each term fixed at its
-optimum, or bounded by its best value where a stage stops at its limit. It runs
-with one worker and seed 1, and each stage stops after 200,000 conflicts or 10
-units of CP-SAT's deterministic time, which is a count of work and not of
-seconds. A rerun therefore gives the same script on any machine with the same
-OR-Tools version, which ``pyproject.toml`` pins. A cell whose stage stopped at
-its limit is written with status ``feasible``. Its z3 check still asks for a
-lower score, and a found or undecided one fails; only the uniqueness of the
-optimum is not asked. ``make place`` passes ``--pending signoff/pending``, and
-a cell with a ``plan:place:CELL`` row that has its layout but fails the z3
-check is printed as a listed miss and does not fail the command. Fingers of one device keep their order,
-so identical fingers never make two equal layouts. The width is searched up
-to the longest row plus one site, plus half a site for each net as room for
-trunk ends.
+optimum, or bounded by its best value where a stage stops at its limit. Each
+stage stops after 200,000 conflicts or 10 units of CP-SAT's deterministic
+time (0.2 for the tie-breaks), which is a count of work and not of seconds. A
+rerun therefore gives the same script on any machine with the same OR-Tools
+version, which ``pyproject.toml`` pins. Every model is built in sorted order,
+and a test serialises the models of ``gestep_nand2_1`` and
+``gestep_ls_wilson_1`` under two hash seeds and requires the same text.
 
-Limits of this version
-----------------------
+The solve runs in a worker thread so that Ctrl-C reaches Python at once. The
+interrupt stops the search, ``place`` prints one line and exits non-zero, and
+no layout script is written or changed: a script is written to a draft beside
+its final name, checked, and only then renamed. A script that fails the check
+is renamed too, so that a listed miss keeps its layout. During the z3 check z3
+takes the signal inside a query and answers unknown, which stops ``place`` the
+same way; between queries the signal only sets a flag, because a
+KeyboardInterrupt raised inside z3's Python layer can be lost in a destructor.
 
-These are on the pending list.
+The z3 check
+------------
 
-* ``gestep_ls_wilson_1`` closes only as feasible: its stages stop at their
-  limits, so neither its width nor its wire is proven least, z3 cannot decide
-  whether a lower score exists, and it takes far more than the two
-  CPU-minutes we aim for (placer report).
-* A second trunk must start right of the first, which can cost wire.
-* Folded devices with many terminals on one net may still need more than two
-  trunks. ``tests/cases/place/closure`` holds such cells as listed misses.
-* Gate pairing is fixed before the solve (first n device with the first free p
-  device of the same gate net), so the model does not choose it.
-* Hint files are not read. A cell with ``cells/gestep_CELL.hints.toml`` counts
-  as not closed.
+``python -m gestep solve CELL --solver z3 --check`` reads the solution block
+of ``layout/gestep_CELL.py`` without running the script and proves four things,
+each as its own step. z3 runs one worker with an rlimit of 50 million for each
+query, and an undecided query fails the check.
 
-Closure and the z3 check
-------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
 
-``python -m gestep place --all`` prints the closure table, with the status,
-conflicts, width in sites, Metal2 segments, wire length, CPU time and z3's
-verdict for each cell, and lists every cell that did not close.
-``python -m gestep solve CELL --solver z3 --check`` reads the solution block of
-``layout/gestep_CELL.py`` without running the script and fails, with a one-line
-reason, if a constraint group is violated, if z3 finds a solution that scores
-lower, or if z3 finds another layout with the same score. An undecided proof
-fails too. Without ``--check`` it solves the model in z3 from scratch and sets the
-objective beside CP-SAT's. The figures of both are in the placer report
-(Placer closure and the z3 cross-check).
+   * - proof
+     - holds when
+   * - constraints
+     - no constraint group of either model is violated by the solution block,
+       and the scores are those that its header claims
+   * - cuts
+     - each cut placement does not route in its mode (Metal1 or jumpers) as it
+       was placed, and no spacers let its order route at a placement score
+       below the chosen layout's
+   * - placement
+     - no order outside the cuts that the Metal1 crossing bound admits scores
+       lower, and none outside the cuts is narrower or shorter in Activ; for a
+       jumper layout, no order outside the cuts scores lower, and none that the
+       Metal1 crossing bound admits is as narrow and as short. An order cut in
+       the Metal1 search is proven dead in Metal1 only, not with jumpers
+       (``plan:placer:metal1_proof``)
+   * - routing
+     - with the chosen placement, no routing scores lower or the same
+   
+The placement proof is on the proven terms (width, Activ, spacers) only,
+because the tie-breaks are not proven. A cut whose placement ties the chosen
+one on those terms can therefore be dropped from the block unseen
+(``plan:placer:tie_proof``). z3 counts its rlimit for the whole process, so a
+query's spend depends on what ran before it in the same process; the figures
+of the closure table move by up to 40 % with the order of the cells. ``place --check`` and ``place --all``
+run the check on each script before it is put in place and print the closure
+table, with the loop count, conflicts, width, jumpers, wire length, CPU time,
+z3's verdict and CPU time, and the largest rlimit spend of each proof. A proof
+that used more than a quarter of its rlimit is reported as ``heavy`` and the
+cell counts as not closed. Without ``--check``, ``solve`` solves the placement
+model in z3 from scratch and sets its optimum beside CP-SAT's.
+
+Hints
+-----
+
+A cell that the loop does not place may have a hint file,
+``cells/gestep_CELL.hints.toml``. Today it can only hold ``model = "single"``,
+which places the cell with the first release's single model (placement and
+routing at once, with free column positions, as described in the placer
+report). Such a cell counts as not closed and needs its ``plan:place:CELL``
+row. ``gestep_ls_wilson_1`` has one, because the loop finds no routable
+placement of it within the limits (placer report).

@@ -120,6 +120,8 @@ def parser():
     option(p, "--out", default="layout", help="folder of the layout scripts; the committed view is layout/")
     option(p, "--pending", help="pending list whose plan:place:CELL rows name cells that may fail the z3 check; "
                                 "they are printed as listed misses and do not fail the command")
+    option(p, "--limit", type=int, default=None,
+           help="placements that the loop tries before the cell counts as not closed (default: the loop's own)")
     p.set_defaults(func=cmd_place)
 
     p = sub.add_parser("solve", help="solve a cell with z3, or check the CP-SAT solution with z3",
@@ -263,6 +265,9 @@ def main(argv=None):
     except GestepError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print("error: interrupted", file=sys.stderr)
+        return 130
     except ModuleNotFoundError as error:
         line = missing_module(error)
         if line is None:

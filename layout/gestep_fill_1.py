@@ -14,10 +14,13 @@ except ModuleNotFoundError as error:
 
 # solution
 STATUS = 'optimal'
-OBJECTIVE = 1
+OBJECTIVE = [1, 0]
+LOOP = {'placements': 1, 'chosen': 1}
 SOLUTION = {
     'sites': 1,
 }
+CUTS = [
+]
 
 
 def build(path):

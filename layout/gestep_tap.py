@@ -14,12 +14,15 @@ except ModuleNotFoundError as error:
 
 # solution
 STATUS = 'optimal'
-OBJECTIVE = 4228
+OBJECTIVE = [4, 0]
+LOOP = {'placements': 1, 'chosen': 1}
 SOLUTION = {
     'sites': 4,
     'tie_left': 124,
     'tie_right': 260,
 }
+CUTS = [
+]
 
 
 def build(path):

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from gestep.char import spice
-from gestep.views.cdl import read_cdl
+from gestep.netlist import read_cdl
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/gestep.toml"

@@ -1,4 +1,5 @@
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -6,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from gestep.char import cli, libread, liberty, logic, measure, spice
+from gestep import libread, logic
+from gestep.char import cli, liberty, measure, spice
 from gestep.errors import GestepError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,15 +16,6 @@ CASES = ROOT / "tests" / "cases" / "char"
 TYP = ROOT / "lib" / "typ_3p30V_25C" / "gestep_typ_3p30V_25C.lib"
 WILSON = ROOT / "cells" / "gestep_ls_wilson_1.cdl"
 INVERTER = ROOT / "cells" / "gestep_inv_1.cdl"
-
-
-@pytest.fixture(scope="module")
-def netlists():
-    folder = ROOT / "build" / "extracted"
-    if not (folder / "gestep_inv_1.spice").exists():
-        done = subprocess.run(["signoff", "extract", "signoff/gestep.toml"], cwd=ROOT, capture_output=True, text=True)
-        assert done.returncode == 0, done.stdout + done.stderr
-    return folder
 
 
 def corner(name):
@@ -162,7 +155,8 @@ def test_broken_deck_fails(tmp_path):
 
 def test_missing_netlist_fails(tmp_path):
     result = subprocess.run([sys.executable, "-m", "gestep", "lib", "inv_1", "--netlists", str(tmp_path),
-                             "--out", str(tmp_path / "lib")], cwd=ROOT, capture_output=True, text=True)
+                             "--out", str(tmp_path / "lib"), "--work", str(tmp_path / "work")], cwd=ROOT,
+                            capture_output=True, text=True)
     assert result.returncode == 1
     assert "no extracted netlist" in result.stderr
     assert not (tmp_path / "lib").exists()
@@ -444,7 +438,10 @@ def test_shifter_liberty_reads_in_yosys(tmp_path):
     yosys = shutil.which("yosys")
     assert yosys, "Yosys is not on PATH, so the Liberty cannot be read"
     path = library(tmp_path, "typ_3p30V_25C")
-    done = subprocess.run([yosys, "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=120)
+    # Yosys writes a history file under XDG_STATE_HOME, so we point that into tmp_path and away from the home folder
+    state = dict(os.environ, XDG_STATE_HOME=str(tmp_path / "state"))
+    done = subprocess.run([yosys, "-p", f"read_liberty -lib {path}"], env=state, capture_output=True, text=True,
+                          timeout=120)
     log = done.stdout + done.stderr
     assert done.returncode == 0, log
     assert "Imported 2 cell types" in log and "warning" not in log.lower(), log

@@ -13,7 +13,7 @@ import pytest
 from gestep import cli
 from gestep.char import spice
 from gestep.errors import GestepError, missing_module
-from gestep.views.cdl import cell_names, read_cdl
+from gestep.netlist import cell_names, read_cdl
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "cli"

@@ -7,9 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from gestep.char.logic import read_cell
 from gestep.cli import main
 from gestep.errors import GestepError
+from gestep.logic import read_cell
 from gestep.views import lef
 from gestep.views.datasheet import CORNERS, HEADER, Liberty, figure, page
 

@@ -6,7 +6,7 @@ import pytest
 
 from gestep.char import kpex
 from gestep.errors import GestepError
-from gestep.views.cdl import read_cdl
+from gestep.netlist import read_cdl
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "kpex"

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from gestep.char import leakage, logic, spice
+from gestep import logic
+from gestep.char import leakage, spice
 from gestep.errors import GestepError
 
 ROOT = Path(__file__).resolve().parents[1]

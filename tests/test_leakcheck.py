@@ -2,12 +2,12 @@
 
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from gestep.char import leakcheck, logic, measure, spice
+from gestep import logic
+from gestep.char import leakcheck, measure, spice
 from gestep.cli import main
 from gestep.errors import GestepError
 
@@ -19,21 +19,6 @@ CORNERS = {corner.name: corner for corner in spice.corners(LIMITS)}
 WILSON = ROOT / "cells" / "gestep_ls_wilson_1.cdl"
 # the shifter characterised on its schematic, until it has a layout
 WILSON_LIBS = ROOT / "tests" / "cases" / "char" / "wilson_lib"
-
-
-@pytest.fixture(scope="module")
-def netlists():
-    folder = ROOT / "build" / "extracted"
-    wanted = [folder / f"{path.stem}.spice" for path in (ROOT / "layout").glob("gestep_*.py")]
-    if all(path.exists() for path in wanted):
-        return folder
-    if shutil.which("signoff") is None:
-        pytest.fail("build/extracted lacks netlists and the signoff command that extracts them is not on PATH")
-    done = subprocess.run(["signoff", "extract", "signoff/gestep.toml"], cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    missing = [path.name for path in wanted if not path.exists()]
-    assert not missing, f"signoff extract wrote no {', '.join(missing)}"
-    return folder
 
 
 @pytest.fixture(scope="module")
@@ -94,10 +79,10 @@ def set_value(cell, when, value):
     return in_cell(cell, change)
 
 
-def run(tmp_path, capsys, libs=None, netlists=None, corner=TYP):
+def run(tmp_path, capsys, netlists, libs=None, corner=TYP):
     limits = one_corner(tmp_path, corner) if corner else LIMITS
     code = main(["leakcheck", "--libs", str(libs or ROOT / "lib"), "--cells-dir", str(ROOT / "cells"),
-                 "--netlists", str(netlists or ROOT / "build" / "extracted"), "--limits", str(limits),
+                 "--netlists", str(netlists), "--limits", str(limits),
                  "--work", str(tmp_path / "work")])
     return code, capsys.readouterr().out
 
@@ -111,7 +96,7 @@ def row(out, cell, when, corner=TYP):
 # the committed Liberty
 
 def test_committed_liberty_passes_at_both_corners(netlists, tmp_path, capsys):
-    code, out = run(tmp_path, capsys, netlists=netlists, corner=None)
+    code, out = run(tmp_path, capsys, netlists, corner=None)
     assert code == 0, out
     lines = out.splitlines()
     assert re.fullmatch(r"leakcheck: (\d+) entries at 2 corners, \1 pass, 0 fail", lines[-1]), out
@@ -126,48 +111,48 @@ def test_committed_liberty_passes_at_both_corners(netlists, tmp_path, capsys):
 
 # mutations of one entry
 
-def test_doubled_value_fails(simulated, tmp_path, capsys):
+def test_doubled_value_fails(simulated, netlists, tmp_path, capsys):
     libs = copy_libs(tmp_path)
     edit(libs, set_value("gestep_inv_1", "A", 2 * simulated[TYP, "gestep_inv_1", "A"]))
-    code, out = run(tmp_path, capsys, libs)
+    code, out = run(tmp_path, capsys, netlists, libs)
     assert code == 1
     assert "FAIL" in row(out, "gestep_inv_1", "A")
     assert row(out, "gestep_inv_1", "!A").endswith("pass")
     assert out.splitlines()[-1].endswith(" 1 fail")
 
 
-def test_zeroed_value_fails(simulated, tmp_path, capsys):
+def test_zeroed_value_fails(simulated, netlists, tmp_path, capsys):
     libs = copy_libs(tmp_path)
     edit(libs, set_value("gestep_nand2_1", "A&B", 0.0))
-    code, out = run(tmp_path, capsys, libs)
+    code, out = run(tmp_path, capsys, netlists, libs)
     assert code == 1
     assert "FAIL" in row(out, "gestep_nand2_1", "A&B")
 
 
-def test_swapped_states_fail(tmp_path, capsys):
+def test_swapped_states_fail(netlists, tmp_path, capsys):
     libs = copy_libs(tmp_path)
     swap = lambda block: block.replace('"!A&!B"', '"@"').replace('"!A&B"', '"!A&!B"').replace('"@"', '"!A&B"')
     edit(libs, in_cell("gestep_nand2_1", swap))
-    code, out = run(tmp_path, capsys, libs)
+    code, out = run(tmp_path, capsys, netlists, libs)
     assert code == 1
     assert "FAIL" in row(out, "gestep_nand2_1", "!A&!B")
     assert "FAIL" in row(out, "gestep_nand2_1", "!A&B")
     assert row(out, "gestep_nand2_1", "A&B").endswith("pass")
 
 
-def test_missing_state_is_named(tmp_path, capsys):
+def test_missing_state_is_named(netlists, tmp_path, capsys):
     libs = copy_libs(tmp_path)
     drop = lambda block: re.sub(r'\s*leakage_power \(\) \{\s*when : "A&B";[^}]*\}', "", block)
     edit(libs, in_cell("gestep_nand2_1", drop))
-    code, out = run(tmp_path, capsys, libs)
+    code, out = run(tmp_path, capsys, netlists, libs)
     assert code == 1
     assert row(out, "gestep_nand2_1", "A&B").endswith("FAIL: no entry for this state")
 
 
-def test_repeated_state_fails(tmp_path, capsys):
+def test_repeated_state_fails(netlists, tmp_path, capsys):
     libs = copy_libs(tmp_path)
     edit(libs, in_cell("gestep_nand2_1", lambda block: block.replace('"A&B"', '"A&!B"')))
-    code, out = run(tmp_path, capsys, libs)
+    code, out = run(tmp_path, capsys, netlists, libs)
     assert code == 1
     assert re.search(r"^gestep_nand2_1 .* A&!B .*FAIL: line \d+: state A&!B is on line \d+ already$", out, re.M)
     assert "no entry for this state" in row(out, "gestep_nand2_1", "A&B")
@@ -177,48 +162,48 @@ def test_repeated_state_fails(tmp_path, capsys):
     (lambda block: block.replace("leakage_power () {", 'leakage_power () {\n      when : "A";'), "takes no when"),
     (lambda block: re.sub(r"\s*leakage_power \(\) \{[^}]*\}", "", block), "no entry for this state"),
 ])
-def test_cell_without_inputs_has_one_plain_entry(tmp_path, capsys, change, words):
+def test_cell_without_inputs_has_one_plain_entry(netlists, tmp_path, capsys, change, words):
     libs = copy_libs(tmp_path)
     edit(libs, in_cell("gestep_tie", change))
-    code, out = run(tmp_path, capsys, libs)
+    code, out = run(tmp_path, capsys, netlists, libs)
     assert code == 1
     assert words in out and "FAIL" in next(line for line in out.splitlines() if line.startswith("gestep_tie "))
 
 
-def test_unparsed_line_fails(tmp_path, capsys):
+def test_unparsed_line_fails(netlists, tmp_path, capsys):
     libs = copy_libs(tmp_path)
     path = lib_path(libs)
     lines = path.read_text().splitlines(keepends=True)
     number = next(i for i, line in enumerate(lines) if '"!A&B"' in line) + 1
     lines.insert(number, "      value 0.3\n")
     path.write_text("".join(lines))
-    code, out = run(tmp_path, capsys, libs)
+    code, out = run(tmp_path, capsys, netlists, libs)
     assert code == 1
     assert f"FAIL: {path}:{number + 1}:" in out
     assert not any(line.endswith("pass") for line in out.splitlines())
 
 
-def test_unknown_pin_in_when_fails(tmp_path, capsys):
+def test_unknown_pin_in_when_fails(netlists, tmp_path, capsys):
     libs = copy_libs(tmp_path)
     edit(libs, in_cell("gestep_nand2_1", lambda block: block.replace('"!A&!B"', '"!A&!C"')))
-    code, out = run(tmp_path, capsys, libs)
+    code, out = run(tmp_path, capsys, netlists, libs)
     assert code == 1
     assert "names C, which is not an input" in row(out, "gestep_nand2_1", "!A&!C")
     assert "no entry for this state" in row(out, "gestep_nand2_1", "!A&!B")
 
 
-def test_value_that_is_not_a_number_fails(tmp_path, capsys):
+def test_value_that_is_not_a_number_fails(netlists, tmp_path, capsys):
     libs = copy_libs(tmp_path)
     edit(libs, in_cell("gestep_inv_1", lambda block: re.sub(r'("!A";\s*value : )[^;]+;', r"\1low;", block)))
-    code, out = run(tmp_path, capsys, libs)
+    code, out = run(tmp_path, capsys, netlists, libs)
     assert code == 1
     assert "is not a number" in row(out, "gestep_inv_1", "!A")
 
 
-def test_default_of_a_physical_cell_is_checked(tmp_path, capsys):
+def test_default_of_a_physical_cell_is_checked(netlists, tmp_path, capsys):
     libs = copy_libs(tmp_path)
     edit(libs, lambda text: text.replace("default_cell_leakage_power : 0;", "default_cell_leakage_power : 5;"))
-    code, out = run(tmp_path, capsys, libs)
+    code, out = run(tmp_path, capsys, netlists, libs)
     assert code == 1
     assert "FAIL" in row(out, "gestep_tap", "(default)")
 
@@ -226,24 +211,24 @@ def test_default_of_a_physical_cell_is_checked(tmp_path, capsys):
 # limits
 
 @pytest.mark.parametrize("factor, passes", [(1.06, False), (0.94, False), (1.04, True), (0.96, True)])
-def test_five_percent_limit(simulated, tmp_path, capsys, factor, passes):
+def test_five_percent_limit(simulated, netlists, tmp_path, capsys, factor, passes):
     reference = simulated[TYP, "gestep_nand2_1", "A&B"]
     assert reference * 0.05 > 10 * leakcheck.FLOOR_AMPS * CORNERS[TYP].vdd * 1e12
     libs = copy_libs(tmp_path)
     edit(libs, set_value("gestep_nand2_1", "A&B", reference * factor))
-    code, out = run(tmp_path, capsys, libs)
+    code, out = run(tmp_path, capsys, netlists, libs)
     assert code == (0 if passes else 1), out
     assert row(out, "gestep_nand2_1", "A&B").endswith("pass") == passes
 
 
 @pytest.mark.parametrize("femtoamps, passes", [(2, False), (-2, False), (0.5, True), (-0.5, True)])
-def test_floor_on_the_tie_cell(simulated, tmp_path, capsys, femtoamps, passes):
+def test_floor_on_the_tie_cell(simulated, netlists, tmp_path, capsys, femtoamps, passes):
     vdd = CORNERS[TYP].vdd
     reference = simulated[TYP, "gestep_tie", "-"]
     assert abs(reference) < 1e-15 * vdd * 1e12
     libs = copy_libs(tmp_path)
     edit(libs, set_value("gestep_tie", "-", reference + femtoamps * 1e-15 * vdd * 1e12))
-    code, out = run(tmp_path, capsys, libs)
+    code, out = run(tmp_path, capsys, netlists, libs)
     assert code == (0 if passes else 1), out
     assert row(out, "gestep_tie", "-").endswith("pass") == passes
 
@@ -254,7 +239,7 @@ def test_missing_netlist_fails(netlists, tmp_path, capsys):
     folder = tmp_path / "extracted"
     shutil.copytree(netlists, folder)
     (folder / "gestep_inv_1.spice").unlink()
-    code, out = run(tmp_path, capsys, netlists=folder)
+    code, out = run(tmp_path, capsys, folder)
     assert code == 1
     assert f"no extracted netlist {folder / 'gestep_inv_1.spice'}" in row(out, "gestep_inv_1", "A")
 
@@ -263,15 +248,15 @@ def test_ngspice_failure_fails(netlists, tmp_path, capsys):
     folder = tmp_path / "extracted"
     shutil.copytree(netlists, folder)
     (folder / "gestep_inv_1.spice").write_text("* broken\n.subckt gestep_inv_1 A Y VDD VSS\nX0 Y A\n.ends\n")
-    code, out = run(tmp_path, capsys, netlists=folder)
+    code, out = run(tmp_path, capsys, folder)
     assert code == 1
     assert "ngspice run in" in row(out, "gestep_inv_1", "A")
 
 
-def test_missing_liberty_fails(tmp_path, capsys):
+def test_missing_liberty_fails(netlists, tmp_path, capsys):
     libs = copy_libs(tmp_path)
     lib_path(libs, SLOW).unlink()
-    code, out = run(tmp_path, capsys, libs, corner=None)
+    code, out = run(tmp_path, capsys, netlists, libs, corner=None)
     assert code == 1
     assert f"FAIL: no Liberty file {lib_path(libs, SLOW)}" in out
     assert row(out, "gestep_nand2_1", "A&B", TYP).endswith("pass")

@@ -11,7 +11,7 @@ import pytest
 from gestep import rules
 from gestep.cli import main
 from gestep.errors import GestepError
-from gestep.views.cdl import parse_value, read_cdl
+from gestep.netlist import parse_value, read_cdl
 from gestep.views.lef import antenna_lines, um
 
 ROOT = Path(__file__).resolve().parents[1]

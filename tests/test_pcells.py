@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -10,16 +11,21 @@ ROOT = Path(__file__).resolve().parents[1]
 NAMES = ["ContactRow", "Frame", "HvStack", "TapStrip"]
 
 
-def test_klayout_registers_the_library():
+def klayout_env(tmp_path):
+    """KLayout makes its folders under KLAYOUT_HOME at start, so each run gets a home of its own."""
+    return dict(os.environ, KLAYOUT_HOME=str(tmp_path / "klayout"))
+
+
+def test_klayout_registers_the_library(tmp_path):
     result = subprocess.run(["klayout", "-zz", "-r", "gestep/pcells/load.py", "-rd", "lib=gestep"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+                            cwd=ROOT, env=klayout_env(tmp_path), capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     assert f"library gestep: {' '.join(NAMES)}" in result.stdout
 
 
-def test_klayout_refuses_another_library_name():
+def test_klayout_refuses_another_library_name(tmp_path):
     result = subprocess.run(["klayout", "-zz", "-r", "gestep/pcells/load.py", "-rd", "lib=nolib"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+                            cwd=ROOT, env=klayout_env(tmp_path), capture_output=True, text=True, timeout=120)
     assert result.returncode == 1
     assert "registers library gestep, not nolib" in result.stderr
     assert "library gestep:" not in result.stdout

@@ -211,7 +211,7 @@ def test_pending_list_holds_each_difference(tmp_path):
 
 def test_explanation_names_the_nets_of_the_edge():
     from gestep.char import sizing
-    from gestep.views.cdl import read_cdl
+    from gestep.netlist import read_cdl
     study = fake_study(130.0)
     study.chains = sizing.read_chains(read_cdl(ROOT / "cells" / f"{CELL}.cdl"))
     study.capacitance = {"magic": {"mout": 4.3e-15, "x": 3.4e-15}, "kpex": {"mout": 2.9e-15, "x": 2.7e-15}}

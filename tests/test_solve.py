@@ -5,206 +5,432 @@ import sys
 from pathlib import Path
 
 import pytest
+import z3
 
 from gestep.errors import GestepError
 from gestep.place import cpsat, solution, z3solve
-from gestep.place.cell import CellModel, read_cell
-from gestep.place.model import lin
+from gestep.place.model import Linear, lin
+from gestep.place.netlist import read_cell
+from gestep.place.placement import PlacementModel
+from gestep.place.routing import RoutingModel
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["fill_1", "inv_1", "nand2_1", "tap", "tie"]
+CONFIRMS = "z3 confirms the layout script: constraints, cuts, placement and routing"
 
 
-def model_of(short):
-    return CellModel(read_cell(ROOT / "cells", short))
+def gestep(*args, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "gestep", *map(str, args)], cwd=cwd, capture_output=True,
+                          text=True, timeout=600)
 
 
-def committed(short):
-    return solution.read(ROOT / "layout" / f"gestep_{short}.py")
+def check_cli(short, layout_dir):
+    return gestep("solve", short, "--solver", "z3", "--check", "--layout-dir", layout_dir)
 
 
-def rewrite(tmp_path, short, values, objective=None):
-    """A copy of the committed script with another solution block."""
-    source = (ROOT / "layout" / f"gestep_{short}.py").read_text()
-    block = "SOLUTION = {\n" + "".join(f"    {k!r}: {v},\n" for k, v in sorted(values.items())) + "}"
-    text = re.sub(r"SOLUTION = \{.*?\n\}", block, source, flags=re.S)
+@pytest.fixture(scope="module")
+def layout(tmp_path_factory):
+    """Layout scripts of the five cells, placed afresh."""
+    out = tmp_path_factory.mktemp("layout")
+    placed = gestep("place", *CELLS, "--out", out)
+    assert placed.returncode == 0, placed.stdout + placed.stderr
+    return out
+
+
+@pytest.fixture(scope="module")
+def stopped(tmp_path_factory):
+    """nand2_1 from a loop stopped after its first placement, which only routes with a jumper."""
+    out = tmp_path_factory.mktemp("stopped")
+    placed = gestep("place", "nand2_1", "--limit", 1, "--out", out)
+    assert placed.returncode == 1, placed.stdout + placed.stderr
+    assert "the loop stopped at its limit of 1 placements; the best jumper layout is written" in placed.stdout
+    return out / "gestep_nand2_1.py"
+
+
+def cell_of(short):
+    return read_cell(ROOT / "cells", short)
+
+
+def script(directory, short):
+    return Path(directory) / f"gestep_{short}.py"
+
+
+def read(directory, short):
+    return solution.read(script(directory, short))
+
+
+def split(short, values):
+    """The placement model with the values of both models, and the routing model of that placement."""
+    pm = PlacementModel(cell_of(short))
+    placement = {name: value for name, value in values.items() if name in pm.model.variables}
+    routing = {name: value for name, value in values.items() if name not in pm.model.variables}
+    return pm, placement, RoutingModel(pm.cell, pm.placement(placement)), routing
+
+
+def rewrite(source, directory, objective=None, cuts=None, swap=None):
+    """A copy of a layout script with parts of its solution block replaced; cuts are lines of text."""
+    text = Path(source).read_text()
     if objective is not None:
-        text = re.sub(r"OBJECTIVE = -?\d+", f"OBJECTIVE = {objective}", text)
-    path = tmp_path / f"gestep_{short}.py"
+        text = re.sub(r"OBJECTIVE = \[.*?\]", lambda _: f"OBJECTIVE = {objective}", text, count=1)
+    if cuts is not None:
+        block = "CUTS = [\n" + "".join(f"    {cut},\n" for cut in cuts) + "]"
+        text = re.sub(r"CUTS = \[.*?\n\]", lambda _: block, text, count=1, flags=re.S)
+    if swap is not None:
+        assert swap[0] in text, swap[0]
+        text = text.replace(*swap)
+    path = Path(directory) / Path(source).name
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
 
 
-def check_cli(short, layout_dir):
-    return subprocess.run([sys.executable, "-m", "gestep", "solve", short, "--solver", "z3", "--check",
-                           "--layout-dir", str(layout_dir)], cwd=ROOT, capture_output=True, text=True, timeout=600)
+def one_error(result, line, short):
+    """The CLI fails with one line that names the fault, and the closing count of failed cells."""
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.splitlines() == [f"error: gestep_{short}: {line}", f"error: 1 of 1 cells failed: {short}"]
 
+
+# generated solutions
 
 @pytest.mark.parametrize("short", CELLS)
-def test_committed_solutions_pass(short):
-    values, objective = committed(short)
-    assert z3solve.check(model_of(short).model, values, objective) is None
+def test_generated_solutions_pass(layout, short):
+    assert z3solve.check(cell_of(short), read(layout, short)) is None
 
 
-def test_cli_confirms_and_fails(tmp_path):
-    assert check_cli("inv_1", ROOT / "layout").returncode == 0
-    values, objective = committed("inv_1")
-    values["m2_A"] += 1
-    values["m2_Y"] += 1
-    rewrite(tmp_path, "inv_1", values)
+def test_cli_confirms_the_generated_scripts(layout):
+    result = gestep("solve", *CELLS, "--solver", "z3", "--check", "--layout-dir", layout)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines() == [f"gestep_{short}: {CONFIRMS}" for short in CELLS]
+
+
+def test_cli_fails_in_one_line(layout, tmp_path):
+    scores = read(layout, "inv_1")["objective"]
+    claimed = [scores[0], scores[1] + 1]
+    rewrite(script(layout, "inv_1"), tmp_path, objective=claimed)
     result = check_cli("inv_1", tmp_path)
     assert result.returncode == 1
-    assert result.stdout.strip().count("\n") == 0
-    assert "z3 check failed" in result.stdout
+    assert result.stdout.splitlines() == [
+        f"gestep_inv_1: z3 check failed: the solution scores {scores}, not the {claimed} that its header claims"]
+    assert result.stderr == ""
 
 
-def test_metal2_track_just_past_its_range(tmp_path):
-    model = model_of("nand2_1")
-    values, objective = committed("nand2_1")
-    values["m2_Y"] = model.model.variables["m2_Y"].hi + 1
-    reason = z3solve.check(model.model, values, objective)
-    assert reason == f"variable m2_Y = {values['m2_Y']} lies outside 0..{values['m2_Y'] - 1}"
+# constraints proof
+
+@pytest.mark.parametrize("end", ["lo", "hi"])
+def test_metal2_landing_just_past_its_range(layout, end):
+    found = read(layout, "nand2_1")
+    _, _, rm, _ = split("nand2_1", found["values"])
+    var = rm.model.variables["m2_Y"]
+    found["values"]["m2_Y"] = var.lo - 1 if end == "lo" else var.hi + 1
+    reason = z3solve.check(cell_of("nand2_1"), found)
+    assert reason == f"variable m2_Y = {found['values']['m2_Y']} lies outside {var.lo}..{var.hi}"
 
 
-def test_two_nets_on_one_track_segment():
-    model = model_of("nand2_1")
-    values, objective = committed("nand2_1")
-    y_track = next(k for k in (5, 6, 7) if values[f"on_Y_{k}"])
-    a_track = next(k for k in (5, 6, 7) if values[f"on_A_{k}"])
-    assert y_track != a_track
-    values[f"on_Y_{y_track}"] = 0
-    values[f"on_Y_{a_track}"] = 1
-    assert values["lo_Y"] <= values["hi_A"] and values["lo_A"] <= values["hi_Y"]
-    reason = z3solve.check(model.model, values, None)
-    assert reason is not None and reason.startswith("constraint group ")
+@pytest.mark.parametrize("end", ["lo", "hi"])
+def test_width_just_past_its_range(layout, end):
+    found = read(layout, "inv_1")
+    var = PlacementModel(cell_of("inv_1")).model.variables["sites"]
+    found["values"]["sites"] = var.lo - 1 if end == "lo" else var.hi + 1
+    reason = z3solve.check(cell_of("inv_1"), found)
+    assert reason == f"variable sites = {found['values']['sites']} lies outside its range"
 
 
-def test_legal_but_worse_solution_fails_on_optimality():
-    """A legal layout with another track choice passes feasibility, so only the second step can catch it."""
-    model = model_of("nand2_1")
-    values, objective = committed("nand2_1")
-    track = next(k for k in (5, 6, 7) if values[f"on_Y_{k}"])
-    model.model.add("test", lin(model.model.variables[f"on_Y_{track}"]), "==", 0)
-    worse = cpsat.solve(model.model)
-    assert worse["status"] == "optimal" and worse["objective"] > objective
-    fresh = model_of("nand2_1")
-    reason = z3solve.check(fresh.model, worse["values"], worse["objective"])
-    assert reason.startswith("z3 finds a solution that scores ")
-    assert reason.endswith(f", below the {worse['objective']} of this one")
+def squeezed(layout, distance):
+    """tie with GH and LO on track 6, LO starting this far past the end of GH; all else stays legal."""
+    found = read(layout, "tie")
+    _, placement, rm, _ = split("tie", found["values"])
+    left, right = rm.trunks["GH"][0], rm.trunks["LO"][0]
+    pair = next(c for c in rm.model.constraints
+                if c.group == "m1_b_trunk" and {left["on"][6], right["on"][6]} <= set(c.linear.terms))
+    guards = set(pair.linear.terms) - {left["on"][6], right["on"][6]}
+    before = next(c.when[0][0] for c in rm.model.constraints if c.group == "m1_b_trunk" and c.when
+                  and set(c.linear.terms) == {right["lo"], left["hi"]})
+    model = rm.model.copy()
+    model.constraints = [c for c in model.constraints
+                         if not guards & (set(c.linear.terms) | {var for var, _ in c.when})]
+    model.add("test", lin(left["on"][6]), "==", 1)
+    model.add("test", lin(right["on"][6]), "==", 1)
+    model.add("test", lin(right["lo"]) - lin(left["hi"]), "==", distance)
+    routed = cpsat.solve(model)
+    assert routed["values"] is not None, routed.get("reason")
+    routing = dict(routed["values"])
+    for guard in guards:
+        routing[guard.name] = int(guard == before)
+    found["values"] = {**placement, **routing}
+    found["objective"] = None
+    return rm, routing, found
 
 
-def test_claimed_objective_must_match():
-    model = model_of("inv_1")
-    values, objective = committed("inv_1")
-    reason = z3solve.check(model.model, values, objective + 1)
-    assert reason == f"the solution scores {objective}, not the {objective + 1} that its header claims"
+def test_two_nets_one_grid_step_too_close_on_a_track(layout):
+    _, _, rm, _ = split("tie", read(layout, "tie")["values"])
+    gap = 2 * (rm.grid(rm.t.rule("M1.a")) // 2) + rm.rule("M1.b")
+    rm, routing, _ = squeezed(layout, gap)
+    assert z3solve.holds(rm.model, routing) is None
+    _, _, found = squeezed(layout, gap - 1)
+    assert z3solve.check(cell_of("tie"), found) == "constraint group m1_b_trunk is violated"
 
 
-def test_garbled_solution_block(tmp_path):
-    source = (ROOT / "layout" / "gestep_inv_1.py").read_text()
-    path = tmp_path / "gestep_inv_1.py"
-    path.write_text(source.replace("'sites': 3,", "'sites': three,"))
-    with pytest.raises(GestepError, match="garbled"):
+def test_claimed_objective_must_match_for_both_scores(layout):
+    found = read(layout, "inv_1")
+    scores = list(found["objective"])
+    for index in (0, 1):
+        for step in (1, -1):
+            claimed = list(scores)
+            claimed[index] += step
+            found["objective"] = claimed
+            reason = z3solve.check(cell_of("inv_1"), found)
+            assert reason == f"the solution scores {scores}, not the {claimed} that its header claims"
+
+
+# routing proof
+
+@pytest.mark.parametrize("status", ["optimal", "feasible"])
+def test_next_best_routing_fails_on_the_routing_proof(layout, status):
+    """The least legal step above the optimum holds every constraint, so only the routing proof catches it."""
+    found = read(layout, "nand2_1")
+    pm, placement, rm, routing = split("nand2_1", found["values"])
+    best = rm.model.objective_value(routing)
+    total = sum((linear * weight for _, weight, linear in rm.model.objective), Linear({}))
+    model = rm.model.copy()
+    model.add("test", total, ">=", best + 1)
+    worse = cpsat.solve(model)
+    assert worse["status"] == "optimal"
+    assert worse["objective"] > best
+    assert z3solve.holds(pm.model, placement) is None
+    assert z3solve.holds(rm.model, worse["values"]) is None
+    found["values"] = {**placement, **worse["values"]}
+    found["objective"] = [found["objective"][0], worse["objective"]]
+    found["status"] = status
+    reason = z3solve.check(cell_of("nand2_1"), found)
+    match = re.fullmatch(r"z3 finds a routing of this placement that scores (\d+), against (\d+) for this one",
+                         reason or "")
+    assert match, reason
+    assert int(match[1]) <= worse["objective"] == int(match[2])
+
+
+# cuts proof
+
+def test_own_placement_as_a_cut_routes_in_metal1(layout):
+    found = read(layout, "nand2_1")
+    pm, placement, _, _ = split("nand2_1", found["values"])
+    assert found["cuts"][0][1] == "Metal1" and len(found["cuts"]) == 1
+    found["cuts"].append((pm.record(placement), "Metal1"))
+    reason = z3solve.check(cell_of("nand2_1"), found)
+    assert reason is not None and reason.startswith("cut 2 routes (Metal1) "), reason
+
+
+def test_jumper_layout_with_a_cut_that_routes_in_metal1(layout, stopped):
+    found = solution.read(stopped)
+    pm, placement, _, _ = split("nand2_1", read(layout, "nand2_1")["values"])
+    found["cuts"].append((pm.record(placement), "Metal1"))
+    reason = z3solve.check(cell_of("nand2_1"), found)
+    assert reason is not None and reason.startswith("cut 2 routes (Metal1) "), reason
+
+
+@pytest.mark.parametrize("cut", ["({record}, 'metal1')", "({record}, None)", "({{}}, 'Metal1')",
+                                 "({record}, 'Metal1', None)"])
+def test_garbled_cut(layout, tmp_path, cut):
+    record = repr(read(layout, "nand2_1")["cuts"][0][0])
+    path = rewrite(script(layout, "nand2_1"), tmp_path, cuts=[cut.format(record=record)])
+    with pytest.raises(GestepError) as error:
         solution.read(path)
-    result = check_cli("inv_1", tmp_path)
-    assert result.returncode == 1 and "garbled" in result.stderr
+    assert str(error.value) == f"{path}: cut 1 is garbled"
+    one_error(check_cli("nand2_1", tmp_path), f"{path}: cut 1 is garbled", "nand2_1")
 
 
-def test_solution_with_a_missing_variable(tmp_path):
-    values, _ = committed("inv_1")
-    del values["gx_n_0"]
-    with pytest.raises(GestepError, match="lacks 1 variables, first gx_n_0"):
-        z3solve.check(model_of("inv_1").model, values)
+def test_cut_naming_an_unknown_variable(layout, tmp_path):
+    found = read(layout, "nand2_1")
+    record, mode = found["cuts"][0]
+    assert "sp_n_0" in record
+    record = {**record, "sp_n_1": 0}
+    words = "cut 1 names sp_n_1, which is not in the placement model"
+    with pytest.raises(GestepError) as error:
+        z3solve.check(cell_of("nand2_1"), {**found, "cuts": [(record, mode)]})
+    assert str(error.value) == words
+    path = rewrite(script(layout, "nand2_1"), tmp_path, cuts=[repr((record, mode))])
+    one_error(check_cli("nand2_1", tmp_path), f"{path}: {words}", "nand2_1")
 
 
-def test_solution_with_an_unknown_variable():
-    values, _ = committed("inv_1")
-    values["on_Y_8"] = 1
-    with pytest.raises(GestepError, match="on_Y_8, which is not in the model"):
-        z3solve.check(model_of("inv_1").model, values)
+@pytest.mark.parametrize("drop", [["a_n_MN1_1"], ["a_n_MN1_1", "a_n_MN2_0"]])
+def test_cut_that_leaves_a_slot_empty(layout, tmp_path, drop):
+    found = read(layout, "nand2_1")
+    record, mode = found["cuts"][0]
+    assert all(name in record for name in drop)
+    record = {name: value for name, value in record.items() if name not in drop}
+    path = rewrite(script(layout, "nand2_1"), tmp_path, cuts=[repr((record, mode))])
+    one_error(check_cli("nand2_1", tmp_path),
+              f"{path}: cut 1 does not put every finger of the n row in a slot of its own", "nand2_1")
+
+
+# placement proof
+
+def spaced(layout):
+    """nand2_1 in its own order with one more grid step of spacer in the n row, placed and routed anew."""
+    found = read(layout, "nand2_1")
+    pm, placement, _, _ = split("nand2_1", found["values"])
+    record = pm.record(placement)
+    model = PlacementModel(pm.cell)
+    model.fix(record)
+    model.model.add("test", lin(model.model.variables["sp_n_0"]), "==", placement["sp_n_0"] + 1)
+    placed = cpsat.solve(model.model, tie_breaks=model.tie_breaks)
+    assert placed["status"] == "optimal"
+    wider = {name: placed["values"][name] for name in model.base_names}
+    routed = cpsat.solve(RoutingModel(pm.cell, model.placement(wider)).model)
+    assert routed["values"] is not None, routed.get("reason")
+    found["values"] = {**wider, **routed["values"]}
+    found["objective"] = None
+    return found, record
+
+
+def test_one_spacer_step_worse_is_found(layout):
+    found, _ = spaced(layout)
+    reason = z3solve.check(cell_of("nand2_1"), found)
+    assert reason == "z3 finds a placement outside the cuts that is lower than this one"
+
+
+def test_one_spacer_step_worse_with_its_order_cut(layout):
+    found, record = spaced(layout)
+    found["cuts"].append((record, "Metal1"))
+    reason = z3solve.check(cell_of("nand2_1"), found)
+    assert reason is not None and reason.startswith("cut 2 routes (Metal1) "), reason
+
+
+def test_dropped_cut_is_found(layout):
+    """nand2_1 tried one placement of its width before the chosen one; without that cut, proof 3 must see it."""
+    found = read(layout, "nand2_1")
+    assert len(found["cuts"]) == 1
+    found["cuts"] = []
+    reason = z3solve.check(cell_of("nand2_1"), found)
+    caught = reason is not None and reason.startswith("z3 finds a placement outside the cuts ")
+    # Listed miss: the dropped cut ties the chosen placement in width, Activ and spacers, the only terms
+    # that the placement proof asks about, so the check passes (plan:placer:tie_proof). This assertion
+    # fails once the proof sees the tie, and then the pending row goes.
+    assert not caught, "the dropped cut is found now; take plan:placer:tie_proof off the pending list"
+    print("listed miss: plan:placer:tie_proof: a dropped cut that ties on the proven terms passes the check")
+
+
+def test_jumper_layout_of_a_loop_stopped_one_placement_early(stopped):
+    """The first placement routes only with a jumper; the second, as wide and as long in Activ, routes in Metal1."""
+    found = solution.read(stopped)
+    assert solution.uses_metal2(found["values"]) and found["status"] == "feasible"
+    reason = z3solve.check(cell_of("nand2_1"), found)
+    assert reason is not None and reason.startswith("z3 finds a placement outside the cuts "), reason
+
+
+# malformed scripts
+
+@pytest.mark.parametrize("value, words", [("3.0", "SOLUTION entry 'sites' = 3.0 is garbled"),
+                                          ("three", "SOLUTION is garbled")])
+def test_garbled_solution_block(layout, tmp_path, value, words):
+    assert read(layout, "inv_1")["values"]["sites"] == 3
+    path = rewrite(script(layout, "inv_1"), tmp_path, swap=("    'sites': 3,", f"    'sites': {value},"))
+    with pytest.raises(GestepError) as error:
+        solution.read(path)
+    assert str(error.value) == f"{path}: {words}"
+    one_error(check_cli("inv_1", tmp_path), f"{path}: {words}", "inv_1")
+
+
+@pytest.mark.parametrize("names, first", [(("gx_n_0", "cl_n_0"), "cl_n_0"), (("cl_n_0", "gx_n_0"), "cl_n_0"),
+                                          (("on_Y_7", "lo_Y"), "lo_Y"), (("lo_Y", "on_Y_7"), "lo_Y")])
+def test_solution_with_missing_variables(layout, names, first):
+    found = read(layout, "inv_1")
+    for name in names:
+        del found["values"][name]
+    with pytest.raises(GestepError) as error:
+        z3solve.check(cell_of("inv_1"), found)
+    assert str(error.value) == f"the solution block lacks 2 variables, first {first}"
+
+
+@pytest.mark.parametrize("names", [("on_Y_8", "gx_n_1"), ("gx_n_1", "on_Y_8")])
+def test_solution_with_unknown_variables(layout, names):
+    found = read(layout, "inv_1")
+    assert {"on_Y_7", "gx_n_0"} <= set(found["values"])
+    for name in names:
+        found["values"][name] = 0
+    with pytest.raises(GestepError) as error:
+        z3solve.check(cell_of("inv_1"), found)
+    assert str(error.value) == "the solution block names gx_n_1, which is not in either model"
 
 
 def test_missing_layout_script(tmp_path):
-    result = check_cli("inv_1", tmp_path)
-    assert result.returncode == 1
-    assert "no layout script" in result.stderr
+    path = script(tmp_path, "inv_1")
+    one_error(check_cli("inv_1", tmp_path), f"no layout script {path}; run python -m gestep place first", "inv_1")
 
 
-def test_undecided_proof_fails():
-    values, objective = committed("nand2_1")
-    with pytest.raises(GestepError, match="did not decide"):
-        z3solve.check(model_of("nand2_1").model, values, objective, rlimit=1000)
+@pytest.mark.parametrize("swap, words", [(("STATUS = 'optimal'", "STATUS = 'Optimal'"),
+                                          "{path}: STATUS 'Optimal' is neither optimal nor feasible"),
+                                         (("STATUS = 'optimal'\n", ""), "{path} has no STATUS in its solution block")])
+def test_status_garbled_or_missing(layout, tmp_path, swap, words):
+    path = rewrite(script(layout, "inv_1"), tmp_path, swap=swap)
+    line = words.format(path=path)
+    with pytest.raises(GestepError) as error:
+        solution.read(path)
+    assert str(error.value) == line
+    one_error(check_cli("inv_1", tmp_path), line, "inv_1")
 
 
-@pytest.mark.parametrize("short", ["inv_1", "tie"])
-def test_z3_from_scratch_matches_cpsat(short):
-    model = model_of(short)
-    ours = cpsat.solve(model.model)
-    theirs = z3solve.solve(model.model)
-    assert theirs["status"] == "optimal"
-    assert theirs["objective"] == ours["objective"]
+def test_check_refuses_a_garbled_status(layout):
+    found = read(layout, "inv_1")
+    found["status"] = "Optimal"
+    with pytest.raises(GestepError, match="^STATUS 'Optimal' is neither optimal nor feasible$"):
+        z3solve.check(cell_of("inv_1"), found)
 
 
-def test_the_disagreement_fault(tmp_path):
-    copy = tmp_path / "copy"
-    for part in ("gestep", "cells", "layout"):
-        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+# resource limits
+
+@pytest.mark.parametrize("short, what", [("nand2_1", "(cut 1|a cut placement)"), ("inv_1", "the placement optimum")])
+def test_undecided_proof_fails(layout, short, what):
+    with pytest.raises(GestepError, match=f"^z3 did not decide {what} within rlimit 1000: "):
+        z3solve.check(cell_of(short), read(layout, short), rlimit=1000)
+
+
+@pytest.mark.parametrize("spends", [(700, 300), (300, 700)])
+def test_heaviest_query_is_kept_in_either_order(monkeypatch, spends):
+    counts = iter(spends)
+    monkeypatch.setattr(z3solve, "statistics", lambda solver: {"conflicts": 1, "rlimit": next(counts)})
+    stats = {}
+    for _ in spends:
+        assert z3solve.decide(z3.Solver(), "a query", 1000, stats, "cuts") == z3.sat
+    assert stats == {"cuts": {"conflicts": 2, "rlimit": 1000, "most": 700}}
+
+
+# both solvers
+
+def test_z3_from_scratch_matches_cpsat():
+    # z3's search depends on the terms that the process built before it (tie alone takes about 85 CPU-s,
+    # after the other three about 10), so the small cells run in one fresh process in this order
+    small = ["fill_1", "tap", "inv_1", "tie"]
+    result = gestep("solve", *small)
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = {line.split()[0]: line.split(" | ") for line in result.stdout.splitlines()[1:]}
+    assert sorted(rows) == sorted(small)
+    for short in small:
+        _, ours, theirs, verdict = rows[short]
+        assert ours.split()[0] == "optimal" and theirs.split()[0] == "optimal"
+        assert re.fullmatch(r"equal \((\d+) and \1\)", verdict), verdict
+
+
+def test_the_disagreement_fault(layout, tmp_path):
     patch = ROOT / "tests" / "faults" / "moved_track.patch"
+    assert patch.read_text().startswith("Deliberate test bug:")
+    copy = tmp_path / "copy"
+    for part in ("gestep", "cells"):
+        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
     applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    placed = subprocess.run([sys.executable, "-m", "gestep", "place", "nand2_1", "--solver", "cpsat"], cwd=copy,
-                            capture_output=True, text=True, timeout=600)
-    assert placed.returncode == 0, placed.stderr
-    checked = subprocess.run([sys.executable, "-m", "gestep", "solve", "nand2_1", "--solver", "z3", "--check"],
-                             cwd=copy, capture_output=True, text=True, timeout=600)
+    placed = gestep("place", "nand2_1", "--solver", "cpsat", cwd=copy)
+    assert placed.returncode == 0, placed.stdout + placed.stderr
+
+    # net B moves to the next track in SOLUTION, and nothing else in the script changes
+    faulty = solution.read(script(copy / "layout", "nand2_1"))["values"]
+    honest = read(layout, "nand2_1")["values"]
+    track = next(k for k in (5, 6) if honest[f"on_B_{k}"])
+    moved = {**honest, f"on_B_{track}": 0, f"on_B_{track + 1}": 1}
+    assert faulty == moved
+    built = script(copy / "layout", "nand2_1").read_text().split("def build(")[1]
+    assert built == script(layout, "nand2_1").read_text().split("def build(")[1]
+
+    checked = gestep("solve", "nand2_1", "--solver", "z3", "--check", cwd=copy)
     assert checked.returncode == 1
-    assert "z3 check failed: constraint group coverage is violated" in checked.stdout
-
-
-def wilson():
-    values, objective = committed("ls_wilson_1")
-    return CellModel(read_cell(ROOT / "cells", "ls_wilson_1"), metal2=solution.uses_metal2(values)), values, objective
-
-
-def test_wilson_claims_feasibility_and_holds_it():
-    model, values, objective = wilson()
-    assert solution.status(ROOT / "layout" / "gestep_ls_wilson_1.py") == "feasible"
-    assert solution.uses_metal2(values) and model.metal2
-    assert model.model.violated(values) == []
-    # a feasible claim still asks for a lower score, and an undecided answer fails
-    with pytest.raises(GestepError, match="did not decide optimality"):
-        z3solve.check(model.model, values, objective, rlimit=1000, claimed="feasible")
-
-
-def test_feasible_claim_fails_on_a_lower_score():
-    model = model_of("nand2_1")
-    values, objective = committed("nand2_1")
-    track = next(k for k in (5, 6, 7) if values[f"on_Y_{k}"])
-    model.model.add("test", lin(model.model.variables[f"on_Y_{track}"]), "==", 0)
-    worse = cpsat.solve(model.model)
-    reason = z3solve.check(model_of("nand2_1").model, worse["values"], worse["objective"], claimed="feasible")
-    assert reason.startswith("z3 finds a solution that scores ")
-
-
-def test_feasible_claim_still_fails_two_jumpers_on_one_track():
-    model, values, objective = wilson()
-    jumped = sorted(net for net, (jump, _) in model.jump.items() if values[jump.name])
-    assert len(jumped) >= 2
-    values[f"m2j_{jumped[1]}"] = values[f"m2j_{jumped[0]}"]
-    reason = z3solve.check(model.model, values, None, claimed="feasible")
-    assert reason == "constraint group mn_b_metal2 is violated" or reason.startswith("constraint group via1_landing")
-
-
-def test_feasible_claim_still_fails_a_wrong_score():
-    model, values, objective = wilson()
-    reason = z3solve.check(model.model, values, objective - 1, claimed="feasible")
-    assert reason == f"the solution scores {objective}, not the {objective - 1} that its header claims"
-
-
-@pytest.mark.parametrize("text, words", [("STATUS = 'maybe'", "neither optimal nor feasible"), ("", "no STATUS")])
-def test_status_garbled_or_missing(tmp_path, text, words):
-    source = (ROOT / "layout" / "gestep_inv_1.py").read_text()
-    path = tmp_path / "gestep_inv_1.py"
-    path.write_text(source.replace("STATUS = 'optimal'", text))
-    with pytest.raises(GestepError, match=words):
-        solution.status(path)
+    assert checked.stdout.splitlines() == ["gestep_nand2_1: z3 check failed: constraint group coverage is violated"]

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from gestep.char import logic, standby
+from gestep import logic
+from gestep.char import standby
 from gestep.errors import GestepError
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -7,9 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from gestep.char import libread
-from gestep.char.logic import Expression
+from gestep import libread
 from gestep.cli import main
+from gestep.logic import Expression
 from gestep.views.verilog import nanoseconds, verilog_expression
 
 ROOT = Path(__file__).resolve().parents[1]

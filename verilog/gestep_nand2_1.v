@@ -15,8 +15,8 @@ module gestep_nand2_1 (
     assign Y = ~(A & B);
 
     specify
-        (A => Y) = (0.2790, 0.1425);
-        (B => Y) = (0.3009, 0.1193);
+        (A => Y) = (0.2793, 0.1428);
+        (B => Y) = (0.3007, 0.1193);
     endspecify
 
 endmodule

@@ -1,157 +1,251 @@
 Placer closure and the z3 cross-check
 =====================================
 
-Every cell of the library is placed by CP-SAT, and z3 then checks the written
-solution under the same constraints: first that it violates no constraint
-group, then that no solution scores lower, and for a solution that claims the
-optimum also that no other layout scores the same. Both back ends compile the one
-solver-neutral model, so no constraint is written twice.
+Every cell of the library is placed by the loop of the placement model and
+the routing model, except ``gestep_ls_wilson_1``, which its hint file sends to
+the first release's single model. z3 then checks each written script with the
+four proofs of the placer design (The z3 check).
 
-Closure
--------
+Closure of the library
+----------------------
 
-``python -m gestep place CELL --check`` gave this table, the five small cells
-in one run and ``gestep_ls_wilson_1`` in another, on this machine with other
-jobs running. CPU time is the model builds and the CP-SAT solves, one worker, seed 1: the Metal1 model, then
-either the proof that Metal2 saves no site or the model with Metal2, each
-stage stopping at 200,000 conflicts or 10 units of deterministic time.
+``python -m gestep place fill_1 inv_1 nand2_1 tap tie --check`` gave the first
+five rows, and ``python -m gestep place ls_wilson_1 --check --pending
+signoff/pending`` the last, on this machine with other jobs running. CPU time
+is the model builds and the CP-SAT solves, two workers for the loop and one for
+the single model, seed 1. The rlimit columns give the largest spend of any
+query of each proof, in millions, against a limit of 50.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - status
-     - conflicts
-     - CPU (s)
+     - placements
      - width (sites)
-     - Metal2 jumpers
-     - wire length (um)
-     - variables/constraints
+     - jumpers
+     - wire (um)
+     - CP-SAT CPU (s)
      - z3
+     - z3 CPU (s)
+     - rlimit: constraints, cuts, placement, routing
    * - ``gestep_fill_1``
      - optimal
-     - 0
-     - 0.01
+     - 1
      - 1
      - 0
      - 0.00
-     - 1/0
+     - 0.04
      - confirms
+     - 0.05
+     - 0, 0, 0, 0
    * - ``gestep_inv_1``
      - optimal
-     - 8
-     - 0.19
+     - 1
      - 3
      - 0
      - 1.38
-     - 98/217
+     - 0.15
      - confirms
+     - 0.50
+     - 0, 0, 0.04, 0.02
    * - ``gestep_nand2_1``
      - optimal
-     - 177
-     - 0.81
+     - 2
      - 5
      - 0
-     - 2.48
-     - 290/768
+     - 3.40
+     - 1.92
      - confirms
+     - 2.43
+     - 0, 0.13, 0.19, 0.07
    * - ``gestep_tap``
      - optimal
-     - 0
-     - 0.01
+     - 1
      - 4
      - 0
      - 0.00
-     - 3/3
+     - 0.03
      - confirms
+     - 0.03
+     - 0, 0, 0, 0
    * - ``gestep_tie``
      - optimal
-     - 254
-     - 0.53
+     - 1
      - 5
      - 0
-     - 2.26
-     - 188/502
+     - 2.40
+     - 0.33
      - confirms
+     - 1.27
+     - 0, 0, 0.09, 0.07
    * - ``gestep_ls_wilson_1``
-     - feasible
-     - 423,652
-     - 608.65
+     - feasible (single model)
+     - 1
      - 53
      - 5
      - 71.75
-     - 2,900/12,629
+     - 718.00
      - undecided (listed miss)
+     - 31.00
+     - first release's check
 
-The five small cells keep their layouts of the last release: the scripts
-changed only in the model's new variables and weights, and the geometry that
-they draw is the same line for line. Each closes in the Metal1 model, and
-CP-SAT proves that no layout with a Metal2 jumper saves a site.
+The five small cells close in Metal1 with every proof far under its limit, in
+2.5 CPU-s of CP-SAT and 4.3 CPU-s of z3 together. ``gestep_inv_1``,
+``gestep_tap`` and ``gestep_fill_1`` draw the same geometry as the first
+release. ``gestep_tie`` has its n device under the left p gate now.
+``gestep_nand2_1`` keeps 5 sites but pairs only A: the n row is shorter (Activ
+1.83 against 1.96 um), and B has a gate contact on track 5 and one on track 7,
+joined by a short Metal1 wire. Its first placement, with B paired, does not
+route in Metal1 at any spacers and routes with one jumper, so the loop cuts it
+(design review T3). The views of both cells were characterised again; their
+delays moved by less than 1 % and the standby supply stays at 0.85 V.
 
-``gestep_ls_wilson_1`` has no solution in the Metal1 model, so it is placed
-with Metal2. Every stage after the first solution stops at its work limit, so
-the cell closes as feasible: its width of 53 sites is the most that the placer
-offers it (the longest row plus one site, plus half a site for each of its
-eight nets) and is not proven least, and neither are its five jumpers or its
-wire. A fresh review showed with CP-SAT alone that 52 and 51 sites and four
-jumpers at 53 sites are infeasible in the model before its last fixes, so the
-width and jumper count are likely least, but nothing in the flow proves it.
-z3 confirms that the written solution holds every constraint group and scores
-what its header claims, and then cannot decide within its rlimit whether a
-lower score exists. That undecided check fails, and the cell passes ``make
-place`` only as the listed miss ``plan:place:gestep_ls_wilson_1``. The cell
-is 25.44 by 5.04 um (128.2 um2), against 4.75 by 20.04 um (95.2 um2, the
-extent of its drawn shapes) for the kit's ``sg13g2_LevelUp`` in the IO
-library. Most of its width is the VDDL island with its PWell (the p row
-starts at 8.23 um) and the keeper's 6 um gate.
+``gestep_ls_wilson_1`` is not placed by the loop. ``python -m gestep place
+ls_wilson_1 --limit 1`` with the CDL alone (no hint file) gave a first
+placement 48 sites wide. Its order is proven dead in Metal1 at any spacers, the
+placement does not route with jumpers either, and the placement, the repair and
+the jumper routing took 226 CPU-s of CP-SAT. Nor do the gate positions of the
+committed layout route once every contact column sits at its least offset: the first release's layout moved contact columns away
+from their gates to make room for the wires, which the placement model does
+not allow. The single model keeps its layout of the last release byte for
+byte (53 sites, 25.44 by 5.04 um), but takes 718 CPU-s against the aim of
+120 s, and z3 cannot decide its optimality.
 
-The aim was two CPU-minutes for this cell. It takes about ten (609 s in the
-run above), and the pending list holds that miss. Its search is slow because
-a first legal layout is hard to find at 53 sites: with room for 59 sites
-CP-SAT found one in 17,000 conflicts, but then did not get below 59 within
-50,000 more.
+Figures to reach
+----------------
 
-``tests/cases/place/closure`` holds six cells that the library does not have
-yet. ``gestep_nor2_1``, ``gestep_buf_2`` and ``inv_4`` close there; ``inv_4``,
-infeasible with one trunk for each net, now closes with one Metal2 jumper and
-z3 confirms it. The NOR with folded series pMOS routes with one jumper, but z3
-leaves its proof undecided, so it stays a listed miss, as do ``nand3_1`` and
-``aoi21_1``, whose proofs stay undecided.
+.. list-table::
+   :header-rows: 1
 
-Model size
-----------
+   * - figure
+     - aim
+     - now
+   * - ``gestep_ls_wilson_1`` CP-SAT CPU
+     - at most 120 s, placement optimum proven
+     - 718 s in the single model, feasible only
+   * - ``gestep_ls_wilson_1`` width
+     - 53 sites or fewer
+     - 53 sites (single model)
+   * - ``gestep_ls_wilson_1`` z3 check
+     - decided, each proof under a quarter of its rlimit
+     - undecided
+   * - all drawn cells, CP-SAT
+     - at most 300 CPU-s for all twelve
+     - 720 s for the six drawn
+   * - all z3 checks
+     - at most 300 CPU-s for all twelve
+     - 35 s for the six drawn, the shifter's undecided
+   * - ``gestep_nand2_1``
+     - 5 sites, no jumper
+     - 5 sites, no jumper
+   * - small cells
+     - inv_1 3, tie 5, tap 4, fill_1 1 sites or fewer
+     - the same
+   * - closure cases
+     - every case closes and z3 decides
+     - two of six close (below)
 
-Two pieces of one net may overlap when they hang on the same trunk. That was
-a variable for every pair and every net they could share; it is now one
-variable for each pair, with the net implied by each piece carrying at most
-one net. On the shifter's model before the review fixes below this cut the
-variables from 3,236 to 2,636 and the conflicts to its first solution from
-86,682 to 61,811. Pairs that cannot meet are left out: only pieces of the two
-rows can meet, on the tracks that both can cover, and a trunk meets only the
-pieces that can cover one of its tracks. ``cnt_b_contact_space`` is removed,
-because Act.b and Cnt.c imply it (placer design).
+Closure cases
+-------------
 
-The fresh review of the change then found that a piece and the other trunk of
-its own net were allowed to come closer than M1.b, and that an unused trunk
-could be drawn. Each piece now has a variable for every trunk of its net that
-it may hang on, and the relief from M1.b holds only for that trunk. That
-brought the shifter to 2,900 variables and 12,629 constraints. The small
-cells' models are a little larger than in the last release
-(``gestep_nand2_1`` from 283 to 290 variables), for the tracks over the rows.
+``python -m gestep place --all --limit 5 --check --cells-dir
+tests/cases/place/closure`` gave this table. The test runs the folder with the
+same limit of five placements, to stay within its budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - status
+     - placements
+     - width (sites)
+     - jumpers
+     - CP-SAT CPU (s)
+     - z3
+   * - ``aoi21_1``
+     - not closed
+     - 5
+     - 
+     - 
+     - 160.92
+     - 
+   * - ``buf_2``
+     - optimal
+     - 5
+     - 7
+     - 0
+     - 9.96
+     - confirms
+   * - ``inv_4``
+     - limit
+     - 5
+     - 8
+     - 1
+     - 3.69
+     - confirms
+   * - ``nand3_1``
+     - not closed
+     - 5
+     - 
+     - 
+     - 54.94
+     - 
+   * - ``nor2_1``
+     - optimal
+     - 2
+     - 5
+     - 0
+     - 6.47
+     - confirms
+   * - ``nor2fold_1``
+     - not closed
+     - 5
+     - 
+     - 
+     - 13.41
+     - 
+
+In ``aoi21_1``, ``nand3_1`` and ``nor2fold_1`` every one of the first five
+orders is proven dead in Metal1 at any spacers, because the crossing bound
+admits orders that cannot route (design review P2). The first release's single
+model routes ``aoi21_1`` at 8 sites in Metal1, and its placement, put into the
+new placement model with its order held, routes there too. So the routing
+model is not at fault, but the loop reaches that order only after many others.
+``inv_4`` stops at the limit with the one-jumper layout that the first of its
+placements gave.
+
+``tests/cases/place/large`` holds the three cells written from the planned
+topologies. ``python -m gestep place CELL --check --limit 3 --cells-dir
+tests/cases/place/large``, one process each with other jobs running, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - fingers
+     - result
+   * - ``gestep_ls_xlatch_1``
+     - 9 and the island
+     - three orders proven dead at 36 sites, no layout, 274 CPU-s
+   * - ``gestep_lsdrv_4``
+     - 35 and the island
+     - no first placement after 929 CPU-s (stopped)
+   * - ``gestep_dfrbp_1``
+     - 28
+     - no first placement after 898 CPU-s (stopped)
+
+These runs came before the last two changes to the loop, which touch only the
+spare jumper layout and the count at the limit. None of the three is placed in
+CI (``plan:placer:model_size``).
 
 CP-SAT beside z3
 ----------------
 
-``python -m gestep solve CELL --solver z3`` solved each small cell's model with
-CP-SAT and with z3 from scratch in one process (on the model before the review
-fixes, which added two to four constraints to each of these cells), then ran the z3 check on the
-CP-SAT solution. z3 minimises by descent: it finds a solution, asks for one
-that scores lower, and stops when none exists, with a resource limit (rlimit)
-of 400,000,000 for each step. The check proves three things (no constraint
-group violated, no lower score, no other layout at the same score) with a
-limit of 50,000,000 for each proof, and its rlimit column is what it spent.
-The shifter is not in this table: z3 from scratch does not reach a solution of
-its model within these limits.
+``python -m gestep solve fill_1 inv_1 nand2_1 tap tie --solver z3`` solved each
+small cell's placement model with CP-SAT and with z3 from scratch. z3 minimises
+by descent, with an rlimit of 400,000,000 for each step. The optima are equal
+for all five cells.
 
 .. list-table::
    :header-rows: 1
@@ -164,82 +258,55 @@ its model within these limits.
      - CP-SAT CPU (s)
      - z3 conflicts
      - z3 CPU (s)
-     - check conflicts
-     - check rlimit
-     - check CPU (s)
    * - ``gestep_fill_1``
      - 0
      - 1
      - 0
      - 0
-     - 0.01
-     - 0
-     - 0.05
-     - 0
-     - 324
      - 0.02
+     - 0
+     - 0.03
    * - ``gestep_inv_1``
      - 2
-     - 98
-     - 215
-     - 8
+     - 42
+     - 69
+     - 0
      - 0.07
-     - 30
-     - 1.82
-     - 176
-     - 185,417
-     - 0.36
+     - 21
+     - 11.28
    * - ``gestep_nand2_1``
      - 4
-     - 290
-     - 764
-     - 141
-     - 0.56
-     - 10,851
-     - 636.16
-     - 1,052
-     - 7,750,411
-     - 15.74
+     - 93
+     - 193
+     - 1
+     - 0.29
+     - 179
+     - 2.43
    * - ``gestep_tap``
      - 0
      - 3
      - 3
      - 0
      - 0.01
-     - 3
-     - 0.02
-     - 0
-     - 1,322
+     - 2
      - 0.02
    * - ``gestep_tie``
      - 3
-     - 188
-     - 499
-     - 295
-     - 0.40
-     - 437
-     - 12.43
-     - 1,001
-     - 4,115,661
-     - 8.65
+     - 69
+     - 139
+     - 0
+     - 0.13
+     - 210
+     - 18.28
 
-The objectives of the two back ends are equal for all five cells, and the check
-confirms every CP-SAT solution. z3's conflict counts move from run to run by up
-to a factor of two on the same model, so they are a scale, not a figure to
-compare. z3's descent on ``gestep_nand2_1`` grew from 89 s to 636 s with the
-tracks over the rows, which it may now use.
+Model size
+----------
 
-Growth with device count
-------------------------
-
-From two devices (``gestep_inv_1``) to three (``gestep_tie``) and four
-(``gestep_nand2_1``), the model grows about threefold in variables and
-constraints for each doubling, and CP-SAT stays under a CPU-second. The
-thirteen devices of ``gestep_ls_wilson_1`` with its second trunks give 2,900
-variables and 12,629 constraints, and CP-SAT needs minutes. The pairwise
-spacing constraints between pieces of Metal1 and trunks still grow with the
-square of the piece count (740 pairs in the shifter). The kit's flip-flop
-topology (about 26 devices) gave a model of some 22,000 variables in an
-earlier review, so the flip-flop will need the pairs cut further, for example
-by bounding each piece's x range so that pieces that can never meet get no
-pair.
+The placement model of ``gestep_nand2_1`` has 93 variables and 193
+constraints, and its routing model 145 and 303, against 290 and 768 for the
+first release's single model. The Metal1 copy with the crossing bound has 237
+variables. The shifter's placement model has 479 variables and 1,304
+constraints, 1,235 with the crossing bound, and the single model 2,900 and
+12,629. The crossing bound grows with the product of the nets and the pieces,
+and the repair solve of one order is as large as the single model with the
+order held.

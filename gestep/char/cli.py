@@ -4,10 +4,11 @@ from collections import Counter
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from gestep.char import liberty, logic, measure, spice
+from gestep import logic
+from gestep.char import liberty, measure, spice
 from gestep.errors import GestepError
+from gestep.netlist import cell_names, each_cell, failures
 from gestep.views import lef
-from gestep.views.cdl import cell_names, each_cell, failures
 
 GENERATOR = "python -m gestep lib"
 

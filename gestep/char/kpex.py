@@ -8,7 +8,7 @@ from pathlib import Path
 
 from gestep.char import spice
 from gestep.errors import GestepError
-from gestep.views.cdl import PREFIX, cell_names, parse_value, read_cdl
+from gestep.netlist import PREFIX, cell_names, parse_value, read_cdl
 
 GENERATOR = "python -m gestep kpex"
 # klayout-pex needs Python 3.12; make pex installs it in a venv of its own

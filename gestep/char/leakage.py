@@ -6,9 +6,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from gestep.char import kpex, libread, logic, sizing, spice
+from gestep import libread, logic
+from gestep.char import kpex, sizing, spice
 from gestep.errors import GestepError
-from gestep.views.cdl import DIRECTIONS, read_cdl
+from gestep.netlist import DIRECTIONS, read_cdl
 
 GENERATOR = "python -m gestep leakage"
 PAIRS = (("gestep_inv_1", "sg13g2_inv_1"), ("gestep_nand2_1", "sg13g2_nand2_1"))

@@ -6,7 +6,8 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from gestep.char import libread, logic, spice
+from gestep import libread, logic
+from gestep.char import spice
 from gestep.errors import GestepError
 
 SHARE = 0.05

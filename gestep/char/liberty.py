@@ -1,7 +1,7 @@
 """Writes one Liberty library for one corner."""
 
-from gestep.char.logic import when
 from gestep.char.measure import HIGH, LOW, input_high, loads, shifter, slews
+from gestep.logic import when
 
 UNITS = """\
   delay_model : table_lookup;

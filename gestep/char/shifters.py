@@ -7,9 +7,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from gestep.char import kpex, levelup, libread, sizing, spice
+from gestep import libread
+from gestep.char import kpex, levelup, sizing, spice
 from gestep.errors import GestepError
-from gestep.views.cdl import PREFIX, cell_names, read_cdl
+from gestep.netlist import PREFIX, cell_names, read_cdl
 
 CORNERS = ("typ_3p30V_25C", "slow_3p00V_125C")
 LOADS = (5e-15, 20e-15)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from gestep.char import spice
 from gestep.errors import GestepError
-from gestep.views.cdl import PREFIX, cell_names, read_cdl
+from gestep.netlist import PREFIX, cell_names, read_cdl
 
 GENERATOR = "python -m gestep sizing"
 

@@ -7,9 +7,10 @@ from dataclasses import dataclass, field
 from decimal import ROUND_CEILING, Decimal
 from pathlib import Path
 
-from gestep.char import logic, sizing, spice
+from gestep import logic
+from gestep.char import sizing, spice
 from gestep.errors import GestepError
-from gestep.views.cdl import PREFIX, cell_names
+from gestep.netlist import PREFIX, cell_names
 
 GENERATOR = "python -m gestep standby"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")

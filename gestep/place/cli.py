@@ -1,61 +1,98 @@
+import os
 import time
+import tomllib
 from pathlib import Path
 
 from gestep.errors import GestepError
-from gestep.place import cpsat, writer, z3solve
-from gestep.place import solution
-from gestep.place.cell import CellModel, read_cell
-from gestep.views.cdl import cell_names
+from gestep.netlist import cell_names
+from gestep.place import cpsat, loop, single, solution, writer, z3solve
+from gestep.place.netlist import read_cell
 
 
-def place(short, cells_dir, out, solver="cpsat", check=False):
+def heavy(stats, rlimit=z3solve.RLIMIT):
+    """Proofs whose largest query used more than a quarter of its rlimit."""
+    return [proof for proof in z3solve.PROOFS if stats.get(proof, {}).get("most", 0) > rlimit // 4]
+
+
+def hints(cells_dir, short):
+    """The cell's hint file, which today can only ask for the first release's single model."""
+    path = Path(cells_dir) / f"gestep_{short}.hints.toml"
+    if not path.exists():
+        return None
+    try:
+        found = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise GestepError(f"{path} is garbled: {error}") from None
+    if found != {"model": "single"}:
+        raise GestepError(f"{path} must hold exactly model = \"single\"; it holds {sorted(found)}")
+    return path
+
+
+def place(short, cells_dir, out, solver="cpsat", check=False, limit=None):
     cell = read_cell(cells_dir, short)
-    hints = Path(cells_dir) / f"gestep_{short}.hints.toml"
-    if hints.exists():
-        raise GestepError(f"{hints} exists; hint files are not read yet, so {short} does not close")
-    started = time.process_time()
-    model = CellModel(cell)
-    result = cpsat.solve(model.model)
-    conflicts = result["conflicts"]
-    metal2 = result["values"] is None
-    if not metal2:
-        # a Metal2 jumper costs more than any wire, so it can only win by saving a site
-        wider = CellModel(cell, metal2=True)
-        wider.model.add("fewer_sites", wider.sites, "<=", result["values"]["sites"] - 1)
-        wider.model.objective = []
-        proof = cpsat.solve(wider.model)
-        conflicts += proof["conflicts"]
-        metal2 = proof["values"] is not None
-        if not metal2 and proof["reason"] != "INFEASIBLE":
-            result["status"] = "feasible"
-    if metal2:
-        model = CellModel(cell, metal2=True)
-        result = cpsat.solve(model.model)
-        conflicts += result["conflicts"]
-    result["cpu"] = time.process_time() - started
-    row = {"cell": short, "status": result["status"], "conflicts": conflicts, "cpu": result["cpu"],
-           "sites": None, "metal2": 0, "wire_um": None, "z3": "-",
-           "size": f"{len(model.model.variables)}/{len(model.model.constraints)}"}
-    if result["values"] is None:
-        row["reason"] = f"CP-SAT: {result['reason']} after {conflicts} conflicts, with Metal2 jumpers offered"
-        return row
-    values = result["values"]
-    row["sites"] = values["sites"]
-    row["metal2"] = model.terms["metal2"].value(values)
-    row["wire_um"] = model.terms["wire"].value(values) * model.t.grid / 1000
-    text = writer.script(model, result, solver, short)
-    path = writer.write(Path(out) / f"{cell.name}.py", text)
+    hint = hints(cells_dir, short)
+    if hint:
+        row = single.place(cell, short, solver)
+        row.update(rlimit={}, z3_cpu=0.0, hint=True)
+        if row["sites"] is None:
+            return row
+        row["reason"] = f"placed by the single model, as {hint} asks"
+        text = row.pop("text")
+        proofs = lambda draft, stats: single.check_script(cell, draft, stats)
+    else:
+        result = loop.place(cell, limit=limit or loop.LIMIT)
+        pm = result.placement_model
+        row = {"cell": short, "status": result.status, "loops": result.count, "conflicts": result.conflicts,
+               "cpu": result.cpu, "sites": None, "metal2": None, "wire_um": None, "z3": "-", "z3_cpu": 0.0,
+               "rlimit": {}, "size": f"{len(pm.model.variables)}/{len(pm.model.constraints)}"}
+        if result.placement_values is None:
+            row["reason"] = result.reason
+            return row
+        if result.limit_reached:
+            row["status"] = "limit"
+            row["reason"] = f"{result.reason}; the best jumper layout is written"
+        rm = result.routing_model
+        values = result.routing_values
+        row["sites"] = result.placement_values["sites"]
+        row["metal2"] = rm.terms["metal2"].value(values) if rm.jump else 0
+        row["wire_um"] = rm.terms["wire"].value(values) * rm.t.grid / 1000
+        row["size"] += f" {len(rm.model.variables)}/{len(rm.model.constraints)}"
+        text = writer.script(result, solver, short)
+        proofs = lambda draft, stats: z3solve.check(cell, solution.read(draft), stats=stats)
+
+    # the script is checked and only then put in place, so that an interrupt leaves no partial file
+    path = Path(out) / f"{cell.name}.py"
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        draft = path.with_name(f".{path.name}.draft")
+        draft.write_text(text)
+    except OSError as error:
+        raise GestepError(f"cannot write {path.parent}: {error.strerror}") from None
+    try:
+        if check:
+            # z3 judges what was written, not what CP-SAT returned
+            started = time.process_time()
+            stats = {}
+            with z3solve.guarded():
+                try:
+                    reason = proofs(draft, stats)
+                except cpsat.Interrupted:
+                    raise
+                except GestepError as error:
+                    reason = str(error)
+            row["z3_cpu"] = time.process_time() - started
+            row["rlimit"] = {proof: stats.get(proof, {}).get("most", 0) for proof in z3solve.PROOFS}
+            row["z3"] = "fails" if reason else "confirms"
+            if reason:
+                row["reason"] = f"z3: {reason}"
+            elif heavy(stats) and not hint:
+                row["z3"] = "heavy"
+                row["reason"] = (f"z3: the {', '.join(heavy(stats))} proof used more than a quarter of its "
+                                 f"rlimit of {z3solve.RLIMIT}")
+        os.replace(draft, path)
+    finally:
+        draft.unlink(missing_ok=True)
     print(f"wrote {path}", flush=True)
-    if check:
-        # z3 judges what was written, not what CP-SAT returned
-        try:
-            written, objective = solution.read(path)
-            reason = z3solve.check(model.model, written, objective, claimed=solution.status(path))
-        except GestepError as error:
-            reason = str(error)
-        row["z3"] = "fails" if reason else "confirms"
-        if reason:
-            row["reason"] = f"z3: {reason}"
     return row
 
 
@@ -63,35 +100,45 @@ def run(args):
     if not args.all and not args.cells:
         raise GestepError("name a cell or give --all")
     cells = cell_names(args.cells_dir, None if args.all else args.cells)
+    listed = listed_misses(args.pending) if getattr(args, "pending", None) else {}
     rows = []
     for short in cells:
         if args.all or args.check:
             try:
-                rows.append(place(short, args.cells_dir, args.out, args.solver, check=True))
+                rows.append(place(short, args.cells_dir, args.out, args.solver, check=True, limit=args.limit))
+            except cpsat.Interrupted:
+                raise
             except Exception as error:
                 # one broken cell must not hide the rest of the table
                 text = str(error) if isinstance(error, GestepError) else f"{type(error).__name__}: {error}"
-                rows.append({"cell": short, "status": "not closed", "conflicts": 0, "cpu": 0.0, "sites": None,
-                             "metal2": None, "wire_um": None, "z3": "-", "reason": text})
+                rows.append({"cell": short, "status": "open", "loops": 0, "conflicts": 0, "cpu": 0.0,
+                             "sites": None, "metal2": None, "wire_um": None, "z3": "-", "z3_cpu": 0.0,
+                             "rlimit": {}, "reason": text})
         else:
-            rows.append(place(short, args.cells_dir, args.out, args.solver))
+            rows.append(place(short, args.cells_dir, args.out, args.solver, limit=args.limit))
 
-    print(f"{'cell':<12} {'status':<11} {'conflicts':>9} {'sites':>5} {'metal2':>6} {'wire um':>8} {'cpu s':>6} "
-          f"{'z3':<8} {'vars/constraints':>16}")
+    print(f"{'cell':<12} {'status':<10} {'loops':>5} {'conflicts':>9} {'sites':>5} {'metal2':>6} {'wire um':>8} "
+          f"{'cpu s':>7} {'z3':<8} {'z3 cpu s':>8} {'rlimit M (constraints cuts placement routing)':<46} "
+          f"vars/constraints")
     for row in rows:
         sites = "-" if row["sites"] is None else row["sites"]
         wire = "-" if row["wire_um"] is None else f"{row['wire_um']:.2f}"
         metal2 = "-" if row["metal2"] is None else row["metal2"]
-        print(f"{row['cell']:<12} {row['status']:<11} {row['conflicts']:>9} {sites:>5} {metal2:>6} {wire:>8} "
-              f"{row['cpu']:>6.2f} {row['z3']:<8} {row.get('size', '-'):>16}")
-    closed = [r for r in rows if r["status"] in ("optimal", "feasible") and r["z3"] != "fails"]
-    print(f"closed {len(closed)} of {len(rows)}, {sum(r['cpu'] for r in rows):.2f} CPU-s in CP-SAT")
-    listed = listed_misses(args.pending) if getattr(args, "pending", None) else {}
-    misses = [r for r in rows if r not in closed]
+        spend = " ".join(f"{row['rlimit'].get(proof, 0) / 1e6:.2f}" for proof in z3solve.PROOFS) \
+            if row["rlimit"] else "-"
+        status = "open" if row["status"] == "not closed" else row["status"]
+        print(f"{row['cell']:<12} {status:<10} {row['loops']:>5} {row['conflicts']:>9} {sites:>5} "
+              f"{metal2:>6} {wire:>8} {row['cpu']:>7.2f} {row['z3']:<8} {row['z3_cpu']:>8.2f} {spend:<46} "
+              f"{row.get('size', '-')}", flush=True)
+    closed = [r for r in rows if r["status"] == "optimal" and r["z3"] in ("confirms", "-") and not r.get("hint")]
+    print(f"closed {len(closed)} of {len(rows)}, {sum(r['cpu'] for r in rows):.2f} CPU-s in CP-SAT, "
+          f"{sum(r['z3_cpu'] for r in rows):.2f} CPU-s in z3")
     unlisted = []
-    for row in misses:
+    for row in rows:
+        if row in closed:
+            continue
         print(f"not closed: {row['cell']}: {row.get('reason', row['status'])}")
-        # a listed cell must still have its layout; only the z3 verdict may be open
+        # a listed cell must still have its layout; only the proof or the optimum may be open
         if f"gestep_{row['cell']}" in listed and row["sites"] is not None:
             print(f"listed miss: {row['cell']}: {listed['gestep_' + row['cell']]}")
         else:

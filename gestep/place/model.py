@@ -68,6 +68,10 @@ class Model:
     constraints: list = field(default_factory=list)
     objective: list = field(default_factory=list)
 
+    def copy(self):
+        """A model that shares the variables and constraints so far, and takes new ones on its own."""
+        return Model(dict(self.variables), list(self.constraints), list(self.objective))
+
     def int_var(self, name, lo, hi):
         if name in self.variables:
             raise ValueError(f"variable {name} defined twice")
@@ -109,3 +113,15 @@ class Model:
 
     def violated(self, values):
         return [c for c in self.constraints if not c.holds(values)]
+
+    def dump(self):
+        """The model as text, in the order it was built."""
+        lines = [f"var {v.name} {v.lo} {v.hi}{' bool' if v.boolean else ''}" for v in self.variables.values()]
+        for c in self.constraints:
+            terms = " ".join(f"{coefficient}*{var.name}" for var, coefficient in c.linear.terms.items())
+            when = " ".join(f"{'' if positive else '!'}{var.name}" for var, positive in c.when)
+            lines.append(f"{c.group}: {terms} {c.linear.const:+} {c.op} {c.rhs}" + (f" if {when}" if when else ""))
+        for name, weight, linear in self.objective:
+            terms = " ".join(f"{coefficient}*{var.name}" for var, coefficient in linear.terms.items())
+            lines.append(f"minimize {name} {weight}: {terms}")
+        return "\n".join(lines) + "\n"

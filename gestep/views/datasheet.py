@@ -6,11 +6,10 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-from gestep import rules
-from gestep.char import libread
-from gestep.char.logic import read_cell, when
+from gestep import libread, rules
 from gestep.errors import GestepError
-from gestep.views.cdl import PREFIX, cell_names, each_cell, failures
+from gestep.logic import read_cell, when
+from gestep.netlist import PREFIX, cell_names, each_cell, failures
 from gestep.views import lef
 
 CORNERS = ("typ_3p30V_25C", "slow_3p00V_125C")

@@ -9,8 +9,8 @@ import klayout.db as db
 from gestep import rules
 from gestep import template as row_template
 from gestep.errors import GestepError
+from gestep.netlist import DIRECTIONS, PREFIX, cell_names, each_cell, failures, read_cdl
 from gestep.views import antenna
-from gestep.views.cdl import DIRECTIONS, PREFIX, cell_names, each_cell, failures, read_cdl
 
 SITE = "gestep_hv"
 DBU = 0.001

@@ -3,10 +3,10 @@
 from decimal import Decimal
 from pathlib import Path
 
-from gestep.char import libread
-from gestep.char.logic import SUPPLIES, Expression, read_cell
+from gestep import libread
 from gestep.errors import GestepError
-from gestep.views.cdl import PREFIX, cell_names, each_cell, failures
+from gestep.logic import SUPPLIES, Expression, read_cell
+from gestep.netlist import PREFIX, cell_names, each_cell, failures
 
 GENERATOR = "python -m gestep verilog"
 

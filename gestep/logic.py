@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from gestep.errors import GestepError
-from gestep.views.cdl import DIRECTIONS, read_cdl
+from gestep.netlist import DIRECTIONS, read_cdl
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 SUPPLIES = ("VDD", "VSS", "VDDL")

@@ -1,178 +1,32 @@
-"""The placement and routing model of one cell: device order, flips, diffusion sharing, columns and tracks."""
+"""The first release's single model, which places and routes a cell at once; only cells whose hint file asks
+for it use it."""
 
+import ast
 import math
-from dataclasses import dataclass, field
+import time
 from pathlib import Path
+
+import z3
 
 from gestep import template as template_module
 from gestep.errors import GestepError
 from gestep.pcells.draw import contact_rows, metal1_extent, row_span
+from gestep.place import cpsat, geometry, writer
 from gestep.place.model import Linear, Model, lin
-from gestep.views.cdl import read_cdl
+from gestep.place.netlist import BODIES, on_grid
+from gestep.place.z3solve import RLIMIT, Compiled, statistics
 
-MODELS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
-BODIES = {"n": "VSS", "p": "VDD"}
-KNOWN_PARAMS = {"w", "l", "m", "ng"}
-SUPPLIES = ("VDD", "VSS")
+LAYOUT_PREFIXES = ("sites", "a_", "flip_", "gx_", "gxd_", "cl_", "cr_", "al_", "ar_", "share_", "bare_", "used_",
+                   "on_", "lo_", "hi_", "m2_", "tie_")
 
-
-@dataclass
-class Finger:
-    name: str
-    kind: str
-    drain: str
-    gate: str
-    source: str
-    width: int
-    length: int
-    parent: str = ""
-
-
-@dataclass
-class Cell:
-    name: str
-    ports: list
-    fingers: dict = field(default_factory=dict)
-    rows: dict = field(default_factory=dict)
-    pairs: list = field(default_factory=list)
-    nets: list = field(default_factory=list)
-    internal: set = field(default_factory=set)
-    ties: tuple = ()
-    island: Finger = None
-    island_body: str = ""
-
-
-def on_grid(value_nm, step):
-    if value_nm % step:
-        raise GestepError(f"{value_nm} nm is off the {step} nm grid")
-    return value_nm // step
-
-
-def cdl_path(cells_dir, short):
-    return Path(cells_dir) / f"gestep_{short}.cdl"
-
-
-def read_cell(cells_dir, short, t=None):
-    t = t or template_module.get()
-    path = cdl_path(cells_dir, short)
-    if not path.exists():
-        raise GestepError(f"unknown cell {short}: no {path}")
-    subckt = read_cdl(path)
-    if subckt.name != f"gestep_{short}":
-        raise GestepError(f"{path} defines {subckt.name}, not gestep_{short}")
-    cell = Cell(subckt.name, list(subckt.ports))
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].upper() == "*.TIES":
-            cell.ties = tuple(words[1:])
-            if cell.ties != SUPPLIES:
-                raise GestepError(f"{path}: *.TIES must name VDD VSS, not {' '.join(cell.ties)}")
-    for supply in SUPPLIES:
-        if supply not in subckt.ports:
-            raise GestepError(f"{subckt.name} has no {supply} port")
-    for device in subckt.devices:
-        model = device.type.lower()
-        if model not in MODELS:
-            raise GestepError(f"{subckt.name}: device {device.name} is a {device.type}; "
-                              f"the template places only {', '.join(MODELS)}")
-        kind = MODELS[model]
-        island = kind == "p" and device.bulk in subckt.ports and device.bulk not in SUPPLIES
-        if device.bulk != BODIES[kind] and not island:
-            raise GestepError(f"{subckt.name}: device {device.name} has its body on {device.bulk}; "
-                              f"the template puts {kind} bodies on {BODIES[kind]}, or a p body on a "
-                              f"supply port of its own in a well island")
-        for key in ("w", "l"):
-            if key not in device.params:
-                raise GestepError(f"{subckt.name}: device {device.name} has no {key}")
-        unknown = sorted(set(device.params) - KNOWN_PARAMS)
-        if unknown:
-            raise GestepError(f"{subckt.name}: device {device.name} has parameter {unknown[0]}, "
-                              f"which the placer does not know")
-        if device.params.get("ng", 1) != 1:
-            raise GestepError(f"{subckt.name}: device {device.name} has ng = {device.params['ng']}; "
-                              f"give fingers as separate devices or a wider w, which the placer folds")
-        multiplier = device.params.get("m", 1)
-        if multiplier != int(multiplier) or multiplier < 1:
-            raise GestepError(f"{subckt.name}: device {device.name} has m = {multiplier}, not a whole number")
-        width = template_module.nm(round(device.params["w"], 4))
-        length = template_module.nm(round(device.params["l"], 4))
-        least = t.rule("Gat.a3" if kind == "n" else "Gat.a4")
-        if length < least:
-            raise GestepError(f"{subckt.name}: device {device.name} has l below {least / 1000} um")
-        multiplier = int(multiplier)
-        if island:
-            # one p device in one island is all that a shifter's input inverter needs
-            if cell.island is not None:
-                raise GestepError(f"{subckt.name}: devices {cell.island.name} and {device.name} both have "
-                                  f"their body on a well island; the placer draws one island device")
-            if multiplier != 1 or width > t.max_width:
-                raise GestepError(f"{subckt.name}: island device {device.name} must be one finger of at most "
-                                  f"{t.max_width / 1000} um")
-            if device.bulk not in (device.source, device.drain):
-                raise GestepError(f"{subckt.name}: island device {device.name} must have its source or drain "
-                                  f"on its body {device.bulk}")
-            source, drain = ((device.source, device.drain) if device.source == device.bulk
-                             else (device.drain, device.source))
-            cell.island = Finger(device.name, "p", drain, device.gate, source, width, length, device.name)
-            cell.island_body = device.bulk
-            continue
-        folds = math.ceil(width / t.max_width)
-        if width % (folds * t.grid):
-            raise GestepError(f"{subckt.name}: device {device.name} of w = {width / 1000} um "
-                              f"does not fold into {folds} fingers on the {t.grid} nm grid")
-        finger_width = width // folds
-        if finger_width < t.rule("Cnt.a") + 2 * t.rule("Cnt.c"):
-            raise GestepError(f"{subckt.name}: device {device.name} is too narrow for a contact")
-        count = folds * multiplier
-        for index in range(count):
-            name = device.name if count == 1 else f"{device.name}_{index}"
-            finger = Finger(name, kind, device.drain, device.gate, device.source, finger_width, length, device.name)
-            cell.fingers[name] = finger
-            cell.rows.setdefault(kind, []).append(name)
-    cell.rows.setdefault("n", [])
-    cell.rows.setdefault("p", [])
-
-    supplies = SUPPLIES + ((cell.island_body,) if cell.island else ())
-    everything = list(cell.fingers.values()) + ([cell.island] if cell.island else [])
-    for supply in supplies:
-        for finger in cell.fingers.values():
-            if supply in (finger.drain, finger.source) and supply != BODIES[finger.kind]:
-                raise GestepError(f"{subckt.name}: device {finger.name} connects diffusion to {supply}, "
-                                  f"which the {finger.kind} row cannot reach")
-        for finger in everything:
-            if finger.gate in supplies:
-                raise GestepError(f"{subckt.name}: device {finger.name} has its gate on {finger.gate}")
-    if cell.island and cell.island.drain in supplies:
-        raise GestepError(f"{subckt.name}: island device {cell.island.name} has both ends on supplies")
-
-    nets = []
-    for finger in everything:
-        for net in (finger.drain, finger.gate, finger.source):
-            if net not in supplies and net not in nets:
-                nets.append(net)
-    for port in cell.ports:
-        if port not in supplies and port not in nets:
-            raise GestepError(f"{subckt.name}: port {port} reaches no device")
-    cell.nets = nets
-
-    # a net between exactly two diffusions and nothing else needs no contact where they share
-    for net in nets:
-        terminals = [f for f in everything for n in (f.drain, f.source) if n == net]
-        gates = [f for f in everything if f.gate == net]
-        if net not in cell.ports and not gates and len(terminals) == 2:
-            cell.internal.add(net)
-
-    # gates of one net and one length in both rows share a poly line
-    free_p = list(cell.rows["p"])
-    for n_name in cell.rows["n"]:
-        n_finger = cell.fingers[n_name]
-        for p_name in free_p:
-            p_finger = cell.fingers[p_name]
-            if p_finger.gate == n_finger.gate and p_finger.length == n_finger.length:
-                cell.pairs.append((n_name, p_name))
-                free_p.remove(p_name)
-                break
-    return cell
+def greedy_pairs(cell):
+    """The first release's pairs: each n gate takes the first free p gate of its net and length."""
+    pairs, taken = [], set()
+    for n_name, p_name in cell.pairs:
+        if n_name not in {n for n, _ in pairs} and p_name not in taken:
+            pairs.append((n_name, p_name))
+            taken.add(p_name)
+    return pairs
 
 
 class CellModel:
@@ -282,13 +136,13 @@ class CellModel:
                     m.add("order", lin(gate) - lin(gx[s]), "==", 0, when=[(assign[d, s], True)])
 
             for s in range(count - 1):
-                for net in set(side_net(d, p, side) for d in names for p in (0, 1) for side in ("left", "right")):
+                for net in sorted(set(side_net(d, p, side) for d in names for p in (0, 1) for side in ("left", "right"))):
                     m.add("diffusion_share", is_net(s, "right", net) - is_net(s + 1, "left", net), "==", 0,
                           when=[(share[s], True)])
                 for value in (lambda f: self.grid(f.width), lambda f: self.grid(f.length)):
                     m.add("diffusion_share", slot_sum(s, value) - slot_sum(s + 1, value), "==", 0,
                           when=[(share[s], True)])
-                internal = sum((is_net(s, "right", net) for net in cell.internal), Linear({}))
+                internal = sum((is_net(s, "right", net) for net in sorted(cell.internal)), Linear({}))
                 m.add("contacts", lin(bare[s]) - lin(share[s]), "<=", 0)
                 m.add("contacts", lin(bare[s]) - internal, "<=", 0)
                 m.add("contacts", lin(bare[s]) - lin(share[s]) - internal, ">=", -1)
@@ -377,7 +231,7 @@ class CellModel:
 
         # shared poly lines
         paired = set()
-        for n_name, p_name in cell.pairs:
+        for n_name, p_name in greedy_pairs(cell):
             m.add("gate_columns", lin(self.gate_x[n_name]) - lin(self.gate_x[p_name]), "==", 0)
             paired.update((n_name, p_name))
             self.pads.append({"name": f"pad_{n_name}", "row": "both", "x": lin(self.gate_x[n_name]),
@@ -405,82 +259,10 @@ class CellModel:
               self.rule("Cnt.a") + 2 * self.rule("Cnt.c"))
 
     def island_geometry(self):
-        """The VDDL island at the left end and the VDD tie past it, fixed from the rules, in nm."""
-        t, finger = self.t, self.cell.island
-        r = t.rule
-        tie = r("Cnt.a") + 2 * r("Cnt.c")
-        enclosure = r("Cnt.a") // 2 + r("Cnt.c")
-        offset = r("Cnt.f") + r("Cnt.a") // 2
-        y0, y1 = row_span("p", finger.width, t, low=True)
-        spread = max(r("NW.c1"), r("NW.e1"))
-        g = {"y0": y0, "y1": y1}
-        g["tie"] = (t.island_left + r("NW.e1"), y0, t.island_left + r("NW.e1") + tie, y1)
-        g["activ_left"] = g["tie"][2] + r("pSD.d1") + r("pSD.c")
-        g["source"] = g["activ_left"] + enclosure
-        g["gate"] = g["source"] + offset + finger.length // 2
-        g["drain"] = g["gate"] + finger.length // 2 + offset
-        g["activ_right"] = g["drain"] + enclosure
-        g["well"] = (t.island_left, y0 - spread, g["activ_right"] + r("NW.c1"), y1 + spread)
-        # the island's pSD runs up into the row's own, as a gap between them would break pSD.b
-        g["psd"] = (g["activ_left"] - r("pSD.c"), y0 - r("pSD.i1"), g["activ_right"] + r("pSD.c"), t.psd_bottom)
-        g["n_left"] = g["well"][2] + r("NW.d1")
-        g["well_left"] = g["well"][2] + r("NW.b1")
-        tie_left = g["well_left"] + r("NW.e1")
-        g["vdd_tie"] = (tie_left, t.ntie_bottom, tie_left + tie, t.ntie_top)
-        g["psd_gap"] = (g["vdd_tie"][0] - r("pSD.d1"), g["vdd_tie"][1] - r("pSD.d1"),
-                        g["vdd_tie"][2] + r("pSD.d1"), g["vdd_tie"][3] + r("pSD.d1"))
-        g["p_left"] = max(g["psd_gap"][2] + r("pSD.c"), g["vdd_tie"][2] + r("Act.b"))
-        # the edge strip joins the VDD well over the island, so it is no floating well of its own
-        g["bridge"] = g["well"][3] + r("NW.b1")
-
-        # A P+ tie to VSS in the PWell left of the island, low enough to pass under the VDDL wire, so
-        # that two shifters side by side keep every N+ Activ within LU.b of a substrate tie.
-        # long enough for Act.d and pSD.k, and NW.f1 from the island
-        rim = 2 * r("pSD.c1")
-        length = max(-(-t.rules["Act.d"] * 1e6 // tie), -(-t.rules["pSD.k"] * 1e6 // (tie + rim)) - rim)
-        length = -(-round(length) // t.grid) * t.grid
-        right = t.island_left - r("NW.f1")
-        g["vss_tie"] = (right - length, t.tie_end, right, t.tie_end + tie)
-        tie_metal = contact_rows(g["vss_tie"][1], g["vss_tie"][3], t)[-1] + r("Cnt.a") // 2 + r("M1.c1")
-        via_half = r("V1.a") // 2 + r("V1.c")
-
-        # the VDDL trunk runs on the lowest track through the island's contacts, to a Via1 under the pin
-        bottom, top = metal1_extent(y0, y1, t)
-        g["track"] = next(k for k in range(template_module.TRACKS) if bottom <= t.track_y(k) <= top)
-        g["pin_x"] = t.m2_track_x(template_module.VDDL_M2_TRACK)
-        g["blocked"] = sorted(set(self.blocked("n", finger.width)) | {g["track"]})
-        g["clear"] = g["source"] + r("Cnt.a") // 2 + r("M1.b") + r("M1.a") // 2
-
-        checks = [
-            ("island keeps NW.d1 to the n row of the flipped row below", g["well"][1] >= r("NW.d1") - t.n_activ_bottom),
-            ("island keeps NW.b1 to the NWell of the flipped row above", g["well"][3] <= t.island_top),
-            ("island keeps NW.b1 below the VDD well", t.nwell_bottom - g["well"][3] >= 0),
-            ("island pSD keeps pSD.i1 above its gate", g["psd"][3] - y1 >= r("pSD.i1")),
-            ("the bridge over the island is a legal NWell", t.nwell_top - g["bridge"] >= r("NW.a")),
-            ("the island keeps NW.b to the island of a shifter mirrored below", 2 * g["well"][1] >= r("NW.b")),
-            ("the VSS tie keeps NW.f1 to the island", g["well"][0] - g["vss_tie"][2] >= r("NW.f1")),
-            ("the VSS tie keeps Act.b to a neighbour at the left edge", g["vss_tie"][0] >= t.activ_edge + r("Act.b")),
-            ("the VSS tie keeps M1.b below a trunk on track 2",
-             t.track_y(t.first_track) - via_half - tie_metal >= r("M1.b")),
-            ("pSD keeps pSD.a below and above the VDD tie", min(g["psd_gap"][1] - t.psd_bottom,
-                                                               t.nwell_top - g["psd_gap"][3]) >= r("pSD.a")),
-            ("island pSD keeps pSD.d to the n row", g["n_left"] - g["psd"][2] >= r("pSD.d")),
-            ("island device keeps Act.c past its gate", g["activ_right"] - g["gate"] - finger.length // 2 >= r("Act.c")),
-            ("VDD tie lies in the VDD well", g["vdd_tie"][1] - t.nwell_bottom >= r("NW.e1")),
-        ]
-        failed = [name for name, ok in checks if not ok]
-        if failed:
-            raise GestepError(f"{self.cell.name}: the well island breaks: {'; '.join(failed)}")
-        return g
+        return geometry.island(self.cell, self.t)
 
     def blocked(self, kind, width, low=False):
-        """Tracks where a via-wide trunk would come within M1.b of a contact column's Metal1."""
-        t = self.t
-        bottom, top = metal1_extent(*row_span(kind, width, t, low), t)
-        half = t.rule("V1.a") // 2 + t.rule("V1.c")
-        space = t.rule("M1.b")
-        return [k for k in range(1, template_module.TRACKS)
-                if t.track_y(k) - half - space < top and t.track_y(k) + half + space > bottom]
+        return geometry.blocked(kind, width, self.t, low)
 
     def island_pieces(self):
         """Fixed pieces of Metal1 that the island and the VDD tie put into the routing."""
@@ -1065,5 +847,201 @@ class CellModel:
         return calls
 
     def pad_half(self):
-        """Half the length of a gate contact's Metal1 pad, endcaps included."""
-        return self.t.rule("Cnt.a") // 2 + self.t.rule("M1.c1")
+        return geometry.pad_half(self.t)
+
+
+def place(cell, short, solver):
+    """The first release's solve: the single model, then the same model with jumpers if they save a site."""
+    started = time.process_time()
+    print(f"{cell.name}: the single model, as its hint file asks", flush=True)
+    model = CellModel(cell)
+    result = solve(model.model)
+    conflicts = result["conflicts"]
+    metal2 = result["values"] is None
+    if not metal2:
+        # a Metal2 jumper costs more than any wire, so it can only win by saving a site
+        wider = CellModel(cell, metal2=True)
+        wider.model.add("fewer_sites", wider.sites, "<=", result["values"]["sites"] - 1)
+        wider.model.objective = []
+        proof = solve(wider.model)
+        conflicts += proof["conflicts"]
+        metal2 = proof["values"] is not None
+        if not metal2 and proof["reason"] != "INFEASIBLE":
+            result["status"] = "feasible"
+    if metal2:
+        print(f"{cell.name}: the single model with Metal2 jumpers", flush=True)
+        model = CellModel(cell, metal2=True)
+        result = solve(model.model)
+        conflicts += result["conflicts"]
+    result["cpu"] = time.process_time() - started
+    row = {"cell": short, "status": result["status"], "conflicts": conflicts, "cpu": result["cpu"],
+           "sites": None, "metal2": 0, "wire_um": None, "z3": "-",
+           "size": f"{len(model.model.variables)}/{len(model.model.constraints)}"}
+    if result["values"] is None:
+        row["reason"] = f"CP-SAT: {result['reason']} after {conflicts} conflicts, with Metal2 jumpers offered"
+        return row
+    values = result["values"]
+    row["sites"] = values["sites"]
+    row["metal2"] = model.terms["metal2"].value(values)
+    row["wire_um"] = model.terms["wire"].value(values) * model.t.grid / 1000
+    row["loops"] = 1
+    row["text"] = script(model, result, solver, short) if result["values"] is not None else None
+    return row
+
+
+def solve(model):
+    # one worker and no interleaving, as the first release ran, so its layouts stay as they were
+    return cpsat.solve(model, workers=1, interleave=False)
+
+
+def script(cell_model, result, solver, short):
+    name = cell_model.cell.name
+    values = result["values"]
+    lines = [writer.HEADER.format(short=short, solver=solver, name=name)]
+    lines.append("# solution")
+    lines.append(f"STATUS = {result['status']!r}")
+    lines.append(f"OBJECTIVE = {result['objective']}")
+    lines.append("SOLUTION = {")
+    for key in sorted(values):
+        lines.append(f"    {key!r}: {values[key]},")
+    lines.append("}")
+    lines.append("")
+    lines.append("")
+    lines.append("def build(path):")
+    lines.append(f"    cell = CellBuilder({name!r}, sites=SOLUTION['sites'])")
+    for method, arguments in cell_model.decode(values):
+        text = ", ".join(f"{key}={writer.format_value(value)}" for key, value in arguments.items())
+        lines.append(f"    cell.{method}({text})")
+    lines.append("    return cell.write(path)")
+    lines.append("")
+    lines.append("")
+    lines.append('if __name__ == "__main__":')
+    lines.append(f"    build(sys.argv[1] if len(sys.argv) > 1 else 'build/gds/{name}.gds')")
+    return "\n".join(lines) + "\n"
+
+
+
+def check(model, values, objective_claimed=None, rlimit=RLIMIT, stats=None, claimed="optimal"):
+    """Fail naming a violated constraint group, or when z3 finds a lower score; None when proven.
+
+    A solution that claims only feasibility must still have no lower score; only its uniqueness is not asked.
+    """
+    missing = sorted(set(model.variables) - set(values))
+    if missing:
+        raise GestepError(f"the solution block lacks {len(missing)} variables, first {missing[0]}")
+    unknown = sorted(set(values) - set(model.variables))
+    if unknown:
+        raise GestepError(f"the solution block names {unknown[0]}, which is not in the model")
+
+    compiled = Compiled(model)
+    for name, var in model.variables.items():
+        if not var.lo <= values[name] <= var.hi:
+            return f"variable {name} = {values[name]} lies outside {var.lo}..{var.hi}"
+    for constraint, formula in compiled.constraints:
+        names = {var.name for var in constraint.linear.terms} | {var.name for var, _ in constraint.when}
+        pairs = [(compiled.vars[name], z3.IntVal(values[name])) for name in sorted(names)]
+        verdict = z3.simplify(z3.substitute(formula, *pairs)) if pairs else z3.simplify(formula)
+        if z3.is_false(verdict):
+            return f"constraint group {constraint.group} is violated"
+        if not z3.is_true(verdict):
+            raise GestepError(f"z3 could not decide a constraint of group {constraint.group}")
+
+    score = model.objective_value(values)
+    if objective_claimed is not None and score != objective_claimed:
+        return f"the solution scores {score}, not the {objective_claimed} that its header claims"
+    solver = z3.Solver()
+    solver.set("rlimit", rlimit)
+    solver.add(compiled.bounds)
+    solver.add([formula for _, formula in compiled.constraints])
+    solver.add(compiled.objective < score)
+    verdict = solver.check()
+    if stats is not None:
+        stats.update(statistics(solver))
+    if verdict == z3.sat:
+        better = solver.model()
+        lower = model.objective_value({name: better.eval(var, model_completion=True).as_long()
+                                       for name, var in compiled.vars.items()})
+        return f"z3 finds a solution that scores {lower}, below the {score} of this one"
+    if verdict == z3.unknown:
+        if "interrupted" in solver.reason_unknown():
+            raise cpsat.Interrupted("interrupted")
+        raise GestepError(f"z3 did not decide optimality within rlimit {rlimit}: {solver.reason_unknown()}")
+    if claimed == "feasible":
+        # no lower score exists, so the solution is optimal after all; only an optimum must be unique
+        return None
+
+    # the optimum must be unique, so a legal layout with other choices at the same score is caught too
+    layout = [name for name in compiled.vars if name.startswith(LAYOUT_PREFIXES)]
+    solver = z3.Solver()
+    solver.set("rlimit", rlimit)
+    solver.add(compiled.bounds)
+    solver.add([formula for _, formula in compiled.constraints])
+    solver.add(compiled.objective <= score)
+    solver.add(z3.Or([compiled.vars[name] != values[name] for name in layout] or [z3.BoolVal(False)]))
+    verdict = solver.check()
+    if stats is not None:
+        found = statistics(solver)
+        stats["conflicts"] = stats.get("conflicts", 0) + found["conflicts"]
+        stats["rlimit"] = stats.get("rlimit", 0) + found["rlimit"]
+    if verdict == z3.sat:
+        other = solver.model()
+        differ = next(name for name in layout
+                      if other.eval(compiled.vars[name], model_completion=True).as_long() != values[name])
+        return f"z3 finds another layout with the same score {score} ({differ} differs)"
+    if verdict == z3.unknown:
+        if "interrupted" in solver.reason_unknown():
+            raise cpsat.Interrupted("interrupted")
+        raise GestepError(f"z3 did not decide uniqueness within rlimit {rlimit}: {solver.reason_unknown()}")
+    return None
+
+
+def read(path):
+    """The first release's solution block: values and objective."""
+    path = Path(path)
+    if not path.exists():
+        raise GestepError(f"no layout script {path}; run python -m gestep place first")
+    try:
+        tree = ast.parse(path.read_text())
+    except SyntaxError as error:
+        raise GestepError(f"{path} is not valid Python: {error}") from None
+    found = {}
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and len(node.targets) == 1 and isinstance(node.targets[0], ast.Name):
+            if node.targets[0].id in ("STATUS", "OBJECTIVE", "SOLUTION"):
+                try:
+                    found[node.targets[0].id] = ast.literal_eval(node.value)
+                except ValueError:
+                    raise GestepError(f"{path}: {node.targets[0].id} is garbled") from None
+    for name in ("OBJECTIVE", "SOLUTION"):
+        if name not in found:
+            raise GestepError(f"{path} has no {name} in its solution block")
+    values = found["SOLUTION"]
+    if not isinstance(values, dict) or not values:
+        raise GestepError(f"{path}: SOLUTION is not a table of values")
+    for name, value in values.items():
+        if not isinstance(name, str) or isinstance(value, bool) or not isinstance(value, int):
+            raise GestepError(f"{path}: SOLUTION entry {name!r} = {value!r} is garbled")
+    if isinstance(found["OBJECTIVE"], bool) or not isinstance(found["OBJECTIVE"], int):
+        raise GestepError(f"{path}: OBJECTIVE is garbled")
+    return values, found["OBJECTIVE"]
+
+
+
+def check_script(cell, path, stats=None):
+    """The first release's z3 check of a layout script: feasibility and a lower score."""
+    values, objective = read(path)
+    claimed = status(path)
+    metal2 = any(name.startswith("m2j_") for name in values)
+    return check(CellModel(cell, metal2=metal2).model, values, objective, stats=stats, claimed=claimed)
+
+
+def status(path):
+    """The STATUS that a solution block claims: optimal, or feasible within the solver's limits."""
+    tree = ast.parse(Path(path).read_text())
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and len(node.targets) == 1 and getattr(node.targets[0], "id", "") == "STATUS":
+            value = ast.literal_eval(node.value)
+            if value not in ("optimal", "feasible"):
+                raise GestepError(f"{path}: STATUS {value!r} is neither optimal nor feasible")
+            return value
+    raise GestepError(f"{path} has no STATUS in its solution block")

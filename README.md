@@ -24,8 +24,10 @@ These cells exist now:
 | `gestep_ls_wilson_1` | X = A, A from the 1.2 V domain (VDDL), Wilson current-mirror level shifter |
 
 The shifter's testbenches are in `benches/`. It takes its 1.2 V supply on its
-own Metal2 pin, VDDL, on x = 0.72 um. Placing it takes about eight CPU-minutes,
-far more than the other cells (see `doc/reports/placer.rst`).
+own Metal2 pin, VDDL, on x = 0.72 um. The placer's loop of a placement model
+and a routing model finds no routable placement of it yet, so its hint file
+(`cells/gestep_ls_wilson_1.hints.toml`) has it placed by the first release's
+single model, which takes about 12 CPU-minutes (see `doc/reports/placer.rst`).
 
 The rest of the library (the other level shifters, the flip-flop and the other
 logic cells) is planned, and each missing cell has a row on the pending
@@ -83,7 +85,7 @@ sign-off compares the committed layout scripts and LEF with the rebuilt ones.
 | `verilog` | functional models with specify blocks from the typical Liberty into `build/verilog/` |
 | `datasheet` | one page and a layout picture per cell into `build/datasheets/` |
 | `update` | all of the above, then copies the rebuilt views over the committed ones |
-| `z3` | z3 checks every committed layout script: no constraint violated, no lower score, no other layout at the same score |
+| `z3` | z3 checks every committed layout script: no constraint violated, every cut placement dead, no placement and no routing that scores lower |
 | `leakcheck` | own `.op` decks for every Liberty leakage entry, within 5 % or 1 fA |
 | `drc` | sign-off DRC and abutment |
 | `lvs` | sign-off LVS |
@@ -107,7 +109,7 @@ any command lists its options and defaults.
 | command | example |
 |---|---|
 | `rules` | `python -m gestep rules` rewrites `gestep/rules/sg13g2.toml` from the kit under `PDK_ROOT` |
-| `place` | `python -m gestep place nand2_1` writes `layout/gestep_nand2_1.py`; `place --all --out build/layout` also runs the z3 check and prints the closure table |
+| `place` | `python -m gestep place nand2_1` writes `layout/gestep_nand2_1.py`; `place --all --out build/layout` also runs the z3 check and prints the closure table; `--limit N` sets how many placements the loop tries; Ctrl-C stops it with one line and writes nothing |
 | `solve` | `python -m gestep solve nand2_1 --check` holds the committed layout script to the model in z3 |
 | `lef` | `python -m gestep lef inv_1 --out build/lef` writes the abstract from `build/gds/gestep_inv_1.gds` |
 | `lib` | `python -m gestep lib --corner typ_3p30V_25C` characterises the netlists in `build/extracted` into `build/lib` |

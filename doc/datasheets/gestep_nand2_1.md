@@ -7,8 +7,8 @@ The cell computes `Y = !(A&B)`.
 
 | pin | direction | capacitance at typ_3p30V_25C (fF) | capacitance at slow_3p00V_125C (fF) |
 |---|---|---|---|
-| A | input | 6.239 | 5.965 |
-| B | input | 5.824 | 5.546 |
+| A | input | 6.245 | 5.971 |
+| B | input | 5.939 | 5.661 |
 | Y | output |  |  |
 | VDD | inout |  |  |
 | VSS | inout |  |  |
@@ -23,18 +23,18 @@ Delays and output slews are given at an input slew of 0.1 ns and a load of 0.02 
 
 | arc | output edge | delay at typ_3p30V_25C (ns) | slew at typ_3p30V_25C (ns) | delay at slow_3p00V_125C (ns) | slew at slow_3p00V_125C (ns) |
 |---|---|---|---|---|---|
-| A to Y | rise | 0.1703 | 0.1719 | 0.2473 | 0.2717 |
-| A to Y | fall | 0.1060 | 0.1062 | 0.1538 | 0.1598 |
-| B to Y | rise | 0.1864 | 0.1946 | 0.2710 | 0.3041 |
-| B to Y | fall | 0.1045 | 0.1055 | 0.1565 | 0.1600 |
+| A to Y | rise | 0.1706 | 0.1722 | 0.2478 | 0.2723 |
+| A to Y | fall | 0.1063 | 0.1064 | 0.1542 | 0.1600 |
+| B to Y | rise | 0.1863 | 0.1942 | 0.2708 | 0.3034 |
+| B to Y | fall | 0.1045 | 0.1057 | 0.1565 | 0.1602 |
 
 ## Leakage
 
 | input state | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) |
 |---|---|---|
-| `!A&!B` | 0.1039 | 10.07 |
+| `!A&!B` | 0.1039 | 10.05 |
 | `!A&B` | 0.5865 | 37.56 |
-| `A&!B` | 0.4432 | 30.67 |
+| `A&!B` | 0.4425 | 30.60 |
 | `A&B` | 1.104 | 162.0 |
 
 The figures come from `lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib` and `lib/slow_3p00V_125C/gestep_slow_3p00V_125C.lib`, written by `python -m gestep lib`.

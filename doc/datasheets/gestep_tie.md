@@ -20,7 +20,7 @@ The cell is 2.4 um wide and 5.04 um high, so its area is 12.096 um2.
 
 | input state | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) |
 |---|---|---|
-| any | 0.00001482 | 0.000007551 |
+| any | 0.00002063 | 0.000004927 |
 
 The figures come from `lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib` and `lib/slow_3p00V_125C/gestep_slow_3p00V_125C.lib`, written by `python -m gestep lib`.
 
