@@ -38,6 +38,50 @@ class Placement:
     ties: tuple = ()
 
 
+class Slots:
+    """One row's slots: which finger sits in each, its flip, and the net on each side of a slot."""
+
+    def __init__(self, m, cell, kind, names):
+        self.cell = cell
+        self.names = names
+        count = len(names)
+        self.assign = assign = {(d, s): m.bool_var(f"a_{kind}_{d}_{s}") for d in names for s in range(count)}
+        self.flip = flip = {d: m.bool_var(f"flip_{d}") for d in names}
+        for d in names:
+            m.add("order", sum((lin(assign[d, s]) for s in range(count)), Linear({})), "==", 1)
+        for first, second in zip(names, names[1:]):
+            if cell.fingers[first].parent == cell.fingers[second].parent:
+                m.add("finger_order", sum((lin(assign[second, s], s) - lin(assign[first, s], s)
+                                           for s in range(count)), Linear({})), ">=", 1)
+        for s in range(count):
+            m.add("order", sum((lin(assign[d, s]) for d in names), Linear({})), "==", 1)
+        self.z = z = {}
+        for d in names:
+            for s in range(count):
+                for phase in (0, 1):
+                    var = m.bool_var(f"z_{kind}_{d}_{s}_{phase}")
+                    z[d, s, phase] = var
+                    m.add("order", lin(var) - lin(assign[d, s]), "<=", 0)
+                    if phase:
+                        m.add("order", lin(var) - lin(flip[d]), "<=", 0)
+                        m.add("order", lin(var) - lin(assign[d, s]) - lin(flip[d]), ">=", -1)
+                    else:
+                        m.add("order", lin(var) + lin(flip[d]), "<=", 1)
+                        m.add("order", lin(var) - lin(assign[d, s]) + lin(flip[d]), ">=", 0)
+
+    def side_net(self, d, phase, side):
+        finger = self.cell.fingers[d]
+        left, right = (finger.source, finger.drain) if not phase else (finger.drain, finger.source)
+        return left if side == "left" else right
+
+    def is_net(self, s, side, net):
+        return sum((lin(self.z[d, s, phase]) for d in self.names for phase in (0, 1)
+                    if self.side_net(d, phase, side) == net), Linear({}))
+
+    def slot_sum(self, s, value):
+        return sum((lin(self.assign[d, s], value(self.cell.fingers[d])) for d in self.names), Linear({}))
+
+
 class PlacementModel:
     def __init__(self, cell, t=None):
         self.cell = cell
@@ -106,41 +150,9 @@ class PlacementModel:
         limit = self.limit
         names = cell.rows[kind]
         count = len(names)
-        assign = {(d, s): m.bool_var(f"a_{kind}_{d}_{s}") for d in names for s in range(count)}
-        flip = {d: m.bool_var(f"flip_{d}") for d in names}
-        for d in names:
-            m.add("order", sum((lin(assign[d, s]) for s in range(count)), Linear({})), "==", 1)
-        for first, second in zip(names, names[1:]):
-            if cell.fingers[first].parent == cell.fingers[second].parent:
-                m.add("finger_order", sum((lin(assign[second, s], s) - lin(assign[first, s], s)
-                                           for s in range(count)), Linear({})), ">=", 1)
-        for s in range(count):
-            m.add("order", sum((lin(assign[d, s]) for d in names), Linear({})), "==", 1)
-        z = {}
-        for d in names:
-            for s in range(count):
-                for phase in (0, 1):
-                    var = m.bool_var(f"z_{kind}_{d}_{s}_{phase}")
-                    z[d, s, phase] = var
-                    m.add("order", lin(var) - lin(assign[d, s]), "<=", 0)
-                    if phase:
-                        m.add("order", lin(var) - lin(flip[d]), "<=", 0)
-                        m.add("order", lin(var) - lin(assign[d, s]) - lin(flip[d]), ">=", -1)
-                    else:
-                        m.add("order", lin(var) + lin(flip[d]), "<=", 1)
-                        m.add("order", lin(var) - lin(assign[d, s]) + lin(flip[d]), ">=", 0)
-
-        def side_net(d, phase, side):
-            finger = cell.fingers[d]
-            left, right = (finger.source, finger.drain) if not phase else (finger.drain, finger.source)
-            return left if side == "left" else right
-
-        def is_net(s, side, net):
-            return sum((lin(z[d, s, phase]) for d in names for phase in (0, 1)
-                        if side_net(d, phase, side) == net), Linear({}))
-
-        def slot_sum(s, value):
-            return sum((lin(assign[d, s], value(cell.fingers[d])) for d in names), Linear({}))
+        slots = Slots(m, cell, kind, names)
+        assign, flip, z = slots.assign, slots.flip, slots.z
+        side_net, is_net, slot_sum = slots.side_net, slots.is_net, slots.slot_sum
 
         def xvar(name):
             return m.int_var(name, 0, limit)

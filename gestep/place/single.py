@@ -5,15 +5,17 @@ import ast
 import math
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import z3
 
 from gestep import template as template_module
 from gestep.errors import GestepError
-from gestep.pcells.draw import contact_rows, metal1_extent, row_span
+from gestep.pcells.draw import contact_rows
 from gestep.place import cpsat, geometry, writer
 from gestep.place.model import Linear, Model, lin
 from gestep.place.netlist import BODIES, on_grid
+from gestep.place.placement import Placement, Row, Slots
 from gestep.place.z3solve import RLIMIT, Compiled, statistics
 
 LAYOUT_PREFIXES = ("sites", "a_", "flip_", "gx_", "gxd_", "cl_", "cr_", "al_", "ar_", "share_", "bare_", "used_",
@@ -84,41 +86,9 @@ class CellModel:
             count = len(names)
             if not count:
                 continue
-            assign = {(d, s): m.bool_var(f"a_{kind}_{d}_{s}") for d in names for s in range(count)}
-            flip = {d: m.bool_var(f"flip_{d}") for d in names}
-            for d in names:
-                m.add("order", sum((lin(assign[d, s]) for s in range(count)), Linear({})), "==", 1)
-            for first, second in zip(names, names[1:]):
-                if cell.fingers[first].parent == cell.fingers[second].parent:
-                    m.add("finger_order", sum((lin(assign[second, s], s) - lin(assign[first, s], s)
-                                               for s in range(count)), Linear({})), ">=", 1)
-            for s in range(count):
-                m.add("order", sum((lin(assign[d, s]) for d in names), Linear({})), "==", 1)
-            z = {}
-            for d in names:
-                for s in range(count):
-                    for phase in (0, 1):
-                        var = m.bool_var(f"z_{kind}_{d}_{s}_{phase}")
-                        z[d, s, phase] = var
-                        m.add("order", lin(var) - lin(assign[d, s]), "<=", 0)
-                        if phase:
-                            m.add("order", lin(var) - lin(flip[d]), "<=", 0)
-                            m.add("order", lin(var) - lin(assign[d, s]) - lin(flip[d]), ">=", -1)
-                        else:
-                            m.add("order", lin(var) + lin(flip[d]), "<=", 1)
-                            m.add("order", lin(var) - lin(assign[d, s]) + lin(flip[d]), ">=", 0)
-
-            def side_net(d, phase, side):
-                finger = cell.fingers[d]
-                left, right = (finger.source, finger.drain) if not phase else (finger.drain, finger.source)
-                return left if side == "left" else right
-
-            def is_net(s, side, net):
-                return sum((lin(z[d, s, phase]) for d in names for phase in (0, 1)
-                            if side_net(d, phase, side) == net), Linear({}))
-
-            def slot_sum(s, value):
-                return sum((lin(assign[d, s], value(cell.fingers[d])) for d in names), Linear({}))
+            slots = Slots(m, cell, kind, names)
+            assign, flip, z = slots.assign, slots.flip, slots.z
+            side_net, is_net, slot_sum = slots.side_net, slots.is_net, slots.slot_sum
 
             gx = [xvar(f"gx_{kind}_{s}") for s in range(count)]
             left_col = [xvar(f"cl_{kind}_{s}") for s in range(count)]
@@ -663,188 +633,23 @@ class CellModel:
                       "tracks": track_sum, "order": order_sum}
 
     def decode(self, values):
-        """Builder calls, in um, for a solution."""
-        t, cell = self.t, self.cell
-        um = lambda grid_units: round(grid_units * self.t.grid / 1000, 3)
-        nm_um = lambda value: round(value / 1000, 3)
-        wire = t.rule("M1.a") // 2
-        g = self.island
-        if g:
-            calls = [("frame", {"psd": not cell.ties, "well_left": nm_um(g["well_left"]),
-                                "bridge": nm_um(g["bridge"]), "psd_gap": [nm_um(x) for x in g["psd_gap"]]})]
-        else:
-            calls = [("frame", {"psd": not cell.ties})]
-        if cell.ties:
-            x0, x1 = um(values[self.tie_left.name]), um(values[self.tie_right.name])
-            calls.append(("tap_strip", {"kind": "p", "x0": x0, "y0": nm_um(t.tie_end), "x1": x1,
-                                        "y1": nm_um(t.ptie_top)}))
-            calls.append(("tap_strip", {"kind": "n", "x0": x0, "y0": nm_um(t.ntie_bottom), "x1": x1,
-                                        "y1": nm_um(t.ntie_top)}))
-        wires = []
-        pins = []
-        column_nets = {}
-
-        def trunk_y(trunk):
-            return t.track_y(next(k for k, var in trunk["on"].items() if values[var.name]))
-
-        def track_y(net, piece=None):
-            trunks = self.trunks[net]
-            second = (len(trunks) == 2 and piece is not None and piece["choice"] is not None
-                      and values[piece["choice"].name])
-            return trunk_y(trunks[1 if second else 0])
-
-        # columns by row and x, for the trunk that each one took
-        placed = {}
-        for column in self.columns:
-            if column["gone"] is not None and values[column["gone"].name]:
-                continue
-            placed[(column["row"], column["x"].value(values))] = column
-
-        via_x = t.rule("V1.a") // 2 + t.rule("V1.c1")
-        via_y = t.rule("V1.a") // 2 + t.rule("V1.c")
-        via = t.rule("V1.a") // 2
-        if g:
-            finger = cell.island
-            calls.append(("well", {"x0": nm_um(g["well"][0]), "y0": nm_um(g["well"][1]), "x1": nm_um(g["well"][2]),
-                                   "y1": nm_um(g["well"][3])}))
-            calls.append(("implant", {"x0": nm_um(g["psd"][0]), "y0": nm_um(g["psd"][1]), "x1": nm_um(g["psd"][2]),
-                                      "y1": nm_um(g["psd"][3])}))
-            calls.append(("tap_strip", {"kind": "n", "x0": nm_um(g["tie"][0]), "y0": nm_um(g["tie"][1]),
-                                        "x1": nm_um(g["tie"][2]), "y1": nm_um(g["tie"][3]), "rail": False}))
-            calls.append(("stack", {"kind": "p", "w": nm_um(finger.width), "l": nm_um(finger.length),
-                                    "gates": [nm_um(g["gate"])], "contacts": [nm_um(g["source"]), nm_um(g["drain"])],
-                                    "left": nm_um(g["activ_left"]), "right": nm_um(g["activ_right"]), "low": True}))
-            x0, y0, x1, y1 = g["vdd_tie"]
-            calls.append(("tap_strip", {"kind": "n", "x0": nm_um(x0), "y0": nm_um(y0), "x1": nm_um(x1),
-                                        "y1": nm_um(y1)}))
-            x0, y0, x1, y1 = g["vss_tie"]
-            calls.append(("tap_strip", {"kind": "p", "x0": nm_um(x0), "y0": nm_um(y0), "x1": nm_um(x1),
-                                        "y1": nm_um(y1)}))
-            column_nets[("n", self.grid(g["drain"]))] = (finger.drain, finger.width)
-            y = t.track_y(g["track"])
-            body = cell.island_body
-            wires.append((body, g["pin_x"] - via_x, y - via_y, g["source"] + wire, y + via_y))
-            half = t.rule("Mn.a") // 2
-            metal2 = [(g["pin_x"] - half, 0, g["pin_x"] + half, t.row_height)]
-            vias = [(g["pin_x"] - via, y - via, g["pin_x"] + via, y + via)]
-            pins.append((body, g["pin_x"] - half, 0, g["pin_x"] + half, t.row_height, "Metal2"))
-        else:
-            metal2, vias = [], []
-
+        """Builder calls, in um, for a solution: the placement and the pieces at their solved x."""
+        placement = Placement(values["sites"])
         for kind, slots in self.slots.items():
             names = slots["names"]
-            count = len(names)
-            order = [next(d for d in names if values[slots["assign"][d, s].name]) for s in range(count)]
-            gx = [values[v.name] for v in slots["gx"]]
-            left = [values[v.name] for v in slots["left"]]
-            right = [values[v.name] for v in slots["right"]]
-            activ_left = [values[v.name] for v in slots["activ_left"]]
-            activ_right = [values[v.name] for v in slots["activ_right"]]
-            share = [values[v.name] for v in slots["share"]]
-            bare = [values[v.name] for v in slots["bare"]]
-            start = 0
-            for s in range(count):
-                if s < count - 1 and share[s]:
-                    continue
-                group = range(start, s + 1)
-                contacts = [left[start]] + [right[k] for k in group if k == s or not bare[k]]
-                finger = cell.fingers[order[start]]
-                calls.append(("stack", {"kind": kind, "w": nm_um(finger.width), "l": nm_um(finger.length),
-                                        "gates": [um(gx[k]) for k in group], "contacts": [um(x) for x in contacts],
-                                        "left": um(activ_left[start]), "right": um(activ_right[s])}))
-                for k in group:
-                    f = cell.fingers[order[k]]
-                    flipped = values[slots["flip"][order[k]].name]
-                    left_net, right_net = (f.source, f.drain) if not flipped else (f.drain, f.source)
-                    if k == start or not bare[k - 1]:
-                        column_nets.setdefault((kind, left[k]), (left_net, f.width))
-                    if k == s or not bare[k]:
-                        column_nets.setdefault((kind, right[k]), (right_net, f.width))
-                start = s + 1
-
-        for pad in self.pads:
-            x = values[next(iter(pad["x"].terms)).name] if pad["x"].terms else pad["x"].const
-            finger = cell.island if pad.get("island") else cell.fingers[pad["fingers"][0]]
-            y = t.track_y(pad["track"])
-            half = finger.length // 2
-            if pad["row"] == "both":
-                poly = (x * self.t.grid - half, t.n_activ_top, x * self.t.grid + half, t.p_activ_bottom)
-            elif pad["row"] == "n":
-                poly = (x * self.t.grid - half, t.n_activ_top, x * self.t.grid + half, y)
-            else:
-                poly = (x * self.t.grid - half, y, x * self.t.grid + half, t.p_activ_bottom)
-            calls.append(("poly", {"x0": nm_um(poly[0]), "y0": nm_um(poly[1]), "x1": nm_um(poly[2]),
-                                   "y1": nm_um(poly[3])}))
-            calls.append(("gate_contact", {"x": um(x), "y": nm_um(y), "l": nm_um(finger.length)}))
-            net = pad["net"]
-            target = track_y(net, pad)
-            if target != y:
-                low, high = sorted((y, target))
-                wires.append((net, x * self.t.grid - wire, low - wire, x * self.t.grid + wire, high + wire))
-
-        for (kind, x), (net, width) in sorted(column_nets.items()):
-            low = g is not None and kind == "n" and x == self.grid(g["drain"]) and net == cell.island.drain
-            bottom, top = metal1_extent(*row_span("p" if low else kind, width, t, low), t)
-            xc = x * self.t.grid
-            if net == "VSS":
-                wires.append((net, xc - wire, 0, xc + wire, bottom))
-            elif net == "VDD":
-                wires.append((net, xc - wire, top, xc + wire, t.row_height))
-            else:
-                y = track_y(net, placed.get((kind, x)))
-                if y + wire > top:
-                    wires.append((net, xc - wire, top, xc + wire, y + wire))
-                elif y - wire < bottom:
-                    wires.append((net, xc - wire, y - wire, xc + wire, bottom))
-
-        # trunks that carry a Via1 take its height along their length, so no notch forms at the pad
-        fat = set()
-        for net in self.landing:
-            fat.add(self.trunks[net][0]["tag"])
-        for net, (jump, index) in self.jump.items():
-            if values[jump.name]:
-                fat.update(trunk["tag"] for trunk in self.trunks[net])
-        for net in cell.nets:
-            for trunk in self.trunks[net]:
-                if not values[trunk["used"].name]:
-                    continue
-                y = trunk_y(trunk)
-                lo, hi = values[trunk["lo"].name] * self.t.grid, values[trunk["hi"].name] * self.t.grid
-                half = via_y if trunk["tag"] in fat else wire
-                wires.append((net, lo - wire, y - half, hi + wire, y + half))
-            if net in self.landing:
-                y = track_y(net)
-                x = t.m2_track_x(values[self.landing[net].name])
-                pins.append((net, x - via_x, y - via_y, x + via_x, y + via_y, "Metal1"))
-
-        # Metal2 jumpers: Via1 on both trunks, long enough for Mn.d
-        half = t.rule("Mn.a") // 2
-        enclose = t.rule("M2.c1")
-        least = -(-round(t.rules["Mn.d"] * 1e6) // t.rule("Mn.a"))
-        for net, (jump, index) in self.jump.items():
-            if not values[jump.name]:
-                continue
-            x = t.m2_track_x(values[index.name])
-            ys = sorted(trunk_y(trunk) for trunk in self.trunks[net])
-            for y in ys:
-                vias.append((x - via, y - via, x + via, y + via))
-            y0, y1 = ys[0] - via - enclose, ys[1] + via + enclose
-            grow = max(0, least - (y1 - y0))
-            grow += grow % (2 * self.t.grid)
-            metal2.append((x - half, y0 - grow // 2, x + half, y1 + grow // 2))
-
-        for net, x0, y0, x1, y1 in wires:
-            calls.append(("metal1", {"net": net, "x0": nm_um(x0), "y0": nm_um(y0), "x1": nm_um(x1), "y1": nm_um(y1)}))
-        for x0, y0, x1, y1 in metal2:
-            calls.append(("metal2", {"net": "", "x0": nm_um(x0), "y0": nm_um(y0), "x1": nm_um(x1), "y1": nm_um(y1)}))
-        for x0, y0, x1, y1 in vias:
-            calls.append(("via1", {"x0": nm_um(x0), "y0": nm_um(y0), "x1": nm_um(x1), "y1": nm_um(y1)}))
-        for net, x0, y0, x1, y1, layer in pins:
-            arguments = {"net": net, "x0": nm_um(x0), "y0": nm_um(y0), "x1": nm_um(x1), "y1": nm_um(y1)}
-            if layer != "Metal1":
-                arguments["layer"] = layer
-            calls.append(("pin", arguments))
-        return calls
+            get = lambda key: [values[v.name] for v in slots[key]]
+            order = [next(d for d in names if values[slots["assign"][d, s].name]) for s in range(len(names))]
+            placement.rows[kind] = Row(kind, order, {d: values[slots["flip"][d].name] for d in names}, get("gx"),
+                                       get("left"), get("right"), get("activ_left"), get("activ_right"),
+                                       get("share"), get("bare"))
+        if self.cell.ties:
+            placement.ties = (values[self.tie_left.name], values[self.tie_right.name])
+        solved = SimpleNamespace(t=self.t, cell=self.cell, island=self.island, trunks=self.trunks,
+                                 landing=self.landing, jump=self.jump, grid=self.grid, placement=placement)
+        solved.columns = [dict(c, x=Linear({}, c["x"].value(values))) for c in self.columns
+                          if c["gone"] is None or not values[c["gone"].name]]
+        solved.pads = [dict(p, x=Linear({}, p["x"].value(values))) for p in self.pads]
+        return geometry.builder_calls(solved, values)
 
     def pad_half(self):
         return geometry.pad_half(self.t)
