@@ -179,7 +179,8 @@ Every rule between metal shapes stays its own named group.
 Its objective is the number of jumpers, then the wire length (trunk spans plus
 the vertical distance from each terminal's home track to its trunk), then the
 trunk ends, the track indices and last the Metal2 track of each port weighted by
-its place in the port list. Every stage of it is proven.
+its place in the port list. For the cells of the library every stage of it is
+proven.
 
 The loop
 --------
