@@ -133,7 +133,7 @@ def test_width_just_past_its_range(layout, end):
     var = PlacementModel(cell_of("inv_1")).model.variables["sites"]
     found["values"]["sites"] = var.lo - 1 if end == "lo" else var.hi + 1
     reason = z3solve.check(cell_of("inv_1"), found)
-    assert reason == f"variable sites = {found['values']['sites']} lies outside its range"
+    assert reason == f"variable sites = {found['values']['sites']} lies outside {var.lo}..{var.hi}"
 
 
 def squeezed(layout, distance):
@@ -434,3 +434,11 @@ def test_the_disagreement_fault(layout, tmp_path):
     checked = gestep("solve", "nand2_1", "--solver", "z3", "--check", cwd=copy)
     assert checked.returncode == 1
     assert checked.stdout.splitlines() == ["gestep_nand2_1: z3 check failed: constraint group coverage is violated"]
+
+
+def test_solution_with_an_empty_slot(layout):
+    """A SOLUTION block that puts no finger in a slot fails on the order group, not with a traceback."""
+    found = read(layout, "nand2_1")
+    taken = sorted(name for name, value in found["values"].items() if name.startswith("a_n_") and value)
+    found["values"][taken[0]] = 0
+    assert z3solve.check(cell_of("nand2_1"), found) == "constraint group order is violated"

@@ -124,7 +124,7 @@ def place(cell, t=None, limit=LIMIT, log=print):
                 log(f"{cell.name}: placement {count}, {placement.sites} sites, routes ({mode})")
                 return candidate(values, routing, routed, count, score)
             record = anyway.record(values)
-            fixed, repaired = repair(cell, record, metal2, t)
+            _, repaired = repair(cell, record, metal2, t)
             out.conflicts += repaired["conflicts"]
             # an order is dead only where the repair proves it; a repair stopped at its limit leaves it open
             if (repaired["values"] is None and repaired["reason"] != "INFEASIBLE") or \
@@ -147,7 +147,7 @@ def place(cell, t=None, limit=LIMIT, log=print):
                 if jumped["values"] is not None:
                     jumpers = jumper_model.terms["metal2"].value(jumped["values"])
                     spare = candidate(values, jumper_model, jumped, count, score)
-                    spare["jumpers"] = jumper_model.terms["metal2"].value(jumped["values"])
+                    spare["jumpers"] = jumpers
                     known = state.get("spare")
                     if known is None or (spare["jumpers"], score) < (known["jumpers"], known["score"]):
                         state["spare"] = spare

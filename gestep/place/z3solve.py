@@ -174,9 +174,10 @@ def check(cell, layout, rlimit=RLIMIT, stats=None):
     if missing:
         raise GestepError(f"the solution block lacks {len(missing)} variables, first {missing[0]}")
     metal2 = any(name.startswith("m2j_") for name in values)
-    for name, value in placement_values.items():
-        if not pm.model.variables[name].lo <= value <= pm.model.variables[name].hi:
-            return f"variable {name} = {value} lies outside its range"
+    # 1: every constraint group of both models holds, the placement's first, since its slots build the routing
+    reason = holds(pm.model, placement_values)
+    if reason:
+        return reason
     placement = pm.placement(placement_values)
     rm = RoutingModel(cell, placement, metal2=metal2)
     routing_values = {name: value for name, value in values.items() if name not in placement_names}
@@ -187,8 +188,7 @@ def check(cell, layout, rlimit=RLIMIT, stats=None):
     if unknown:
         raise GestepError(f"the solution block names {unknown[0]}, which is not in either model")
 
-    # 1: every constraint group of both models holds
-    reason = holds(pm.model, placement_values) or holds(rm.model, routing_values)
+    reason = holds(rm.model, routing_values)
     stats.setdefault("constraints", {"conflicts": 0, "rlimit": 0, "most": 0})
     if reason:
         return reason
