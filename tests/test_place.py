@@ -390,9 +390,11 @@ def test_interrupt_stops_place_and_writes_nothing(tmp_path):
     kept.write_text("# an older script\n")
     process = subprocess.Popen([sys.executable, "-m", "gestep", "place", "ls_wilson_1", "--out", str(out)],
                                cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    # the shifter's first placement stage runs for seconds, so the signal lands inside CP-SAT
+    # the single model prints a line before it builds its model, and its first stage runs for minutes
+    line = process.stdout.readline()
+    assert "the single model" in line, line + process.stderr.read()
     time.sleep(4)
-    assert process.poll() is None
+    assert process.poll() is None, process.stdout.read() + process.stderr.read()
     process.send_signal(signal.SIGINT)
     # the single model runs for minutes, so an interrupt that did not stop it fails here
     stdout, stderr = process.communicate(timeout=120)
