@@ -221,3 +221,12 @@ def test_explanation_names_the_nets_of_the_edge():
     assert "MOUT 2.90 fF against 4.30 fF; X 2.70 fF against 3.40 fF" in text
     static = next(figure for figure in shifters.FIGURES if figure.name == "idd_a0_pa")
     assert "wiring" not in shifters.explanation(study, (TYP.name, static, None), 0.5)
+
+
+def test_percent_of_a_difference_that_rounds_to_zero_has_no_sign():
+    assert shifters.percent(-0.004) == "+0 %"
+    assert shifters.percent(0.004) == "+0 %"
+    assert shifters.percent(-0.006) == "-1 %"
+    assert shifters.percent(0.006) == "+1 %"
+    assert shifters.percent(-0.15) == "-15 %"
+    assert shifters.percent(math.inf) == "inf"

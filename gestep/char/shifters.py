@@ -262,7 +262,9 @@ def fmt(value, unit):
 def percent(value):
     if math.isinf(value):
         return "inf"
-    return f"{value * 100:+.0f} %"
+    # a difference that rounds to zero has no sign; its sign follows run-to-run noise in the last digits
+    whole = round(value * 100)
+    return f"{whole:+d} %" if whole else "+0 %"
 
 
 def comparisons(result):
