@@ -1,10 +1,8 @@
 """The first release's single model, which places and routes a cell at once; only cells whose hint file asks
 for it use it."""
 
-import ast
 import math
 import time
-from pathlib import Path
 from types import SimpleNamespace
 
 import z3
@@ -12,11 +10,11 @@ import z3
 from gestep import template as template_module
 from gestep.errors import GestepError
 from gestep.pcells.draw import contact_rows
-from gestep.place import cpsat, geometry, writer
+from gestep.place import cpsat, geometry, solution, writer
 from gestep.place.model import Linear, Model, lin
 from gestep.place.netlist import BODIES, on_grid
 from gestep.place.placement import Placement, Row, Slots
-from gestep.place.z3solve import RLIMIT, Compiled, statistics
+from gestep.place.z3solve import RLIMIT, Compiled, holds, statistics
 
 LAYOUT_PREFIXES = ("sites", "a_", "flip_", "gx_", "gxd_", "cl_", "cr_", "al_", "ar_", "share_", "bare_", "used_",
                    "on_", "lo_", "hi_", "m2_", "tie_")
@@ -738,18 +736,10 @@ def check(model, values, objective_claimed=None, rlimit=RLIMIT, stats=None, clai
     if unknown:
         raise GestepError(f"the solution block names {unknown[0]}, which is not in the model")
 
+    reason = holds(model, values)
+    if reason:
+        return reason
     compiled = Compiled(model)
-    for name, var in model.variables.items():
-        if not var.lo <= values[name] <= var.hi:
-            return f"variable {name} = {values[name]} lies outside {var.lo}..{var.hi}"
-    for constraint, formula in compiled.constraints:
-        names = {var.name for var in constraint.linear.terms} | {var.name for var, _ in constraint.when}
-        pairs = [(compiled.vars[name], z3.IntVal(values[name])) for name in sorted(names)]
-        verdict = z3.simplify(z3.substitute(formula, *pairs)) if pairs else z3.simplify(formula)
-        if z3.is_false(verdict):
-            return f"constraint group {constraint.group} is violated"
-        if not z3.is_true(verdict):
-            raise GestepError(f"z3 could not decide a constraint of group {constraint.group}")
 
     score = model.objective_value(values)
     if objective_claimed is not None and score != objective_claimed:
@@ -801,52 +791,18 @@ def check(model, values, objective_claimed=None, rlimit=RLIMIT, stats=None, clai
 
 
 def read(path):
-    """The first release's solution block: values and objective."""
-    path = Path(path)
-    if not path.exists():
-        raise GestepError(f"no layout script {path}; run python -m gestep place first")
-    try:
-        tree = ast.parse(path.read_text())
-    except SyntaxError as error:
-        raise GestepError(f"{path} is not valid Python: {error}") from None
-    found = {}
-    for node in tree.body:
-        if isinstance(node, ast.Assign) and len(node.targets) == 1 and isinstance(node.targets[0], ast.Name):
-            if node.targets[0].id in ("STATUS", "OBJECTIVE", "SOLUTION"):
-                try:
-                    found[node.targets[0].id] = ast.literal_eval(node.value)
-                except ValueError:
-                    raise GestepError(f"{path}: {node.targets[0].id} is garbled") from None
-    for name in ("OBJECTIVE", "SOLUTION"):
-        if name not in found:
-            raise GestepError(f"{path} has no {name} in its solution block")
-    values = found["SOLUTION"]
-    if not isinstance(values, dict) or not values:
-        raise GestepError(f"{path}: SOLUTION is not a table of values")
-    for name, value in values.items():
-        if not isinstance(name, str) or isinstance(value, bool) or not isinstance(value, int):
-            raise GestepError(f"{path}: SOLUTION entry {name!r} = {value!r} is garbled")
-    if isinstance(found["OBJECTIVE"], bool) or not isinstance(found["OBJECTIVE"], int):
+    """The first release's solution block: values, objective and status."""
+    found = solution.assignments(path, ("STATUS", "OBJECTIVE", "SOLUTION"))
+    values = solution.values_of(path, found)
+    if not solution.whole(found["OBJECTIVE"]):
         raise GestepError(f"{path}: OBJECTIVE is garbled")
-    return values, found["OBJECTIVE"]
-
+    if found["STATUS"] not in ("optimal", "feasible"):
+        raise GestepError(f"{path}: STATUS {found['STATUS']!r} is neither optimal nor feasible")
+    return values, found["OBJECTIVE"], found["STATUS"]
 
 
 def check_script(cell, path, stats=None):
     """The first release's z3 check of a layout script: feasibility and a lower score."""
-    values, objective = read(path)
-    claimed = status(path)
+    values, objective, claimed = read(path)
     metal2 = any(name.startswith("m2j_") for name in values)
     return check(CellModel(cell, metal2=metal2).model, values, objective, stats=stats, claimed=claimed)
-
-
-def status(path):
-    """The STATUS that a solution block claims: optimal, or feasible within the solver's limits."""
-    tree = ast.parse(Path(path).read_text())
-    for node in tree.body:
-        if isinstance(node, ast.Assign) and len(node.targets) == 1 and getattr(node.targets[0], "id", "") == "STATUS":
-            value = ast.literal_eval(node.value)
-            if value not in ("optimal", "feasible"):
-                raise GestepError(f"{path}: STATUS {value!r} is neither optimal nor feasible")
-            return value
-    raise GestepError(f"{path} has no STATUS in its solution block")

@@ -16,8 +16,8 @@ def table(value):
     return isinstance(value, dict) and all(isinstance(k, str) and whole(v) for k, v in value.items())
 
 
-def read(path):
-    """The solution block: values, objective, status, loop counts and cuts, each checked for its form."""
+def assignments(path, names):
+    """The literal values that a layout script assigns to these names, read without running it."""
     path = Path(path)
     if not path.exists():
         raise GestepError(f"no layout script {path}; run python -m gestep place first")
@@ -28,20 +28,32 @@ def read(path):
     found = {}
     for node in tree.body:
         if isinstance(node, ast.Assign) and len(node.targets) == 1 and isinstance(node.targets[0], ast.Name):
-            if node.targets[0].id in NAMES:
+            if node.targets[0].id in names:
                 try:
                     found[node.targets[0].id] = ast.literal_eval(node.value)
                 except ValueError:
                     raise GestepError(f"{path}: {node.targets[0].id} is garbled") from None
-    for name in NAMES:
+    for name in names:
         if name not in found:
             raise GestepError(f"{path} has no {name} in its solution block")
+    return found
+
+
+def values_of(path, found):
+    """SOLUTION, checked to be a table of whole numbers."""
     values = found["SOLUTION"]
     if not isinstance(values, dict) or not values:
         raise GestepError(f"{path}: SOLUTION is not a table of values")
     for name, value in values.items():
         if not isinstance(name, str) or not whole(value):
             raise GestepError(f"{path}: SOLUTION entry {name!r} = {value!r} is garbled")
+    return values
+
+
+def read(path):
+    """The solution block: values, objective, status, loop counts and cuts, each checked for its form."""
+    found = assignments(path, NAMES)
+    values = values_of(path, found)
     objective = found["OBJECTIVE"]
     if not isinstance(objective, list) or len(objective) != 2 or not all(whole(v) for v in objective):
         raise GestepError(f"{path}: OBJECTIVE is garbled; it holds the placement and the routing score")
