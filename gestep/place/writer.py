@@ -1,6 +1,5 @@
 """Writes a placed cell as a KLayout layout script."""
 
-from pathlib import Path
 
 from gestep.place.loop import objectives
 
@@ -60,10 +59,3 @@ def script(result, solver, short):
     lines.append('if __name__ == "__main__":')
     lines.append(f"    build(sys.argv[1] if len(sys.argv) > 1 else 'build/gds/{name}.gds')")
     return "\n".join(lines) + "\n"
-
-
-def write(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
