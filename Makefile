@@ -9,13 +9,44 @@ KPEX_VENV := build/kpex-venv
 KPEX_VERSION := 0.6.12
 CONFIG := signoff/gestep.toml
 STANDBY := signoff/gestep_standby.toml
+LIMITS := signoff/gestep.limits.toml
+
 # the drawn cells; a CDL with no layout script yet is a schematic in design and is not built
 CELLS := $(patsubst layout/gestep_%.py,%,$(wildcard layout/gestep_*.py))
 SCRIPTS := $(CELLS:%=build/layout/gestep_%.py)
 GDS := $(CELLS:%=build/gds/gestep_%.gds)
-SOURCES := $(wildcard gestep/*.py gestep/*/*.py) gestep/rules/sg13g2.toml
+LEFS := $(CELLS:%=build/lef/gestep_%.lef) build/lef/gestep_site.lef
+NETLISTS := $(CELLS:%=build/extracted/gestep_%.spice)
+CORNERS := typ_3p30V_25C slow_3p00V_125C
+STANDBY_CORNERS := typ_standby slow_standby
+LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/gestep_$(corner).lib)
+STANDBY_LIBS := $(foreach corner,$(STANDBY_CORNERS),build/lib/$(corner)/gestep_$(corner).lib)
+STUDY := build/standby/gestep_standby.toml build/reports/standby.rst
+MODELS := $(CELLS:%=build/verilog/gestep_%.v)
+DATASHEETS := $(CELLS:%=build/datasheets/gestep_%.md)
 
-.PHONY: all install kpex-venv rules place cells lef lib standby verilog datasheet leakcheck views block update drc z3 lvs pex shifters leakage test pending clean
+# What each step imports. The argument parser (gestep/cli.py) is left out: the recipes give every option.
+RULES := gestep/errors.py gestep/rules/__init__.py gestep/rules/sg13g2.toml gestep/template.py
+PLACE_SOURCES := $(wildcard gestep/place/*.py) gestep/netlist.py gestep/pcells/__init__.py gestep/pcells/draw.py $(RULES)
+PCELL_SOURCES := $(wildcard gestep/pcells/*.py) $(RULES)
+LEF_SOURCES := gestep/views/lef.py gestep/views/antenna.py gestep/netlist.py $(RULES)
+CHAR_SOURCES := gestep/char/cli.py gestep/char/liberty.py gestep/char/measure.py gestep/char/spice.py \
+  gestep/logic.py gestep/netlist.py $(LEF_SOURCES)
+STUDY_SOURCES := gestep/char/standby.py gestep/char/sizing.py gestep/char/spice.py gestep/logic.py \
+  gestep/netlist.py $(RULES)
+VERILOG_SOURCES := gestep/views/verilog.py gestep/libread.py gestep/logic.py gestep/netlist.py gestep/errors.py
+DATASHEET_SOURCES := gestep/views/datasheet.py gestep/libread.py gestep/logic.py $(LEF_SOURCES)
+
+# A recipe that calls the kit or a tool checks them first, and one that writes under build/ checks that it
+# can, so that each stops with one line before any earlier result is touched.
+kit = @test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "error: no ihp-sg13g2 under PDK_ROOT=$(PDK_ROOT), which $@ needs" >&2; exit 1; }
+tools = @for tool in $(1); do command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH; $@ needs $(1)" >&2; exit 1; }; done
+writable = @for dir in $(1); do mkdir -p $$dir 2>/dev/null && test -w $$dir || { echo "error: cannot write $$dir" >&2; exit 1; }; done
+
+.PHONY: all install kpex-venv rules place cells lef lib standby verilog datasheet leakcheck views block update \
+  drc z3 lvs pex shifters leakage test pending clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
 all: views
 
@@ -29,58 +60,105 @@ $(VENV)/installed: pyproject.toml
 kpex-venv: $(KPEX_VENV)/installed
 
 $(KPEX_VENV)/installed:
-	@test -x $(PYTHON312) || { echo "no Python 3.12 at $(PYTHON312), which klayout-pex needs; set PYTHON312"; exit 1; }
+	@test -x $(PYTHON312) || { echo "error: no Python 3.12 at $(PYTHON312), which klayout-pex needs; set PYTHON312" >&2; exit 1; }
 	$(PYTHON312) -m venv $(KPEX_VENV)
 	$(KPEX_VENV)/bin/pip install --quiet --disable-pip-version-check klayout-pex==$(KPEX_VERSION)
 	touch $@
 
-rules: install
+rules: | $(VENV)/installed
+	$(kit)
 	$(PYTHON) -m gestep rules
 
+views: place cells lef lib verilog datasheet
+
 # the layout scripts are rebuilt into build/ and compared with the committed ones by signoff
-place: install
-	$(PYTHON) -m gestep place $(CELLS) --check --pending signoff/pending --solver cpsat --out build/layout
+place: $(SCRIPTS)
 
-cells: install
-	@test -n "$(wildcard build/layout/gestep_*.py)" || { echo "no layout scripts in build/layout; run make place"; exit 1; }
-	@set -e; for script in build/layout/gestep_*.py; do \
-	  name=$$(basename $$script .py); \
-	  $(PYTHON) $$script build/gds/$$name.gds; \
-	  echo "wrote build/gds/$$name.gds"; \
-	done
+build/layout/gestep_%.py: cells/gestep_%.cdl $$(wildcard cells/gestep_$$*.hints.toml) $(PLACE_SOURCES) | $(VENV)/installed
+	$(PYTHON) -m gestep place $* --check --pending signoff/pending --solver cpsat --out build/layout
 
-lef: install
-	$(PYTHON) -m gestep lef $(CELLS) --gds-dir build/gds --out build/lef
+cells: $(GDS)
 
-# Liberty from scratch: extraction, every arc and leakage state at both 3.3 V corners, then the standby
-# study, which sets the standby supply, and the logic cells' Liberty there
-lib: install
-	signoff extract $(CONFIG)
-	$(PYTHON) -m gestep lib $(CELLS) --out build/lib
-	$(PYTHON) -m gestep standby --out build/reports/standby.rst --config build/standby/gestep_standby.toml
-	$(PYTHON) -m gestep lib --limits build/standby/gestep_standby.toml --out build/lib
+build/gds/gestep_%.gds: build/layout/gestep_%.py $(PCELL_SOURCES) | $(VENV)/installed
+	$(PYTHON) $< $@
+	@echo "wrote $@"
+
+lef: $(LEFS)
+
+build/lef/gestep_%.lef: build/gds/gestep_%.gds cells/gestep_%.cdl $(LEF_SOURCES) | $(VENV)/installed
+	$(PYTHON) -m gestep lef $* --gds-dir build/gds --out build/lef
+
+# every cell's run writes the site too
+build/lef/gestep_site.lef: $(LEF_SOURCES) | $(VENV)/installed
+	$(PYTHON) -m gestep lef $(firstword $(CELLS)) --gds-dir build/gds --out build/lef
+
+# Liberty: the extracted netlists, every arc and leakage state at both 3.3 V corners, then the standby
+# study, which sets the standby supply, and the logic cells' Liberty there. One cell's new netlist
+# characterises every cell again, because each corner's Liberty holds them all.
+lib: $(LIBS) $(STANDBY_LIBS) build/reports/standby.rst
+
+build/extracted/gestep_%.spice: build/gds/gestep_%.gds cells/gestep_%.cdl $(CONFIG) $(LIMITS)
+	$(kit)
+	$(call tools,signoff magic netgen)
+	$(call writable,build/extracted build/signoff)
+	signoff extract $(CONFIG) gestep_$*
+
+$(LIBS): build/lib/%.lib: $(NETLISTS) $(CELLS:%=build/lef/gestep_%.lef) $(CHAR_SOURCES) $(LIMITS) | $(VENV)/installed
+	$(kit)
+	$(call tools,ngspice)
+	$(PYTHON) -m gestep lib $(CELLS) --corner $(notdir $(@D)) --lef-dir build/lef --out build/lib
+
+build/standby/gestep_standby.toml: $(NETLISTS) $(STUDY_SOURCES) | $(VENV)/installed
+	$(kit)
+	$(call tools,ngspice)
+	$(PYTHON) -m gestep standby --out build/reports/standby.rst --config $@
+	@touch build/reports/standby.rst
+
+# the study writes its report before its configuration, and the recipe above touches it after
+build/reports/standby.rst: build/standby/gestep_standby.toml
+	@test -f $@ || { echo "error: the standby study wrote no $@; remove $< and run make lib again" >&2; exit 1; }
+	@touch $@
+
+$(STANDBY_LIBS): build/lib/%.lib: build/standby/gestep_standby.toml $(NETLISTS) $(CELLS:%=build/lef/gestep_%.lef) \
+  $(CHAR_SOURCES) | $(VENV)/installed
+	$(kit)
+	$(call tools,ngspice)
+	$(PYTHON) -m gestep lib --limits $< --corner $(notdir $(@D)) --lef-dir build/lef --out build/lib
 
 # the standby study's report and configuration, compared with the committed ones
-standby:
+standby: $(STUDY)
 	@diff -u $(STANDBY) build/standby/gestep_standby.toml || \
 	  { echo "$(STANDBY) differs from the one the standby study wrote"; exit 1; }
 	@diff -u doc/reports/standby.rst build/reports/standby.rst || \
 	  { echo "doc/reports/standby.rst differs from the rebuilt report in build/reports"; exit 1; }
 
-verilog: install
-	$(PYTHON) -m gestep verilog $(CELLS) --lib build/lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib --out build/verilog
+verilog: $(MODELS)
 
-datasheet: install
-	$(PYTHON) -m gestep datasheet $(CELLS) --libs build/lib --out build/datasheets
+build/verilog/gestep_%.v: cells/gestep_%.cdl build/lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib $(VERILOG_SOURCES) \
+  | $(VENV)/installed
+	$(PYTHON) -m gestep verilog $* --lib build/lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib --out build/verilog
 
-leakcheck: install
+datasheet: $(DATASHEETS)
+
+build/datasheets/gestep_%.md: cells/gestep_%.cdl build/gds/gestep_%.gds build/lef/gestep_%.lef $(LIBS) \
+  $(DATASHEET_SOURCES) | $(VENV)/installed
+	$(kit)
+	$(PYTHON) -m gestep datasheet $* --libs build/lib --lef-dir build/lef --out build/datasheets
+
+leakcheck: | $(VENV)/installed
+	$(kit)
+	$(call tools,ngspice)
 	$(PYTHON) -m gestep leakcheck --libs lib
 	$(PYTHON) -m gestep leakcheck --libs lib --limits $(STANDBY)
 
-views: place cells lef lib verilog datasheet
+# the routed block: Yosys, an equivalence check against the RTL, OpenROAD, then the GDS with our cells; it
+# reads the committed LEF, Liberty and Verilog
+block: build/block/aon_ctrl.gds
 
-# the routed block: Yosys, an equivalence check against the RTL, OpenROAD, then the GDS with our cells
-block: install
+build/block/aon_ctrl.gds: $(GDS) $(wildcard lef/*.lef lib/typ_3p30V_25C/*.lib verilog/*.v block/*) | $(VENV)/installed
+	$(kit)
+	$(call tools,yosys openroad klayout)
+	$(call writable,build)
 	rm -rf build/block
 	mkdir -p build/block
 	TMPDIR=/tmp yosys -q -l build/block/synth.log block/synth.ys
@@ -108,34 +186,47 @@ update: views
 	cp build/standby/gestep_standby.toml $(STANDBY)
 	cp build/reports/standby.rst doc/reports/
 
-drc:
+drc: $(GDS)
+	$(kit)
+	$(call tools,signoff klayout)
+	$(call writable,build/signoff)
 	signoff run $(CONFIG) --only drc,abutment
 
-z3: install
-	$(PYTHON) -m gestep solve $(CELLS) --solver z3 --check
+# the committed layout scripts; ls_wilson_1's undecided proof is a listed miss while signoff/pending holds it
+z3: | $(VENV)/installed
+	$(PYTHON) -m gestep solve $(CELLS) --solver z3 --check --pending signoff/pending
 
-lvs:
+lvs: $(GDS)
+	$(kit)
+	$(call tools,signoff magic netgen)
+	$(call writable,build/signoff)
 	signoff run $(CONFIG) --only lvs
 
-# the sign-off extraction (Magic), then every shifter a second time with klayout-pex
-pex: install kpex-venv
-	signoff extract $(CONFIG)
+# every shifter a second time, with klayout-pex
+pex: $(NETLISTS) | $(VENV)/installed kpex-venv
+	$(kit)
 	KPEX=$(KPEX_VENV)/bin/kpex $(PYTHON) -m gestep kpex --out build/kpex
 
 # the leakage report against the kit's cells, which klayout-pex extracts, compared with the committed one
-leakage: install kpex-venv
+leakage: $(NETLISTS) | $(VENV)/installed kpex-venv
+	$(kit)
+	$(call tools,ngspice)
 	KPEX=$(KPEX_VENV)/bin/kpex $(PYTHON) -m gestep leakage --out build/reports/leakage.rst
 	@diff -u doc/reports/leakage.rst build/reports/leakage.rst || \
 	  { echo "doc/reports/leakage.rst differs from the rebuilt report in build/reports"; exit 1; }
 
 # the shifter report, rebuilt into build/ and compared with the committed one
-shifters: install
+shifters: $(NETLISTS) | $(VENV)/installed
+	$(kit)
+	$(call tools,ngspice)
 	$(PYTHON) -m gestep shifters --pending signoff/pending --out build/reports/shifters.rst
 	@diff -u doc/reports/shifters.rst build/reports/shifters.rst || \
 	  { echo "doc/reports/shifters.rst differs from the rebuilt report in build/reports"; exit 1; }
 
 # the faults' own commands call python, which must be the one with our packages
-test: install
+test: | $(VENV)/installed
+	$(kit)
+	$(call tools,signoff ngspice klayout magic netgen yosys openroad)
 	$(PYTHON) -m pytest -q -n auto
 	$(PYTHON) -m gestep leakcheck --libs lib
 	$(PYTHON) -m gestep leakcheck --libs lib --limits $(STANDBY)

@@ -243,7 +243,12 @@ The z3 check
 ``python -m gestep solve CELL --solver z3 --check`` reads the solution block
 of ``layout/gestep_CELL.py`` without running the script and proves four things,
 each as its own step. z3 runs one worker with an rlimit of 50 million for each
-query, and an undecided query fails the check.
+query, and an undecided query fails the check. With ``--pending
+signoff/pending``, a cell that has a ``plan:place`` row may leave its proof
+undecided, or its optimum open where z3 finds a layout that scores as well or
+better, and is printed as a listed miss. A violated constraint, a wrong header
+or a cut order that routes fails the check whatever the list holds; ``place
+--check --pending`` judges its scripts by the same rule.
 
 .. list-table::
    :header-rows: 1

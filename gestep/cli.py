@@ -132,6 +132,8 @@ def parser():
     option(p, "--solver", default="z3", choices=["z3"], help="solver")
     p.add_argument("--check", action="store_true", help="check the solution in the layout script")
     option(p, "--layout-dir", default="layout", help="folder of the layout scripts for --check")
+    option(p, "--pending", help="pending list whose plan:place:CELL rows name cells whose z3 proof may stay "
+                                "undecided; they are printed as listed misses and do not fail --check")
     p.set_defaults(func=cmd_solve)
 
     p = sub.add_parser("lef", help="write LEF abstracts from the GDS",
@@ -268,6 +270,12 @@ def main(argv=None):
     except KeyboardInterrupt:
         print("error: interrupted", file=sys.stderr)
         return 130
+    except OSError as error:
+        # an unwritable output folder, say; anything without a path is a fault of ours
+        if error.filename is None:
+            raise
+        print(f"error: {error.filename}: {error.strerror}", file=sys.stderr)
+        return 1
     except ModuleNotFoundError as error:
         line = missing_module(error)
         if line is None:

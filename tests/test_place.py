@@ -413,6 +413,24 @@ def test_listed_miss_does_not_fail_the_command(tmp_path):
     assert "listed miss: nand2_1: stops at the limit" in listed.stdout
 
 
+@pytest.mark.parametrize("verdict, code", [("undecided", 0), ("violated", 1)])
+def test_listed_cell_is_excused_only_an_open_proof(tmp_path, monkeypatch, capsys, verdict, code):
+    """A listed cell may leave its proof undecided, but a violated constraint still fails place."""
+    from gestep import cli
+    from gestep.place import z3solve
+
+    def check(*args, **settings):
+        if verdict == "undecided":
+            raise z3solve.Undecided("z3 did not decide the placement optimum within rlimit 1000: canceled")
+        return "constraint group coverage is violated"
+
+    monkeypatch.setattr(z3solve, "check", check)
+    pending = tmp_path / "pending"
+    pending.write_text("plan:place:gestep_inv_1   its proof is open in this test\n")
+    assert cli.main(["place", "inv_1", "--check", "--out", str(tmp_path / "out"), "--pending", str(pending)]) == code
+    assert ("listed miss: inv_1" in capsys.readouterr().out) == (code == 0)
+
+
 @pytest.mark.parametrize("text, words", [(None, "not found"), ("plan:place:gestep_inv_1\n", "has no reason")])
 def test_pending_list_missing_or_garbled(tmp_path, text, words):
     pending = tmp_path / "pending"

@@ -381,8 +381,64 @@ def test_check_refuses_a_garbled_status(layout):
 
 @pytest.mark.parametrize("short, what", [("nand2_1", "(cut 1|a cut placement)"), ("inv_1", "the placement optimum")])
 def test_undecided_proof_fails(layout, short, what):
-    with pytest.raises(GestepError, match=f"^z3 did not decide {what} within rlimit 1000: "):
+    with pytest.raises(z3solve.Undecided, match=f"^z3 did not decide {what} within rlimit 1000: "):
         z3solve.check(cell_of(short), read(layout, short), rlimit=1000)
+
+
+def pending_check(tmp_path, monkeypatch, capsys, verdict, rows, *cells):
+    """solve --check --pending, with each cell's z3 check replaced by verdict."""
+    from gestep import cli
+    from gestep.place import solve_cli
+
+    def check_cell(short, *args, **settings):
+        if isinstance(verdict, Exception):
+            raise verdict
+        return verdict
+
+    monkeypatch.setattr(solve_cli, "check_cell", check_cell)
+    argv = ["solve", *cells, "--check"]
+    if rows is not None:
+        pending = tmp_path / "pending"
+        pending.write_text(rows)
+        argv += ["--pending", str(pending)]
+    code = cli.main(argv)
+    captured = capsys.readouterr()
+    return code, captured.out + captured.err
+
+
+UNDECIDED = z3solve.Undecided("z3 did not decide optimality within rlimit 1000: canceled")
+LISTED = "plan:place:gestep_nand2_1   its proof is open in this test\n"
+
+
+@pytest.mark.parametrize("verdict", [UNDECIDED, "z3 finds a solution that scores 5, below the 6 of this one"])
+def test_listed_open_proof_passes_solve(tmp_path, monkeypatch, capsys, verdict):
+    code, text = pending_check(tmp_path, monkeypatch, capsys, verdict, LISTED, "nand2_1")
+    assert code == 0, text
+    assert "listed miss: nand2_1: its proof is open in this test" in text
+
+
+@pytest.mark.parametrize("verdict, rows, cells", [
+    (UNDECIDED, LISTED, ("inv_1",)),
+    (UNDECIDED, LISTED, ("nand2_1", "inv_1")),
+    (UNDECIDED, LISTED, ("inv_1", "nand2_1")),
+    (UNDECIDED, None, ("nand2_1",)),
+    ("constraint group coverage is violated", LISTED, ("nand2_1",)),
+    ("the solution scores [5, 0], not the [4, 0] that its header claims", LISTED, ("nand2_1",)),
+])
+def test_solve_fails_what_the_pending_list_does_not_hold(tmp_path, monkeypatch, capsys, verdict, rows, cells):
+    """An unlisted cell, or a listed one whose check finds a violation, still fails."""
+    code, text = pending_check(tmp_path, monkeypatch, capsys, verdict, rows, *cells)
+    assert code == 1, text
+
+
+@pytest.mark.parametrize("rows, words", [(None, "not found"), ("plan:place:gestep_nand2_1\n", "has no reason")])
+def test_solve_pending_list_missing_or_garbled(tmp_path, monkeypatch, capsys, rows, words):
+    from gestep import cli
+    pending = tmp_path / "pending"
+    if rows is not None:
+        pending.write_text(rows)
+    assert cli.main(["solve", "nand2_1", "--check", "--pending", str(pending)]) == 1
+    assert words in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("spends", [(700, 300), (300, 700)])

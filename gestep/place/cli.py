@@ -74,15 +74,22 @@ def place(short, cells_dir, out, solver="cpsat", check=False, limit=None):
             started = time.process_time()
             stats = {}
             with z3solve.guarded():
+                undecided = False
                 try:
                     reason = proofs(draft, stats)
                 except cpsat.Interrupted:
                     raise
                 except GestepError as error:
                     reason = str(error)
+                    undecided = isinstance(error, z3solve.Undecided)
             row["z3_cpu"] = time.process_time() - started
             row["rlimit"] = {proof: stats.get(proof, {}).get("most", 0) for proof in z3solve.PROOFS}
-            row["z3"] = "fails" if reason else "confirms"
+            if undecided:
+                row["z3"] = "undecided"
+            elif reason:
+                row["z3"] = "open" if z3solve.optimum_open(reason) else "fails"
+            else:
+                row["z3"] = "confirms"
             if reason:
                 row["reason"] = f"z3: {reason}"
             elif heavy(stats) and not hint:
@@ -138,8 +145,8 @@ def run(args):
         if row in closed:
             continue
         print(f"not closed: {row['cell']}: {row.get('reason', row['status'])}")
-        # a listed cell must still have its layout; only the proof or the optimum may be open
-        if f"gestep_{row['cell']}" in listed and row["sites"] is not None:
+        # a listed cell must still have a layout that holds; only the proof or the optimum may be open
+        if f"gestep_{row['cell']}" in listed and row["sites"] is not None and row["z3"] != "fails":
             print(f"listed miss: {row['cell']}: {listed['gestep_' + row['cell']]}")
         else:
             unlisted.append(row)

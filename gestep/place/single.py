@@ -14,7 +14,7 @@ from gestep.place import cpsat, geometry, solution, writer
 from gestep.place.model import Linear, Model, lin
 from gestep.place.netlist import BODIES, on_grid
 from gestep.place.placement import Placement, Row, Slots
-from gestep.place.z3solve import RLIMIT, Compiled, holds, statistics
+from gestep.place.z3solve import RLIMIT, Compiled, Undecided, holds, statistics
 
 LAYOUT_PREFIXES = ("sites", "a_", "flip_", "gx_", "gxd_", "cl_", "cr_", "al_", "ar_", "share_", "bare_", "used_",
                    "on_", "lo_", "hi_", "m2_", "tie_")
@@ -760,7 +760,7 @@ def check(model, values, objective_claimed=None, rlimit=RLIMIT, stats=None, clai
     if verdict == z3.unknown:
         if "interrupted" in solver.reason_unknown():
             raise cpsat.Interrupted("interrupted")
-        raise GestepError(f"z3 did not decide optimality within rlimit {rlimit}: {solver.reason_unknown()}")
+        raise Undecided(f"z3 did not decide optimality within rlimit {rlimit}: {solver.reason_unknown()}")
     if claimed == "feasible":
         # no lower score exists, so the solution is optimal after all; only an optimum must be unique
         return None
@@ -786,7 +786,7 @@ def check(model, values, objective_claimed=None, rlimit=RLIMIT, stats=None, clai
     if verdict == z3.unknown:
         if "interrupted" in solver.reason_unknown():
             raise cpsat.Interrupted("interrupted")
-        raise GestepError(f"z3 did not decide uniqueness within rlimit {rlimit}: {solver.reason_unknown()}")
+        raise Undecided(f"z3 did not decide uniqueness within rlimit {rlimit}: {solver.reason_unknown()}")
     return None
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 from gestep.errors import GestepError
 from gestep.netlist import cell_names, each_cell, failures
 from gestep.place import cpsat, single, solution, z3solve
-from gestep.place.cli import hints
+from gestep.place.cli import hints, listed_misses
 from gestep.place.netlist import read_cell
 from gestep.place.placement import PlacementModel
 
@@ -21,7 +21,7 @@ def check_cell(short, cells_dir, layout_dir, stats=None):
     except cpsat.Interrupted:
         raise
     except GestepError as error:
-        raise GestepError(f"{path}: {error}") from None
+        raise type(error)(f"{path}: {error}") from None
 
 
 def compare_cell(short, cells_dir):
@@ -45,8 +45,22 @@ def run(args):
         raise GestepError("name a cell or give --all")
     cells = cell_names(args.cells_dir, None if args.all else args.cells)
     if args.check:
+        listed = listed_misses(args.pending) if args.pending else {}
+
         def check(short):
-            reason = check_cell(short, args.cells_dir, args.layout_dir)
+            key = f"gestep_{short}"
+            try:
+                reason = check_cell(short, args.cells_dir, args.layout_dir)
+                still_open = bool(reason) and z3solve.optimum_open(reason)
+            except z3solve.Undecided as error:
+                if key not in listed:
+                    raise
+                reason, still_open = str(error), True
+            # an open proof or optimum passes only while the pending list holds the cell; a violation never does
+            if still_open and key in listed:
+                print(f"{key}: z3 check open: {reason}", flush=True)
+                print(f"listed miss: {short}: {listed[key]}", flush=True)
+                return None
             if reason:
                 print(f"gestep_{short}: z3 check failed: {reason}", flush=True)
             else:

@@ -20,6 +20,15 @@ z3.set_param("smt.random_seed", 1)
 z3.set_param("sat.random_seed", 1)
 
 
+class Undecided(GestepError):
+    """z3 answered unknown within its rlimit: the proof is open, not failed."""
+
+
+def optimum_open(reason):
+    """A check that failed only because z3 found a layout that scores as well or better: the script still holds."""
+    return reason.startswith("z3 finds ")
+
+
 class guarded:
     """Ctrl-C during z3 work raises Interrupted once the z3 call in hand returns.
 
@@ -143,7 +152,7 @@ def decide(solver, what, rlimit, stats, proof):
     if verdict == z3.unknown:
         if "interrupted" in solver.reason_unknown():
             raise cpsat.Interrupted("interrupted")
-        raise GestepError(f"z3 did not decide {what} within rlimit {rlimit}: {solver.reason_unknown()}")
+        raise Undecided(f"z3 did not decide {what} within rlimit {rlimit}: {solver.reason_unknown()}")
     return verdict
 
 

@@ -62,9 +62,28 @@ make
 make test
 ```
 
-`make` installs what is missing, which is a Python virtual environment in
-`build/venv` with the package and its dependencies, and then builds every view
-of every cell that exists. `make test` runs pytest and then the sign-off.
+`make` first installs a Python virtual environment in `build/venv` with the
+package and its dependencies, which pip fetches from the Python package index,
+so the first run needs that index (`make pex` and `make leakage` fetch
+klayout-pex the same way). It then builds every view of every cell that exists
+into `build/`. `make test` runs pytest and then the sign-off.
+
+On this machine (8 cores), `make` from a fresh clone took TIME_MAKE, most of it
+the shifter's placement, the Liberty and the standby study. `make test` took
+TIME_TEST. Every view is a file target with its real prerequisites (the CDL,
+the hint file, the generator's sources, the rule table, the corners), so a
+second `make` with nothing changed runs nothing, and `make -n` prints only
+make's own `Nothing to be done for 'all'`. A changed CDL places that cell again
+and rebuilds its GDS, LEF and extracted netlist. Each corner's Liberty holds
+every cell, so every cell is characterised again, and the standby study, the
+Verilog models and the datasheets follow. `signoff/pending` is not a
+prerequisite of the layout scripts, so after a placer row is removed from it,
+run `make z3` or remove `build/layout` to judge the scripts again.
+
+A target that needs the kit or a tool checks `PDK_ROOT/ihp-sg13g2` and its
+tools before it starts, and one that writes under `build/` checks that it can.
+Either stops with one `error:` line and leaves earlier results in place; make
+then adds its own `make: ***` line and exits 2.
 
 The library counts as signed off only when the last line printed by `signoff`
 is `SIGNOFF PASS`, for both configurations: `signoff/gestep.toml` (every cell
@@ -74,26 +93,27 @@ pending list.
 
 The other targets run single steps. Views are rebuilt into `build/`, and the
 sign-off compares the committed layout scripts and LEF with the rebuilt ones.
+Only `update` writes into committed folders.
 
-| target | does |
-|---|---|
-| `place` | CP-SAT for every cell into `build/layout/` |
-| `cells` | GDS into `build/gds/` from the layout scripts in `build/layout/` |
-| `lef` | LEF abstracts into `build/lef/` |
-| `lib` | `signoff extract`, Liberty at both 3.3 V corners, the standby study, then the logic cells' Liberty at both standby corners, all into `build/` |
-| `standby` | compares the standby configuration and report that `lib` wrote with `signoff/gestep_standby.toml` and `doc/reports/standby.rst` |
-| `verilog` | functional models with specify blocks from the typical Liberty into `build/verilog/` |
-| `datasheet` | one page and a layout picture per cell into `build/datasheets/` |
-| `update` | all of the above, then copies the rebuilt views over the committed ones |
-| `z3` | z3 checks every committed layout script: no constraint violated, every cut placement dead, no placement and no routing that scores lower |
-| `leakcheck` | own `.op` decks for every Liberty leakage entry, within 5 % or 1 fA |
-| `drc` | sign-off DRC and abutment |
-| `lvs` | sign-off LVS |
-| `pex` | extraction by `signoff extract` (Magic), then every shifter again by klayout-pex into `build/kpex/` |
-| `leakage` | the leakage report against the kit's 1.2 V cells into `build/reports/`, compared with `doc/reports/leakage.rst` |
-| `shifters` | the shifter report on both extractions and the kit's LevelUp into `build/reports/`, compared with `doc/reports/shifters.rst` |
-| `block` | the routed block `aon_ctrl` into `build/block/`: Yosys, an equivalence check, OpenROAD, the GDS and a picture, the kit's antenna rules and its density table |
-| `test` | pytest, the leakage check of both configurations, `signoff run` on `signoff/gestep.toml` and `signoff/gestep_standby.toml`, then the pending list |
+| target | does | needs besides the venv |
+|---|---|---|
+| `place` | CP-SAT for every cell into `build/layout/`, each script checked by z3 | |
+| `cells` | GDS into `build/gds/` from the layout scripts in `build/layout/` | |
+| `lef` | LEF abstracts into `build/lef/` | |
+| `lib` | `signoff extract` of each cell, Liberty at both 3.3 V corners, the standby study, then the logic cells' Liberty at both standby corners, all into `build/` | kit, signoff, magic, netgen, ngspice |
+| `standby` | compares the standby configuration and report that `lib` wrote with `signoff/gestep_standby.toml` and `doc/reports/standby.rst` | as `lib` |
+| `verilog` | functional models with specify blocks from the typical Liberty into `build/verilog/` | as `lib` |
+| `datasheet` | one page and a layout picture per cell into `build/datasheets/` | as `lib` |
+| `update` | all of the above, then copies the rebuilt views over the committed ones | as `lib` |
+| `z3` | z3 checks every committed layout script: no constraint violated, every cut placement dead, no placement and no routing that scores lower; a cell that `signoff/pending` holds may leave its proof open | |
+| `leakcheck` | own `.op` decks for every Liberty leakage entry, within 5 % or 1 fA | kit, ngspice |
+| `drc` | sign-off DRC and abutment | kit, signoff, klayout |
+| `lvs` | sign-off LVS | kit, signoff, magic, netgen |
+| `pex` | every shifter extracted again by klayout-pex into `build/kpex/` | kit, signoff, magic, netgen, Python 3.12 |
+| `leakage` | the leakage report against the kit's 1.2 V cells into `build/reports/`, compared with `doc/reports/leakage.rst` | kit, signoff, magic, netgen, ngspice, Python 3.12 |
+| `shifters` | the shifter report on both extractions and the kit's LevelUp into `build/reports/`, compared with `doc/reports/shifters.rst` | kit, signoff, magic, netgen, ngspice |
+| `block` | the routed block `aon_ctrl` into `build/block/`: Yosys, an equivalence check, OpenROAD, the GDS and a picture, the kit's antenna rules and its density table | kit, yosys, openroad, klayout |
+| `test` | pytest, the leakage check of both configurations, `signoff run` on `signoff/gestep.toml` and `signoff/gestep_standby.toml`, then the pending list | kit, signoff, ngspice, klayout, magic, netgen, yosys, openroad |
 
 CI runs `.ci/run`.
 
@@ -110,7 +130,7 @@ any command lists its options and defaults.
 |---|---|
 | `rules` | `python -m gestep rules` rewrites `gestep/rules/sg13g2.toml` from the kit under `PDK_ROOT` |
 | `place` | `python -m gestep place nand2_1` writes `layout/gestep_nand2_1.py`; `place --all --out build/layout` also runs the z3 check and prints the closure table; `--limit N` sets how many placements the loop tries; Ctrl-C stops it with one line and writes nothing |
-| `solve` | `python -m gestep solve nand2_1 --check` holds the committed layout script to the model in z3 |
+| `solve` | `python -m gestep solve nand2_1 --check` holds the committed layout script to the model in z3; with `--pending signoff/pending`, a cell that the list holds may leave its proof or its optimum open, but never a violated constraint |
 | `lef` | `python -m gestep lef inv_1 --out build/lef` writes the abstract from `build/gds/gestep_inv_1.gds` |
 | `lib` | `python -m gestep lib --corner typ_3p30V_25C` characterises the netlists in `build/extracted` into `build/lib` |
 | `verilog` | `python -m gestep verilog --out build/verilog` writes the models with delays from the typical Liberty |
@@ -121,6 +141,14 @@ any command lists its options and defaults.
 | `standby` | `python -m gestep standby` sweeps every logic cell from 0.2 V to 3.3 V, sets the standby supply and writes `doc/reports/standby.rst` and `signoff/gestep_standby.toml` |
 | `leakage` | `python -m gestep leakage` sets the leakage of `gestep_inv_1` and `gestep_nand2_1` beside the kit's cells and writes `doc/reports/leakage.rst` |
 | `shifters` | `python -m gestep shifters` runs the shifter benches on both extractions and on `sg13g2_LevelUp`, and writes `doc/reports/shifters.rst` |
+
+Unlike the make targets, these commands write into committed folders by
+default: `place` (`layout/`), `lef` (`lef/`), `verilog` (`verilog/`),
+`datasheet` (`doc/datasheets/`), `rules` (`gestep/rules/sg13g2.toml`),
+`sizing`, `shifters` and `leakage` (`doc/reports/`), and `standby`
+(`doc/reports/standby.rst` and `signoff/gestep_standby.toml`). Give `--out`
+(and `--config` for `standby`) a folder under `build/` to keep them apart. A
+folder that can't be written stops any command with one `error:` line.
 
 `lib`, `leakcheck`, `standby`, `leakage` and `shifters` start as many ngspice runs at once as this process has
 CPUs (`--jobs` sets the count). A layout script runs by itself too:
