@@ -1,5 +1,7 @@
 """What a generated layout script calls: PCell instances, wires and pins, flattened into one GDS cell."""
 
+import os
+import re
 from pathlib import Path
 
 from gestep import pcells, template
@@ -19,6 +21,8 @@ class CellBuilder:
         self.count = 0
 
     def place(self, pcell, **params):
+        # KLayout turns an error inside a PCell into a text in an empty cell and goes on, so a bad call stops here
+        pcells.check(pcell, params)
         variant = self.layout.create_cell(pcell, pcells.LIBRARY, params)
         if variant is None:
             raise RuntimeError(f"PCell {pcell} is not in library {pcells.LIBRARY}")
@@ -75,8 +79,18 @@ class CellBuilder:
         for index in list(self.layout.each_cell_top_down()):
             if index != self.top.cell_index():
                 self.layout.delete_cell(index)
-        Path(path).parent.mkdir(parents=True, exist_ok=True)
         options = db.SaveLayoutOptions()
         options.write_context_info = False
-        self.layout.write(str(path), options)
+        # a generated script has no handler of its own, so an unwritable folder ends it with one line
+        try:
+            Path(path).parent.mkdir(parents=True, exist_ok=True)
+            # opened here first, so that a read-only folder fails before KLayout warns about its backup
+            with open(path, "ab"):
+                pass
+            self.layout.write(str(path), options)
+        except (OSError, RuntimeError) as error:
+            # KLayout raises RuntimeError with the errno in its text
+            code = re.search(r"errno=(\d+)", str(error))
+            reason = getattr(error, "strerror", None) or (os.strerror(int(code[1])) if code else str(error))
+            raise SystemExit(f"error: cannot write {path}: {reason}") from None
         return path
