@@ -111,10 +111,52 @@ Leakage comes from one ``.op`` per input state, with its ``when`` condition,
 and ``cell_leakage_power`` is the mean over the states. Each state is solved
 from scratch. An ``.op`` that started from the previous state's answer, or one
 with ``abstol`` far below its default, settled on wrong points of tens of pW
-in our runs, while at the default tolerances the supply current resolves to
-about 0.01 fA. ``gestep_tie`` has no path from VDD to VSS in its netlist, so its
-leakage is at that resolution. ``gestep_tap`` and ``gestep_fill_1`` carry area
-and power pins only.
+in our runs. ``gestep_tap`` and ``gestep_fill_1`` carry area and power pins
+only.
+
+We take 0.1 fA from each supply as the resolution of the ``.op`` (0.1 fA x
+VDD, plus 0.1 fA x VDDL for a shifter). ``gestep_tie`` has no path from VDD to
+VSS in its netlist, and its ``.op`` gives between -0.0023 and 0.0063 fA at the
+four corners, which is noise and was once written as a negative leakage. The
+smallest real state, ``!A&!B`` of ``gestep_nand2_1`` at ``slow_standby``, draws
+0.46 fA, and the sign-off's own ``.op`` agrees with ours within 0.2 %. A 1 fA
+resolution would have covered that state and the other sub-fA states at
+``slow_standby``, and the sign-off refused both the bound (0.000765 pW against
+its 0.0003495 pW) and 0 for them.
+
+A state below the resolution is written as the resolution itself, so the
+figure stays an upper bound that a standby budget can use, with a comment on
+the line:
+
+.. code-block:: none
+
+   value : 0.00033; /* below the .op resolution of 0.1 fA per supply, given as that bound */
+
+A ``cell_leakage_power`` over such states carries a comment too, because it is
+then an upper bound as well. A state that returns more than the resolution to
+its supplies stops the run, as does a missing value. The datasheets print such
+a state as ``< x`` with a note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - resolution, single supply (pW)
+     - resolution, shifter (pW)
+   * - ``typ_3p30V_25C``
+     - 0.00033
+     - 0.00045
+   * - ``slow_3p00V_125C``
+     - 0.0003
+     - 0.000408
+   * - ``typ_standby``
+     - 0.000085
+     - no shifters
+   * - ``slow_standby``
+     - 0.0000765
+     - no shifters
+
+Today only ``gestep_tie`` is below the resolution, at every corner.
 
 Every ngspice run is single-threaded and runs in its own folder under
 ``build/char/``. The runs go through a process pool sized to the cores.
@@ -126,8 +168,10 @@ Checks
   checks pin capacitance, three leakage states and the energy sum of each pin.
 * ``python -m gestep leakcheck`` writes its own decks, runs one ``.op`` for
   every Liberty leakage entry, and fails on an entry more than 5 % away (with a
-  floor of 1 fA at the corner's VDD), a missing or doubled state, or a line it
-  cannot read.
+  floor of 0.1 fA at the corner's VDD), a missing or doubled state, or a line
+  it cannot read. An entry at the resolution passes only if its own ``.op`` lies
+  within the resolution of zero, either sign. A negative entry, or one below
+  the resolution that is not the resolution itself, fails.
 * ``tests/test_char.py`` compares the energy per edge of ``gestep_inv_1`` at
   one grid point with a deck of its own, one edge per run with a sense source
   in the supply. It tells the edges apart because only the rising output draws

@@ -445,3 +445,97 @@ def test_shifter_liberty_reads_in_yosys(tmp_path):
     log = done.stdout + done.stderr
     assert done.returncode == 0, log
     assert "Imported 2 cell types" in log and "warning" not in log.lower(), log
+
+
+# leakage below the .op resolution
+
+TIE = ROOT / "cells" / "gestep_tie.cdl"
+# the resolution at typ_3p30V_25C, in pW
+BOUND = measure.RESOLUTION_AMPS * 3.3 * 1e12
+
+
+def test_resolution_is_counted_per_supply():
+    assert measure.RESOLUTION_AMPS == 1e-16
+    assert measure.resolution(logic.read_cell(INVERTER), typ()) == pytest.approx(BOUND)
+    assert measure.resolution(logic.read_cell(WILSON), typ()) == pytest.approx(BOUND / 3.3 * 4.5)
+    assert measure.resolution(logic.read_cell(WILSON), corner("slow_3p00V_125C")) == pytest.approx(BOUND / 3.3 * 4.08)
+
+
+def leakage_lines(cell, values, name="typ_3p30V_25C"):
+    text = "".join(liberty.leakage_groups(cell, corner(name), list(zip(cell.states(), values))))
+    return [line.strip() for line in text.splitlines() if line.strip().startswith(("cell_leakage_power", "value"))]
+
+
+def written(value, below):
+    figure = liberty.number(value)
+    return f"{figure}; {liberty.BELOW}" if below else f"{figure};"
+
+
+@pytest.mark.parametrize("share, below", [(-0.99, True), (0.0, True), (0.99, True), (1.01, False), (2.0, False)])
+def test_tie_leakage_around_the_resolution(share, below):
+    lines = leakage_lines(logic.read_cell(TIE), [share * BOUND])
+    figure = written(BOUND if below else share * BOUND, below)
+    assert lines == [f"cell_leakage_power : {figure}", f"value : {figure}"]
+
+
+@pytest.mark.parametrize("value, words", [(-BOUND, "negative beyond the .op resolution of 0.00033 pW"),
+                                          (-1.0, "negative beyond"),
+                                          (None, "leakage None of state - is not a number"),
+                                          (math.nan, "is not a number"), ("0.2", "is not a number")])
+def test_negative_or_missing_leakage_is_not_written(value, words):
+    with pytest.raises(GestepError, match=words):
+        leakage_lines(logic.read_cell(TIE), [value])
+
+
+@pytest.mark.parametrize("values", [[0.5 * BOUND, 1.0], [1.0, 0.5 * BOUND]])
+def test_mean_over_a_state_below_the_resolution_is_an_upper_bound(values):
+    lines = leakage_lines(logic.read_cell(INVERTER), values)
+    assert lines[0] == (f"cell_leakage_power : {liberty.number((BOUND + 1.0) / 2)}; "
+                        "/* upper bound: 1 of 2 states below the .op resolution */")
+    assert lines[1:] == [f"value : {written(1.0, False)}" if value == 1.0 else f"value : {written(BOUND, True)}"
+                         for value in values]
+
+
+@pytest.mark.parametrize("values", [[1.01 * BOUND, 1.0], [1.0, 1.01 * BOUND]])
+def test_mean_of_states_above_the_resolution_has_no_note(values):
+    lines = leakage_lines(logic.read_cell(INVERTER), values)
+    assert lines == [f"cell_leakage_power : {liberty.number((1.01 * BOUND + 1.0) / 2)};"] + \
+        [f"value : {written(value, False)}" for value in values]
+
+
+def test_shifter_bound_takes_both_supplies():
+    # above VDD's own resolution, but below what VDD and VDDL resolve together
+    lines = leakage_lines(logic.read_cell(WILSON), [1.2 * BOUND, 1.0])
+    assert lines[1] == f"value : {written(BOUND / 3.3 * 4.5, True)}"
+
+
+def test_missing_leakage_current_fails():
+    with pytest.raises(GestepError, match="leakage of state 0 is missing"):
+        measure.leakage_power({}, logic.read_cell(TIE), typ(), 1)
+
+
+@pytest.mark.parametrize("tool", ["sta", "yosys"])
+def test_bound_with_its_comment_reads_without_warning(tmp_path, tool):
+    cells = [logic.read_cell(INVERTER), logic.read_cell(TIE)]
+    rows = [[0.1 * (i + 1) + j for j in range(len(measure.LOADS))] for i in range(len(measure.SLEWS))]
+    names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")
+    results = {"gestep_inv_1": {"leakage": [({"A": 0}, 1e-4), ({"A": 1}, 0.5)],
+                                "arcs": [("A", "Y", "negative_unate", {n: rows for n in names})],
+                                "cin": {"A": (0.004, 0.004)}},
+               "gestep_tie": {"leakage": [({}, -2e-6)]}}
+    path = tmp_path / "gestep_typ_3p30V_25C.lib"
+    path.write_text(liberty.write(typ(), cells, results, {cell.name: 7.0 for cell in cells}, "test"))
+    assert libread.read(path).child("cell", "gestep_tie").child("leakage_power").attribute("value") == "0.00033"
+
+    program = shutil.which(tool)
+    assert program, f"{tool} is not on PATH, so the Liberty cannot be read"
+    if tool == "sta":
+        script = tmp_path / "read.tcl"
+        script.write_text(f"read_liberty {path}\nreport_lib_cell gestep_typ_3p30V_25C/gestep_tie\nexit\n")
+        command, env = [program, "-no_init", "-exit", str(script)], None
+    else:
+        command, env = [program, "-p", f"read_liberty -lib {path}"], dict(os.environ, XDG_STATE_HOME=str(tmp_path))
+    done = subprocess.run(command, env=env, capture_output=True, text=True, timeout=120)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    assert "warning" not in log.lower() and "error" not in log.lower(), log

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from gestep.cli import main
+from gestep.char.measure import RESOLUTION_AMPS
 from gestep.errors import GestepError
 from gestep.logic import read_cell
 from gestep.views import lef
@@ -167,6 +168,59 @@ def test_missing_leakage_state_fails(tmp_path, capsys):
     code, _ = write(tmp_path, libs=libs, cells=["inv_1"])
     assert code == 1
     assert "leakage states of gestep_inv_1 do not match its inputs (!A)" in capsys.readouterr().err
+
+
+# the resolution at typ_3p30V_25C, in pW
+BOUND = RESOLUTION_AMPS * 3.3 * 1e12
+
+
+def test_tie_page_gives_the_bound():
+    text = (ROOT / "doc" / "datasheets" / "gestep_tie.md").read_text()
+    assert f"| any | < {figure(BOUND)} | < {figure(RESOLUTION_AMPS * 3.0 * 1e12)} |" in text
+    assert "resolves (0.1 fA from the supply), so x is an upper bound rather than a measurement." in text
+
+
+def inverter_leakage(tmp_path, value):
+    """The inverter's page with its !A leakage at the typical corner set to value."""
+    libs = libraries(tmp_path)
+    path = libs / CORNERS[0] / f"gestep_{CORNERS[0]}.lib"
+    text = path.read_text()
+    start = text.index("cell (gestep_inv_1)")
+    old = text[text.index('when : "!A";', start):]
+    old = old[:old.index(";", old.index("value")) + 1]
+    path.write_text(text.replace(old, f'when : "!A";\n      value : {value};', 1))
+    cell = read_cell(ROOT / "cells" / "gestep_inv_1.cdl")
+    width, height = lef.size(ROOT / "lef", cell.name)
+    return page(cell, ROOT / "cells" / "gestep_inv_1.cdl", width, height, [Liberty(libs, c) for c in CORNERS])
+
+
+@pytest.mark.parametrize("value, below", [(BOUND, True), (0.99 * BOUND, True), (0.0, True),
+                                          (1.01 * BOUND, False), (0.292126, False)])
+def test_leakage_around_the_resolution(tmp_path, value, below):
+    text = inverter_leakage(tmp_path, f"{value:.6g}")
+    shown = f"< {figure(BOUND)}" if below else figure(value)
+    assert f"| `!A` | {shown} | {figure(20.3986)} |" in text
+    assert ("so x is an upper bound" in text) == below
+
+
+@pytest.mark.parametrize("value, words", [("-1.91947e-06", "negative leakage of -1.91947e-06 pW when !A"),
+                                          ("0.0033x", "gives a leakage of '0.0033x', which is not a number"),
+                                          ('"low"', "which is not a number")])
+def test_negative_or_garbled_leakage_fails(tmp_path, value, words):
+    with pytest.raises(GestepError, match=words):
+        inverter_leakage(tmp_path, value)
+
+
+def test_missing_leakage_value_fails(tmp_path, capsys):
+    libs = libraries(tmp_path)
+    path = libs / CORNERS[1] / f"gestep_{CORNERS[1]}.lib"
+    text = path.read_text()
+    start = text.index("cell (gestep_tie)")
+    line = text.index("value :", start)
+    path.write_text(text[:line] + text[text.index("\n", line) + 1:])
+    code, _ = write(tmp_path, libs=libs, cells=["tie"])
+    assert code == 1
+    assert "gestep_tie has a leakage_power group with no value" in capsys.readouterr().err
 
 
 def test_area_differing_from_the_lef_fails(tmp_path, capsys):

@@ -221,16 +221,88 @@ def test_five_percent_limit(simulated, netlists, tmp_path, capsys, factor, passe
     assert row(out, "gestep_nand2_1", "A&B").endswith("pass") == passes
 
 
-@pytest.mark.parametrize("femtoamps, passes", [(2, False), (-2, False), (0.5, True), (-0.5, True)])
-def test_floor_on_the_tie_cell(simulated, netlists, tmp_path, capsys, femtoamps, passes):
-    vdd = CORNERS[TYP].vdd
-    reference = simulated[TYP, "gestep_tie", "-"]
-    assert abs(reference) < 1e-15 * vdd * 1e12
-    libs = copy_libs(tmp_path)
-    edit(libs, set_value("gestep_tie", "-", reference + femtoamps * 1e-15 * vdd * 1e12))
-    code, out = run(tmp_path, capsys, netlists, libs)
+# states below the .op resolution, which the Liberty gives as its bound of 0.1 fA per supply
+
+def bound(corner=TYP):
+    return measure.RESOLUTION_AMPS * CORNERS[corner].vdd * 1e12
+
+
+def test_committed_tie_is_at_the_bound(simulated):
+    for corner in (TYP, SLOW):
+        text = lib_path(ROOT / "lib", corner).read_text()
+        start, end = cell_block(text, "gestep_tie")
+        assert f"value : {bound(corner):g}; /*" in text[start:end]
+        assert abs(simulated[corner, "gestep_tie", "-"]) < bound(corner)
+
+
+def sourced_tie(tmp_path, netlists, amps):
+    """The extracted netlists with the tie replaced by a current source from VDD to VSS."""
+    folder = tmp_path / "extracted"
+    shutil.copytree(netlists, folder)
+    (folder / "gestep_tie.spice").write_text(
+        "* gestep_tie as a set current\n.subckt gestep_tie HI LO VDD VSS\n"
+        f"isource VDD VSS {amps:.6g}\nrhi HI VDD 1meg\nrlo LO VSS 1meg\n.ends\n")
+    return folder
+
+
+@pytest.mark.parametrize("share, passes", [(0.99, True), (-0.99, True), (0, True), (1.01, False), (-1.01, False)])
+def test_bound_entry_against_its_op(netlists, tmp_path, capsys, share, passes):
+    amps = share * measure.RESOLUTION_AMPS
+    code, out = run(tmp_path, capsys, sourced_tie(tmp_path, netlists, amps))
+    line = row(out, "gestep_tie", "-")
+    assert float(line.split()[4]) == pytest.approx(amps * CORNERS[TYP].vdd * 1e12, rel=1e-4, abs=1e-12)
     assert code == (0 if passes else 1), out
-    assert row(out, "gestep_tie", "-").endswith("pass") == passes
+    assert line.endswith("pass" if passes else f"FAIL: .op is not below the resolution bound of {bound():.3g} pW")
+
+
+@pytest.mark.parametrize("value, words", [
+    (0.5 * bound(), f"below the .op resolution, which the Liberty must give as its bound of {bound():.3g} pW"),
+    (2e-5, "below the .op resolution, which the Liberty must give as its bound"),
+    (-1.91947e-06, "negative leakage"),
+    (0.0, "below the .op resolution"),
+])
+def test_tie_below_the_resolution_must_be_the_bound(netlists, tmp_path, capsys, value, words):
+    libs = copy_libs(tmp_path)
+    edit(libs, set_value("gestep_tie", "-", value))
+    code, out = run(tmp_path, capsys, netlists, libs)
+    assert code == 1
+    assert f"FAIL: {words}" in row(out, "gestep_tie", "-")
+
+
+def test_bound_on_a_cell_that_leaks_more_fails(simulated, netlists, tmp_path, capsys):
+    assert simulated[TYP, "gestep_nand2_1", "!A&!B"] > 10 * bound()
+    libs = copy_libs(tmp_path)
+    edit(libs, set_value("gestep_nand2_1", "!A&!B", bound()))
+    code, out = run(tmp_path, capsys, netlists, libs)
+    assert code == 1
+    assert row(out, "gestep_nand2_1", "!A&!B").endswith(f"FAIL: .op is not below the resolution bound of {bound():.3g} pW")
+    assert row(out, "gestep_nand2_1", "A&B").endswith("pass")
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda block: re.sub(r"value : [^;]+;", "value : 0.00033e;", block, count=1), "'0.00033e' is not a number"),
+    (lambda block: re.sub(r"value : [^;]+;", "value : ;", block, count=1), "value has no value"),
+    (lambda block: re.sub(r"\s*value : [^;]+;[^\n]*", "", block, count=1), "leakage_power has no value"),
+])
+def test_garbled_or_missing_tie_value_fails(netlists, tmp_path, capsys, change, words):
+    libs = copy_libs(tmp_path)
+    edit(libs, in_cell("gestep_tie", change))
+    code, out = run(tmp_path, capsys, netlists, libs)
+    assert code == 1
+    assert words in out
+    assert not any(line.startswith("gestep_tie ") and line.endswith("pass") for line in out.splitlines())
+
+
+@pytest.mark.parametrize("share, passes", [(4.4, True), (-4.4, True), (4.6, False)])
+def test_shifter_bound_takes_both_supplies(share, passes):
+    """An .op above VDD's own resolution but below that of VDD and VDDL together."""
+    corner = CORNERS[TYP]
+    resolution = measure.resolution(logic.read_cell(WILSON), corner)
+    assert resolution == pytest.approx(bound() / 3.3 * 4.5)
+    ngspice = share / 4.5 * resolution
+    entry = leakcheck.Entry(corner, "gestep_ls_wilson_1", "A", liberty=float(f"{resolution:.6g}"), state={"A": 1},
+                            ngspice=ngspice, bound=resolution)
+    assert entry.passed() == passes
 
 
 # inputs that are missing or broken

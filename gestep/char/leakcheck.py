@@ -7,11 +7,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from gestep import libread, logic
-from gestep.char import spice
+from gestep.char import measure, spice
 from gestep.errors import GestepError
 
 SHARE = 0.05
-FLOOR_AMPS = 1e-15
+FLOOR_AMPS = measure.RESOLUTION_AMPS
+# a bound is written to six digits
+BOUND_MATCH = 1e-5
 TERM = re.compile(r"^\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*$")
 KNOWN = {"when", "value", "related_pg_pin"}
 
@@ -29,13 +31,30 @@ class Entry:
     line: int = 0
     ngspice: float = None
     problem: str = None
+    bound: float = None
     job: tuple = field(default=None, repr=False)
 
     def limit(self):
         return max(SHARE * abs(self.ngspice), FLOOR_AMPS * self.corner.vdd * 1e12)
 
+    def at_bound(self):
+        return self.bound is not None and math.isclose(self.liberty, self.bound, rel_tol=BOUND_MATCH)
+
+    def miss(self):
+        """Why the Liberty figure does not stand against the .op, or None."""
+        if self.liberty < 0:
+            return "negative leakage"
+        if self.at_bound():
+            if abs(self.ngspice) < self.bound:
+                return None
+            return f".op is not below the resolution bound of {self.bound:.3g} pW"
+        if self.bound is not None and self.liberty < self.bound:
+            return f"below the .op resolution, which the Liberty must give as its bound of {self.bound:.3g} pW"
+        off = abs(self.liberty - self.ngspice)
+        return None if off <= self.limit() else f"{off:.3g} pW off, limit {self.limit():.3g} pW"
+
     def passed(self):
-        return self.problem is None and self.ngspice is not None and abs(self.liberty - self.ngspice) <= self.limit()
+        return self.problem is None and self.ngspice is not None and self.miss() is None
 
 
 def parse_when(text, inputs):
@@ -117,6 +136,7 @@ def cell_entries(corner, group, default, cells_dir, netlists, work):
         entry = Entry(corner, name, when if isinstance(when, str) else "-", line=leakage.line)
         try:
             read_group(entry, leakage, cell)
+            entry.bound = measure.resolution(cell, corner)
         except GestepError as error:
             entry.problem = f"line {leakage.line}: {error}"
         out.append(entry)
@@ -275,8 +295,7 @@ def verdict(entry):
         return f"FAIL: {entry.problem}"
     if entry.passed():
         return "pass"
-    off = abs(entry.liberty - entry.ngspice)
-    return f"FAIL: {off:.3g} pW off, limit {entry.limit():.3g} pW"
+    return f"FAIL: {entry.miss()}"
 
 
 def run(args):

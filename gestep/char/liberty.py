@@ -1,7 +1,12 @@
 """Writes one Liberty library for one corner."""
 
-from gestep.char.measure import HIGH, LOW, input_high, loads, shifter, slews
+import math
+
+from gestep.char.measure import HIGH, LOW, RESOLUTION_AMPS, input_high, loads, resolution, shifter, slews
+from gestep.errors import GestepError
 from gestep.logic import when
+
+BELOW = f"/* below the .op resolution of {RESOLUTION_AMPS * 1e15:g} fA per supply, given as that bound */"
 
 UNITS = """\
   delay_model : table_lookup;
@@ -80,6 +85,42 @@ def write(corner, cells, results, areas, generator):
     return "".join(out)
 
 
+def leakage_figures(cell, corner, leakage):
+    """[(state, pW, below)]: a state that the .op does not resolve takes the resolution as its upper bound."""
+    bound = resolution(cell, corner)
+    out = []
+    for state, value in leakage:
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise GestepError(f"{cell.name} at {corner.name}: leakage {value!r} of state {when(state) or '-'} "
+                              "is not a number")
+        if value <= -bound:
+            raise GestepError(f"{cell.name} at {corner.name}: leakage of state {when(state) or '-'} is "
+                              f"{value:.3g} pW, negative beyond the .op resolution of {bound:.3g} pW")
+        out.append((state, bound, True) if value < bound else (state, value, False))
+    return out
+
+
+def leakage_groups(cell, corner, leakage):
+    figures = leakage_figures(cell, corner, leakage)
+    below = sum(flag for _, _, flag in figures)
+    mean = sum(value for _, value, _ in figures) / len(figures)
+
+    # the mean over states with a bound among them is an upper bound too
+    if below == len(figures):
+        note = f" {BELOW}"
+    elif below:
+        note = f" /* upper bound: {below} of {len(figures)} states below the .op resolution */"
+    else:
+        note = ""
+    out = [f"    cell_leakage_power : {number(mean)};{note}\n"]
+    for state, value, flag in figures:
+        out.append("    leakage_power () {\n")
+        if state:
+            out.append(f'      when : "{when(state)}";\n')
+        out.append(f"      value : {number(value)};{' ' + BELOW if flag else ''}\n    }}\n")
+    return out
+
+
 def cell_group(cell, corner, result, area):
     out = [f"  cell ({cell.name}) {{\n", f"    area : {area:.10g};\n"]
     if not cell.outputs:
@@ -93,12 +134,7 @@ def cell_group(cell, corner, result, area):
                    f"    output_voltage_range ({number(corner.vdd)}, {number(corner.vdd)});\n")
     leakage = result.get("leakage", [])
     if leakage:
-        out.append(f"    cell_leakage_power : {number(sum(v for _, v in leakage) / len(leakage))};\n")
-        for state, value in leakage:
-            out.append("    leakage_power () {\n")
-            if state:
-                out.append(f'      when : "{when(state)}";\n')
-            out.append(f"      value : {number(value)};\n    }}\n")
+        out += leakage_groups(cell, corner, leakage)
 
     # a shifter's main rail is VDD, the rail of the row it is placed in
     if shifter(cell):

@@ -38,6 +38,18 @@ def loads(corner):
     return LOADS if index_scale(corner) == 1 else DENSE_LOADS
 
 
+# Least supply current that we take from an .op, and the leakage check's floor. The tie, with no path
+# from VDD to VSS, gives up to 0.007 fA of either sign, while the sign-off reproduces real states of
+# 0.46 fA within 1 %, so 1 fA would swallow real leakage at -40 C. A state below it is written as that bound.
+RESOLUTION_AMPS = 1e-16
+
+
+def resolution(cell, corner):
+    """Least leakage (pW) that the .op of one state resolves: 0.1 fA from each supply."""
+    volts = corner.vdd + (input_high(cell, corner) if shifter(cell) else 0.0)
+    return RESOLUTION_AMPS * volts * 1e12
+
+
 class Unsettled(GestepError):
     """An output that has not settled, or not crossed, within its window."""
 

@@ -1,5 +1,6 @@
 """Datasheet pages of the cells, with a picture of each layout."""
 
+import math
 import re
 from decimal import Decimal
 from pathlib import Path
@@ -7,6 +8,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 from gestep import libread, rules
+from gestep.char.measure import RESOLUTION_AMPS
 from gestep.errors import GestepError
 from gestep.logic import read_cell, when
 from gestep.netlist import PREFIX, cell_names, each_cell, failures
@@ -124,7 +126,12 @@ class Liberty:
             value = group.attribute("value")
             if value is None:
                 raise GestepError(f"{self.path}: {name} has a leakage_power group with no value")
-            out[state] = float(value)
+            try:
+                out[state] = float(value)
+            except (TypeError, ValueError):
+                out[state] = math.nan
+            if not math.isfinite(out[state]):
+                raise GestepError(f"{self.path}: {name} gives a leakage of {value!r}, which is not a number")
         return out
 
 
@@ -239,6 +246,12 @@ def timing(cell, arcs, liberties, shifter=False):
     return lines + table(header, rows)
 
 
+def resolution(lib, shifter):
+    """The least leakage (pW) that one .op resolves at this corner, RESOLUTION_AMPS per supply."""
+    volts = lib.voltage("VDD") + (lib.voltage("VDDL") if shifter else 0.0)
+    return RESOLUTION_AMPS * volts * 1e12
+
+
 def leakage(cell, liberties, shifter=False):
     states = [when(state) for state in cell.states()] if cell.inputs else [None]
     rows = []
@@ -247,11 +260,31 @@ def leakage(cell, liberties, shifter=False):
         if set(values) != set(states):
             extra = sorted(str(s) for s in set(values) ^ set(states))
             raise GestepError(f"{lib.path}: the leakage states of {cell.name} do not match its inputs ({extra[0]})")
+    bounds = [resolution(lib, shifter) for lib in liberties]
+
+    # states below the resolution show the bound
+    below = False
     for state in states:
-        rows.append([f"`{state}`" if state else "any"] + [figure(values[state]) for values in found])
+        row = [f"`{state}`" if state else "any"]
+        for lib, values, bound in zip(liberties, found, bounds):
+            value = values[state]
+            if value < 0:
+                raise GestepError(f"{lib.path}: {cell.name} has a negative leakage of {value:g} pW"
+                                  + (f" when {state}" if state else ""))
+            # the Liberty gives the bound to six digits
+            if value <= bound * (1 + 1e-5):
+                row.append(f"< {figure(bound)}")
+                below = True
+            else:
+                row.append(figure(value))
+        rows.append(row)
     header = ["input state"] + [f"{lib.corner} (pW)" for lib in liberties]
-    note = ["The figures are the power drawn from VDD and VDDL together.", ""] if shifter else []
-    return ["", "## Leakage", ""] + note + table(header, rows)
+    notes = ["The figures are the power drawn from VDD and VDDL together."] if shifter else []
+    if below:
+        per = "each supply" if shifter else "the supply"
+        notes.append(f"A figure given as < x is below what the `.op` of that state resolves "
+                     f"({RESOLUTION_AMPS * 1e15:g} fA from {per}), so x is an upper bound rather than a measurement.")
+    return ["", "## Leakage", ""] + [line for note in notes for line in (note, "")] + table(header, rows)
 
 
 def picture(gds, name, properties, height=PICTURE_HEIGHT):

@@ -18,9 +18,11 @@ The cell is 2.4 um wide and 5.04 um high, so its area is 12.096 um2.
 
 ## Leakage
 
+A figure given as < x is below what the `.op` of that state resolves (0.1 fA from the supply), so x is an upper bound rather than a measurement.
+
 | input state | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) |
 |---|---|---|
-| any | 0.00002063 | 0.000004927 |
+| any | < 0.0003300 | < 0.0003000 |
 
 The figures come from `lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib` and `lib/slow_3p00V_125C/gestep_slow_3p00V_125C.lib`, written by `python -m gestep lib`.
 
