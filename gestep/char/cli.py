@@ -1,7 +1,6 @@
 import resource
 import time
-from collections import Counter
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from gestep import logic
@@ -63,7 +62,8 @@ def mean(rows):
     return sum(values) / len(values)
 
 
-def characterise(corners, cells, areas, netlists, out, work, jobs):
+def characterise(corners, cells, areas, netlists, out, work, jobs, executor=ProcessPoolExecutor, arc=arc_task,
+                 leakage=leakage_task):
     started = time.time()
 
     # a corner without the input level of a shifter stops the run before any deck is written
@@ -71,39 +71,32 @@ def characterise(corners, cells, areas, netlists, out, work, jobs):
         for cell in cells:
             measure.input_high(cell, corner)
 
-    jobs_arc, jobs_leak = [], []
+    # one group per corner and cell, its leakage run after its arcs
+    groups, arc_keys, leak_keys = [], [], []
     for corner in corners:
         for cell in cells:
             netlist = Path(netlists) / f"{cell.name}.spice"
             if not cell.outputs:
                 continue
+            calls = []
             for pin, output, sense, sides in cell.arcs():
                 for index, side in enumerate(sides):
                     folder = Path(work) / corner.name / cell.name / f"{pin}_{output}_{index}"
-                    jobs_arc.append(((corner.name, cell.name, pin, output, sense),
-                                     (cell, corner, netlist, pin, output, sense, side, folder)))
+                    calls.append((arc, (cell, corner, netlist, pin, output, sense, side, folder)))
+                    arc_keys.append((corner.name, cell.name, pin, output, sense))
             states = cell.states()
             folder = Path(work) / corner.name / cell.name / "leakage"
-            jobs_leak.append(((corner.name, cell.name), states, (cell, corner, netlist, states, folder)))
+            calls.append((leakage, (cell, corner, netlist, states, folder)))
+            leak_keys.append(((corner.name, cell.name), states))
+            groups.append(((corner.name, cell.name), calls))
 
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        arc_futures = [(key, pool.submit(arc_task, job)) for key, job in jobs_arc]
-        leak_futures = [(key, states, pool.submit(leakage_task, job)) for key, states, job in jobs_leak]
+    def finished(key, _):
+        print(f"{key[0]} {key[1]}: done", flush=True)
 
-        # one line for each cell and corner as its last run ends
-        owner = {future: key[:2] for key, future in arc_futures}
-        owner.update({future: key for key, _, future in leak_futures})
-        left = Counter(owner.values())
-        for future in as_completed(owner):
-            if future.exception() is not None:
-                continue
-            key = owner[future]
-            left[key] -= 1
-            if not left[key]:
-                print(f"{key[0]} {key[1]}: done", flush=True)
-
-        arc_results = [(key, future.result()) for key, future in arc_futures]
-        leak_results = [(key, states, future.result()) for key, states, future in leak_futures]
+    with executor(max_workers=jobs) as pool:
+        done = spice.run_groups(pool, groups, jobs, finished)
+    arc_results = list(zip(arc_keys, [tables for key, _ in groups for tables in done[key][:-1]]))
+    leak_results = [(key, states, done[key][-1]) for key, states in leak_keys]
 
     written = []
     for corner in corners:
@@ -135,7 +128,7 @@ def characterise(corners, cells, areas, netlists, out, work, jobs):
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    return written, cpu, time.time() - started, len(jobs_arc) + len(jobs_leak)
+    return written, cpu, time.time() - started, sum(len(calls) for _, calls in groups)
 
 
 def run(args):

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import tomllib
+from concurrent.futures import FIRST_COMPLETED, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -146,3 +147,30 @@ def run(deck, folder, name="deck"):
         except ValueError:
             raise GestepError(f"{path}: measurement {key} failed ({text})") from None
     return values
+
+
+def run_groups(pool, groups, slots, finished):
+    """Every call of every group, [(key, [(function, *arguments)])], in order: {key: results}.
+
+    finished(key, results) is called as a group's last call ends. No more than slots calls are handed to the
+    pool at a time, so that a group's line is printed before the groups far behind it start and the first
+    failure leaves nothing queued.
+    """
+    calls = [(key, index, call) for key, group in groups for index, call in enumerate(group)]
+    results = {key: [None] * len(group) for key, group in groups}
+    left = {key: len(group) for key, group in groups}
+    running = {}
+    position = 0
+    while position < len(calls) or running:
+        while position < len(calls) and len(running) < slots:
+            key, index, call = calls[position]
+            running[pool.submit(*call)] = (position, key, index)
+            position += 1
+        done, _ = wait(running, return_when=FIRST_COMPLETED)
+        for future in sorted(done, key=lambda future: running[future][0]):
+            _, key, index = running.pop(future)
+            results[key][index] = future.result()
+            left[key] -= 1
+            if not left[key]:
+                finished(key, results[key])
+    return results

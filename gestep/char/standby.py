@@ -288,7 +288,8 @@ def run_arc(cell, arc, process, temp, vdds, netlist, folder, max_step=None):
 
 # the study
 
-def sweep_all(cells, netlists, work, jobs, processes=PROCESSES, temps=TEMPS, vdds=None):
+def sweep_all(cells, netlists, work, jobs, processes=PROCESSES, temps=TEMPS, vdds=None, finished=None,
+              task=run_arc):
     vdds = vdds or grid()
     sweeps = [Sweep(cell.name, process, temp, arcs_of(cell)) for cell in cells for process in processes
               for temp in temps]
@@ -297,23 +298,40 @@ def sweep_all(cells, netlists, work, jobs, processes=PROCESSES, temps=TEMPS, vdd
         netlist = Path(netlists) / f"{cell.name}.spice"
         if not netlist.is_file():
             raise GestepError(f"no extracted netlist {netlist}; run signoff extract first")
-    tasks = []
+
+    groups = []
+    for position, sweep in enumerate(sweeps):
+        cell = by_name[sweep.cell]
+        netlist = Path(netlists) / f"{cell.name}.spice"
+        calls = [(task, cell, arc, sweep.process, sweep.temp, vdds, netlist,
+                  Path(work) / cell.name / f"{sweep.process}_{sweep.temp:g}" / f"arc{number}")
+                 for number, arc in enumerate(sweep.arcs)]
+        groups.append((position, calls))
+
+    def ended(position, results):
+        sweep = sweeps[position]
+        for arc, points in zip(sweep.arcs, results):
+            sweep.points[arc.label()] = points
+        if finished:
+            finished(sweep)
+
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        try:
-            for sweep in sweeps:
-                cell = by_name[sweep.cell]
-                netlist = Path(netlists) / f"{cell.name}.spice"
-                for number, arc in enumerate(sweep.arcs):
-                    folder = Path(work) / cell.name / f"{sweep.process}_{sweep.temp:g}" / f"arc{number}"
-                    tasks.append((sweep, arc, pool.submit(run_arc, cell, arc, sweep.process, sweep.temp, vdds,
-                                                          netlist, folder)))
-            for sweep, arc, future in tasks:
-                sweep.points[arc.label()] = future.result()
-        except BaseException:
-            # the first failure stops the runs that have not started
-            pool.shutdown(wait=False, cancel_futures=True)
-            raise
+        spice.run_groups(pool, groups, jobs, ended)
     return sweeps
+
+
+# progress
+
+def swept(sweep):
+    try:
+        found = f"lowest supply {lowest(sweep)[1]:g} V"
+    except GestepError:
+        found = f"no passing supply up to {HIGH_MV / 1000:g} V"
+    print(f"sweep {sweep.cell} {sweep.corner}: {found}", flush=True)
+
+
+def checked(sweep):
+    print(f"check {sweep.cell} {sweep.corner}: done", flush=True)
 
 
 def lowest(sweep):
@@ -438,7 +456,7 @@ def slower(checks, supply):
 
 def study(cells, netlists, work, jobs):
     spice.ready()
-    sweeps = sweep_all(cells, netlists, Path(work) / "sweep", jobs)
+    sweeps = sweep_all(cells, netlists, Path(work) / "sweep", jobs, finished=swept)
     found = {}
     for sweep in sweeps:
         index, supply = lowest(sweep)
@@ -446,7 +464,7 @@ def study(cells, netlists, work, jobs):
     highest = worst([(key, value[0]) for key, value in found.items()])
     vsb = standby_supply(highest[1])
     slow = vsb * SLOW_SHARE
-    checks = sweep_all(cells, netlists, Path(work) / "check", jobs, vdds=[slow, vsb])
+    checks = sweep_all(cells, netlists, Path(work) / "check", jobs, vdds=[slow, vsb], finished=checked)
     check_points(checks, [slow, vsb])
     temp, delays = slower(checks, slow)
     hand = worked(cells, checks, vsb, netlists, Path(work) / "hand")
