@@ -35,7 +35,8 @@ CHAR_SOURCES := gestep/char/cli.py gestep/char/liberty.py gestep/char/measure.py
 STUDY_SOURCES := gestep/char/standby.py gestep/char/sizing.py gestep/char/spice.py gestep/logic.py \
   gestep/netlist.py $(RULES)
 VERILOG_SOURCES := gestep/views/verilog.py gestep/libread.py gestep/logic.py gestep/netlist.py gestep/errors.py
-DATASHEET_SOURCES := gestep/views/datasheet.py gestep/libread.py gestep/logic.py $(LEF_SOURCES)
+DATASHEET_SOURCES := gestep/views/datasheet.py gestep/libread.py gestep/logic.py gestep/char/measure.py \
+  gestep/char/spice.py $(LEF_SOURCES)
 
 # A recipe that calls the kit or a tool checks them first, and one that writes under build/ checks that it
 # can, so that each stops with one line before any earlier result is touched.

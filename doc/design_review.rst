@@ -77,6 +77,9 @@ pending list ``signoff/pending``.
      - high
      - Leakage and static current are taken from ``.op``, current transients
        use ``method=gear``, and the check compares at 5 % with a 1 fA floor.
+       The floor is now 0.1 fA per supply, because real states of 0.46 fA at
+       ``slow_standby`` are resolved, and a state below it is written as that
+       bound (Characterisation, Leakage).
      - The characteriser takes leakage from ``.op`` and its current
        transients use ``method=gear`` (Characterisation). ``python -m gestep
        leakcheck`` and ``tests/test_leakcheck.py`` (doubled, zeroed, swapped,
@@ -1147,3 +1150,100 @@ crossing bound refuses but that route. The findings and what was done:
      - P2 now gives what was measured.
      - This table.
 
+
+Findings of a newcomer's run
+----------------------------
+
+The library was built from a fresh clone with an empty HOME, as a new user
+would. Every rebuilt view equalled the committed one, but the cases below did
+not behave as a user would expect. One more fault (N9) turned up while fixing
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - With ``build/`` on a read-only mount, ``place``, ``make cells``,
+       ``make lef``, ``make lib`` and ``make drc`` ended in Python tracebacks
+       of 23 to 27 lines.
+     - medium
+     - The command line turns an ``OSError`` with a path into one ``error:``
+       line, a layout script does the same for its GDS, and every make
+       recipe that writes under ``build/`` checks its folder first.
+     - ``test_read_only_build_stops_with_one_line`` (a read-only bind mount
+       in a mount namespace of its own).
+   * - N2
+     - A wrong ``PDK_ROOT`` gave one Magic, KLayout or OpenROAD line per cell
+       that never named ``PDK_ROOT``, and ``make lib`` had already emptied
+       ``build/extracted``.
+     - medium
+     - Each recipe that calls the kit or a tool checks
+       ``PDK_ROOT/ihp-sg13g2`` and its tools first and stops with one line.
+       Extraction runs cell by cell, so no folder is emptied.
+     - ``test_wrong_pdk_root_stops_with_one_line``,
+       ``test_missing_tool_stops_with_one_line``.
+   * - N3
+     - ``make z3`` exited 2 on the shipped tree, because the shifter's proof
+       is undecided although the pending list holds it.
+     - low
+     - ``solve --check`` takes ``--pending`` as ``place`` does, and ``make
+       z3`` gives it.
+     - ``test_listed_open_proof_passes_solve`` and the cases beside it.
+   * - N4
+     - Every make target was phony, so a second ``make`` redid placement,
+       Liberty and the standby study (about 25 minutes).
+     - medium
+     - File targets with their prerequisites (CDL, hint file, the sources
+       that each step imports, the rule table, the corners). One cell's
+       change still characterises every cell, because each corner's Liberty
+       holds them all.
+     - ``tests/test_make.py`` on a tree brought up to date by ``make -t``,
+       and the CI stage that asks ``make -q`` after the views are built.
+   * - N5
+     - ``lib`` printed every cell's line within 6 s at the end, because the
+       leakage runs queued behind all arcs, and the standby study printed
+       nothing for 9 to 10 minutes.
+     - low
+     - Runs are handed out cell by cell and corner by corner, and each group
+       prints its line when its last run ends.
+     - ``tests/test_char_progress.py``, ``tests/test_standby_progress.py``.
+   * - N6
+     - The PCells drew ``HvStack`` with ``kind='q'`` or ``w=0.1`` (contact
+       outside Activ) silently, and ``gates='abc'`` left an empty cell.
+     - medium
+     - One check per PCell from the rule table, called by KLayout's
+       ``coerce_parameters`` and by the layout builder, refuses the
+       parameter with its allowed range and draws nothing.
+     - ``tests/test_pcell_params.py``.
+   * - N7
+     - ``gestep_tie`` had a negative leakage at ``typ_standby``, and higher
+       leakage at 25 C than at 125 C at 3.3 V; both were ``.op`` noise.
+     - medium
+     - A state below 0.1 fA per supply is written as that bound with a
+       comment, the leakage check accepts the bound only over an ``.op``
+       below it, and the datasheet prints ``< x``.
+     - ``tests/test_leakcheck.py``, ``tests/test_char.py``,
+       ``tests/test_datasheet.py``, and ``make leakcheck``.
+   * - N8
+     - The README gave no build times, no tools per target, and did not say
+       that ``make`` needs the Python package index or which commands write
+       into committed folders.
+     - low
+     - The README says so; a test compares its table of what each target
+       needs with the checks in the Makefile.
+     - ``test_readme_gives_what_each_target_needs``,
+       ``test_readme_names_commands_that_write_committed_folders``.
+   * - N9
+     - ``place --check --pending`` passed a listed cell whatever its z3 check
+       found, a violated constraint included.
+     - medium
+     - A listed cell passes only when its proof is undecided or z3 finds a
+       layout that scores as well or better; ``solve`` applies the same rule.
+     - ``test_listed_cell_is_excused_only_an_open_proof``,
+       ``test_solve_fails_what_the_pending_list_does_not_hold``.

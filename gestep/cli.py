@@ -174,7 +174,7 @@ def parser():
 
     p = sub.add_parser("leakcheck", help="check every Liberty leakage entry against its own ngspice operating point",
                        description="Run one .op for every leakage entry of the Liberty and compare, within 5 % "
-                                   "or 1 fA. PDK_ROOT must hold the kit and ngspice must be on PATH.")
+                                   "or 0.1 fA per supply. PDK_ROOT must hold the kit and ngspice must be on PATH.")
     option(p, "--libs", default="lib", help="folder of the Liberty, one folder per corner")
     option(p, "--cells-dir", default="cells", help="folder of the CDL netlists")
     option(p, "--netlists", default="build/extracted", help="folder of the netlists from signoff extract")

@@ -68,9 +68,11 @@ so the first run needs that index (`make pex` and `make leakage` fetch
 klayout-pex the same way). It then builds every view of every cell that exists
 into `build/`. `make test` runs pytest and then the sign-off.
 
-On this machine (8 cores), `make` from a fresh clone took TIME_MAKE, most of it
-the shifter's placement, the Liberty and the standby study. `make test` took
-TIME_TEST. Every view is a file target with its real prerequisites (the CDL,
+On this machine (8 cores, shared with other jobs), `make` in a fresh clone of
+3f429f2 whose venv was already installed took 24 minutes of wall time and 44
+CPU-minutes, most of it the shifter's placement, the Liberty and the standby
+study; installing the venv takes about a minute more. `make test` took 7.5
+minutes of wall time and 28 CPU-minutes in the CI run of 43d8e20. Every view is a file target with its real prerequisites (the CDL,
 the hint file, the generator's sources, the rule table, the corners), so a
 second `make` with nothing changed runs nothing, and `make -n` prints only
 make's own `Nothing to be done for 'all'`. A changed CDL places that cell again
@@ -106,7 +108,7 @@ Only `update` writes into committed folders.
 | `datasheet` | one page and a layout picture per cell into `build/datasheets/` | as `lib` |
 | `update` | all of the above, then copies the rebuilt views over the committed ones | as `lib` |
 | `z3` | z3 checks every committed layout script: no constraint violated, every cut placement dead, no placement and no routing that scores lower; a cell that `signoff/pending` holds may leave its proof open | |
-| `leakcheck` | own `.op` decks for every Liberty leakage entry, within 5 % or 1 fA | kit, ngspice |
+| `leakcheck` | own `.op` decks for every Liberty leakage entry, within 5 % or 0.1 fA times the supply, with a state below that resolution written as the bound | kit, ngspice |
 | `drc` | sign-off DRC and abutment | kit, signoff, klayout |
 | `lvs` | sign-off LVS | kit, signoff, magic, netgen |
 | `pex` | every shifter extracted again by klayout-pex into `build/kpex/` | kit, signoff, magic, netgen, Python 3.12 |
