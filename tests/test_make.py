@@ -14,10 +14,17 @@ FOLDERS = ["venv", "layout", "gds", "lef", "extracted", "standby", "reports", "v
     [f"lib/{corner}" for corner in CORNERS]
 
 
+def environment(**settings):
+    """This process's environment, less the level and flags of a make test around it."""
+    outer = {name: value for name, value in os.environ.items()
+             if name not in ("MAKELEVEL", "MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES")}
+    return {**outer, **settings}
+
+
 def make(tree, *args, env=None):
     command = [shutil.which("make"), "--no-print-directory", f"PYTHON={sys.executable}", *args]
     return subprocess.run(command, cwd=tree, capture_output=True, text=True, timeout=300,
-                          env={**os.environ, **(env or {})})
+                          env=environment(**(env or {})))
 
 
 def touch(tree, name):
@@ -99,7 +106,8 @@ def test_step_sources_cover_their_imports(tree):
              "DATASHEET_SOURCES": "gestep.views.datasheet"}
     for variable, module in steps.items():
         shown = subprocess.run(["make", "--no-print-directory", "-f", "Makefile", "-f", "-", "show"],
-                               input=f"show:\n\t@echo $({variable})\n", cwd=tree, capture_output=True, text=True)
+                               input=f"show:\n\t@echo $({variable})\n", cwd=tree, capture_output=True, text=True,
+                               env=environment())
         listed = set(shown.stdout.split())
         assert listed, shown.stderr
         for path in imported(tree, module):
@@ -155,7 +163,7 @@ def read_only(tree, command):
         pytest.fail("unshare, which mounts build/ read-only for this test, is not on PATH")
     script = f"mount --bind -o ro build build && {command}"
     done = subprocess.run(["unshare", "-m", "sh", "-c", script], cwd=tree, capture_output=True, text=True,
-                          timeout=300)
+                          timeout=300, env=environment())
     assert "mount:" not in done.stderr, f"could not mount build/ read-only: {done.stderr}"
     return done
 
