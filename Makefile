@@ -17,6 +17,9 @@ SCRIPTS := $(CELLS:%=build/layout/gestep_%.py)
 GDS := $(CELLS:%=build/gds/gestep_%.gds)
 LEFS := $(CELLS:%=build/lef/gestep_%.lef) build/lef/gestep_site.lef
 NETLISTS := $(CELLS:%=build/extracted/gestep_%.spice)
+# the shifters, whose VDDL port the kpex step looks for too
+SHIFTERS := $(patsubst cells/gestep_%.cdl,%,$(shell grep -l -E '^\.SUBCKT .* VDDL( |$$)' $(CELLS:%=cells/gestep_%.cdl)))
+KPEX_NETLISTS := $(SHIFTERS:%=build/kpex/gestep_%.spice)
 CORNERS := typ_3p30V_25C slow_3p00V_125C
 STANDBY_CORNERS := typ_standby slow_standby
 LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/gestep_$(corner).lib)
@@ -25,7 +28,8 @@ STUDY := build/standby/gestep_standby.toml build/reports/standby.rst
 MODELS := $(CELLS:%=build/verilog/gestep_%.v)
 DATASHEETS := $(CELLS:%=build/datasheets/gestep_%.md)
 
-# What each step imports. The argument parser (gestep/cli.py) is left out: the recipes give every option.
+# What each step imports. The argument parser (gestep/cli.py) is left out, because the recipes give every
+# option that names a file or folder.
 RULES := gestep/errors.py gestep/rules/__init__.py gestep/rules/sg13g2.toml gestep/template.py
 PLACE_SOURCES := $(wildcard gestep/place/*.py) gestep/netlist.py gestep/pcells/__init__.py gestep/pcells/draw.py $(RULES)
 PCELL_SOURCES := $(wildcard gestep/pcells/*.py) $(RULES)
@@ -35,14 +39,22 @@ CHAR_SOURCES := gestep/char/cli.py gestep/char/liberty.py gestep/char/measure.py
 STUDY_SOURCES := gestep/char/standby.py gestep/char/sizing.py gestep/char/spice.py gestep/logic.py \
   gestep/netlist.py $(RULES)
 VERILOG_SOURCES := gestep/views/verilog.py gestep/libread.py gestep/logic.py gestep/netlist.py gestep/errors.py
+KPEX_SOURCES := gestep/char/kpex.py gestep/char/spice.py gestep/netlist.py $(RULES)
 DATASHEET_SOURCES := gestep/views/datasheet.py gestep/libread.py gestep/logic.py gestep/char/measure.py \
   gestep/char/spice.py $(LEF_SOURCES)
 
-# A recipe that calls the kit or a tool checks them first, and one that writes under build/ checks that it
-# can, so that each stops with one line before any earlier result is touched.
+# A recipe that calls the kit or a tool checks them first, and one that builds a view or the block checks
+# its output folder, so that each stops with one line before any earlier result is touched.
 kit = @test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "error: no ihp-sg13g2 under PDK_ROOT=$(PDK_ROOT), which $@ needs" >&2; exit 1; }
 tools = @for tool in $(1); do command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH; $@ needs $(1)" >&2; exit 1; }; done
 writable = @for dir in $(1); do mkdir -p $$dir 2>/dev/null && test -w $$dir || { echo "error: cannot write $$dir" >&2; exit 1; }; done
+
+# A removed hint file or cell must rebuild what it made, so the hint state of each cell and the list of cells
+# are kept in files under build/state that change only when they do.
+$(shell mkdir -p build/state 2>/dev/null && for cell in $(CELLS); do \
+  hints=cells/gestep_$$cell.hints.toml; if test -f $$hints; then state=$$(cksum < $$hints); else state=none; fi; \
+  test "$$(cat build/state/hints_$$cell 2>/dev/null)" = "$$state" || echo "$$state" > build/state/hints_$$cell; done; \
+  test "$$(cat build/state/cells 2>/dev/null)" = "$(CELLS)" || echo "$(CELLS)" > build/state/cells)
 
 .PHONY: all install kpex-venv rules place cells lef lib standby verilog datasheet leakcheck views block update \
   drc z3 lvs pex shifters leakage test pending clean
@@ -75,23 +87,28 @@ views: place cells lef lib verilog datasheet
 # the layout scripts are rebuilt into build/ and compared with the committed ones by signoff
 place: $(SCRIPTS)
 
-build/layout/gestep_%.py: cells/gestep_%.cdl $$(wildcard cells/gestep_$$*.hints.toml) $(PLACE_SOURCES) | $(VENV)/installed
-	$(PYTHON) -m gestep place $* --check --pending signoff/pending --solver cpsat --out build/layout
+build/layout/gestep_%.py: cells/gestep_%.cdl $$(wildcard cells/gestep_$$*.hints.toml) build/state/hints_% \
+  $(PLACE_SOURCES) | $(VENV)/installed
+	$(call writable,build/layout)
+	$(PYTHON) -m gestep place $* --cells-dir cells --check --pending signoff/pending --solver cpsat --out build/layout
 
 cells: $(GDS)
 
 build/gds/gestep_%.gds: build/layout/gestep_%.py $(PCELL_SOURCES) | $(VENV)/installed
+	$(call writable,build/gds)
 	$(PYTHON) $< $@
 	@echo "wrote $@"
 
 lef: $(LEFS)
 
 build/lef/gestep_%.lef: build/gds/gestep_%.gds cells/gestep_%.cdl $(LEF_SOURCES) | $(VENV)/installed
-	$(PYTHON) -m gestep lef $* --gds-dir build/gds --out build/lef
+	$(call writable,build/lef)
+	$(PYTHON) -m gestep lef $* --cells-dir cells --gds-dir build/gds --out build/lef
 
-# every cell's run writes the site too
-build/lef/gestep_site.lef: $(LEF_SOURCES) | $(VENV)/installed
-	$(PYTHON) -m gestep lef $(firstword $(CELLS)) --gds-dir build/gds --out build/lef
+# every cell's run writes the site too; this one runs only when the site alone is missing or older
+build/lef/gestep_site.lef: $(LEF_SOURCES) | build/lef/gestep_$(firstword $(CELLS)).lef
+	$(call writable,build/lef)
+	$(PYTHON) -m gestep lef $(firstword $(CELLS)) --cells-dir cells --gds-dir build/gds --out build/lef
 
 # Liberty: the extracted netlists, every arc and leakage state at both 3.3 V corners, then the standby
 # study, which sets the standby supply, and the logic cells' Liberty there. One cell's new netlist
@@ -104,15 +121,20 @@ build/extracted/gestep_%.spice: build/gds/gestep_%.gds cells/gestep_%.cdl $(CONF
 	$(call writable,build/extracted build/signoff)
 	signoff extract $(CONFIG) gestep_$*
 
-$(LIBS): build/lib/%.lib: $(NETLISTS) $(CELLS:%=build/lef/gestep_%.lef) $(CHAR_SOURCES) $(LIMITS) | $(VENV)/installed
+$(LIBS): build/lib/%.lib: $(NETLISTS) $(CELLS:%=build/lef/gestep_%.lef) build/state/cells $(CHAR_SOURCES) $(LIMITS) \
+  | $(VENV)/installed
 	$(kit)
 	$(call tools,ngspice)
-	$(PYTHON) -m gestep lib $(CELLS) --corner $(notdir $(@D)) --lef-dir build/lef --out build/lib
+	$(call writable,build/lib build/char)
+	$(PYTHON) -m gestep lib $(CELLS) --cells-dir cells --corner $(notdir $(@D)) --limits $(LIMITS) \
+	  --netlists build/extracted --lef-dir build/lef --work build/char --out build/lib
 
-build/standby/gestep_standby.toml: $(NETLISTS) $(STUDY_SOURCES) | $(VENV)/installed
+build/standby/gestep_standby.toml: $(NETLISTS) build/state/cells $(STUDY_SOURCES) | $(VENV)/installed
 	$(kit)
 	$(call tools,ngspice)
-	$(PYTHON) -m gestep standby --out build/reports/standby.rst --config $@
+	$(call writable,build/standby build/reports)
+	$(PYTHON) -m gestep standby --cells-dir cells --netlists build/extracted --work build/standby \
+	  --out build/reports/standby.rst --config $@
 	@touch build/reports/standby.rst
 
 # the study writes its report before its configuration, and the recipe above touches it after
@@ -124,7 +146,9 @@ $(STANDBY_LIBS): build/lib/%.lib: build/standby/gestep_standby.toml $(NETLISTS) 
   $(CHAR_SOURCES) | $(VENV)/installed
 	$(kit)
 	$(call tools,ngspice)
-	$(PYTHON) -m gestep lib --limits $< --corner $(notdir $(@D)) --lef-dir build/lef --out build/lib
+	$(call writable,build/lib build/char)
+	$(PYTHON) -m gestep lib --cells-dir cells --limits $< --corner $(notdir $(@D)) --netlists build/extracted \
+	  --lef-dir build/lef --work build/char --out build/lib
 
 # the standby study's report and configuration, compared with the committed ones
 standby: $(STUDY)
@@ -137,16 +161,20 @@ verilog: $(MODELS)
 
 build/verilog/gestep_%.v: cells/gestep_%.cdl build/lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib $(VERILOG_SOURCES) \
   | $(VENV)/installed
-	$(PYTHON) -m gestep verilog $* --lib build/lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib --out build/verilog
+	$(call writable,build/verilog)
+	$(PYTHON) -m gestep verilog $* --cells-dir cells --lib build/lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib \
+	  --out build/verilog
 
 datasheet: $(DATASHEETS)
 
 build/datasheets/gestep_%.md: cells/gestep_%.cdl build/gds/gestep_%.gds build/lef/gestep_%.lef $(LIBS) \
   $(DATASHEET_SOURCES) | $(VENV)/installed
 	$(kit)
-	$(PYTHON) -m gestep datasheet $* --libs build/lib --lef-dir build/lef --out build/datasheets
+	$(call writable,build/datasheets)
+	$(PYTHON) -m gestep datasheet $* --cells-dir cells --libs build/lib --gds-dir build/gds --lef-dir build/lef \
+	  --out build/datasheets
 
-leakcheck: | $(VENV)/installed
+leakcheck: $(NETLISTS) | $(VENV)/installed
 	$(kit)
 	$(call tools,ngspice)
 	$(PYTHON) -m gestep leakcheck --libs lib
@@ -204,9 +232,13 @@ lvs: $(GDS)
 	signoff run $(CONFIG) --only lvs
 
 # every shifter a second time, with klayout-pex
-pex: $(NETLISTS) | $(VENV)/installed kpex-venv
+pex: $(NETLISTS) $(KPEX_NETLISTS)
+
+build/kpex/gestep_%.spice: build/gds/gestep_%.gds cells/gestep_%.cdl $(KPEX_SOURCES) | $(VENV)/installed kpex-venv
 	$(kit)
-	KPEX=$(KPEX_VENV)/bin/kpex $(PYTHON) -m gestep kpex --out build/kpex
+	$(call writable,build/kpex)
+	KPEX=$(KPEX_VENV)/bin/kpex $(PYTHON) -m gestep kpex $* --cells-dir cells --gds-dir build/gds --out build/kpex \
+	  --work build/kpex/runs
 
 # the leakage report against the kit's cells, which klayout-pex extracts, compared with the committed one
 leakage: $(NETLISTS) | $(VENV)/installed kpex-venv
@@ -217,7 +249,7 @@ leakage: $(NETLISTS) | $(VENV)/installed kpex-venv
 	  { echo "doc/reports/leakage.rst differs from the rebuilt report in build/reports"; exit 1; }
 
 # the shifter report, rebuilt into build/ and compared with the committed one
-shifters: $(NETLISTS) | $(VENV)/installed
+shifters: $(NETLISTS) $(KPEX_NETLISTS) | $(VENV)/installed
 	$(kit)
 	$(call tools,ngspice)
 	$(PYTHON) -m gestep shifters --pending signoff/pending --out build/reports/shifters.rst
@@ -227,7 +259,7 @@ shifters: $(NETLISTS) | $(VENV)/installed
 # the faults' own commands call python, which must be the one with our packages
 test: | $(VENV)/installed
 	$(kit)
-	$(call tools,signoff ngspice klayout magic netgen yosys openroad)
+	$(call tools,signoff ngspice klayout magic netgen yosys openroad sta iverilog unshare)
 	$(PYTHON) -m pytest -q -n auto
 	$(PYTHON) -m gestep leakcheck --libs lib
 	$(PYTHON) -m gestep leakcheck --libs lib --limits $(STANDBY)

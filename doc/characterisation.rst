@@ -120,9 +120,10 @@ VSS in its netlist, and its ``.op`` gives between -0.0023 and 0.0063 fA at the
 four corners, which is noise and was once written as a negative leakage. The
 smallest real state, ``!A&!B`` of ``gestep_nand2_1`` at ``slow_standby``, draws
 0.46 fA, and the sign-off's own ``.op`` agrees with ours within 0.2 %. A 1 fA
-resolution would have covered that state and the other sub-fA states at
-``slow_standby``, and the sign-off refused both the bound (0.000765 pW against
-its 0.0003495 pW) and 0 for them.
+resolution would have covered five of the six logic states at
+``slow_standby``. Written as that bound, one of them failed the sign-off's
+leakage comparison (``!A&!B`` of ``gestep_nand2_1``, 0.000765 pW against its
+0.0003495 pW), and written as 0, four of them failed.
 
 A state below the resolution is written as the resolution itself, so the
 figure stays an upper bound that a standby budget can use, with a comment on

@@ -1174,8 +1174,9 @@ them.
        of 23 to 27 lines.
      - medium
      - The command line turns an ``OSError`` with a path into one ``error:``
-       line, a layout script does the same for its GDS, and every make
-       recipe that writes under ``build/`` checks its folder first.
+       line, a layout script does the same for its GDS, ``place`` checks its
+       output folder before it solves, and every make recipe that builds a
+       view or the block checks its folder first.
      - ``test_read_only_build_stops_with_one_line`` (a read-only bind mount
        in a mount namespace of its own).
    * - N2
@@ -1247,3 +1248,99 @@ them.
        layout that scores as well or better; ``solve`` applies the same rule.
      - ``test_listed_cell_is_excused_only_an_open_proof``,
        ``test_solve_fails_what_the_pending_list_does_not_hold``.
+
+Fresh review of the repair
+--------------------------
+
+One reviewer who had seen only the repair's requirements and its change probed
+the Makefile, the tests and the documents in a clone of their own (no full
+``make``, no CI run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - ``make leakcheck`` in a fresh clone found no extracted netlists, and
+       ``make shifters`` read ``build/kpex`` without depending on it.
+     - medium
+     - ``leakcheck`` depends on the netlists, and the klayout-pex netlists
+       are file targets that ``pex`` and ``shifters`` depend on. The README
+       rows say what each needs.
+     - ``test_readme_gives_what_each_target_needs``.
+   * - V2
+     - A removed hint file or cell went unnoticed, so the shifter kept the
+       single model's script and the Liberty kept a removed cell.
+     - medium
+     - Each cell's hint state and the list of cells are kept in
+       ``build/state``, rewritten only when they change, and the scripts, the
+       Liberty and the standby study depend on them.
+     - ``test_removed_hint_file_places_its_cell_again``,
+       ``test_removed_cell_characterises_again``.
+   * - V3
+     - With ``build/`` read-only, ``make place`` solved the shifter for about
+       12 minutes and then printed no ``error:`` line; only four recipes
+       checked their folder.
+     - medium
+     - ``place`` checks its output folder before it solves, and every recipe
+       that builds a view or the block checks its folder.
+     - ``test_read_only_build_stops_with_one_line`` (``make place`` and
+       ``place --check``), ``test_output_under_a_file_stops_before_solving``.
+   * - V4
+     - The README said that only ``update`` writes into committed folders,
+       but ``make rules`` rewrites the rule table.
+     - low
+     - The README names both, and ``rules`` has a row in the target table.
+     - README.
+   * - V5
+     - The recipes relied on the argument parser's defaults for the
+       netlists, corners and work folders, which are not prerequisites.
+     - low
+     - Every option that names a file or folder is given in the recipe.
+     - Makefile.
+   * - V6
+     - The tests call ``sta``, ``iverilog`` and ``unshare``, which neither
+       the ``test`` recipe nor the README listed.
+     - low
+     - Both list them, and ``.ci/run`` installs ``iverilog`` and
+       ``util-linux`` and checks the three tools.
+     - ``test_readme_gives_what_each_target_needs``; the tools stage.
+   * - V7
+     - The README's ``make test`` time came from a run before this change.
+     - low
+     - The time is taken from this change's CI run.
+     - README.
+   * - V8
+     - ``ContactRow`` on poly with ``l = 2`` drew poly outside the cell, and
+       a ``Frame`` of one site gave an empty range for ``well_left``. A bad
+       PCell call in a generated layout script still ends in a traceback.
+     - low
+     - The poly pad or gate keeps half of Gat.b to the cell edge, and the
+       frame names the sites a VDDL island needs. The traceback is left,
+       because the scripts are generated and never edited.
+     - ``tests/test_pcell_params.py``.
+   * - V9
+     - The leakage text said that the sign-off refused the 1 fA bound for
+       every sub-fA state; it refused one, and 0 for four. The 0.1 fA
+       resolution rests on the noise of one cell without a DC path, the tie.
+     - low
+     - The text gives what failed. No other cell without a DC path exists
+       yet to measure.
+     - Characterisation, Leakage.
+   * - V10
+     - The site LEF rule ran with no GDS prerequisite and could race the
+       cell LEF runs under ``make -j``.
+     - low
+     - It waits for the first cell's LEF, whose run writes the site too.
+     - Makefile.
+   * - V11
+     - Nothing ran the shipped ``make z3`` case.
+     - low
+     - A test runs the shifter's check with the pending list (about 47
+       CPU-s).
+     - ``test_shipped_wilson_is_a_listed_miss_of_make_z3``.

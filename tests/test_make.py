@@ -52,7 +52,9 @@ def tree(tmp_path):
 
 
 def commands(result):
-    return [line for line in result.stdout.splitlines() if not line.startswith(("test ", "for ", "make: "))]
+    """The commands of a dry run, continued lines joined, without the checks before each recipe."""
+    lines = result.stdout.replace("\\\n", " ").splitlines()
+    return [line for line in lines if not line.startswith(("test ", "for ", "make: "))]
 
 
 def one_error(result, *words):
@@ -96,6 +98,20 @@ def test_changed_source_rebuilds_its_step_only(tree):
 def test_hint_file_is_a_prerequisite(tree):
     touch(tree, "cells/gestep_ls_wilson_1.hints.toml")
     assert "gestep place ls_wilson_1 " in "\n".join(commands(make(tree, "-n", "place")))
+
+
+def test_removed_hint_file_places_its_cell_again(tree):
+    (tree / "cells" / "gestep_ls_wilson_1.hints.toml").unlink()
+    run = "\n".join(commands(make(tree, "-n", "place")))
+    assert "gestep place ls_wilson_1 " in run and "place inv_1 " not in run, run
+
+
+def test_removed_cell_characterises_again(tree):
+    (tree / "layout" / "gestep_tap.py").unlink()
+    run = "\n".join(commands(make(tree, "-n")))
+    for step in ("--corner typ_3p30V_25C", "--corner slow_3p00V_125C", "gestep standby "):
+        assert step in run, run
+    assert " tap " not in run.split("--corner typ_3p30V_25C")[0].splitlines()[-1], run
 
 
 def test_step_sources_cover_their_imports(tree):
@@ -162,7 +178,7 @@ def read_only(tree, command):
     if shutil.which("unshare") is None:
         pytest.fail("unshare, which mounts build/ read-only for this test, is not on PATH")
     script = f"mount --bind -o ro build build && {command}"
-    done = subprocess.run(["unshare", "-m", "sh", "-c", script], cwd=tree, capture_output=True, text=True,
+    done = subprocess.run(["unshare", "--map-root-user", "--mount", "sh", "-c", script], cwd=tree, capture_output=True, text=True,
                           timeout=300, env=environment())
     assert "mount:" not in done.stderr, f"could not mount build/ read-only: {done.stderr}"
     return done
@@ -184,8 +200,12 @@ def drawn(tree):
 
 @pytest.mark.parametrize("command, touched, path", [
     ("{python} -m gestep place inv_1 --out build/layout", None, "build/layout"),
-    ("make PYTHON={python} cells", "build/layout/gestep_inv_1.py", "build/gds/gestep_inv_1.gds"),
-    ("make PYTHON={python} lef", "build/gds/gestep_inv_1.gds", "build/lef/gestep_inv_1.lef"),
+    ("{python} -m gestep place inv_1 --check --pending signoff/pending --out build/layout", None, "build/layout"),
+    ("make PYTHON={python} place", "cells/gestep_inv_1.cdl", "build/layout"),
+    ("make PYTHON={python} cells", "build/layout/gestep_inv_1.py", "build/gds"),
+    ("{python} build/layout/gestep_inv_1.py build/gds/gestep_inv_1.gds", None, "build/gds/gestep_inv_1.gds"),
+    ("make PYTHON={python} lef", "build/gds/gestep_inv_1.gds", "build/lef"),
+    ("{python} -m gestep lef inv_1 --gds-dir build/gds --out build/lef", None, "build/lef/gestep_inv_1.lef"),
     ("make PYTHON={python} lib", "signoff/gestep.toml", "build/extracted"),
     ("make PYTHON={python} drc", None, "build/signoff"),
 ])

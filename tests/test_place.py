@@ -98,6 +98,14 @@ def test_bad_netlist_writes_nothing(tmp_path, case, words):
     assert not (tmp_path / "layout").exists()
 
 
+def test_output_under_a_file_stops_before_solving(tmp_path):
+    (tmp_path / "file").write_text("not a folder\n")
+    result = place("inv_1", "--check", "--out", str(tmp_path / "file" / "layout"))
+    assert result.returncode == 1 and result.stdout == ""
+    assert result.stderr.strip().splitlines() == [f"error: cannot write {tmp_path / 'file' / 'layout'}: "
+                                                  f"{tmp_path / 'file'} is not a folder"]
+
+
 def test_unknown_cell(tmp_path):
     result = place("nand9_1", "--out", str(tmp_path / "layout"))
     assert result.returncode != 0

@@ -431,6 +431,14 @@ def test_solve_fails_what_the_pending_list_does_not_hold(tmp_path, monkeypatch, 
     assert code == 1, text
 
 
+def test_shipped_wilson_is_a_listed_miss_of_make_z3():
+    """make z3 on the shipped tree: the shifter's undecided proof passes through its pending row alone."""
+    result = gestep("solve", "ls_wilson_1", "--solver", "z3", "--check", "--pending", "signoff/pending")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "gestep_ls_wilson_1: z3 check open: z3 did not decide" in result.stdout
+    assert "listed miss: ls_wilson_1: placed by the first release's single model" in result.stdout
+
+
 @pytest.mark.parametrize("rows, words", [(None, "not found"), ("plan:place:gestep_nand2_1\n", "has no reason")])
 def test_solve_pending_list_missing_or_garbled(tmp_path, monkeypatch, capsys, rows, words):
     from gestep import cli

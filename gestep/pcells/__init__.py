@@ -195,11 +195,14 @@ def check_contact_row(params, t=None):
     on = read.choice("on", ("poly", "activ"))
     half = r("Cnt.a") // 2
     if on == "poly":
-        x = read.number("x", least=t.metal1_edge + half + r("M1.c1"),
-                        why=", half of M1.b inside the cell edge for the Metal1 pad")
+        length = gate_length(read, "l")
+        # the poly pad, or a longer gate, keeps half of Gat.b to the cell edge; that is always past the Metal1 pad
+        poly = max(half + r("Cnt.d"), length // 2)
+        x = read.number("x", least=max(poly + r("Gat.b") // 2, t.metal1_edge + half + r("M1.c1")),
+                        why=", half of Gat.b inside the cell edge for the poly pad or the gate")
         y = read.number("y0", least=t.track_y(t.first_track), most=t.track_y(t.last_track),
                         why=", between the first and the last signal track")
-        return dict(on=on, x=x, y0=y, y1=y, length=gate_length(read, "l"))
+        return dict(on=on, x=x, y0=y, y1=y, length=length)
     least = r("Cnt.a") + 2 * r("Cnt.c")
     top = t.row_height - r("TGO.a")
     x = read.number("x", least=t.metal1_edge + half + r("M1.c"),
@@ -255,7 +258,11 @@ def check_frame(params, t=None):
     width = sites * t.site_width
 
     # a VDDL island lies left of well_left, over the n row, and the bridge joins the edge strip over it
-    well_left = read.number("well_left", least=t.island_left + r("NW.a") + r("NW.b1"), most=width - r("NW.a"),
+    least = t.island_left + r("NW.a") + r("NW.b1")
+    if params["well_left"] != 0 and least > width - r("NW.a"):
+        read.refuse("well_left", f"0, because a VDDL island needs a frame of at least "
+                                 f"{-(-(least + r('NW.a')) // t.site_width)} sites")
+    well_left = read.number("well_left", least=least, most=width - r("NW.a"),
                             zero=True, why=", room for an island NWell (NW.a) with NW.b1 on each side, "
                                            "and NW.a of VDD NWell right of it inside the cell")
     if well_left:

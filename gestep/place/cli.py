@@ -1,3 +1,4 @@
+import errno
 import os
 import time
 import tomllib
@@ -108,6 +109,7 @@ def run(args):
         raise GestepError("name a cell or give --all")
     cells = cell_names(args.cells_dir, None if args.all else args.cells)
     listed = listed_misses(args.pending) if getattr(args, "pending", None) else {}
+    writable(args.out)
     rows = []
     for short in cells:
         if args.all or args.check:
@@ -151,6 +153,18 @@ def run(args):
         else:
             unlisted.append(row)
     return 1 if unlisted else 0
+
+
+def writable(folder):
+    """Stop before any solving when the scripts could not be written; nothing is created here."""
+    existing = Path(folder).absolute()
+    while not existing.exists():
+        existing = existing.parent
+    if not existing.is_dir():
+        raise GestepError(f"cannot write {folder}: {existing} is not a folder")
+    if not os.access(existing, os.W_OK):
+        code = errno.EROFS if os.statvfs(existing).f_flag & os.ST_RDONLY else errno.EACCES
+        raise GestepError(f"cannot write {folder}: {os.strerror(code)}")
 
 
 def listed_misses(path):

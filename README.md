@@ -43,6 +43,9 @@ These tools must be on `PATH`:
 - Netgen
 - ngspice
 - Yosys and OpenROAD, for the routed block
+- OpenSTA (`sta`) and Icarus Verilog (`iverilog`), which the tests use
+- `unshare` (util-linux), with which a test mounts `build/` read-only in a
+  mount namespace of its own, so `make test` needs root or user namespaces
 - `signoff`, the sign-off command
 - Python 3.12 with venv for klayout-pex, the second extraction of the shifters;
   `make pex` installs klayout-pex 0.6.12 into `build/kpex-venv` from
@@ -83,9 +86,10 @@ prerequisite of the layout scripts, so after a placer row is removed from it,
 run `make z3` or remove `build/layout` to judge the scripts again.
 
 A target that needs the kit or a tool checks `PDK_ROOT/ihp-sg13g2` and its
-tools before it starts, and one that writes under `build/` checks that it can.
-Either stops with one `error:` line and leaves earlier results in place; make
-then adds its own `make: ***` line and exits 2.
+tools before it starts, and a recipe that builds a view or the block checks
+that it can write its output folder (`place` does so before it solves). Either
+stops with one `error:` line and leaves earlier results in place; make then
+adds its own `make: ***` line and exits 2.
 
 The library counts as signed off only when the last line printed by `signoff`
 is `SIGNOFF PASS`, for both configurations: `signoff/gestep.toml` (every cell
@@ -95,7 +99,8 @@ pending list.
 
 The other targets run single steps. Views are rebuilt into `build/`, and the
 sign-off compares the committed layout scripts and LEF with the rebuilt ones.
-Only `update` writes into committed folders.
+Only `update`, and `rules`, which rewrites `gestep/rules/sg13g2.toml` from the
+kit, write into committed folders.
 
 | target | does | needs besides the venv |
 |---|---|---|
@@ -108,14 +113,15 @@ Only `update` writes into committed folders.
 | `datasheet` | one page and a layout picture per cell into `build/datasheets/` | as `lib` |
 | `update` | all of the above, then copies the rebuilt views over the committed ones | as `lib` |
 | `z3` | z3 checks every committed layout script: no constraint violated, every cut placement dead, no placement and no routing that scores lower; a cell that `signoff/pending` holds may leave its proof open | |
-| `leakcheck` | own `.op` decks for every Liberty leakage entry, within 5 % or 0.1 fA times the supply, with a state below that resolution written as the bound | kit, ngspice |
+| `leakcheck` | own `.op` decks for every Liberty leakage entry, within 5 % or 0.1 fA times the supply, with a state below that resolution written as the bound | as `lib` |
 | `drc` | sign-off DRC and abutment | kit, signoff, klayout |
 | `lvs` | sign-off LVS | kit, signoff, magic, netgen |
 | `pex` | every shifter extracted again by klayout-pex into `build/kpex/` | kit, signoff, magic, netgen, Python 3.12 |
 | `leakage` | the leakage report against the kit's 1.2 V cells into `build/reports/`, compared with `doc/reports/leakage.rst` | kit, signoff, magic, netgen, ngspice, Python 3.12 |
-| `shifters` | the shifter report on both extractions and the kit's LevelUp into `build/reports/`, compared with `doc/reports/shifters.rst` | kit, signoff, magic, netgen, ngspice |
+| `shifters` | the shifter report on both extractions and the kit's LevelUp into `build/reports/`, compared with `doc/reports/shifters.rst` | kit, signoff, magic, netgen, ngspice, Python 3.12 |
 | `block` | the routed block `aon_ctrl` into `build/block/`: Yosys, an equivalence check, OpenROAD, the GDS and a picture, the kit's antenna rules and its density table | kit, yosys, openroad, klayout |
-| `test` | pytest, the leakage check of both configurations, `signoff run` on `signoff/gestep.toml` and `signoff/gestep_standby.toml`, then the pending list | kit, signoff, ngspice, klayout, magic, netgen, yosys, openroad |
+| `rules` | rewrites `gestep/rules/sg13g2.toml` from the kit's rule tables | kit |
+| `test` | pytest, the leakage check of both configurations, `signoff run` on `signoff/gestep.toml` and `signoff/gestep_standby.toml`, then the pending list | kit, signoff, ngspice, klayout, magic, netgen, yosys, openroad, sta, iverilog, unshare |
 
 CI runs `.ci/run`.
 
