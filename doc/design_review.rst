@@ -129,7 +129,9 @@ pending list ``signoff/pending``.
      - A left-packing tie-break (the sum of column x positions) makes every
        spacing rule tight.
      - The placer fault ``dropped_poly_to_contact`` in ``signoff/gestep.toml``
-       (caught by the sign-off DRC as Cnt.f on ``gestep_inv_1``) and
+       (caught by the sign-off DRC as Cnt.f on ``gestep_inv_1`` until the
+       HvStack check came in with N6, which now refuses the contacts before
+       a GDS is written) and
        ``tests/test_place.py::test_dropped_contact_rule_pulls_column_onto_gate``,
        which shows the patched model putting the column 0 um from the gate.
    * - 11
@@ -946,7 +948,8 @@ The rows below give what the split as built does with each.
        Cnt.j bound (0.08 um from the gate edge to the contact centre, so the
        contact touches the gate).
      - ``test_dropped_contact_rule_pulls_column_onto_gate``; the sign-off
-       fault ``dropped_poly_to_contact`` (drc).
+       fault ``dropped_poly_to_contact`` (drc, and since N6 the HvStack
+       check).
    * - T3
      - ``gestep_nand2_1`` with one gate pairing routes only with a jumper and
        ties the other on width and Activ, so a loop that took the first
@@ -1220,8 +1223,10 @@ them.
      - medium
      - One check per PCell from the rule table, called by KLayout's
        ``coerce_parameters`` and by the layout builder, refuses the
-       parameter with its allowed range and draws nothing.
-     - ``tests/test_pcell_params.py``.
+       parameter with its allowed range and draws nothing. The placer fault
+       ``dropped_poly_to_contact`` is now refused by this check before DRC
+       sees it, so its entry gives the check's message.
+     - ``tests/test_pcell_params.py``; the fault in ``signoff run``.
    * - N7
      - ``gestep_tie`` had a negative leakage at ``typ_standby``, and higher
        leakage at 25 C than at 125 C at 3.3 V; both were ``.op`` noise.
