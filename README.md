@@ -74,8 +74,9 @@ into `build/`. `make test` runs pytest and then the sign-off.
 On this machine (8 cores, shared with other jobs), `make` in a fresh clone of
 3f429f2 whose venv was already installed took 24 minutes of wall time and 44
 CPU-minutes, most of it the shifter's placement, the Liberty and the standby
-study; installing the venv takes about a minute more. `make test` took 7.5
-minutes of wall time and 28 CPU-minutes in the CI run of 43d8e20. Every view is a file target with its real prerequisites (the CDL,
+study; installing the venv takes about a minute more. `make test` took 5
+minutes of wall time and 20 CPU-minutes at df415a9, in a built clone with
+nothing else running. Every view is a file target with its real prerequisites (the CDL,
 the hint file, the generator's sources, the rule table, the corners), so a
 second `make` with nothing changed runs nothing, and `make -n` prints only
 make's own `Nothing to be done for 'all'`. A changed CDL places that cell again
