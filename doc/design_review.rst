@@ -1318,7 +1318,8 @@ the Makefile, the tests and the documents in a clone of their own (no full
    * - V7
      - The README's ``make test`` time came from a run before this change.
      - low
-     - The time is taken from this change's CI run.
+     - The time is taken from a ``make test`` of this change in a built
+       clone with nothing else running.
      - README.
    * - V8
      - ``ContactRow`` on poly with ``l = 2`` drew poly outside the cell, and
