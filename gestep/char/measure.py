@@ -44,10 +44,14 @@ def loads(corner):
 RESOLUTION_AMPS = 1e-16
 
 
-def resolution(cell, corner):
-    """Least leakage (pW) that the .op of one state resolves: 0.1 fA from each supply."""
-    volts = corner.vdd + (input_high(cell, corner) if shifter(cell) else 0.0)
+def bound(volts):
+    """Least leakage (pW) that the .op of one state resolves, for supplies that add up to volts."""
     return RESOLUTION_AMPS * volts * 1e12
+
+
+def resolution(cell, corner):
+    """The bound of a cell at a corner: 0.1 fA from each supply."""
+    return bound(corner.vdd + (input_high(cell, corner) if shifter(cell) else 0.0))
 
 
 class Unsettled(GestepError):

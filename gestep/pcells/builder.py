@@ -1,7 +1,5 @@
 """What a generated layout script calls: PCell instances, wires and pins, flattened into one GDS cell."""
 
-import os
-import re
 from pathlib import Path
 
 from gestep import pcells, template
@@ -88,9 +86,8 @@ class CellBuilder:
             with open(path, "ab"):
                 pass
             self.layout.write(str(path), options)
-        except (OSError, RuntimeError) as error:
-            # KLayout raises RuntimeError with the errno in its text
-            code = re.search(r"errno=(\d+)", str(error))
-            reason = getattr(error, "strerror", None) or (os.strerror(int(code[1])) if code else str(error))
-            raise SystemExit(f"error: cannot write {path}: {reason}") from None
+        except OSError as error:
+            raise SystemExit(f"error: cannot write {path}: {error.strerror}") from None
+        except RuntimeError as error:
+            raise SystemExit(f"error: cannot write {path}: {error}") from None
         return path

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 from gestep import libread, rules
+from gestep.char import measure
 from gestep.char.measure import RESOLUTION_AMPS
 from gestep.errors import GestepError
 from gestep.logic import read_cell, when
@@ -247,9 +248,8 @@ def timing(cell, arcs, liberties, shifter=False):
 
 
 def resolution(lib, shifter):
-    """The least leakage (pW) that one .op resolves at this corner, RESOLUTION_AMPS per supply."""
-    volts = lib.voltage("VDD") + (lib.voltage("VDDL") if shifter else 0.0)
-    return RESOLUTION_AMPS * volts * 1e12
+    """The least leakage (pW) that one .op resolves at this Liberty's supplies."""
+    return measure.bound(lib.voltage("VDD") + (lib.voltage("VDDL") if shifter else 0.0))
 
 
 def leakage(cell, liberties, shifter=False):
