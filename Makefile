@@ -36,7 +36,7 @@ PCELL_SOURCES := $(wildcard gestep/pcells/*.py) $(RULES)
 LEF_SOURCES := gestep/views/lef.py gestep/views/antenna.py gestep/netlist.py $(RULES)
 CHAR_SOURCES := gestep/char/cli.py gestep/char/liberty.py gestep/char/measure.py gestep/char/spice.py \
   gestep/logic.py gestep/netlist.py $(LEF_SOURCES)
-STUDY_SOURCES := gestep/char/standby.py gestep/char/sizing.py gestep/char/spice.py gestep/logic.py \
+STUDY_SOURCES := gestep/char/standby.py gestep/rst.py gestep/char/spice.py gestep/logic.py \
   gestep/netlist.py $(RULES)
 VERILOG_SOURCES := gestep/views/verilog.py gestep/libread.py gestep/logic.py gestep/netlist.py gestep/errors.py
 KPEX_SOURCES := gestep/char/kpex.py gestep/char/spice.py gestep/netlist.py $(RULES)

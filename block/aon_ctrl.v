@@ -1,9 +1,11 @@
 // Always-on controller, combinational only
 //
 // The four core requests arrive from the 1.2 V domain and each passes
-// through a level shifter.  Everything else runs at 3.3 V.  No output may be
-// a plain wire from an input or from another output: the library has no
-// buffer, so the netlist could not drive such a port.
+// through a level shifter, a Wilson for the sleep request and the wake
+// acknowledge and a cross-coupled one for the retention and debug requests,
+// so the block uses both shifters of the library.  Everything else runs at
+// 3.3 V.  No output may be a plain wire from an input or from another output:
+// the library has no buffer, so the netlist could not drive such a port.
 
 module aon_ctrl (
     // 1.2 V core requests
@@ -35,9 +37,9 @@ module aon_ctrl (
     wire dbg_force;
 
     gestep_ls_wilson_1 u_ls_sleep_req (.A(sleep_req_lv), .X(sleep_req));
-    gestep_ls_wilson_1 u_ls_ret_req   (.A(ret_req_lv),   .X(ret_req));
+    gestep_ls_xlatch_1 u_ls_ret_req   (.A(ret_req_lv),   .X(ret_req));
     gestep_ls_wilson_1 u_ls_wake_ack  (.A(wake_ack_lv),  .X(wake_ack));
-    gestep_ls_wilson_1 u_ls_dbg_force (.A(dbg_force_lv), .X(dbg_force));
+    gestep_ls_xlatch_1 u_ls_dbg_force (.A(dbg_force_lv), .X(dbg_force));
 
     // Wake sources
     wire [3:0] wake_hit = wake_src & ~wake_mask;

@@ -16,18 +16,16 @@ set rows   6
 set margin_x  5.76
 set margin_y  5.04
 
-# Shifter column
+# Shifter columns, row 0 then row 1, columns left to right
 set shifters {u_ls_sleep_req u_ls_ret_req u_ls_wake_ack u_ls_dbg_force}
-set shifter_width     25.44
+set shifter_columns 2
 set tap_width    1.92
-set vddl_pin_x   0.72
-set vddl_pin_width   0.20
 
 
 # Read
 read_lef $tech_lef
 read_lef lef/gestep_site.lef
-foreach cell {fill_1 inv_1 nand2_1 tie tap ls_wilson_1} {
+foreach cell {fill_1 inv_1 nand2_1 tie tap ls_wilson_1 ls_xlatch_1} {
     read_lef lef/gestep_$cell.lef
 }
 read_liberty $lib_file
@@ -57,14 +55,33 @@ make_tracks Metal5 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 
 # Shifters
 # FIRM is the database name of DEF FIXED.
-# Two side by side in each of the first two rows, after the row's end tap.
-# Row 0 is R0 and row 1 is MX, so the VDDL pins meet end to end.
-set shifter_x [expr {$core_x + $tap_width}]
+# Row 0 is R0 and row 1 is MX, so the VDDL pins meet end to end.  Each
+# column starts where the one to its left ends, after the row's end tap.
+# Both rows of a column must hold the same cell: the kit's DRC flags NBL.b
+# when the shifters of a flipped pair are offset by 15 to 19 sites, and the
+# VDDL pins of a column must line up.
+set block [ord::get_db_block]
+set dbu   [[ord::get_db_tech] getDbUnitsPerMicron]
+set column_x [list [expr {$core_x + $tap_width}]]
+set column_masters {}
+for {set column 0} {$column < $shifter_columns} {incr column} {
+    set names {}
+    for {set i $column} {$i < [llength $shifters]} {incr i $shifter_columns} {
+        lappend names [[[$block findInst [lindex $shifters $i]] getMaster] getName]
+    }
+    if {[llength [lsort -unique $names]] != 1} {
+        error "shifter column $column mixes [lsort -unique $names], which offsets the rows"
+    }
+    set master [[$block findInst [lindex $shifters $column]] getMaster]
+    lappend column_masters $master
+    lappend column_x [expr {[lindex $column_x end] + double([$master getWidth]) / $dbu}]
+}
+
 set i 0
 foreach inst $shifters {
-    set row    [expr {$i / 2}]
-    set column [expr {$i % 2}]
-    set x [expr {$shifter_x + $column * $shifter_width}]
+    set row    [expr {$i / $shifter_columns}]
+    set column [expr {$i % $shifter_columns}]
+    set x [lindex $column_x $column]
     set y [expr {$core_y + $row * $row_height}]
     set orient [expr {$row % 2 ? "MX" : "R0"}]
     place_inst -name $inst -location [list $x $y] -orientation $orient -status FIRM
@@ -73,8 +90,9 @@ foreach inst $shifters {
 
 
 # Taps and end caps
-# tapcell leaves the FIRM shifters alone: the row end caps abut them on the
-# left and the first tap of rows 0 and 1 lands just right of them.
+# tapcell leaves the FIRM shifters alone and drops every tap that would
+# fall on them.  The row end caps abut them on the left, and in rows 0 and 1
+# the right end caps are the only taps right of them.
 tapcell -distance 14 -tapcell_master gestep_tap -endcap_master gestep_tap
 
 
@@ -99,16 +117,13 @@ pdngen
 
 
 # VDDL straps
-# The shifter VDDL pins run the full cell height on x = 0.72 and join end to
-# end, so each column is one Metal2 line already.  A leg carries each column
-# across the bottom margin to a block pin on the die edge, and a bar in the
-# margin joins the two legs.  A special wire over the shifters themselves
-# fails check_placement (DPL-0010, blocked layers), because the shifters use
-# Metal2.
-set block  [ord::get_db_block]
-set tech   [ord::get_db_tech]
-set dbu    [$tech getDbUnitsPerMicron]
-set metal2 [$tech findLayer Metal2]
+# The shifter VDDL pins run the full cell height and join end to end, so
+# each column is one Metal2 line already.  A leg under each column's pin
+# carries it across the bottom margin to a block pin on the die edge, and a
+# bar in the margin joins the legs.  A special wire over the shifters
+# themselves fails check_placement (DPL-0010, blocked layers), because the
+# shifters use Metal2.
+set metal2 [[ord::get_db_tech] findLayer Metal2]
 set vddl   [$block findNet VDDL]
 $vddl setSpecial
 $vddl setSigType POWER
@@ -116,23 +131,25 @@ set swire [odb::dbSWire_create $vddl ROUTED]
 set bterm [odb::dbBTerm_create $vddl VDDL]
 $bterm setIoType INOUT
 $bterm setSigType POWER
-set half  [expr {round($vddl_pin_width / 2 * $dbu)}]
 set y_top [expr {round($core_y * $dbu)}]
 set legs {}
-foreach column {0 1} {
-    set xc [expr {round(($shifter_x + $column * $shifter_width + $vddl_pin_x) * $dbu)}]
-    lappend legs $xc
-    odb::dbSBox_create $swire $metal2 [expr {$xc - $half}] 0 [expr {$xc + $half}] $y_top STRIPE
+foreach x [lrange $column_x 0 end-1] master $column_masters {
+    set pin [lindex [[lindex [[$master findMTerm VDDL] getMPins] 0] getGeometry] 0]
+    set left  [expr {round($x * $dbu) + [$pin xMin]}]
+    set right [expr {round($x * $dbu) + [$pin xMax]}]
+    lappend legs [list $left $right]
+    odb::dbSBox_create $swire $metal2 $left 0 $right $y_top STRIPE
     set bpin [odb::dbBPin_create $bterm]
     $bpin setPlacementStatus FIRM
-    odb::dbBox_create $bpin $metal2 [expr {$xc - $half}] 0 [expr {$xc + $half}] $y_top
+    odb::dbBox_create $bpin $metal2 $left 0 $right $y_top
 }
 
 # Bar between the core and the ring
 set y_bar [expr {round(($core_y - 0.6) * $dbu)}]
+set half  [expr {([lindex $legs 0 1] - [lindex $legs 0 0]) / 2}]
 odb::dbSBox_create $swire $metal2 \
-    [expr {[lindex $legs 0] - $half}] [expr {$y_bar - $half}] \
-    [expr {[lindex $legs 1] + $half}] [expr {$y_bar + $half}] STRIPE
+    [lindex $legs 0 0] [expr {$y_bar - $half}] \
+    [lindex $legs end 1] [expr {$y_bar + $half}] STRIPE
 
 
 # Signal pins

@@ -14,7 +14,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 DESIGN = "aon_ctrl"
-CELLS = ["fill_1", "inv_1", "nand2_1", "tie", "tap", "ls_wilson_1"]
+CELLS = ["fill_1", "inv_1", "nand2_1", "tie", "tap", "ls_wilson_1", "ls_xlatch_1"]
 PICTURE_HEIGHT = 500
 
 

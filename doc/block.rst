@@ -9,18 +9,26 @@ judges its DRC and LVS in the ``routed`` check of ``signoff/gestep.toml``.
 .. image:: block.png
    :alt: the routed aon_ctrl block
 
-The picture is ``build/block/aon_ctrl.png`` from ``make block``, drawn from the
-streamed GDS with the kit's layer properties. The four shifters sit in the
-bottom two rows at the left, with the Metal2 and Metal3 power ring around the
-core.
+The picture is ``build/block/aon_ctrl.png`` from the ``make block`` run of the
+results below, drawn from the streamed GDS with the kit's layer properties.
+The four shifters sit in the bottom two rows at the left, the two Wilsons in
+the first column and the two cross-coupled shifters beside them, with the
+Metal2 and Metal3 power ring around the core.
 
 Design
 ------
 
-Four requests from the 1.2 V core each pass through a ``gestep_ls_wilson_1``
-that the RTL instantiates. The rest is 3.3 V combinational logic, and a fixed
-two-bit identifier gives the tie cells their job. No output is a plain wire
-from an input, because the library has no buffer to drive one.
+Four requests from the 1.2 V core each pass through a level shifter that the
+RTL instantiates. The sleep request and the wake acknowledge go through
+``gestep_ls_wilson_1`` (``u_ls_sleep_req``, ``u_ls_wake_ack``), and the
+retention and debug requests through ``gestep_ls_xlatch_1`` (``u_ls_ret_req``,
+``u_ls_dbg_force``). We use both kinds because the routed check of ``signoff
+run`` wants every row cell of the library in a placed and routed block. The
+block also gives the kit's DRC and LVS both shifters abutted in both rows of a
+flipped pair, which the layout rules of ``doc/shifters.rst`` ask for. The rest
+is 3.3 V combinational logic, and a fixed two-bit identifier gives the tie
+cells their job. No output is a plain wire from an input, because the library
+has no buffer to drive one.
 
 .. list-table::
    :header-rows: 1
@@ -71,16 +79,28 @@ Floorplan and routing
 * our own tracks, Metal1 at y = k x 0.42 um and Metal2 at x = 0.24 + k x 0.48
   um as in the row template, on every routing layer; in a probe with the
   flow's platform tracks instead, 35 of 167 Metal2 wires lay on our grid;
-* the four shifters FIXED at the left edge, two abutted side by side in
-  each of the two bottom rows, which face each other (R0 and MX), so the VDD
-  wells between them need the shifters' own N+ ties (second review R4);
-* ``tapcell -distance 14`` with ``gestep_tap`` as tap and end cap;
+* the four shifters FIXED at the left edge in the two bottom rows, which face
+  each other (R0 and MX). Each row holds a Wilson with a ``gestep_ls_xlatch_1``
+  abutted on its right, so the two Wilsons abut across the flipped pair and so
+  do the two cross-coupled shifters. The VDD wells between them need the
+  shifters' own N+ ties (second review R4);
+* each shifter column holding one cell in both rows, so a column starts where
+  the one to its left ends (x = 7.68 um for the Wilsons and 33.12 um for the
+  cross-coupled shifters, which are 25.44 um and 28.80 um wide). The flow
+  stops if a column mixes cells. The kit's DRC flags NBL.b (nBuLay space
+  1.5 um) when the shifters in the two rows of a flipped pair are offset by 15
+  to 19 sites. In a probe with the row 1 ``gestep_ls_xlatch_1`` moved 17
+  sites right, the routed check failed NBL.b near its left edge;
+* ``tapcell -distance 14`` with ``gestep_tap`` as tap and end cap. Every tap
+  that would fall on a shifter is dropped, so rows 0 and 1 keep only their end
+  caps;
 * Metal1 rails on every row, joined at both ends by a ring of Metal2 and
   Metal3 in the margin, with no power via over a cell;
 * VDDL: the shifters' Metal2 pins run the full cell height, so each column of
-  shifters is one line; a leg carries each column to a block pin on the bottom
-  edge, and a bar between the core and the ring joins the two legs. A Metal2
-  strap over the column, as the plan has it, makes ``check_placement`` fail
+  shifters is one line. A leg under each column's pin (0.72 um from the cell's
+  left edge in both shifters, taken from the LEF) carries it to a block pin on
+  the bottom edge, and a bar between the core and the ring joins the legs. A
+  Metal2 strap over the column, as the plan has it, makes ``check_placement`` fail
   (DPL-0010, blocked layers), because the shifters use Metal2 inside
   (``plan:block:vddl_strap``);
 * global and detailed placement, ``gestep_fill_1`` in every gap, global and
@@ -97,7 +117,8 @@ a failed rule that is not a density rule.
 Results
 -------
 
-From ``make block`` in the work tree, on the committed views:
+From ``make block`` on the committed views, and ``signoff run
+signoff/gestep.toml --only routed`` on that run's block.
 
 .. list-table::
    :header-rows: 1
@@ -109,15 +130,15 @@ From ``make block`` in the work tree, on the committed views:
    * - core
      - 67.20 x 30.24 um (2032 um2), 6 rows
    * - cells without fill
-     - 1168 um2, 57 % of the core
+     - 1183 um2, 58 % of the core
    * - ``gestep_inv_1``, ``gestep_nand2_1``, ``gestep_tie``
      - 20, 21, 2
-   * - ``gestep_ls_wilson_1``
-     - 4
+   * - ``gestep_ls_wilson_1``, ``gestep_ls_xlatch_1``
+     - 2, 2 (547 um2)
    * - ``gestep_tap`` (taps and end caps)
-     - 24
+     - 22
    * - ``gestep_fill_1``
-     - 357
+     - 351
    * - detailed routing
      - 0 violations
    * - power grid
@@ -125,9 +146,9 @@ From ``make block`` in the work tree, on the committed views:
    * - antenna rules of the kit
      - pass
    * - ``signoff run --only routed``
-     - every row cell used as drawn, LVS 178 devices match, DRC no violation
+     - every row cell used as drawn, LVS 176 devices match, DRC no violation
    * - ``make block`` time
-     - 38 s wall, 38 s CPU (the CI run of commit 5dc7fb9)
+     - 19 s wall, 14 s CPU
 
 The kit's density rules fail, as expected for a block this small with no
 fill shapes (``plan:block:density``):
@@ -139,22 +160,22 @@ fill shapes (``plan:block:density``):
      - density
      - rule
    * - Activ
-     - 9.68 %
+     - 9.30 %
      - 35 to 55 %
    * - GatPoly
-     - 5.98 %
+     - 6.06 %
      - at least 15 %
    * - Metal1
-     - 12.70 %
+     - 12.57 %
      - 35 to 60 %
    * - Metal2
-     - 8.07 %
+     - 8.09 %
      - 35 to 60 %
    * - Metal3
-     - 11.65 %
+     - 11.61 %
      - 35 to 60 %
    * - Metal4, Metal5
-     - 0.08 %, 0 %
+     - 0 %
      - 35 to 60 %
    * - TopMetal1, TopMetal2
      - 0 %

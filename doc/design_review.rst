@@ -35,8 +35,9 @@ pending list ``signoff/pending``.
        go on track 5 (n), 7 (p) or 6 (shared).
      - ``tests/test_template.py``, and the sign-off DRC of
        ``gestep_ls_wilson_1``, whose n gates take contacts on track 5 and p
-       gates on track 7. The DRC of ``gestep_dfrbp_1`` and the other shifters
-       follows when they are drawn (``plan:review:2``).
+       gates on track 7, and of ``gestep_ls_xlatch_1``. The DRC of
+       ``gestep_dfrbp_1`` and ``gestep_lsdrv_4`` follows when they are drawn
+       (``plan:review:2``).
    * - 3
      - The LEF writer took pins from Metal1 only, so VDDL on Metal2 had no
        PIN and the Liberty ``pg_pin`` had no LEF pin to match.
@@ -119,8 +120,14 @@ pending list ``signoff/pending``.
        sf and fs and -40, 25 and 125 C, and the 10 s transients
        ``benches/ls_wilson_powerdown.sp`` and ``benches/ls_wilson_powerup.sp``.
        The pull-up of MOUT is the mirror's copy of MNB's leakage plus the
-       keeper's, so it tracks the nMOS that it opposes. The other shifters
-       and every layout item stay on the pending list.
+       keeper's, so it tracks the nMOS that it opposes. For
+       ``gestep_ls_xlatch_1`` on its extracted netlist: ``benches/ls_xlatch_off.sp``
+       under the locked row ``xlatch_vddl_off``, our rows
+       ``xlatch_vddl_off_all`` and ``xlatch_vddl_off_mismatch`` and the 10 s
+       transients of ``xlatch_powerdown`` and ``xlatch_powerup``. A leakage
+       bias (MPT, MPL) and a keeper give the latch one DC state with VDDL off
+       (Level shifters, With VDDL off). ``gestep_lsdrv_4`` stays on the
+       pending list.
    * - 10
      - Dropping Cnt.f on one contact column of ``gestep_inv_1`` shortened the
        Activ run without saving a site. The legal layout stayed optimal, so
@@ -185,7 +192,9 @@ pending list.
        from X = 1 with VDDL falling and through VDD ramps.
      - For ``gestep_ls_wilson_1``: X is the inverse of the mirror output MOUT,
        and the keeper holds MOUT high, so X = 0. Our rows ``wilson_powerdown``
-       and ``wilson_powerup`` on the schematic. The other two shifters are
+       and ``wilson_powerup``. For ``gestep_ls_xlatch_1`` the rows
+       ``xlatch_powerdown`` and ``xlatch_powerup``, where the leakage of MPL
+       lifts MOUT and the keeper finishes the flip. ``gestep_lsdrv_4`` is
        still listed (``plan:case:wilson_keeper_vddl_off``).
    * - R2
      - The lowest-VDDL rows run only where the keeper is weakened (ss, 3.0 V,
@@ -203,8 +212,10 @@ pending list.
      - high
      - Run the VDDL-off ``.op`` at five processes and three temperatures
        with gmin below the device leakage, and size at the worst.
-     - For ``gestep_ls_wilson_1``: our row ``wilson_vddl_off_all``. The other
-       two shifters are still listed (``plan:case:vddl_off_skew``).
+     - For ``gestep_ls_wilson_1``: our row ``wilson_vddl_off_all``. For
+       ``gestep_ls_xlatch_1``: ``xlatch_vddl_off_all``, and the mismatch row
+       at fs, where MPL's margin over MNA is narrowest. ``gestep_lsdrv_4`` is
+       still listed (``plan:case:vddl_off_skew``).
    * - R4
      - Two shifters side by side bound a VDD well between the first one's
        island and the second one's, which no tap reaches, so its PMOS bodies
@@ -1350,3 +1361,89 @@ the Makefile, the tests and the documents in a clone of their own (no full
      - A test runs the shifter's check with the pending list (about 47
        CPU-s).
      - ``test_shipped_wilson_is_a_listed_miss_of_make_z3``.
+
+Findings while drawing the cross-coupled shifter
+------------------------------------------------
+
+Our own runs and ``signoff run`` found these while ``gestep_ls_xlatch_1`` was
+designed, drawn and characterised, and while the shifter report was set up
+for three shifters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - X1
+     - The plain half latch keeps X = VDD with VDDL off, from X = 1, at 39 of
+       54 process, temperature and VDD points on its schematic.
+     - high
+     - MPL, a pMOS held off by the diode MPT, leaks into MOUT more than MNA
+       leaks out of it at every corner, which costs about 300 pA at ff,
+       3.6 V, 125 C while A is high.
+     - ``xlatch_vddl_off_all``, ``xlatch_vddl_off_mismatch``; the study in
+       Level shifters, With VDDL off.
+   * - X2
+     - With the leakage bias alone, the leakage on MOUT grows with the
+       voltage across it when cold, so from X = 1 MOUT stops near 2.4 V at
+       -40 C. X stays below 0.05 V and the row passes, but up to 13 uA flow
+       through the output inverter.
+     - high
+     - A keeper MPK (0.30/6.00 um, gate X) takes MOUT to VDD once X is low.
+       The lowest VDDL at ss, 3.6 V, -40 C moves from 0.865 to 0.874 V.
+     - The ``idd_from_high_pa`` print of ``ls_xlatch_off``; the study table.
+   * - X3
+     - GH is held only by MPT. When A rises, MOUT pulls GH down by about
+       0.5 V through MPL's overlap, and MPL leaks more until GH recovers.
+     - medium
+     - None in the circuit. Our row ``xlatch_settle`` holds the VDD current
+       1 ms after the edge to the static limit; it reads 1,285 pA after 1 us
+       at the slow corner and is settled after 1 ms.
+     - ``xlatch_settle``.
+   * - X4
+     - At -40 C GH and MOUTB carry femtoamperes, and ``.op`` does not
+       converge from the default start on the extracted netlist. ngspice then
+       falls back to a transient start that stops short of the DC state:
+       706 nA of static current at ss, 3.6 V, -40 C, which ``signoff run``
+       failed and noted as a transient fallback.
+     - high
+     - The shifter's benches set a ``.nodeset`` on every inner net and allow
+       1,000 Newton steps, and the VDDL-off bench takes abstol = 10 aA. No
+       run of the last ``signoff run`` falls back.
+     - ``signoff run`` spec notes.
+   * - X5
+     - The shifter's fall outlasts the characteriser's first window at the
+       slowest input transition, so ``make lib`` stopped at the typical
+       corner.
+     - medium
+     - The 3.3 V corners take a second window four times longer before the
+       arc fails, as the standby corners already did.
+     - ``tests/test_char.py``.
+   * - X6
+     - Two shifters in the rows of a flipped pair, offset by 15 to 19 sites,
+       make the kit's generated nBuLay pinch between their NWell bridges
+       (NBL.b). The abutment check's sample met it once a second shifter
+       width joined the library; ``gestep_ls_wilson_1`` has it too.
+     - medium
+     - None yet: the bridge needs a shape that leaves no neck. The block
+       keeps its shifters aligned, and the case is listed.
+     - ``tests/test_abutment.py``,
+       ``gestep:abutment:rows_5.04um/NBL.b``.
+   * - X7
+     - The split placer finds no routable placement: all 40 placements of
+       its loop, at 59 sites, are dead in Metal1 at any spacers and none
+       routes with jumpers (4,726 CPU-s).
+     - medium
+     - The cell is placed by the single model through a hint file, feasible
+       at 60 sites with 4 jumpers, and counts as not closed.
+     - ``plan:place:gestep_ls_xlatch_1``.
+   * - X8
+     - The kit's ``sg13g2_LevelUp`` keeps X high with VDDL off from X = 1
+       (3.28 V at typ) with about 12 uA through its output inverter.
+     - none for us
+     - Reported beside our shifters; ours meet the VDDL-off rows.
+     - ``doc/reports/shifters.rst``.

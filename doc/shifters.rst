@@ -2,9 +2,9 @@ Level shifters
 ==============
 
 This page holds the requirements that the shifters and their testbenches
-must meet, and the design of ``gestep_ls_wilson_1``, which is drawn and
-characterised. The other two shifters are not built yet, and each of their
-items has a row on the pending list.
+must meet, and the design of ``gestep_ls_xlatch_1`` and ``gestep_ls_wilson_1``,
+which are drawn and characterised. ``gestep_lsdrv_4`` is not built yet, and
+each of its items has a row on the pending list.
 
 All three shifters take A from the 1.2 V domain (VDDL) and drive X in the
 3.3 V domain (VDD), with X = A. Their ports are A, X, VDDL, VDD and VSS.
@@ -16,7 +16,8 @@ All three shifters take A from the 1.2 V domain (VDDL) and drive X in the
      - topology
    * - ``gestep_ls_xlatch_1``
      - input inverter on VDDL, two hv pull-downs, cross-coupled hv PMOS pair,
-       output inverter on VDD (the baseline)
+       a leakage bias and a keeper on the output node, output inverter on VDD
+       (the baseline)
    * - ``gestep_ls_wilson_1``
      - input inverter on VDDL, two hv pull-downs, Wilson current mirror with a
        feedback device ``MFB`` and a keeper, output inverter on VDD
@@ -247,3 +248,190 @@ on both extractions (Magic and klayout-pex), beside the kit's
 within 15 %, although klayout-pex puts 20 to 36 % less wiring on each signal
 net (design review K4). The stage estimates on the schematic are in the sizing
 report.
+
+The cross-coupled shifter
+-------------------------
+
+``gestep_ls_xlatch_1`` is the conventional half latch that the Wilson shifter
+is judged against, with two additions that give it one DC state with VDDL
+off. It has eleven hv devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - W/L (um)
+     - job
+   * - MNIN, MPIN
+     - 0.74/0.45, 0.74/0.45
+     - input inverter on VDDL, A to AN; MPIN sits in the VDDL well island
+   * - MNA, MNB
+     - 2.22/0.60, 1.48/0.60
+     - pull MOUT low when A is high and MOUTB low when A is low
+   * - MPA, MPB
+     - 0.30/3.50, 0.30/3.50
+     - cross-coupled pair, MOUT and MOUTB
+   * - MPT, MPL
+     - 0.30/0.45, 2.96/0.45
+     - leakage bias: MPT holds GH at VDD, so MPL is always off and leaks into
+       MOUT
+   * - MPK
+     - 0.30/6.00
+     - keeper, takes MOUT to VDD while X is low
+   * - MNO, MPO
+     - 0.74/0.60, 1.48/0.60
+     - output inverter, MOUT to X
+
+When A rises, MNA pulls MOUT down against MPA and the keeper, MPB then
+lifts MOUTB, which turns MPA off, and X rises. When A falls, MNB pulls MOUTB
+down against MPB, MPA lifts MOUT, and X falls. Each pull-down must overpower a
+fully-on pMOS with only VDDL on its gate, so the pair is narrow and long.
+The falling edge is slow for the same reason, because MPA alone charges MOUT:
+on the schematic at ``typ_3p30V_25C`` it takes 4.7 ns against 0.64 ns for the
+rise (``ls_xlatch_edges``).
+
+With VDDL off
+~~~~~~~~~~~~~
+
+With VDDL and A at 0 V both pull-downs are off, and a plain latch keeps
+whichever state it holds, as the kit's ``sg13g2_LevelUp`` does. We asked
+whether the row ``xlatch_vddl_off`` can be met within the static-current row
+and found that it can, so the cell meets it. The study ran ``signoff sim
+signoff/gestep.toml ls_xlatch_off --schematic --at temp=-40,25,125 --at
+vdd=3.0,3.3,3.6`` (which also runs the mismatch row), and the static,
+lowest-VDDL and edge benches, on three versions of the netlist. Each version
+is the final one with devices taken out. The plain latch's deck has no
+``.nodeset`` on GH, which it lacks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - version
+     - X from X = 1, VDDL off
+     - static current, ff, 3.6 V, 125 C (pA)
+     - lowest VDDL, ss, 3.6 V, -40 C (V)
+     - fall, rise at typ (ps)
+   * - plain latch (no MPT, MPL, MPK)
+     - X = VDD at 39 of 54 process, temperature and VDD points
+     - 287
+     - 0.865
+     - 4176, 431
+   * - with the leakage bias (no MPK)
+     - X below 0.05 V, but at -40 C and at fs, 25 C, 3.6 V MOUT stops
+       part-way, with up to 13 uA through the output inverter (56 uA in one
+       mismatch sample); one of 360 mismatch samples at 0.347 V
+     - 582
+     - 0.865
+     - 4414, 464
+   * - with the leakage bias and the keeper (the cell)
+     - X below 1 mV at every point and in all 360 mismatch samples; the
+       current is the leakage alone, at most 217 pA
+     - 591
+     - 0.874
+     - 4691, 644
+
+MPL leaks more into MOUT than MNA leaks out of it at every corner. Its margin
+is narrowest with fast nMOS and slow pMOS, where a 0.45 um pMOS leaks about
+1.3 times as much per micron as a 0.60 um nMOS at 25 C, so MPL is 2.96 um
+against MNA's 2.22 um. MOUT then rises until X falls, and the keeper takes it
+to VDD. Without the keeper the rise stops short when it is cold: the leakage
+of the devices on MOUT then grows with the voltage across them, and the two
+sides balance near 2.4 V, which leaves both transistors of the output
+inverter on. The leakage bias costs static current only while A is high,
+when MPL leaks into the conducting MNA, and that sets the 591 pA at ff.
+
+GH is held only by MPT. When MOUT falls, it pulls GH down by about 0.5 V
+through the gate-drain overlap of MPL, which then leaks more until MPT has
+restored GH. Our row ``xlatch_settle`` (bench ``ls_xlatch_settle``) reads the
+current from VDD 1 us, 100 us and 1 ms after A rises. On the schematic it is
+at most 1,285 pA after 1 us (slow corner), 65 pA after 100 us, and settled,
+at most 492 pA, after 1 ms.
+
+At -40 C GH and MOUTB carry only femtoamperes, and ngspice's ``.op`` fails
+to converge from the default start, so the VDDL-off bench sets a
+``.nodeset`` on every inner net and allows 1,000 iterations.
+
+The VDDL-off rows hold at every process, at -40, 25 and 125 C and at VDD of
+3.0, 3.3 and 3.6 V, from both output states, and ``xlatch_vddl_off_mismatch``
+holds them over 40 mismatch samples at fs, 25 and 125 C, 3.0 and 3.6 V. The
+power-down and power-up rows start from X = 1 with VDDL falling and ramp VDD
+with VDDL off, as for the Wilson, and hold at the same points. As in the
+Wilson, leakage alone restores X = 0 after VDDL falls, which takes from
+68 us at 125 C to 2.85 s at -40 C (``restored_s`` of ``ls_xlatch_powerdown``
+on the schematic), and the case is on the pending list. During a VDD ramp of
+1 us with VDDL off, X peaks at 0.39 V before it settles low.
+
+Results of the cross-coupled shifter on the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These values come from ``signoff run signoff/gestep.toml --only spec``
+(``build/signoff/gestep/spec/values.csv``) on the netlist that ``signoff
+extract`` writes from the layout. The VDDL-off, power-down and power-up
+figures are the highest X over -40, 25 and 125 C and VDD of 3.0, 3.3 and
+3.6 V at each process, and ``xlatch_settle`` is the VDD current 1 ms after A
+rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - static current (pA)
+     - current 1 ms after A rises (pA)
+     - lowest VDDL (V)
+     - X, VDDL off (V)
+     - X after power-down (V)
+     - X after power-up (V)
+   * - typ_3p30V_25C
+     - 0.47
+     - 1.27
+     - 0.786
+     - 1.8e-7
+     - 1.8e-7
+     - 1.8e-7
+   * - slow_3p00V_125C
+     - 78
+     - 67
+     - 0.757
+     - 9.5e-8
+     - 9.5e-8
+     - 9.5e-8
+   * - ff_3p60V_125C
+     - 607
+     - 507
+     - 0.664
+     - 3.7e-7
+     - 3.7e-7
+     - 3.7e-7
+   * - sf_3p60V_m40C
+     - 0.40
+     - 0.93
+     - 0.839
+     - 2.7e-7
+     - 2.7e-7
+     - 2.7e-7
+   * - ss_3p60V_m40C
+     - 0.026
+     - 1.37
+     - 0.874
+     - 9.5e-8
+     - 9.5e-8
+     - 9.5e-8
+   * - fs_3p30V_25C
+     - 0.23
+     - 1.36
+     - 0.755
+     - 1.2e-7
+     - 1.2e-7
+     - 1.2e-7
+   * - limit
+     - 1000
+     - 1000
+     - 0.9
+     - 0.3
+     - 0.3
+     - 0.3
+
+Over 40 mismatch samples at fs, 25 and 125 C, 3.0 and 3.6 V, X stays below
+1.4e-7 V with VDDL off (``xlatch_vddl_off_mismatch``). The lowest VDDL sits
+0.026 V under its limit at ss, 3.6 V, -40 C, where the hv pull-downs barely
+conduct and each must still overpower a fully-on pMOS.

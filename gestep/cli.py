@@ -184,11 +184,12 @@ def parser():
     p.set_defaults(func=cmd_leakcheck)
 
     p = sub.add_parser("sizing", help="estimate each stage's delay from the schematic and set it beside ngspice",
-                       description="Estimate TP = Ctotal * (swing / 2) / I for every stage of the cell's *.STAGE "
-                                   "lines from ngspice .op runs of the schematic, run one transient for the real "
-                                   "delays, and write the report. PDK_ROOT must hold the kit and ngspice must be "
-                                   "on PATH.")
-    p.add_argument("cell", help="short cell name such as ls_wilson_1 (gestep_ls_wilson_1 is taken too)")
+                       description="Estimate TP = Ctotal * (swing / 2) / I for every stage of each cell's *.STAGE "
+                                   "lines from ngspice .op runs of the schematic, run one transient per cell for "
+                                   "the real delays, and write one report for all the cells. PDK_ROOT must hold "
+                                   "the kit and ngspice must be on PATH.")
+    p.add_argument("cells", nargs="+", help="short cell names such as ls_wilson_1 (gestep_ls_wilson_1 is taken "
+                                            "too), each named once")
     p.add_argument("--corner", action="append", help="a corner of --limits, repeatable (default: every corner)")
     option(p, "--cells-dir", default="cells", help="folder of the CDL netlists")
     option(p, "--limits", default="signoff/gestep.toml", help="table of the corners, with the files it includes")
@@ -210,16 +211,18 @@ def parser():
     p.set_defaults(func=cmd_kpex)
 
     p = sub.add_parser("shifters", help="run the shifter benches on both extractions and the kit's LevelUp",
-                       description="Run each shifter's edge, static and lowest-VDDL benches on the netlists of "
-                                   "signoff extract (Magic) and klayout-pex, and the kit's sg13g2_LevelUp on the "
-                                   "same benches, at the typical and slow corners and two loads; set the stage "
-                                   "estimates beside the extracted delays, and write the report.")
+                       description="Run each shifter's edge, static, lowest-VDDL and VDDL-off benches on the "
+                                   "netlists of signoff extract (Magic) and klayout-pex, and the kit's "
+                                   "sg13g2_LevelUp on the same benches, at the typical and slow corners and two "
+                                   "loads; set the shifters and the kit side by side with their areas, set the "
+                                   "stage estimates beside the extracted delays, and write the report.")
     p.add_argument("cells", nargs="*", help="short cell names; none means every shifter")
     option(p, "--netlist", default="both", choices=["magic", "kpex", "both"], help="extractions to run")
     option(p, "--cells-dir", default="cells", help="folder of the CDL netlists")
     option(p, "--magic", default="build/extracted", help="folder of the netlists from signoff extract")
     option(p, "--kpex", default="build/kpex", help="folder of the netlists from python -m gestep kpex")
     option(p, "--libs", default="lib", help="folder of the Liberty, one folder per corner, for the energy check")
+    option(p, "--lef-dir", default="lef", help="folder of the LEF abstracts, whose SIZE gives each cell's area")
     option(p, "--pending", help="pending list that must hold a plan:kpex row for every difference beyond 15 %% "
                                 "and no row for a difference that is gone")
     option(p, "--limits", default="signoff/gestep.toml", help="table of the corners, with the files it includes")

@@ -1,5 +1,6 @@
-"""Tests of the block's GDS streamer on a one-cell DEF written for them."""
+"""Tests of the block's GDS streamer, shifter columns and density table."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block"
 STREAM = ROOT / "block" / "stream.py"
+FLOW = ROOT / "block" / "flow.tcl"
+RTL = ROOT / "block" / "aon_ctrl.v"
 
 
 def stream(def_path, gds_dir, out):
@@ -17,12 +20,17 @@ def stream(def_path, gds_dir, out):
                           capture_output=True, text=True)
 
 
-def inverter_gds(tmp_path):
+def cell_gds(tmp_path, cells):
     folder = tmp_path / "gds"
     folder.mkdir()
-    subprocess.run([sys.executable, str(ROOT / "layout" / "gestep_inv_1.py"), str(folder / "gestep_inv_1.gds")],
-                   check=True, capture_output=True)
+    for cell in cells:
+        subprocess.run([sys.executable, str(ROOT / "layout" / f"{cell}.py"), str(folder / f"{cell}.gds")],
+                       check=True, capture_output=True)
     return folder
+
+
+def inverter_gds(tmp_path):
+    return cell_gds(tmp_path, ["gestep_inv_1"])
 
 
 def test_placed_cell_takes_its_layout(tmp_path):
@@ -35,6 +43,27 @@ def test_placed_cell_takes_its_layout(tmp_path):
     assert [inst.cell.name for inst in instances] == ["gestep_inv_1"]
     assert instances[0].trans.disp == kdb.Vector(1920, 5040)
     assert not instances[0].cell.is_empty()
+
+
+def test_both_shifters_take_their_layouts(tmp_path):
+    # a flipped instance lands one row too low unless its LEF gives the streamer its height
+    text = (CASES / "one_inverter.def").read_text()
+    start, end = text.index("COMPONENTS 1 ;"), text.index("END COMPONENTS")
+    components = ("COMPONENTS 2 ;\n"
+                  "    - u1 gestep_ls_wilson_1 + FIXED ( 1920 5040 ) N ;\n"
+                  "    - u2 gestep_ls_xlatch_1 + FIXED ( 27360 5040 ) FS ;\n")
+    shifters = tmp_path / "shifters.def"
+    shifters.write_text(text[:start] + components + text[end:])
+    gds = cell_gds(tmp_path, ["gestep_ls_wilson_1", "gestep_ls_xlatch_1"])
+    done = stream(shifters, gds, tmp_path / "block.gds")
+    assert done.returncode == 0, done.stdout + done.stderr
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "block.gds"))
+    placed = {inst.cell.name: inst for inst in layout.cell("aon_ctrl").each_inst()}
+    assert sorted(placed) == ["gestep_ls_wilson_1", "gestep_ls_xlatch_1"]
+    assert placed["gestep_ls_wilson_1"].trans == kdb.Trans(0, False, 1920, 5040)
+    assert placed["gestep_ls_xlatch_1"].trans == kdb.Trans(kdb.Trans.M0, 27360, 10080)
+    assert not any(inst.cell.is_empty() for inst in placed.values())
 
 
 def test_cell_without_layout_fails(tmp_path):
@@ -66,6 +95,33 @@ def test_def_without_components_fails(tmp_path):
     empty.write_text(text[:start] + "COMPONENTS 0 ;\nEND COMPONENTS" + text[end:])
     done = stream(empty, inverter_gds(tmp_path), tmp_path / "block.gds")
     assert done.returncode != 0 and "places no cell" in done.stdout + done.stderr
+
+
+# shifter columns of the flow
+
+def flow_columns():
+    text = FLOW.read_text()
+    shifters = re.search(r"^set shifters \{([^}]*)\}", text, re.M).group(1).split()
+    columns = int(re.search(r"^set shifter_columns (\d+)", text, re.M).group(1))
+    return shifters, columns
+
+
+def rtl_shifters():
+    found = re.findall(r"^\s*(gestep_ls_\w+)\s+(u_\w+)", RTL.read_text(), re.M)
+    return {name: cell for cell, name in found}
+
+
+def test_flow_places_every_shifter_of_the_rtl():
+    shifters, columns = flow_columns()
+    assert sorted(shifters) == sorted(rtl_shifters())
+    assert len(shifters) == 2 * columns
+
+
+def test_both_rows_of_a_column_hold_one_shifter():
+    shifters, columns = flow_columns()
+    cells = rtl_shifters()
+    rows = [[cells[name] for name in shifters[start:start + columns]] for start in range(0, len(shifters), columns)]
+    assert rows == [["gestep_ls_wilson_1", "gestep_ls_xlatch_1"]] * 2
 
 
 # density table

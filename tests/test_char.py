@@ -109,14 +109,28 @@ def test_arc_that_never_settles_fails(monkeypatch, tmp_path):
         cli.arc_task(arc_job(tmp_path))
 
 
-def test_unsettled_arc_at_a_3v3_corner_is_not_retried(monkeypatch, tmp_path):
+def test_unsettled_arc_at_a_3v3_corner_is_retried_once(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(measure, "arc_deck", lambda *args: calls.append(args) or "deck")
     monkeypatch.setattr(spice, "run", lambda *args: {})
     monkeypatch.setattr(measure, "arc_tables", lambda *args: (_ for _ in ()).throw(measure.Unsettled("not settled")))
-    with pytest.raises(measure.Unsettled, match="not settled"):
+    with pytest.raises(GestepError, match="not settled, even in a window 4 times"):
         cli.arc_task(arc_job(tmp_path, typ()))
-    assert len(calls) == 1
+    assert [call[-1] for call in calls] == [1, 4]
+
+
+def test_arc_at_a_3v3_corner_settles_in_the_second_window(monkeypatch, tmp_path):
+    scales = []
+    monkeypatch.setattr(measure, "arc_deck", lambda *args: scales.append(args[-1]) or "deck")
+    monkeypatch.setattr(spice, "run", lambda *args: {})
+
+    def tables(values, *args):
+        if len(scales) == 1:
+            raise measure.Unsettled("output has not settled")
+        return {"scale": scales[-1]}
+
+    monkeypatch.setattr(measure, "arc_tables", tables)
+    assert cli.arc_task(arc_job(tmp_path, typ())) == {"scale": 4}
 
 
 def test_other_arc_errors_are_not_retried(monkeypatch, tmp_path):

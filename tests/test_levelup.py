@@ -45,6 +45,20 @@ def test_slow_corner_takes_its_models_and_supplies():
     assert len(libs) == 2 and all(line.endswith("mos_ss") for line in libs)
 
 
+@pytest.mark.parametrize("stem, ours", [("ls_wilson", ["mout"]), ("ls_xlatch", ["mout", "moutb", "gh"])])
+def test_off_bench_keeps_only_the_kit_nets(stem, ours):
+    text = (ROOT / "benches" / f"{stem}_off.sp").read_text()
+    for net in ours:
+        assert f"xdut0.{net})" in text.lower()
+    lines = levelup.rewrite(text, f"gestep_{stem}_1", TYP, levelup.kit_files()).splitlines()
+    assert "xdut0 vddl vdd0 vss a x0 sg13g2_LevelUp" in lines
+    assert "xdut1 vddl vdd1 vss a x1 sg13g2_LevelUp" in lines
+    nodeset = [line for line in lines if line.startswith(".nodeset")]
+    assert nodeset == [".nodeset v(x0)=0 v(xdut0.lvld_n)={vdd} v(xdut0.lvld)={vdd-(vdd)} v(x1)={vdd} "
+                       "v(xdut1.lvld_n)=0 v(xdut1.lvld)={vdd-(0)}"]
+    assert not [line for line in lines if line.startswith("+")]
+
+
 def test_deck_without_instance_fails():
     with pytest.raises(GestepError, match="no instance line"):
         rewritten("no_instance.sp")

@@ -3,9 +3,10 @@
 import math
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from gestep.char import shifters, spice
+from gestep.char import levelup, shifters, spice
 from gestep.errors import GestepError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,6 +42,117 @@ def test_every_shifter_bench_has_one_cload():
 def test_missing_bench_fails():
     with pytest.raises(GestepError, match="no edges bench"):
         shifters.benches("ls_nobench_1")
+
+
+def test_missing_off_bench_fails(tmp_path):
+    for kind in ("edges", "static", "minvddl"):
+        (tmp_path / f"ls_case_{kind}.sp").write_text(shifters.benches("ls_wilson_1")[kind].read_text())
+    with pytest.raises(GestepError, match=r"^ls_case_1 has no off bench \S+ls_case_off\.sp$"):
+        shifters.benches("ls_case_1", tmp_path)
+
+
+# off figure
+
+def test_off_figure_from_a_log():
+    names = levelup.figure_names(shifters.benches("ls_wilson_1")["off"].read_text())
+    values = levelup.figures((CASES / "shifters" / "off.log").read_text(), names, "run.sp")
+    assert values["x_max_v"] == pytest.approx(2.15e-3)
+
+
+def test_off_bench_runs_on_the_kit_without_a_load(tmp_path):
+    # nothing pulls the kit's latch with VDDL off, so the .op started from X = 1 stays there
+    path = shifters.benches("ls_wilson_1")["off"]
+    run = shifters.Run(CELL, TYP, "kit", "off", None, tmp_path / "off")
+    shifters.simulate(run, path.read_text(), None)
+    assert run.values["x_from_low_v"] < 0.1
+    assert run.values["x_max_v"] == run.values["x_from_high_v"] > 3.0
+
+
+# areas
+
+def test_area_from_a_case_lef():
+    assert shifters.cell_area(CASES / "shifters", "gestep_ls_case_1") == pytest.approx(12.48 * 5.04)
+
+
+@pytest.mark.parametrize("cell, words", [
+    ("gestep_ls_garbled_1", "gestep_ls_garbled_1.lef has no SIZE"),
+    ("gestep_ls_none_1", "no LEF .*gestep_ls_none_1.lef"),
+])
+def test_garbled_or_missing_lef_fails(cell, words):
+    with pytest.raises(GestepError, match=words):
+        shifters.cell_area(CASES / "shifters", cell)
+
+
+def test_kit_area_from_the_kit_gds():
+    width, height = shifters.kit_extent()
+    assert (width, height) == (pytest.approx(4.75), pytest.approx(20.04))
+    assert shifters.fmt(width * height, "um2") == "95.2"
+
+
+def test_kit_gds_without_the_cell_fails(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("sg13g2_Other")
+    cell.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
+    path = tmp_path / "io.gds"
+    layout.write(str(path))
+    with pytest.raises(GestepError, match="io.gds has no cell sg13g2_LevelUp"):
+        shifters.kit_extent(path)
+    with pytest.raises(GestepError, match="kit file missing"):
+        shifters.kit_extent(tmp_path / "none.gds")
+
+
+# side by side
+
+def side_study(cell, base, area):
+    """A made-up study: Magic gives BASE, klayout-pex BASE + 1 and the kit BASE + 2, 5 more into 20 fF."""
+    figures = {}
+    for figure in shifters.FIGURES:
+        for load in shifters.LOADS if figure.loaded else [None]:
+            for offset, source in enumerate(["magic", "kpex", "kit"]):
+                figures[(TYP.name, source, figure.name, load)] = base + offset + (5 if load == 20e-15 else 0)
+    return shifters.Study(cell, None, [], [TYP], ["magic", "kpex", "kit"], {}, figures, {}, {}, Path("work"),
+                          area=area)
+
+
+def table_rows(lines):
+    rows = []
+    for line in lines:
+        if line.startswith("   * - "):
+            rows.append([line[len("   * - "):]])
+        elif line.startswith("     - "):
+            rows[-1].append(line[len("     - "):])
+    return rows
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_side_table_of_two_cells_in_both_orders(order):
+    studies = [side_study("gestep_ls_wilson_1", 300.0, 128.2), side_study("gestep_ls_xlatch_1", 200.0, 64.51)]
+    first, second = (studies[index] for index in order)
+    rows = table_rows(shifters.side_table([first, second], TYP, 4.75 * 20.04))
+    header, body = rows[0], {(row[0], row[1]): row[3:] for row in rows[1:]}
+    assert header == ["figure", "load", "bench", f"{first.cell}, Magic", f"{first.cell}, klayout-pex",
+                      f"{second.cell}, Magic", f"{second.cell}, klayout-pex", "sg13g2_LevelUp"]
+    assert len(rows) == 1 + len(shifters.SIDE_ROWS)
+
+    one, two = (300, 200) if order == (0, 1) else (200, 300)
+    assert body[("rise delay (ps)", "5 fF")] == [f"{one}", f"{one + 1}", f"{two}", f"{two + 1}", f"{one + 2}"]
+    assert body[("fall transition (ps)", "20 fF")] == [f"{one + 5}", f"{one + 6}", f"{two + 5}", f"{two + 6}",
+                                                       f"{one + 7}"]
+    assert body[("lowest VDDL (V)", "5 fF")] == [f"{one}.000", f"{one + 1}.000", f"{two}.000", f"{two + 1}.000",
+                                                 f"{one + 2}.000"]
+    assert ("lowest VDDL (V)", "20 fF") not in body
+    assert body[("X with VDDL off (V)", "")][-1] == f"{one + 2}.000"
+    areas = ["128.2", "128.2", "64.5", "64.5"] if order == (0, 1) else ["64.5", "64.5", "128.2", "128.2"]
+    assert body[("area (um2)", "")] == areas + ["95.2"]
+
+
+def test_side_report_names_the_kit_decks():
+    studies = [side_study("gestep_ls_xlatch_1", 200.0, 64.51), side_study("gestep_ls_wilson_1", 300.0, 128.2)]
+    text = " ".join(shifters.side_report(studies, (4.75, 20.04)))
+    assert "The shifters side by side" in text
+    assert "``sg13g2_LevelUp`` column runs the decks of ``gestep_ls_xlatch_1``" in text
+    assert "4.75 by 20.04 um" in text
 
 
 # energy

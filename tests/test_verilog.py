@@ -88,7 +88,8 @@ def test_specify_delays_are_the_middle_of_the_liberty_tables():
                 values = [v for row in rows for v in row]
                 assert min(values) <= float(written) <= max(values)
             checked += 1
-    assert checked == 4
+    # inv_1, both inputs of nand2_1, and the two shifters
+    assert checked == 5
 
 
 def test_cells_without_arcs_have_no_specify():

@@ -215,9 +215,12 @@ model is not at fault, but the loop reaches that order only after many others.
 ``inv_4`` stops at the limit with the one-jumper layout that the first of its
 placements gave.
 
-``tests/cases/place/large`` holds the three cells written from the planned
-topologies. ``python -m gestep place CELL --check --limit 3 --cells-dir
-tests/cases/place/large``, one process each with other jobs running, gave:
+``tests/cases/place/large`` holds the netlist of the drawn
+``gestep_ls_xlatch_1`` and two cells written from the planned topologies.
+``python -m gestep place ls_xlatch_1`` with no hint file gave the first row,
+and ``python -m gestep place CELL --check --limit 3 --cells-dir
+tests/cases/place/large`` the other two, one process each with other jobs
+running:
 
 .. list-table::
    :header-rows: 1
@@ -226,8 +229,10 @@ tests/cases/place/large``, one process each with other jobs running, gave:
      - fingers
      - result
    * - ``gestep_ls_xlatch_1``
-     - 9 and the island
-     - three orders proven dead at 36 sites, no layout, 274 CPU-s
+     - 12 and the island
+     - the drawn netlist: 40 orders proven dead at 59 sites, none routes with
+       jumpers, no layout, 4,726 CPU-s (run with the loop's own limit of 40;
+       the cell is drawn by the single model)
    * - ``gestep_lsdrv_4``
      - 35 and the island
      - no first placement after 929 CPU-s (stopped)
@@ -235,9 +240,10 @@ tests/cases/place/large``, one process each with other jobs running, gave:
      - 28
      - no first placement after 898 CPU-s (stopped)
 
-These runs came before the last two changes to the loop, which touch only the
-spare jumper layout and the count at the limit. None of the three is placed in
-CI (``plan:placer:model_size``).
+The last two runs came before the last two changes to the loop, which touch
+only the spare jumper layout and the count at the limit. The loop places none
+of the three (``plan:placer:model_size``). ``gestep_ls_xlatch_1`` is drawn by
+the single model through its hint file, as ``gestep_ls_wilson_1`` is.
 
 CP-SAT beside z3
 ----------------

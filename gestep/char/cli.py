@@ -13,14 +13,16 @@ GENERATOR = "python -m gestep lib"
 
 
 # windows of 1, 4, 16 and 64 times the 3.3 V one, for a corner with a widened slew index; at the 3.3 V
-# corners an output that has not settled in the first window fails the run
+# corners only the first two, because the fall of gestep_ls_xlatch_1 outlasts the first window at the
+# slowest input, and an output that has not settled in four times that fails the run
 WINDOW_SCALES = (1, 4, 16, 64)
+SCALES_AT_3V3 = 2
 
 
 def arc_task(job):
     """One arc's tables, in the shortest window in which every point settles."""
     cell, corner, netlist, pin, output, sense, side, folder = job
-    scales = WINDOW_SCALES if measure.index_scale(corner) > 1 else WINDOW_SCALES[:1]
+    scales = WINDOW_SCALES if measure.index_scale(corner) > 1 else WINDOW_SCALES[:SCALES_AT_3V3]
     for scale in scales:
         deck = measure.arc_deck(cell, corner, netlist, pin, output, sense, side, scale)
         try:
@@ -31,8 +33,6 @@ def arc_task(job):
             if not isinstance(error, measure.Unsettled) and "out of interval" not in str(error):
                 raise
             last = error
-    if len(scales) == 1:
-        raise last
     raise GestepError(f"{cell.name} {pin} to {output} at {corner.name}: {last}, even in a window "
                       f"{scales[-1]} times the 3.3 V one")
 

@@ -7,14 +7,17 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from gestep import libread
+import klayout.db as db
+
+from gestep import libread, rst
 from gestep.char import kpex, levelup, sizing, spice
 from gestep.errors import GestepError
 from gestep.netlist import PREFIX, cell_names, read_cdl
+from gestep.views import lef
 
 CORNERS = ("typ_3p30V_25C", "slow_3p00V_125C")
 LOADS = (5e-15, 20e-15)
-KINDS = ("edges", "static", "minvddl")
+KINDS = ("edges", "static", "minvddl", "off")
 LOADED = ("edges", "minvddl")
 EXTRACTIONS = ("magic", "kpex")
 TITLES = {"magic": "Magic", "kpex": "klayout-pex", "kit": levelup.KIT}
@@ -24,6 +27,7 @@ AGREEMENT = 0.15
 LIBERTY_SLEW_NS = 0.1
 LIBERTY_LOAD_PF = 0.005
 CLOAD = re.compile(r"^(cload\S*\s+\S+\s+\S+\s+)(\S+)\s*$", re.I)
+KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds"
 
 
 @dataclass(frozen=True)
@@ -46,6 +50,7 @@ FIGURES = [
     Figure("iddl_a0_pa", "static", "pA", "VDDL current, A = 0", False),
     Figure("idd_a1_pa", "static", "pA", "VDD current, A = 1", False),
     Figure("iddl_a1_pa", "static", "pA", "VDDL current, A = 1", False),
+    Figure("x_max_v", "off", "V", "X with VDDL off", False),
 ]
 # figures that follow from the charge on the nets, which is where the extractions differ
 DYNAMIC = {"rise_delay_ps", "fall_delay_ps", "rise_transition_ps", "fall_transition_ps", "toggle_fj"}
@@ -94,6 +99,33 @@ def check_netlist(path, cell):
     """A netlist that the benches can use: the cell, with devices and capacitors."""
     kpex.net_capacitance(path, cell)
     return Path(path)
+
+
+# areas
+
+def cell_area(lef_dir, cell):
+    """Our cell's area in um2, from the SIZE of its LEF."""
+    width, height = lef.size(lef_dir, cell)
+    return float(width * height)
+
+
+def kit_extent(path=None, cell=levelup.KIT):
+    """Width and height in um of the box around the kit cell's shapes in its GDS."""
+    path = Path(path) if path is not None else spice.pdk_root() / KIT_GDS
+    if not path.is_file():
+        raise GestepError(f"kit file missing: {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise GestepError(f"{path} cannot be read: {error}") from None
+    found = layout.cell(cell)
+    if found is None:
+        raise GestepError(f"{path} has no cell {cell}")
+    box = found.dbbox()
+    if box.empty():
+        raise GestepError(f"{path}: {cell} has no shapes")
+    return box.width(), box.height()
 
 
 def deck(text, cell, corner, source, netlist, load, where):
@@ -164,6 +196,7 @@ class Study:
     work: Path
     liberty: tuple = None
     pairs: dict = None
+    area: float = None
 
 
 def plan(cell, corners, sources, work):
@@ -254,6 +287,8 @@ def study(short, cells_dir, netlists, corners, sources, work, jobs):
 def fmt(value, unit):
     if unit == "V":
         return f"{value:.3f}"
+    if unit == "um2":
+        return f"{value:.1f}"
     if unit == "pA":
         return f"{value:.3g}"
     return f"{value:.0f}" if abs(value) >= 100 else f"{value:.3g}"
@@ -282,7 +317,7 @@ def comparisons(result):
 
 
 def list_table(header, body):
-    return sizing.list_table(header, body) + [""]
+    return rst.list_table(header, body) + [""]
 
 
 def load_text(load):
@@ -305,6 +340,60 @@ def figure_table(result, corner):
                                               result.figures[(corner.name, "kpex", figure.name, load)])))
             body.append(row)
     return list_table(header, body)
+
+
+# side-by-side rows in order, with None for the area
+SIDE_ROWS = [
+    *((name, load) for name in ("rise_delay_ps", "fall_delay_ps", "rise_transition_ps", "fall_transition_ps",
+                                "toggle_fj") for load in LOADS),
+    *((name, None) for name in ("idd_a0_pa", "iddl_a0_pa", "idd_a1_pa", "iddl_a1_pa")),
+    ("vddl_min_v", LOADS[0]),
+    (None, None),
+    ("x_max_v", None),
+]
+
+
+def corner_title(corner):
+    rails = ", ".join(f"{key.upper()} {value:g} V" for key, value in corner.params.items())
+    return f"``{corner.name}`` ({corner.process}, VDD {corner.vdd:g} V, {rails}, {corner.temp:g} C)"
+
+
+def side_table(results, corner, kit_area):
+    """Every studied shifter on each of its extractions beside the kit, which runs the first one's decks."""
+    columns = [(result, source) for result in results for source in result.sources if source in EXTRACTIONS]
+    first = results[0]
+    header = ["figure", "load", "bench"] + [f"{result.cell}, {TITLES[source]}" for result, source in columns]
+    header.append(TITLES["kit"])
+    figures = {figure.name: figure for figure in FIGURES}
+    body = []
+    for name, load in SIDE_ROWS:
+        if name is None:
+            values = [fmt(result.area, "um2") for result, _ in columns] + [fmt(kit_area, "um2")]
+            body.append(["area (um2)", "", ""] + values)
+            continue
+        figure = figures[name]
+        values = [fmt(result.figures[(corner.name, source, name, load)], figure.unit) for result, source in columns]
+        values.append(fmt(first.figures[(corner.name, "kit", name, load)], figure.unit))
+        body.append([f"{figure.title} ({figure.unit})", load_text(load), figure.bench] + values)
+    return list_table(header, body)
+
+
+def side_report(results, kit):
+    width, height = kit
+    lines = rst.heading("The shifters side by side", "-")
+    lines += paragraph(
+        f"Here every studied shifter, on each of its extractions, stands beside the kit's ``{levelup.KIT}``. "
+        "The figures are those of each cell's own section below, with the area added.")
+    for corner in results[0].corners:
+        lines += rst.heading(corner_title(corner), "~")
+        lines += side_table(results, corner, width * height)
+    lines += paragraph(
+        f"The ``{levelup.KIT}`` column runs the decks of ``{results[0].cell}``, while each cell's own section "
+        "runs the kit on that cell's decks. The lowest VDDL is the one into "
+        f"{load_text(LOADS[0])}. Our areas are the SIZE of each cell's LEF. The kit's LEF has no "
+        f"``{levelup.KIT}`` macro, so its area is the box around its shapes in ``{Path(KIT_GDS).name}``, "
+        f"{width:.2f} by {height:.2f} um.")
+    return lines
 
 
 def capacitance_table(result):
@@ -493,47 +582,52 @@ def runs_table(result):
 
 
 def paragraph(text):
-    return sizing.paragraph(text)
+    return rst.paragraph(text)
 
 
 GENERATOR = "python -m gestep shifters"
 
 
-def report(results, command):
+def report(results, command, kit):
     lines = [f".. Generated by ``{GENERATOR}``; do not edit.", ""]
-    lines += sizing.heading("Shifters on both extractions and beside the kit's LevelUp", "=")
+    lines += rst.heading("Shifters on both extractions and beside the kit's LevelUp", "=")
     lines += paragraph(
-        "Each shifter runs its own edge, static and lowest-VDDL benches on two extracted netlists: the one "
-        "from ``signoff extract`` (Magic), which sign-off judges, and a second from klayout-pex (2.5D "
-        f"engine, {kpex.MODE}, the kit's ihp-sg13g2 technology), with its nets named from kpex's own LVS "
-        "and ``pre_layout=0`` on its devices, as Magic writes them. The kit's "
+        "Each shifter runs its own edge, static, lowest-VDDL and VDDL-off benches on two extracted "
+        "netlists: the one from ``signoff extract`` (Magic), which sign-off judges, and a second from "
+        f"klayout-pex (2.5D engine, {kpex.MODE}, the kit's ihp-sg13g2 technology), with its nets named "
+        "from kpex's own LVS and ``pre_layout=0`` on its devices, as Magic writes them. The kit's "
         f"``{levelup.KIT}`` runs the same benches on its schematic from ``sg13g2_io``, with the kit's lv "
-        "and hv models. Both extractions should agree within "
-        f"{AGREEMENT * 100:g} %.")
+        f"and hv models. Both extractions should agree within {AGREEMENT * 100:g} %.")
     lines += paragraph(
         f"Every figure here comes from ``{command}``. Each table names its corner; each row names its "
         "bench and load, and each column its netlist, so the run of a figure is the folder in the table "
         "at the end.")
-    lines += sizing.heading("Method", "-")
+    lines += side_report(results, kit)
+    lines += rst.heading("Method", "-")
     lines += paragraph(
         "Delays are taken at 50 % of each swing and transitions between 20 % and 80 % of VDD. The internal "
         "energy per toggle is half of the energy that VDD and VDDL deliver over one full cycle of A (one "
         "rise and one fall of X), less the load's C VDD^2 and the leakage of each input state, from the "
         "static bench, over the time that A spends in it. The charge that the source of A puts into the "
         "input gates is not in it. Static currents come from ``.op`` in each input state. The lowest VDDL "
-        "is a bisection to 10 mV.")
+        "is a bisection to 10 mV. X with VDDL off is the higher X of two ``.op`` runs with VDD on, VDDL and "
+        "A at 0 V and no load, one started from each output state.")
     lines += paragraph(
         "The stage estimate is TP = Ctotal x (swing / 2) / I, as in the sizing report. I and the device "
         "charge on each stage's net come from ``.op`` runs of the schematic with the net held at half its "
-        "swing. Each extraction adds its own wiring capacitance on that net: every capacitor from the net "
+        "swing. Every later stage net of the same edge is held at its level before the edge, the supply for "
+        "a net that will fall and 0 V for one that will rise, because those stages have not switched yet. "
+        "The earlier stage nets and the rest of the cell are free, so the mirror and any keeper fight are "
+        "included. Each extraction adds its own wiring capacitance on that net: every capacitor from the net "
         "to any other net, the supplies included. The ngspice delay of each stage is from one transient of "
-        "that extracted netlist, 50 % to 50 %, into 5 fF. Where a stage's current changes over its edge, "
-        "as in the mirror, the estimate misses; the sizing report discusses those stages.")
+        "that extracted netlist, 50 % to 50 %, into 5 fF.")
     lines += paragraph(
         f"The kit cell runs from the same decks. Each instance line of our shifter becomes ``{levelup.KIT}`` "
         "in the kit's port order (``vdd iovdd vss i o``, so VDDL, VDD, VSS, A, X), a ``.nodeset`` on our "
         "``MOUT`` becomes one on the kit's ``lvld_n`` with the other rail on ``lvld``, and a deck that "
-        "probes another inner net of ours is refused. The kit's input inverter is thin oxide on VDDL. Part "
+        "probes another inner net of ours is refused. A ``.nodeset`` on any other inner net of ours is "
+        "dropped, so the kit's ``.op`` runs, those with VDDL off included, start from ``lvld_n`` (and "
+        "``lvld``) alone. The kit's input inverter is thin oxide on VDDL. Part "
         "of its VDDL figure is gate tunnelling that flows through pin A, which the source of A supplies "
         "while A = 1, so the table does not count it.")
     for result in results:
@@ -542,18 +636,16 @@ def report(results, command):
 
 
 def cell_report(result):
-    lines = sizing.heading(f"``{result.cell}``", "-")
+    lines = rst.heading(f"``{result.cell}``", "-")
     for corner in result.corners:
-        rails = ", ".join(f"{key.upper()} {value:g} V" for key, value in corner.params.items())
-        lines += sizing.heading(f"``{corner.name}`` ({corner.process}, VDD {corner.vdd:g} V, {rails}, "
-                                f"{corner.temp:g} C)", "~")
+        lines += rst.heading(corner_title(corner), "~")
         lines += figure_table(result, corner)
 
     found = comparisons(result)
     if found:
         key, value = largest(found)
         corner, figure, load = key
-        lines += sizing.heading("The two extractions", "~")
+        lines += rst.heading("The two extractions", "~")
         lines += paragraph(
             f"The largest difference between the two extractions is {percent(value)} on the "
             f"{figure.title} at ``{corner}``" + (f" into {load_text(load)}" if load is not None else "") + ".")
@@ -562,7 +654,7 @@ def cell_report(result):
             lines += paragraph(f"These figures differ by more than {AGREEMENT * 100:g} %, and each is on the "
                                "pending list:")
             for key, value in beyond:
-                lines += sizing.bullet(explanation(result, key, value))
+                lines += rst.bullet(explanation(result, key, value))
             lines.append("")
         else:
             lines += paragraph(f"Every figure agrees within {AGREEMENT * 100:g} %.")
@@ -576,13 +668,13 @@ def cell_report(result):
             lines += paragraph(SIDEWALL)
 
     if result.stages:
-        lines += sizing.heading("Stage estimates against the extracted delays", "~")
+        lines += rst.heading("Stage estimates against the extracted delays", "~")
         for corner in result.corners:
             lines += paragraph(f"``{corner.name}``, 5 fF on X:")
             lines += stage_table(result, corner)
 
     corner, source, small, large, hand = energy_check(result)
-    lines += sizing.heading("Energy by hand", "~")
+    lines += rst.heading("Energy by hand", "~")
     lines += paragraph(
         f"The cycle energy on the {TITLES[source]} netlist at ``{corner.name}`` is {small:.0f} fJ into "
         f"{load_text(LOADS[0])} and {large:.0f} fJ into {load_text(LOADS[1])}. By hand, the larger load adds "
@@ -604,7 +696,7 @@ def cell_report(result):
             f"The input load is not in these figures. The same Liberty gives {pins}, so the driver on VDDL "
             f"delivers about C VDDL^2 = {charge:.0f} fJ for each rise of the input at {vddl:g} V.")
 
-    lines += sizing.heading("Runs", "~")
+    lines += rst.heading("Runs", "~")
     lines += runs_table(result)
     return lines
 
@@ -668,8 +760,12 @@ def run(args):
     extractions = list(EXTRACTIONS) if args.netlist == "both" else [args.netlist]
     sources = extractions + ["kit"]
     netlists = {"magic": args.magic, "kpex": args.kpex}
+    areas = {name: cell_area(args.lef_dir, f"{PREFIX}{name}") for name in names}
+    kit = kit_extent()
     spice.ready()
     results = [study(name, args.cells_dir, netlists, corners, sources, args.work, args.jobs) for name in names]
+    for result, name in zip(results, names):
+        result.area = areas[name]
     typical = corners[0].name
     for result in results:
         path = Path(args.libs) / typical / f"gestep_{typical}.lib"
@@ -683,6 +779,6 @@ def run(args):
         check_pending(rows, args.pending, [result.cell for result in results])
     path = Path(args.out)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(report(results, command_line(args)))
+    path.write_text(report(results, command_line(args), kit))
     print(f"wrote {path}")
     return 0

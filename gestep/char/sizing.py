@@ -3,11 +3,11 @@
 import math
 import re
 import shlex
-import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from gestep import rst
 from gestep.char import spice
 from gestep.errors import GestepError
 from gestep.netlist import PREFIX, cell_names, read_cdl
@@ -303,8 +303,18 @@ def net_capacitance(device, net, values):
     return total
 
 
+def before_edge(stage, rails):
+    """The rail a stage net sits on before its own edge: its supply if it will fall, ground if it will rise."""
+    return rails[stage.supply] if stage.edge == "fall" else 0.0
+
+
 def op_deck(subckt, chains, index, position, corner, rails, netlist):
-    """One .op after the edge with the stage's net held at half its swing and every other net free."""
+    """One .op after the edge with the stage's net held at half its swing.
+
+    The later stages of the chain have not switched yet when this one does, so their nets are held where
+    they were before the edge. Without that, a later net settles mid-way in the .op and can cut a feedback
+    path that is fully on during the real edge. Earlier stage nets and the rest stay free.
+    """
     chain = chains[index]
     stage = chain.stages[position]
     lines = [
@@ -312,6 +322,10 @@ def op_deck(subckt, chains, index, position, corner, rails, netlist):
                      corner, netlist),
         *sources(rails, states_after(subckt, chains, index)),
         f"vhold {stage.net.lower()} 0 {rails[stage.supply] / 2:g}",
+    ]
+    for later in chain.stages[position + 1:]:
+        lines.append(f"vbefore_{later.net.lower()} {later.net.lower()} 0 {before_edge(later, rails):g}")
+    lines += [
         ".control",
         "op",
         'echo "RESULT current $&i(vhold)"',
@@ -472,25 +486,40 @@ def crossing(chains, name):
     return f"{stage.label()} after {chain.label()}"
 
 
-def size(cells_dir, cell, limits, wanted, work, floor=FLOOR_AMPS, jobs=None):
-    short = cell_names(cells_dir, [cell])[0]
-    subckt = read_cdl(Path(cells_dir) / f"{PREFIX}{short}.cdl")
-    chains = read_chains(subckt)
+@dataclass
+class Cell:
+    short: str
+    subckt: object
+    chains: list
+    out: list = field(default_factory=list)
+
+
+def size(cells_dir, cells, limits, wanted, work, floor=FLOOR_AMPS, jobs=None):
+    """Every cell at every corner asked for, in the order given, each checked before the first run."""
+    shorts = cell_names(cells_dir, cells)
+    for position, short in enumerate(shorts):
+        if short in shorts[:position]:
+            raise GestepError(f"cell {short} is named twice")
     known = spice.corners(limits)
     names = [corner.name for corner in known]
     for name in wanted or []:
         if name not in names:
             raise GestepError(f"corner {name} is not in {limits}, which holds {', '.join(names)}")
     corners = [corner for corner in known if not wanted or corner.name in wanted]
-    for corner in corners:
-        levels(subckt, corner)
+
+    found = []
+    for short in shorts:
+        subckt = read_cdl(Path(cells_dir) / f"{PREFIX}{short}.cdl")
+        found.append(Cell(short, subckt, read_chains(subckt)))
+        for corner in corners:
+            levels(subckt, corner)
 
     spice.ready()
-    out = []
-    for corner in corners:
-        sized = estimate(subckt, chains, corner, Path(work) / short, floor, jobs)
-        out.append(simulate(subckt, chains, sized))
-    return subckt, chains, out
+    for cell in found:
+        for corner in corners:
+            sized = estimate(cell.subckt, cell.chains, corner, Path(work) / cell.short, floor, jobs)
+            cell.out.append(simulate(cell.subckt, cell.chains, sized))
+    return found
 
 
 # report
@@ -521,18 +550,6 @@ def rows(sized, chains):
 
 HEADER = ["edge", "stage", "gates (fF)", "drains and sources (fF)", "load (fF)", "Ctotal (fF)", "I (uA)",
           "estimate (ps)", "ngspice (ps)", "ratio"]
-
-
-def list_table(header, body):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + body:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines
-
-
-def heading(text, mark):
-    return [text, mark * len(text), ""]
 
 
 def corner_title(sized):
@@ -598,80 +615,90 @@ def notes(out):
     return items
 
 
-def paragraph(text):
-    return textwrap.fill(text, width=100, break_long_words=False, break_on_hyphens=False).splitlines() + [""]
+def joined(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
-def bullet(text):
-    return textwrap.fill(text, width=100, initial_indent="* ", subsequent_indent="  ", break_long_words=False,
-                         break_on_hyphens=False).splitlines()
-
-
-def report(subckt, chains, out, command, work):
-    chain_rows = [[chain.label(), ", ".join(stage.label() for stage in chain.stages)] for chain in chains]
+def report(cells, command, work):
     lines = [f".. Generated by ``{GENERATOR}``; do not edit.", ""]
-    lines += heading(f"Stage delays of {subckt.name}", "=")
-    lines += paragraph(
-        f"We size {subckt.name} stage by stage. The ``*.STAGE`` lines of ``{Path(subckt.path).name}`` list "
-        f"the nets that each input edge switches, in order, and every stage's delay is estimated from the "
-        f"kit's hv models on the schematic as")
+    lines += rst.heading(f"Stage delays of {joined([cell.subckt.name for cell in cells])}", "=")
+    lines += rst.paragraph(
+        "We size each cell stage by stage. The ``*.STAGE`` lines of its CDL list the nets that each input edge "
+        "switches, in order, and every stage's delay is estimated from the kit's hv models on the schematic as")
     lines += [".. math::", "", "   T_P = C_{total} \\cdot \\frac{V_{swing}}{2} \\Big/ I", ""]
-    lines += paragraph(
+    lines += rst.paragraph(
         "which is the time that a constant current I takes to move the stage's net from one rail to 50 % of "
         "its swing. The estimate is a first cut for choosing device sizes and is never a pass mark.")
-    lines += list_table(["edge", "stages"], chain_rows) + [""]
 
-    lines += heading("Method", "-")
-    lines += paragraph(
+    lines += rst.heading("Method", "-")
+    lines += rst.paragraph(
         "The swing of a net is the supply that the channels of its stage reach, which is VDDL for a net "
         "driven from the input domain and VDD for the others. I is the current through a voltage source "
         "that holds the stage's net at half its swing in an ngspice ``.op`` of the whole schematic, with the "
-        "inputs at their level after the edge and every other net free, so the mirror and any keeper fight "
-        f"are included. A stage with less than {FLOOR_AMPS * 1e6:g} uA toward its edge stops the run.")
-    lines += paragraph(
+        "inputs at their level after the edge. The later stages of the same edge have not switched yet, so "
+        "each of their nets is held by its own source at its level before the edge, the supply for a net "
+        "that will fall and 0 V for one that will rise. The earlier stage nets and the rest of the schematic "
+        "are free, so the mirror and any keeper fight are included. A stage with less than "
+        f"{FLOOR_AMPS * 1e6:g} uA toward its edge stops the run.")
+    lines += rst.paragraph(
         "Ctotal is read from the same ``.op``, as the operating-point capacitances of the PSP instances that "
         "ngspice loads through OSDI. A device with its gate on the net adds ``cgg`` and both overlaps "
         "(``cgsol`` and ``cgdol``). A drain or source on the net adds its junction (``cjd`` or ``cjs``), its "
         "overlap and its own intrinsic term. Where a gate and a drain share the net, the cross terms between "
         "them are subtracted. Every other net is held for this sum, so the Miller gain of a gate-drain "
         f"overlap is not included. The output carries {LOAD_FARADS * 1e15:g} fF.")
-    lines += paragraph(
+    lines += rst.paragraph(
         "The ngspice delay comes from one transient of the same schematic at the same corner, with "
         f"``method=gear``, the input ramped over {RAMP * 1e12:g} ps from 0 to VDDL, one edge every "
         f"{GAP * 1e9:g} ns and {LOAD_FARADS * 1e15:g} fF on the output. Each stage's delay runs from the "
         "50 % crossing of the previous net (the input for the first stage) to that of its own net. The last "
         "row of each edge sets the whole delay from the input to the output against the sum of the stage "
         "estimates.")
+    lines += rst.paragraph(f"These figures come from ``{command}``, which ran its decks under ``{work}/``.")
 
-    lines += heading("Results", "-")
-    lines += paragraph(f"These figures come from ``{command}``, which ran its decks under ``{work}/``.")
-    for sized in out:
-        lines += heading(corner_title(sized), "~")
-        lines += list_table(HEADER, rows(sized, chains)) + [""]
-    items = notes(out)
-    if items:
-        lines += heading("Stages outside a factor of 2", "-")
-        lines += paragraph("The estimate takes the current at half swing with every input at its final level, "
-                           "so it misses a driver that is still moving and a current that changes over the edge. "
-                           "The stages where that shows by more than a factor of 2 are these.")
-        for item in items:
-            lines += bullet(item)
-        lines.append("")
-
-    lines += heading("A stage by hand", "-")
-    lines += paragraph(worked(subckt, chains, out[0]))
+    for cell in cells:
+        lines += cell_report(cell)
     return "\n".join(lines[:-1]) + "\n"
 
 
-def text_table(chains, out):
-    lines = []
+def cell_report(cell):
+    subckt, chains, out = cell.subckt, cell.chains, cell.out
+    chain_rows = [[chain.label(), ", ".join(stage.label() for stage in chain.stages)] for chain in chains]
+    lines = rst.heading(subckt.name, "-")
+    lines += rst.paragraph(f"The ``*.STAGE`` lines of ``{Path(subckt.path).name}`` give these edges:")
+    lines += rst.list_table(["edge", "stages"], chain_rows) + [""]
+
+    lines += rst.heading("Results", "~")
     for sized in out:
-        lines.append(sized.corner.name)
-        widths = [10, 16, 7, 8, 6, 8, 8, 9, 9, 6]
-        titles = ["edge", "stage", "gates", "d/s", "load", "Ctotal", "I uA", "est ps", "sim ps", "ratio"]
-        lines.append("  ".join(f"{title:>{width}}" for title, width in zip(titles, widths)))
-        for row in rows(sized, chains):
-            lines.append("  ".join(f"{cell:>{width}}" for cell, width in zip(row, widths)))
+        lines += rst.heading(corner_title(sized), "^")
+        lines += rst.list_table(HEADER, rows(sized, chains)) + [""]
+    items = notes(out)
+    if items:
+        lines += rst.heading("Stages outside a factor of 2", "~")
+        lines += rst.paragraph(
+            "The estimate takes one current, at half swing with every input at its final level and the later "
+            "nets where they were before the edge. It misses a driver that is still moving and a later net "
+            "that moves before this one has crossed 50 %. The stages where that shows by more than a factor "
+            "of 2 are these.")
+        for item in items:
+            lines += rst.bullet(item)
+        lines.append("")
+
+    lines += rst.heading("A stage by hand", "~")
+    lines += rst.paragraph(worked(subckt, chains, out[0]))
+    return lines
+
+
+def text_table(cells):
+    lines = []
+    for cell in cells:
+        for sized in cell.out:
+            lines.append(f"{cell.subckt.name} {sized.corner.name}")
+            widths = [10, 16, 7, 8, 6, 8, 8, 9, 9, 6]
+            titles = ["edge", "stage", "gates", "d/s", "load", "Ctotal", "I uA", "est ps", "sim ps", "ratio"]
+            lines.append("  ".join(f"{title:>{width}}" for title, width in zip(titles, widths)))
+            for row in rows(sized, cell.chains):
+                lines.append("  ".join(f"{value:>{width}}" for value, width in zip(row, widths)))
     return "\n".join(lines)
 
 
@@ -680,10 +707,10 @@ def command_line(args):
 
 
 def run(args):
-    subckt, chains, out = size(args.cells_dir, args.cell, args.limits, args.corner, args.work, jobs=args.jobs)
-    print(text_table(chains, out))
+    cells = size(args.cells_dir, args.cells, args.limits, args.corner, args.work, jobs=args.jobs)
+    print(text_table(cells))
     path = Path(args.out)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(report(subckt, chains, out, command_line(args), args.work))
+    path.write_text(report(cells, command_line(args), args.work))
     print(f"wrote {path}")
     return 0

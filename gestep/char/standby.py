@@ -7,8 +7,8 @@ from dataclasses import dataclass, field
 from decimal import ROUND_CEILING, Decimal
 from pathlib import Path
 
-from gestep import logic
-from gestep.char import sizing, spice
+from gestep import logic, rst
+from gestep.char import spice
 from gestep.errors import GestepError
 from gestep.netlist import PREFIX, cell_names
 
@@ -556,7 +556,7 @@ def check_rows(result, process, temp, supply):
 
 
 def report(result, command, work, library):
-    paragraph, table, heading = sizing.paragraph, sizing.list_table, sizing.heading
+    paragraph, table, heading = rst.paragraph, rst.list_table, rst.heading
     names = ", ".join(f"``{cell.name}``" for cell in result.cells)
     listed = ", ".join(f"``{name}``" for name in library)
     (cell, corner), highest = result.highest

@@ -22,14 +22,16 @@ These cells exist now:
 | `gestep_tap` | ties NWell to VDD and the substrate to VSS |
 | `gestep_fill_1` | one site of filler |
 | `gestep_ls_wilson_1` | X = A, A from the 1.2 V domain (VDDL), Wilson current-mirror level shifter |
+| `gestep_ls_xlatch_1` | X = A, A from the 1.2 V domain (VDDL), cross-coupled half latch, the baseline |
 
-The shifter's testbenches are in `benches/`. It takes its 1.2 V supply on its
-own Metal2 pin, VDDL, on x = 0.72 um. The placer's loop of a placement model
-and a routing model finds no routable placement of it yet, so its hint file
-(`cells/gestep_ls_wilson_1.hints.toml`) has it placed by the first release's
-single model, which takes about 12 CPU-minutes (see `doc/reports/placer.rst`).
+The shifters' testbenches are in `benches/`. Each takes its 1.2 V supply on
+its own Metal2 pin, VDDL, on x = 0.72 um. The placer's loop of a placement
+model and a routing model finds no routable placement of either yet, so their
+hint files (`cells/gestep_ls_*.hints.toml`) have them placed by the first
+release's single model, which takes about 12 and 6 CPU-minutes (see
+`doc/reports/placer.rst`).
 
-The rest of the library (the other level shifters, the flip-flop and the other
+The rest of the library (the driver shifter, the flip-flop and the other
 logic cells) is planned, and each missing cell has a row on the pending
 list `signoff/pending`.
 
@@ -145,7 +147,7 @@ any command lists its options and defaults.
 | `verilog` | `python -m gestep verilog --out build/verilog` writes the models with delays from the typical Liberty |
 | `datasheet` | `python -m gestep datasheet inv_1 --out build/datasheets` writes one page and a layout picture |
 | `leakcheck` | `python -m gestep leakcheck` runs one `.op` for every leakage entry of `lib/` |
-| `sizing` | `python -m gestep sizing ls_wilson_1` estimates every stage's delay from the schematic, sets it beside ngspice and writes `doc/reports/sizing.rst` |
+| `sizing` | `python -m gestep sizing ls_wilson_1 ls_xlatch_1` estimates every stage's delay of both cells from their schematics, sets it beside ngspice and writes one report, `doc/reports/sizing.rst` |
 | `kpex` | `python -m gestep kpex` extracts every shifter with klayout-pex, names its nets from kpex's LVS and checks its devices against the CDL |
 | `standby` | `python -m gestep standby` sweeps every logic cell from 0.2 V to 3.3 V, sets the standby supply and writes `doc/reports/standby.rst` and `signoff/gestep_standby.toml` |
 | `leakage` | `python -m gestep leakage` sets the leakage of `gestep_inv_1` and `gestep_nand2_1` beside the kit's cells and writes `doc/reports/leakage.rst` |
