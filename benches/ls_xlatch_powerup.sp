@@ -1,6 +1,6 @@
 * gestep_ls_xlatch_1 with VDDL and A at 0 V while VDD ramps from 0 V in 1 us and in 1 ms
-* Each ramp has its own cell and supply. The run lasts 10 s, because leakage alone restores X = 0
-* and takes about 1 s at -40 C; the figure is the higher X at the end.
+* Each ramp has its own cell and supply. The run lasts 10 s, as the Wilson's does, so that a state
+* that leakage restores only slowly would show; the figure is the higher X at the end.
 .options method=gear gmin=1e-18 abstol=1e-16 reltol=1e-4
 vvss vss 0 0
 vvddl vddl 0 0

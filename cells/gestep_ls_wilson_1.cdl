@@ -8,13 +8,13 @@
 MNIN AN A VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MPIN AN A VDDL VDDL sg13_hv_pmos w=0.74u l=0.45u ng=1 m=1
 * pull-downs: MNB starts the mirror, MNA pulls the mirror output low
-MNB FBN AN VSS VSS sg13_hv_nmos w=1.48u l=0.45u ng=1 m=1
+MNB FBN AN VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1 m=1
 MNA MOUT A VSS VSS sg13_hv_nmos w=2.96u l=0.60u ng=1 m=1
 * Wilson mirror. MFB is gated from X through XR, so the mirror current runs until X has
 * fallen; gated from MOUT itself it stopped with MOUT near 1.4 V, below the output's trip point.
 MPD DIODE DIODE VDD VDD sg13_hv_pmos w=0.30u l=0.60u ng=1 m=1
 MFB FBN XR DIODE VDD sg13_hv_pmos w=0.74u l=0.45u ng=1 m=1
-MPM MOUT DIODE VDD VDD sg13_hv_pmos w=0.74u l=0.60u ng=1 m=1
+MPM MOUT DIODE VDD VDD sg13_hv_pmos w=1.48u l=0.60u ng=1 m=1
 * keeper restores MOUT to VDD while X is low; long so that MNA wins at the lowest VDDL
 MPK MOUT X VDD VDD sg13_hv_pmos w=0.30u l=6.00u ng=1 m=1
 * output inverter

@@ -1401,8 +1401,10 @@ for three shifters.
        0.5 V through MPL's overlap, and MPL leaks more until GH recovers.
      - medium
      - None in the circuit. Our row ``xlatch_settle`` holds the VDD current
-       1 ms after the edge to the static limit; it reads 1,285 pA after 1 us
-       at the slow corner and is settled after 1 ms.
+       1 ms after the edge to the static limit. On the schematic it reads
+       1,285 pA after 1 us at the slow corner, and 1 ms after the edge it is
+       at most 492 pA (ff, 125 C); at ss, -40 C it is still 50 times its
+       ``.op`` value then.
      - ``xlatch_settle``.
    * - X4
      - At -40 C GH and MOUTB carry femtoamperes, and ``.op`` does not
@@ -1447,3 +1449,134 @@ for three shifters.
      - none for us
      - Reported beside our shifters; ours meet the VDDL-off rows.
      - ``doc/reports/shifters.rst``.
+   * - X9
+     - The stage estimate took I from an ``.op`` with every net after the
+       stage free, so the Wilson's MOUT rise saw X mid-way, the feedback
+       device off and 4.09 uA, against about 20 uA during the real edge, and
+       estimated 5 ns.
+     - medium
+     - The later stage nets of an edge are held at their level before the
+       edge. The MOUT rise now takes 19.6 uA at ``typ_3p30V_25C`` on the
+       schematic of the cell as it was, and its estimate came to 0.78 of the
+       ngspice delay.
+     - ``tests/test_sizing.py``; ``doc/reports/sizing.rst`` and the stage
+       tables of ``doc/reports/shifters.rst``.
+   * - X10
+     - The resized Wilson of the search (ten devices changed, 880 ps fall on
+       the schematic) cannot be drawn: CP-SAT proves the single model
+       infeasible for it with jumpers offered. With its input pMOS at
+       1.48 um the island check refuses it before placement.
+     - medium
+     - The drawn cell takes two of its changes (MNB 0.74/0.45, MPM
+       1.48/0.60), 1,204 ps, and the deeper resize is listed. The widest
+       island device is 0.94 um.
+     - ``plan:case:wilson_deeper_resize``; Level shifters, Resized for the
+       falling edge.
+   * - X11
+     - The single model's closure row had no loop count when CP-SAT found no
+       layout, so ``place`` ended in a traceback instead of its table.
+     - low
+     - The row carries its loop count on every path.
+     - The ``place`` runs of the resize study.
+   * - X12
+     - The resized Wilson's fall depends on how long A was high, because
+       DIODE and FBN recover from the rise by subthreshold current. On the
+       Magic netlist at the slow corner, 1 fF, it is 2.11 ns 5 ns after the
+       rise, 2.29 ns after 20 ns, 2.37 ns after 100 ns and 2.57 ns from DC.
+       Our characteriser takes the fall one window (about 6 ns) after the
+       rise, 2,155 ps at a 400 ps slew; ``signoff run`` starts it from the
+       state 10.7 ns after the rise, 2,277 ps, so the arcs item misses its
+       5 % by 0.3 %.
+     - medium
+     - Not fixed. Starting each edge from DC in the characteriser gave
+       2,567 ps, 13 % from ``signoff run``'s figure, so it was taken back.
+       Which history the Liberty should give is open, and the item is on the
+       pending list.
+     - ``gestep:arcs:gestep_ls_wilson_1/slow_3p00V_125C/delay/A-X/fall``.
+   * - X13
+     - ``signoff run``'s logic check steps the cross-coupled shifter by a
+       time that the typical and slow Liberty give (5.4 ns), and at ff and
+       fs its fall takes longer on the extracted netlist.
+     - low
+     - The cell's ``step_ns`` is 20, with the reason in the configuration.
+     - The logic check.
+
+Fresh review of the cross-coupled shifter
+-----------------------------------------
+
+One reviewer who had seen only the issue, the plan's level-shifter section
+and the locked limits read the change of the cross-coupled shifter (before
+the Wilson's resize), ran its benches and rebuilt its views in a clean clone.
+The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - Y1
+     - The shifter report was not rebuilt after its generator changed, so
+       ``make shifters`` failed its diff.
+     - high
+     - Rebuilt with the final netlists of both shifters.
+     - ``make shifters`` in CI.
+   * - Y2
+     - A new test read ``tests/cases/shifters/off.log``, which ``.gitignore``
+       keeps out of a commit, so pytest failed on a clean clone.
+     - high
+     - Renamed to ``off.txt``.
+     - The clean-clone CI run.
+   * - Y3
+     - The sizing report was the old one.
+     - medium
+     - Rebuilt for both shifters, and the pending row says what it covers.
+     - ``doc/reports/sizing.rst``.
+   * - Y4
+     - The VDDL-off state rests on a leakage race. Holding MOUT and
+       sweeping it, the smallest ratio of pull-up to pull-down leakage below
+       VDD/2 is 2.09 at fs, 25 C, 3.0 V (2.28 on the Magic netlist), and the
+       rows read X near 1e-10 V, so they give no warning as it shrinks. 300
+       mismatch samples there all pass.
+     - medium
+     - Not done: no row watches the ratio yet.
+     - Listed in the closing note of the issue.
+   * - Y5
+     - The lowest VDDL is a ratio fight with no mismatch row. At ss, 3.6 V,
+       -40 C, 200 samples range from 0.856 to 0.891 V, sigma 6.1 mV.
+     - low
+     - Not done; the row would cost about 40 bisections in each CI run.
+     - Listed in the closing note of the issue.
+   * - Y6
+     - The settle paragraph mixed the slow and fast corners and called the
+       cold current settled after 1 ms.
+     - low
+     - Reworded with the figure of each corner.
+     - Level shifters, With VDDL off.
+   * - Y7
+     - The second characterisation window applies to every cell at the
+       3.3 V corners, not only to the shifter, and its comment understated
+       the fall (8.6 to 12.4 ns at the slow corner).
+     - low
+     - The comment gives the figures. A per-cell window was not built.
+     - ``tests/test_char.py``.
+   * - Y8
+     - The abutment test sampled offsets 0, 16 and 30 of three pairings.
+     - low
+     - It now samples 0 and 30 sites, and 14, 15, 19 and 20 each way, for all four
+       pairings and lists each flagged case.
+     - ``tests/test_abutment.py``.
+   * - Y9
+     - X with VDDL off was compared between the extractions at 15 %, though
+       it sits at the solver's floor.
+     - low
+     - It is shown but not compared.
+     - ``test_vddl_off_state_is_not_compared_between_extractions``.
+   * - Y10
+     - The power-up deck's comment was the Wilson's.
+     - low
+     - Reworded.
+     - ``benches/ls_xlatch_powerup.sp``.

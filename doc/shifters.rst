@@ -104,13 +104,13 @@ names in the schematic, so testbenches can probe them as ``v(xdut.MOUT)``.
      - 0.74/0.45, 0.74/0.45
      - input inverter on VDDL, A to AN; MPIN sits in the VDDL well island
    * - MNB
-     - 1.48/0.45
+     - 0.74/0.45
      - pulls FBN low when A is low and starts the mirror
    * - MPD, MFB
      - 0.30/0.60, 0.74/0.45
      - diode and feedback device in series from VDD to FBN
    * - MPM
-     - 0.74/0.60
+     - 1.48/0.60
      - mirror output, charges MOUT
    * - MNA
      - 2.96/0.60
@@ -127,7 +127,8 @@ names in the schematic, so testbenches can probe them as ``v(xdut.MOUT)``.
 
 When A rises, MNA pulls MOUT down against the keeper and X rises, which turns
 the keeper off. When A falls, AN rises and MNB draws current through MFB and
-the diode MPD. MPM copies it at about 2.5 times and charges MOUT, and X falls.
+the diode MPD. MPM, five times as wide as MPD, copies it and charges MOUT, and
+X falls.
 XR then rises and turns MFB off, so the mirror current stops, and the keeper
 takes MOUT the rest of the way to VDD. MFB was first gated from MOUT itself,
 but it then cut the mirror off with MOUT near 1.4 V, below the output
@@ -147,9 +148,9 @@ samples of our row ``wilson_vddl_off_mismatch`` ends low, and the longer keeper
 makes up for MNA's lost drive. MOUT therefore rises, X = 0 and the keeper holds
 that state.
 
-Once VDDL has fallen, leakage alone restores X = 0. That takes about 0.5 ms
-at ss and 125 C, 50 ms at tt and 25 C and up to 1.25 s at -40 C
-(``restored_s`` of ``ls_wilson_powerdown``), so X stays high for that long
+Once VDDL has fallen, leakage alone restores X = 0. That takes up to 1.05 s
+at -40 C on the schematic (``restored_s`` of ``ls_wilson_powerdown``; 1.25 s
+with the first sizes), so X stays high for that long
 after the core supply drops. The isolation cells of the next release are meant
 to cover this, and the case is on the pending list until then.
 
@@ -157,21 +158,108 @@ The device lengths trade leakage for speed. MNB keeps the minimum 0.45 um,
 because its drive from VDDL sets the falling edge, and MNA gives up some drive
 for leakage as above. The devices on VDD that only leak in one state (MPD,
 MPM, the output and feedback inverters) are longer, which keeps the nominal
-static current at ff, 3.6 V and 125 C at 893 pA, below the 1000 pA limit. With
-mismatch that figure spreads from 624 to 1304 pA (30 samples of ``signoff sim
-signoff/gestep.toml ls_wilson_static --schematic --corner ff_3p60V_125C
---samples 30``, median 972 pA), and 14 samples exceed the limit, because the
-subthreshold mirror copies MNB's leakage with a large spread. The locked row
-judges the nominal value only, and the case is on the pending list.
+static current at ff, 3.6 V and 125 C at 798 pA on the schematic, below the
+1000 pA limit. With mismatch that figure spreads to 1256 pA (30 samples of
+``signoff sim signoff/gestep.toml ls_wilson_static --schematic --corner
+ff_3p60V_125C --samples 30``, median 886 pA), and 6 samples exceed the limit,
+because the subthreshold mirror copies MNB's leakage with a large spread. The
+locked row judges the nominal value only, and the case is on the pending
+list.
+
+Resized for the falling edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sizes fell in 1,936 ps on the Magic netlist at ``typ_3p30V_25C``,
+against 615 ps for ``sg13g2_LevelUp``. MPM alone charges MOUT, and with the
+mirror at 2.2 times a diode current of 9.1 uA that part took about 900 ps;
+the input and output inverters took about 260 ps each. MNB went from 1.48 to
+0.74 um and MPM from 0.74 to 1.48 um, which doubles the mirror's gain and
+halves the charge on FBN. On the schematic the fall went from 1,655 to
+1,204 ps at ``typ_3p30V_25C``, and every row of the cell holds. The figures
+come from ``signoff sim`` of each row on the schematic, as on this page, with
+``--out`` under a scratch folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (schematic)
+     - first sizes
+     - drawn now
+     - deeper resize, not drawn
+     - limit
+   * - fall delay, typ / slow (ps)
+     - 1,655 / 2,788
+     - 1,204 / 2,043
+     - 880 / 1,547
+     -
+   * - rise delay, typ / slow (ps)
+     - 419 / 768
+     - 426 / 784
+     - 414 / 718
+     -
+   * - static current, ff, 3.6 V, 125 C (pA)
+     - 893
+     - 798
+     - 734
+     - 1000
+   * - static current over 30 mismatch samples: median, highest, above 1000
+     - 972, 1304, 14
+     - 886, 1256, 6
+     - 780, 1030, 1
+     - listed
+   * - lowest VDDL at ss and sf, 3.6 V, -40 C (V)
+     - 0.856, 0.839
+     - 0.856, 0.839
+     - 0.856, 0.839
+     - 0.9
+   * - lowest VDDL at ff, 3.6 V, 125 C (V)
+     - 0.681
+     - 0.690
+     - 0.673
+     - 0.9
+   * - X with VDDL off, after power-down and after power-up, highest (V)
+     - 4.3e-7
+     - 4.3e-7
+     - 3.5e-7
+     - 0.3
+   * - X with VDDL off over 160 mismatch samples, highest (V)
+     - 4.9e-7
+     - 4.9e-7
+     - 4.9e-7
+     - 0.3
+   * - X during a 1 us VDD ramp with VDDL off, peak (V)
+     - 1.48
+     - 1.31
+     - 2.12
+     -
+
+Two things limit a faster fall. The first is the static current at ff and
+125 C, which is mostly MNB's leakage copied by the mirror, so a stronger
+mirror or a shorter MNB raises it. The second is a glitch at low VDDL. While
+X is low, MNB holds FBN at 0 V, and when XR falls MFB joins FBN to DIODE. The
+charge sharing pulls DIODE down by about 1 V, and MPM pushes a pulse into
+MOUT against MNA, whose gate sees only VDDL, so X dips below VDD/2 and the
+lowest-VDDL bench fails. A wider MFB or MPM or a shorter MPM speeds the fall
+but brings the glitch back.
+
+The deeper resize came from a search over every device that reran the rows'
+decks: MNIN 0.30/0.45, MPIN 0.94/0.45, MNB 0.80/0.50, MFB 0.90/0.45, MPM
+2.96/0.60, MNA 4.44/0.60, MPK 0.30/3.50, MNO 1.00/0.60, MPO 0.60/0.45 and MNR
+0.30/3.00, where MNR is long so that XR falls slowly and the kick stays small.
+It holds every row on the schematic, but CP-SAT proves the placer's single
+model infeasible for it, jumpers offered, and also for the same netlist with
+MNA at 2.96 um or with MPM at 1.48 um. MPIN stops at 0.94 um,
+the widest island device that keeps NW.b to the island of a shifter mirrored
+below. The case is on the pending list.
 
 Results on the extracted netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 These values come from ``signoff run signoff/gestep.toml``
 (``build/signoff/gestep/spec/values.csv``) on the netlist that ``signoff
-extract`` writes from the layout. The VDDL-off, power-down and power-up
-figures are the highest X over -40, 25 and 125 C and VDD of 3.0, 3.3 and
-3.6 V at each process.
+extract`` writes from the layout of the resized cell. The VDDL-off,
+power-down and power-up figures are the highest X over -40, 25 and 125 C and
+VDD of 3.0, 3.3 and 3.6 V at each process.
 
 .. list-table::
    :header-rows: 1
@@ -183,38 +271,38 @@ figures are the highest X over -40, 25 and 125 C and VDD of 3.0, 3.3 and
      - X after power-down (V)
      - X after power-up (V)
    * - typ_3p30V_25C
-     - 0.59
-     - 0.700
+     - 0.52
+     - 0.723
      - 1.8e-7
      - 1.8e-7
      - 1.8e-7
    * - slow_3p00V_125C
-     - 63
-     - 0.661
+     - 65
+     - 0.695
      - 9.5e-8
      - 9.5e-8
      - 9.5e-8
    * - ff_3p60V_125C
-     - 877
-     - 0.594
+     - 773
+     - 0.664
      - 3.8e-7
      - 3.8e-7
      - 3.8e-7
    * - sf_3p60V_m40C
      - 0.26
-     - 0.769
+     - 0.804
      - 2.7e-7
      - 2.7e-7
      - 2.7e-7
    * - ss_3p60V_m40C
-     - 0.031
-     - 0.795
+     - 0.045
+     - 0.821
      - 9.5e-8
      - 9.5e-8
      - 9.5e-8
    * - fs_3p30V_25C
-     - 1.25
-     - 0.669
+     - 0.95
+     - 0.692
      - 1.2e-7
      - 1.2e-7
      - 1.2e-7
@@ -225,27 +313,29 @@ figures are the highest X over -40, 25 and 125 C and VDD of 3.0, 3.3 and
      - 0.3
      - 0.3
 
-On the schematic the static current at ff was 893 pA and the lowest VDDL
+On the schematic the static current at ff is 798 pA and the lowest VDDL
 0.856 V at ss, 3.6 V, -40 C. The extracted netlist gives a lower VDDL at every
-corner, by 0.048 to 0.087 V; we have not analysed why.
+corner, by 0.014 to 0.035 V; we have not analysed why.
 
 Our row ``wilson_vddl_off_mismatch`` also holds X low in DC over 40 mismatch
 samples at ff, 25 and 125 C and 3.0 and 3.3 V. During a VDD ramp of 1 us with
-VDDL off, X follows VDD for a moment and peaks at 1.48 V at ss, -40 C and
-3.6 V (``x_fast_peak_v`` of ``ls_wilson_powerup``) before it settles low, so a
+VDDL off, X follows VDD for a moment and peaks at 1.31 V on the schematic
+(``x_fast_peak_v`` of ``ls_wilson_powerup``) before it settles low, so a
 load that acts on X during power-up must see VDD settled first.
 
 The lowest VDDL is the lowest at which X also crosses VDD/2 exactly once on
 each edge. Below it, in a band about 40 mV wide, X rises, dips below VDD/2 and
-rises again while its end levels are still right. The cause of the dip has
-not been analysed. The stretch goal of 0.6 V is met only at ff (0.594 V). At -40 C the hv input devices barely conduct below 0.8 V, so a
-lower figure needs another input stage.
+rises again while its end levels are still right. The dip is the kick of
+the mirror that XR's fall sets off, described under Resized for the falling
+edge. The stretch goal of 0.6 V is met at no corner of the resized cell (the
+first sizes met it at ff, 0.594 V). At -40 C the hv input devices barely
+conduct below 0.8 V, so a lower figure needs another input stage.
 
 The edges, the energy, the static current in each state and the lowest VDDL
 on both extractions (Magic and klayout-pex), beside the kit's
 ``sg13g2_LevelUp`` on the same testbenches, are in the shifter report, which
 ``make shifters`` rebuilds in CI. Every figure of the two extractions agrees
-within 15 %, although klayout-pex puts 20 to 36 % less wiring on each signal
+within 15 %, although klayout-pex puts 26 to 37 % less wiring on each signal
 net (design review K4). The stage estimates on the schematic are in the sizing
 report.
 
@@ -289,6 +379,13 @@ fully-on pMOS with only VDDL on its gate, so the pair is narrow and long.
 The falling edge is slow for the same reason, because MPA alone charges MOUT:
 on the schematic at ``typ_3p30V_25C`` it takes 4.7 ns against 0.64 ns for the
 rise (``ls_xlatch_edges``).
+
+The cell is 60 sites wide (28.80 by 5.04 um, 145.2 um2), with the same
+island, bridge and VDD tie at its left end as the Wilson. The placer's loop
+finds no routable placement of it (all 40 placements at 59 sites are dead),
+so its hint file sends it to the single model, which places it with four
+Metal2 jumpers, and the cell counts as not closed. Its long devices (MPA, MPB
+and the keeper, 13 um of gate together) set most of the width.
 
 With VDDL off
 ~~~~~~~~~~~~~
@@ -344,8 +441,10 @@ GH is held only by MPT. When MOUT falls, it pulls GH down by about 0.5 V
 through the gate-drain overlap of MPL, which then leaks more until MPT has
 restored GH. Our row ``xlatch_settle`` (bench ``ls_xlatch_settle``) reads the
 current from VDD 1 us, 100 us and 1 ms after A rises. On the schematic it is
-at most 1,285 pA after 1 us (slow corner), 65 pA after 100 us, and settled,
-at most 492 pA, after 1 ms.
+at most 1,285 pA after 1 us (slow corner) and at most 492 pA after 100 us and
+after 1 ms (ff, 3.6 V, 125 C, where that is the static current). When cold GH
+recovers more slowly: at ss, 3.6 V, -40 C the current 1 ms after the edge is
+1.1 pA, about 50 times its ``.op`` value, though far below the limit.
 
 At -40 C GH and MOUTB carry only femtoamperes, and ngspice's ``.op`` fails
 to converge from the default start, so the VDDL-off bench sets a
@@ -435,3 +534,51 @@ Over 40 mismatch samples at fs, 25 and 125 C, 3.0 and 3.6 V, X stays below
 1.4e-7 V with VDDL off (``xlatch_vddl_off_mismatch``). The lowest VDDL sits
 0.026 V under its limit at ss, 3.6 V, -40 C, where the hv pull-downs barely
 conduct and each must still overpower a fully-on pMOS.
+
+The three shifters side by side
+-------------------------------
+
+The shifter report (``make shifters``) sets both of our shifters, on both
+extractions, beside the kit's ``sg13g2_LevelUp`` on the same benches. At
+``typ_3p30V_25C`` into 5 fF on the Magic netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ``gestep_ls_wilson_1``
+     - ``gestep_ls_xlatch_1``
+     - ``sg13g2_LevelUp``
+   * - rise delay, fall delay (ps)
+     - 476, 1368
+     - 701, 5150
+     - 531, 615
+   * - internal energy per toggle (fJ)
+     - 328
+     - 476
+     - 357
+   * - static current, A = 0 and A = 1, VDD plus VDDL (pA)
+     - 0.29, 0.52
+     - 0.22, 0.47
+     - 171, 155
+   * - lowest VDDL (V)
+     - 0.723
+     - 0.786
+     - 0.887
+   * - X with VDDL off, from X = 1 (V)
+     - below 1e-6
+     - below 1e-6
+     - 3.28
+   * - area (um2)
+     - 128.2
+     - 145.2
+     - 95.2
+
+The cross-coupled baseline with hv input devices is the slowest of the
+three on its falling edge, because each pull-down, driven from VDDL only,
+must overpower a fully-on pMOS, so the pair is weak and MPA alone charges
+MOUT. The Wilson's mirror carries its current only during the edge. The
+kit's cell has a thin-oxide input stage, which is fast but draws about
+0.15 nA from VDDL in each state (part of it gate tunnelling) and keeps X
+high with VDDL off. Both of ours hold X low with VDDL off and stay below
+1 pA at typ.

@@ -17,8 +17,9 @@ SITE = 0.48
 ROW = 5.04
 ROW_SITES = 160
 PAIR_PITCH = 4 * ROW
-# offsets in sites of the upper shifter against the lower one
-OFFSETS = (0, 16, 30)
+# offsets in sites of the upper shifter against the lower one: aligned, each side of the band that
+# the kit's deck flags, and past it
+OFFSETS = (0, -20, -19, -15, -14, 14, 15, 19, 20, 30)
 
 
 def listed():
@@ -89,8 +90,8 @@ def test_shifters_across_a_flipped_pair(tmp_path):
     deck = rules.kit_root() / "libs.tech/klayout/tech/drc/ihp-sg13g2.drc"
     assert deck.is_file(), deck
     build_cells(tmp_path)
-    pairs = [(low, high, offset) for low, high in (("ls_wilson_1", "ls_wilson_1"), ("ls_xlatch_1", "ls_xlatch_1"),
-                                                   ("ls_wilson_1", "ls_xlatch_1")) for offset in OFFSETS]
+    kinds = ("ls_wilson_1", "ls_xlatch_1")
+    pairs = [(low, high, offset) for low in kinds for high in kinds for offset in OFFSETS]
     path = arrangement(tmp_path, pairs)
     report = tmp_path / "front.lyrdb"
     done = subprocess.run(

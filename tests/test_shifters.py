@@ -55,7 +55,7 @@ def test_missing_off_bench_fails(tmp_path):
 
 def test_off_figure_from_a_log():
     names = levelup.figure_names(shifters.benches("ls_wilson_1")["off"].read_text())
-    values = levelup.figures((CASES / "shifters" / "off.log").read_text(), names, "run.sp")
+    values = levelup.figures((CASES / "shifters" / "off.txt").read_text(), names, "run.sp")
     assert values["x_max_v"] == pytest.approx(2.15e-3)
 
 
@@ -175,8 +175,8 @@ def test_toggle_energy_takes_each_state_for_its_own_time():
 
 def test_liberty_energy_of_the_shifter():
     mean, (rise, fall) = shifters.liberty_energy(LIBERTY, CELL, 0.1, 0.005)
-    assert rise == pytest.approx(232.798) and fall == pytest.approx(369.761)
-    assert mean == pytest.approx((232.798 + 369.761) / 2)
+    assert rise == pytest.approx(315.946) and fall == pytest.approx(314.14)
+    assert mean == pytest.approx((315.946 + 314.14) / 2)
 
 
 @pytest.mark.parametrize("cell, slew, load, words", [
@@ -241,6 +241,14 @@ def test_pending_rows_just_past_the_bound(kpex_rise, rows):
     assert shifters.pending_rows([fake_study(kpex_rise)]) == rows
 
 
+def test_vddl_off_state_is_not_compared_between_extractions():
+    study = fake_study(100.0)
+    study.figures[(TYP.name, "magic", "x_max_v", None)] = 1e-10
+    study.figures[(TYP.name, "kpex", "x_max_v", None)] = 3e-10
+    assert shifters.pending_rows([study]) == []
+    assert all(key[1].name != "x_max_v" for key, _ in shifters.comparisons(study))
+
+
 # benches that fail
 
 def never_flips(tmp_path):
@@ -288,12 +296,12 @@ def test_wiring_just_past_the_bound(magic, other, listed):
 
 
 def test_liberty_input_capacitance_of_the_shifter():
-    assert shifters.liberty_input_capacitance(LIBERTY, CELL) == {"A": pytest.approx(11.3622)}
+    assert shifters.liberty_input_capacitance(LIBERTY, CELL) == {"A": pytest.approx(11.3041)}
 
 
 def test_liberty_input_without_capacitance_fails(tmp_path):
     path = tmp_path / "bad.lib"
-    path.write_text(LIBERTY.read_text().replace("capacitance : 0.0113622;", ""))
+    path.write_text(LIBERTY.read_text().replace("capacitance : 0.0113041;", ""))
     with pytest.raises(GestepError, match="pin A has no capacitance"):
         shifters.liberty_input_capacitance(path, CELL)
 

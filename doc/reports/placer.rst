@@ -10,8 +10,8 @@ Closure of the library
 ----------------------
 
 ``python -m gestep place fill_1 inv_1 nand2_1 tap tie --check`` gave the first
-five rows, and ``python -m gestep place ls_wilson_1 --check --pending
-signoff/pending`` the last, on this machine with other jobs running. CPU time
+five rows, and ``python -m gestep place CELL --check --pending
+signoff/pending`` the two shifters, on this machine with other jobs running. CPU time
 is the model builds and the CP-SAT solves, two workers for the loop and one for
 the single model, seed 1. The rlimit columns give the largest spend of any
 query of each proof, in millions, against a limit of 50.
@@ -83,11 +83,21 @@ query of each proof, in millions, against a limit of 50.
      - feasible (single model)
      - 1
      - 53
-     - 5
-     - 71.75
-     - 718.00
+     - 6
+     - 72.41
+     - 538.91
      - undecided (listed miss)
-     - 31.00
+     - 29.36
+     - first release's check
+   * - ``gestep_ls_xlatch_1``
+     - feasible (single model)
+     - 1
+     - 60
+     - 4
+     - 71.90
+     - 324.28
+     - undecided (listed miss)
+     - 23.88
      - first release's check
 
 The five small cells close in Metal1 with every proof far under its limit, in
@@ -108,9 +118,11 @@ placement does not route with jumpers either, and the placement, the repair and
 the jumper routing took 226 CPU-s of CP-SAT. Nor do the gate positions of the
 committed layout route once every contact column sits at its least offset: the first release's layout moved contact columns away
 from their gates to make room for the wires, which the placement model does
-not allow. The single model keeps its layout of the last release byte for
-byte (53 sites, 25.44 by 5.04 um), but takes 718 CPU-s against the aim of
-120 s, and z3 cannot decide its optimality.
+not allow. The single model kept its layout of the last release byte for
+byte (53 sites, 25.44 by 5.04 um) in 718 CPU-s. These figures are of the
+first sizes. The resized cell of this release is again 53 sites wide, and the
+single model takes 539 CPU-s against the aim of 120 s; z3 cannot decide its
+optimality.
 
 Figures to reach
 ----------------
@@ -123,7 +135,7 @@ Figures to reach
      - now
    * - ``gestep_ls_wilson_1`` CP-SAT CPU
      - at most 120 s, placement optimum proven
-     - 718 s in the single model, feasible only
+     - 539 s in the single model, feasible only
    * - ``gestep_ls_wilson_1`` width
      - 53 sites or fewer
      - 53 sites (single model)

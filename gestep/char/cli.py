@@ -13,8 +13,8 @@ GENERATOR = "python -m gestep lib"
 
 
 # windows of 1, 4, 16 and 64 times the 3.3 V one, for a corner with a widened slew index; at the 3.3 V
-# corners only the first two, because the fall of gestep_ls_xlatch_1 outlasts the first window at the
-# slowest input, and an output that has not settled in four times that fails the run
+# corners only the first two, because the fall of gestep_ls_xlatch_1 (8.6 to 12.4 ns at the slow
+# corner) outlasts the first window, and an output that has not settled in four times that fails the run
 WINDOW_SCALES = (1, 4, 16, 64)
 SCALES_AT_3V3 = 2
 

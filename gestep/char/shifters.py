@@ -52,6 +52,9 @@ FIGURES = [
     Figure("iddl_a1_pa", "static", "pA", "VDDL current, A = 1", False),
     Figure("x_max_v", "off", "V", "X with VDDL off", False),
 ]
+# X with VDDL off sits near 1e-10 V on a working cell, where a relative difference is solver noise,
+# so the two extractions are not compared on it
+UNCOMPARED = {"x_max_v"}
 # figures that follow from the charge on the nets, which is where the extractions differ
 DYNAMIC = {"rise_delay_ps", "fall_delay_ps", "rise_transition_ps", "fall_transition_ps", "toggle_fj"}
 
@@ -309,6 +312,8 @@ def comparisons(result):
         return out
     for corner in result.corners:
         for figure in FIGURES:
+            if figure.name in UNCOMPARED:
+                continue
             for load in LOADS if figure.loaded else [None]:
                 one = result.figures[(corner.name, "magic", figure.name, load)]
                 other = result.figures[(corner.name, "kpex", figure.name, load)]
@@ -335,7 +340,9 @@ def figure_table(result, corner):
             row = [f"{figure.title} ({figure.unit})", load_text(load), figure.bench]
             for source in result.sources:
                 row.append(fmt(result.figures[(corner.name, source, figure.name, load)], figure.unit))
-            if both:
+            if both and figure.name in UNCOMPARED:
+                row.append("")
+            elif both:
                 row.append(percent(difference(result.figures[(corner.name, "magic", figure.name, load)],
                                               result.figures[(corner.name, "kpex", figure.name, load)])))
             body.append(row)
@@ -611,7 +618,9 @@ def report(results, command, kit):
         "static bench, over the time that A spends in it. The charge that the source of A puts into the "
         "input gates is not in it. Static currents come from ``.op`` in each input state. The lowest VDDL "
         "is a bisection to 10 mV. X with VDDL off is the higher X of two ``.op`` runs with VDD on, VDDL and "
-        "A at 0 V and no load, one started from each output state.")
+        "A at 0 V and no load, one started from each output state. On a working cell it sits near "
+        "1e-10 V, where the difference between the extractions is solver noise, so it is left out of "
+        "their comparison.")
     lines += paragraph(
         "The stage estimate is TP = Ctotal x (swing / 2) / I, as in the sizing report. I and the device "
         "charge on each stage's net come from ``.op`` runs of the schematic with the net held at half its "

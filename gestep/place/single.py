@@ -677,7 +677,7 @@ def place(cell, short, solver):
         result = solve(model.model)
         conflicts += result["conflicts"]
     result["cpu"] = time.process_time() - started
-    row = {"cell": short, "status": result["status"], "conflicts": conflicts, "cpu": result["cpu"],
+    row = {"cell": short, "status": result["status"], "loops": 1, "conflicts": conflicts, "cpu": result["cpu"],
            "sites": None, "metal2": 0, "wire_um": None, "z3": "-",
            "size": f"{len(model.model.variables)}/{len(model.model.constraints)}"}
     if result["values"] is None:
@@ -687,7 +687,6 @@ def place(cell, short, solver):
     row["sites"] = values["sites"]
     row["metal2"] = model.terms["metal2"].value(values)
     row["wire_um"] = model.terms["wire"].value(values) * model.t.grid / 1000
-    row["loops"] = 1
     row["text"] = script(model, result, solver, short) if result["values"] is not None else None
     return row
 

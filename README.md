@@ -28,7 +28,7 @@ The shifters' testbenches are in `benches/`. Each takes its 1.2 V supply on
 its own Metal2 pin, VDDL, on x = 0.72 um. The placer's loop of a placement
 model and a routing model finds no routable placement of either yet, so their
 hint files (`cells/gestep_ls_*.hints.toml`) have them placed by the first
-release's single model, which takes about 12 and 6 CPU-minutes (see
+release's single model, which takes about 9 and 6 CPU-minutes (see
 `doc/reports/placer.rst`).
 
 The rest of the library (the driver shifter, the flip-flop and the other

@@ -7,7 +7,7 @@ The cell computes `X = A`. It is a level shifter. A is driven from VDDL and X fr
 
 | pin | direction | capacitance at typ_3p30V_25C (fF) | capacitance at slow_3p00V_125C (fF) |
 |---|---|---|---|
-| A | input | 11.36 | 10.85 |
+| A | input | 11.30 | 10.81 |
 | X | output |  |  |
 | VDDL | inout |  |  |
 | VDD | inout |  |  |
@@ -23,8 +23,8 @@ Delays and output slews are given at an input slew of 0.1 ns and a load of 0.02 
 
 | arc | output edge | delay at typ_3p30V_25C (ns) | slew at typ_3p30V_25C (ns) | delay at slow_3p00V_125C (ns) | slew at slow_3p00V_125C (ns) |
 |---|---|---|---|---|---|
-| A to X | rise | 0.5918 | 0.3573 | 1.062 | 0.5670 |
-| A to X | fall | 2.030 | 0.5469 | 3.348 | 0.8661 |
+| A to X | rise | 0.6127 | 0.4221 | 1.093 | 0.6668 |
+| A to X | fall | 1.421 | 0.3950 | 2.308 | 0.6202 |
 
 ## Leakage
 
@@ -32,8 +32,8 @@ The figures are the power drawn from VDD and VDDL together.
 
 | input state | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) |
 |---|---|---|
-| `!A` | 0.8637 | 130.1 |
-| `A` | 1.870 | 168.5 |
+| `!A` | 0.8834 | 130.6 |
+| `A` | 1.625 | 176.1 |
 
 The figures come from `lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib` and `lib/slow_3p00V_125C/gestep_slow_3p00V_125C.lib`, written by `python -m gestep lib`.
 
