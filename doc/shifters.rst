@@ -175,7 +175,10 @@ mirror at 2.2 times a diode current of 9.1 uA that part took about 900 ps;
 the input and output inverters took about 260 ps each. MNB went from 1.48 to
 0.74 um and MPM from 0.74 to 1.48 um, which doubles the mirror's gain and
 halves the charge on FBN. On the schematic the fall went from 1,655 to
-1,204 ps at ``typ_3p30V_25C``, and every row of the cell holds. The figures
+1,204 ps at ``typ_3p30V_25C``, and every row of the cell holds. On the Magic
+netlist, into 5 fF, it went from 1,936 to 1,368 ps at ``typ_3p30V_25C`` and
+from 3,280 to 2,342 ps at ``slow_3p00V_125C``, while the rise went from 459 to
+476 ps and from 869 to 897 ps (the shifter report before and after). The figures
 come from ``signoff sim`` of each row on the schematic, as on this page, with
 ``--out`` under a scratch folder.
 
