@@ -46,6 +46,11 @@ def cmd_leakcheck(args):
     return leakcheck.run(args)
 
 
+def cmd_held(args):
+    from gestep.char import held
+    return held.run(args)
+
+
 def cmd_sizing(args):
     from gestep.char import sizing
     return sizing.run(args)
@@ -182,6 +187,17 @@ def parser():
     option(p, "--work", default="build/leakcheck", help="folder of the ngspice runs")
     option(p, "--jobs", type=count, default=spice.workers(), help="ngspice runs at once; the CPUs this process may use")
     p.set_defaults(func=cmd_leakcheck)
+
+    p = sub.add_parser("held", help="a shifter's fall after its input was held high, against the Liberty",
+                       description="Run the fall of a shifter from the DC state with its input high, and after "
+                                   "holds of the input high, at every grid point of the Liberty's cell_fall, and "
+                                   "print the largest errors in percent (0 within 2 ps). It runs as a signoff "
+                                   "command bench, which sets SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, "
+                                   "SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VDDL.")
+    p.add_argument("cell", help="short cell name such as ls_wilson_1")
+    option(p, "--cells-dir", default="cells", help="folder of the CDL netlists")
+    option(p, "--libs", default="lib", help="folder of the Liberty, one folder per corner")
+    p.set_defaults(func=cmd_held)
 
     p = sub.add_parser("sizing", help="estimate each stage's delay from the schematic and set it beside ngspice",
                        description="Estimate TP = Ctotal * (swing / 2) / I for every stage of each cell's *.STAGE "
