@@ -85,8 +85,8 @@ Floorplan and routing
   do the two cross-coupled shifters. The VDD wells between them need the
   shifters' own N+ ties (second review R4);
 * each shifter column holding one cell in both rows, so a column starts where
-  the one to its left ends (x = 7.68 um for the Wilsons and 33.12 um for the
-  cross-coupled shifters, which are 25.44 um and 28.80 um wide). The flow
+  the one to its left ends (x = 7.68 um for the Wilsons and 31.68 um for the
+  cross-coupled shifters, which are 24.00 um and 28.80 um wide). The flow
   stops if a column mixes cells. The kit's DRC flags NBL.b (nBuLay space
   1.5 um) when the shifters in the two rows of a flipped pair are offset by 15
   to 19 sites. In a probe with the row 1 ``gestep_ls_xlatch_1`` moved 17
@@ -130,15 +130,15 @@ signoff/gestep.toml --only routed`` on that run's block.
    * - core
      - 67.20 x 30.24 um (2032 um2), 6 rows
    * - cells without fill
-     - 1183 um2, 58 % of the core
+     - 1188 um2, 58 % of the core
    * - ``gestep_inv_1``, ``gestep_nand2_1``, ``gestep_tie``
      - 20, 21, 2
    * - ``gestep_ls_wilson_1``, ``gestep_ls_xlatch_1``
-     - 2, 2 (547 um2)
+     - 2, 2 (532 um2)
    * - ``gestep_tap`` (taps and end caps)
-     - 22
+     - 24
    * - ``gestep_fill_1``
-     - 351
+     - 349
    * - detailed routing
      - 0 violations
    * - power grid
@@ -148,7 +148,7 @@ signoff/gestep.toml --only routed`` on that run's block.
    * - ``signoff run --only routed``
      - every row cell used as drawn, LVS 176 devices match, DRC no violation
    * - ``make block`` time
-     - 19 s wall, 14 s CPU
+     - 11 s wall, 10 s CPU
 
 The kit's density rules fail, as expected for a block this small with no
 fill shapes (``plan:block:density``):
@@ -160,19 +160,19 @@ fill shapes (``plan:block:density``):
      - density
      - rule
    * - Activ
-     - 9.30 %
+     - 9.43 %
      - 35 to 55 %
    * - GatPoly
-     - 6.06 %
+     - 5.87 %
      - at least 15 %
    * - Metal1
-     - 12.57 %
+     - 12.71 %
      - 35 to 60 %
    * - Metal2
-     - 8.09 %
+     - 8.22 %
      - 35 to 60 %
    * - Metal3
-     - 11.61 %
+     - 11.48 %
      - 35 to 60 %
    * - Metal4, Metal5
      - 0 %

@@ -73,7 +73,9 @@ side (0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.2, 2.0 and 3.0 ns times the scale, and
 1, 2, 5, 10, 20, 40, 60, 100 and 150 fF), because with five the sign-off's
 checks between grid points missed by 5 to 8 %. At such a corner the
 characteriser lengthens an arc's window by 4, 16 or 64 times until every point
-settles; at the 3.3 V corners an unsettled output fails the run. The shifters keep VDD at 3.3 V and are not in the standby library.
+settles; at the 3.3 V corners it tries 4 times once, which the fall of
+``gestep_ls_xlatch_1`` needs, and an output still unsettled fails the run. The
+shifters keep VDD at 3.3 V and are not in the standby library.
 
 Method
 ------
@@ -88,6 +90,14 @@ table's slew. Delays are measured at 50 % of each pin's own swing, slews from
 its output at VDD/2. A run fails if the output has not settled within
 1 % of its rail at the end of either half, and a failed measurement fails the
 run, so no table entry is ever filled in.
+
+The input falls one window after it rose, so an inner net that recovers more
+slowly than that would leave the fall of the table off for an input held high
+longer. Two rows of the sign-off cover this for ``gestep_ls_wilson_1``:
+``wilson_fall_settled`` starts its fall from DC with A high and
+``wilson_fall_held`` after A was high for 100 ns and 10 us, each at every
+grid point against ``cell_fall``, within 5 % or 2 ps (``python -m gestep
+held``, Level shifters, The falling edge).
 
 .. list-table::
    :header-rows: 1

@@ -1467,11 +1467,10 @@ for three shifters.
        infeasible for it with jumpers offered. With its input pMOS at
        1.48 um the island check refuses it before placement.
      - medium
-     - The drawn cell takes two of its changes (MNB 0.74/0.45, MPM
-       1.48/0.60), 1,204 ps, and the deeper resize is listed. The widest
-       island device is 0.94 um.
-     - ``plan:case:wilson_deeper_resize``; Level shifters, Resized for the
-       falling edge.
+     - The drawn cell took two of its changes (MNB 0.74/0.45, MPM
+       1.48/0.60). The widest island device is 0.94 um. The redesign of Z1
+       replaced both.
+     - Z1.
    * - X11
      - The single model's closure row had no loop count when CP-SAT found no
        layout, so ``place`` ended in a traceback instead of its table.
@@ -1488,11 +1487,10 @@ for three shifters.
        state 10.7 ns after the rise, 2,277 ps, so the arcs item misses its
        5 % by 0.3 %.
      - medium
-     - Not fixed. Starting each edge from DC in the characteriser gave
-       2,567 ps, 13 % from ``signoff run``'s figure, so it was taken back.
-       Which history the Liberty should give is open, and the item is on the
-       pending list.
-     - ``gestep:arcs:gestep_ls_wilson_1/slow_3p00V_125C/delay/A-X/fall``.
+     - Starting each edge from DC in the characteriser gave 2,567 ps, 13 %
+       from ``signoff run``'s figure, so it was taken back. The circuit was
+       changed instead (Z1).
+     - Z1.
    * - X13
      - ``signoff run``'s logic check steps the cross-coupled shifter by a
        time that the typical and slow Liberty give (5.4 ns), and at ff and
@@ -1580,3 +1578,22 @@ The findings and what was done:
      - low
      - Reworded.
      - ``benches/ls_xlatch_powerup.sp``.
+
+Findings of the held fall
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - Z1
+     - After A was held high, the Wilson fell up to 20 % later than its
+       Liberty, because DIODE recovered by subthreshold current.
+     - high
+     - MFB became an nMOS under MNB, gated by X; MPX returns DIODE to VDD.
+     - ``wilson_fall_settled``, ``wilson_fall_held``.

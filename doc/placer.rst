@@ -290,9 +290,13 @@ Hints
 -----
 
 A cell that the loop does not place may have a hint file,
-``cells/gestep_CELL.hints.toml``. Today it can only hold ``model = "single"``,
-which places the cell with the first release's single model (placement and
-routing at once, with free column positions, as described in the placer
-report). Such a cell counts as not closed and needs its ``plan:place:CELL``
-row. ``gestep_ls_wilson_1`` has one, because the loop finds no routable
-placement of it within the limits (placer report).
+``cells/gestep_CELL.hints.toml``. It holds ``model = "single"``, which places
+the cell with the first release's single model (placement and routing at once,
+with free column positions, as described in the placer report). It may also
+hold ``sites = N``, which replaces that model's own bound on the width (the
+longer row's length plus one site and half a site for each net); the z3 check
+builds the model with the same bound. Such a cell counts as not closed and
+needs its ``plan:place:CELL`` row. Both shifters have one, because the loop
+finds no routable placement of either within the limits (placer report).
+``gestep_ls_wilson_1`` also raises the bound to 50 sites: at its own 44 sites
+the single model finds no layout within its conflict limit.

@@ -38,12 +38,13 @@ at the row ends and every 14 um. Each shifter must carry its own N+ tie to VDD
 inside its own VDD well, and the DRC and LVS cases must include two shifters
 abutted in both rows of a flipped pair.
 
-``gestep_ls_wilson_1`` is laid out by the placer with Metal2 jumpers, because
-one Metal1 trunk for each net does not route it. The cell is 53 sites wide
-(25.44 by 5.04 um, 128.2 um2). Its island, the PWell around it, the NWell
-bridge that joins the edge strip to the VDD well and the N+ tie to VDD are in
-the row template (Level shifter supply), and the p row starts at 8.23 um. The
-keeper's 6 um gate sets most of the rest. The kit's ``sg13g2_LevelUp``, with a
+``gestep_ls_wilson_1`` is laid out by the placer's single model with five
+Metal2 jumpers, because one Metal1 trunk for each net does not route it. The
+cell is 50 sites wide (24.00 by 5.04 um, 121.0 um2), the width bound that its
+hint file gives. Its island, the PWell around it, the NWell bridge that joins
+the edge strip to the VDD well and the N+ tie to VDD are in the row template
+(Level shifter supply), and the p row starts at 10.54 um. MFB and MNB stand
+at the right end of the n row, so AN runs from the island across the cell. The kit's ``sg13g2_LevelUp``, with a
 thin-oxide input stage, covers 95.2 um2 (4.75 by 20.04 um, the extent of its
 shapes in the IO library).
 
@@ -91,7 +92,7 @@ conduct for about 100 ps.
 The Wilson shifter
 ------------------
 
-``gestep_ls_wilson_1`` has thirteen hv devices. The inner nets keep their
+``gestep_ls_wilson_1`` has twelve hv devices. The inner nets keep their
 names in the schematic, so testbenches can probe them as ``v(xdut.MOUT)``.
 
 .. list-table::
@@ -103,12 +104,17 @@ names in the schematic, so testbenches can probe them as ``v(xdut.MOUT)``.
    * - MNIN, MPIN
      - 0.74/0.45, 0.74/0.45
      - input inverter on VDDL, A to AN; MPIN sits in the VDDL well island
-   * - MNB
-     - 0.74/0.45
-     - pulls FBN low when A is low and starts the mirror
-   * - MPD, MFB
-     - 0.30/0.60, 0.74/0.45
-     - diode and feedback device in series from VDD to FBN
+   * - MNB, MFB
+     - 0.74/0.45, 0.74/0.50
+     - in series from DIODE to VSS; MNB, driven by AN, starts the mirror when
+       A falls, and MFB, the feedback device driven by X, stops it once X has
+       fallen
+   * - MPD
+     - 0.30/0.60
+     - diode of the mirror
+   * - MPX
+     - 0.30/0.50
+     - pulls DIODE to VDD while X is low
    * - MPM
      - 1.48/0.60
      - mirror output, charges MOUT
@@ -116,153 +122,119 @@ names in the schematic, so testbenches can probe them as ``v(xdut.MOUT)``.
      - 2.96/0.60
      - pulls MOUT low when A is high
    * - MPK
-     - 0.30/6.00
+     - 0.30/4.00
      - keeper, holds MOUT at VDD while X is low
    * - MNO, MPO
      - 0.74/0.60, 1.48/0.60
      - output inverter, MOUT to X
-   * - MNR, MPR
-     - 0.30/1.00, 0.30/1.00
-     - feedback inverter, X to XR, which gates MFB
 
 When A rises, MNA pulls MOUT down against the keeper and X rises, which turns
-the keeper off. When A falls, AN rises and MNB draws current through MFB and
-the diode MPD. MPM, five times as wide as MPD, copies it and charges MOUT, and
-X falls.
-XR then rises and turns MFB off, so the mirror current stops, and the keeper
-takes MOUT the rest of the way to VDD. MFB was first gated from MOUT itself,
-but it then cut the mirror off with MOUT near 1.4 V, below the output
-inverter's trip point, and the fall took 6 ns at tt. Gated from XR, the
-mirror runs until X has fallen.
+the keeper and MPX off and MFB on. MNB is already off by then, because AN fell
+with A, so DIODE stays at VDD. When A falls, AN rises and MNB draws current
+from DIODE through MFB. MPM, five times as wide as MPD, copies it and charges
+MOUT, and X falls. MFB then cuts the current, MPX pulls DIODE back to VDD,
+which turns MPM off, and the keeper takes MOUT the rest of the way to VDD. The
+mirror carries current only during the falling edge.
 
-With VDDL and A at 0 V both pull-downs are off, and only leakage decides the
-state. If MOUT were low, the mirror would copy MNB's leakage into it, and the
-keeper would leak into it too, against the leakage of MNA. The copy tracks the
-nMOS leakage that it opposes, so the balance holds at the skewed corners. MNA
-is 0.60 um long because at 0.45 um it leaked enough to win in some mismatch
-samples: ``signoff sim signoff/gestep.toml ls_wilson_off --schematic --corner
-ff_3p60V_125C --samples 40``, with ``--at vdd`` and ``--at temp`` set to each
-point, found X held high in 3 of 40 samples at 3.0 V and 125 C, 4 of 40 at
-3.0 V and 25 C and 1 of 40 at 3.3 V and 125 C. At 0.60 um every one of the 160
-samples of our row ``wilson_vddl_off_mismatch`` ends low, and the longer keeper
-makes up for MNA's lost drive. MOUT therefore rises, X = 0 and the keeper holds
-that state.
+The falling edge
+~~~~~~~~~~~~~~~~
 
-Once VDDL has fallen, leakage alone restores X = 0. That takes up to 1.05 s
-at -40 C on the schematic (``restored_s`` of ``ls_wilson_powerdown``; 1.25 s
-with the first sizes), so X stays high for that long
-after the core supply drops. The isolation cells of the next release are meant
-to cover this, and the case is on the pending list until then.
+The fall starts once MNB has pulled DIODE from where it waited down to where
+MPM conducts, so the delay depends on that starting level. Nothing pulls
+DIODE down while A is high: MNB is off, and MFB, which turns on as X rises,
+reaches only NS. Two small effects move it. X's rise couples through the gate
+of MPX and lifts DIODE above VDD (3.44 V at ``typ_3p30V_25C`` on the
+schematic), and over a long hold leakage settles it just below VDD (3.24 V
+in DC), so a fall long after the rise is a little faster. MPX is kept small
+for that reason. The characteriser takes the fall one window after the rise,
+so the Liberty holds the slower case.
 
-The device lengths trade leakage for speed. MNB keeps the minimum 0.45 um,
-because its drive from VDDL sets the falling edge, and MNA gives up some drive
-for leakage as above. The devices on VDD that only leak in one state (MPD,
-MPM, the output and feedback inverters) are longer, which keeps the nominal
-static current at ff, 3.6 V and 125 C at 798 pA on the schematic, below the
-1000 pA limit. With mismatch that figure spreads to 1256 pA (30 samples of
-``signoff sim signoff/gestep.toml ls_wilson_static --schematic --corner
-ff_3p60V_125C --samples 30``, median 886 pA), and 6 samples exceed the limit,
-because the subthreshold mirror copies MNB's leakage with a large spread. The
-locked row judges the nominal value only, and the case is on the pending
-list.
+Two rows hold the fall against the Liberty's ``cell_fall`` at every grid point
+of both 3.3 V corners, to 5 % or 2 ps: ``wilson_fall_settled`` starts it from
+the DC state with A high, and ``wilson_fall_held`` after A was high for
+100 ns and for 10 us. ``python -m gestep held ls_wilson_1`` measures both, as
+the command of the bench ``ls_wilson_held``. The arcs check of ``signoff run``
+takes the fall 10.7 ns after the rise, so together they sample the range from
+the characteriser's window to DC.
 
-Resized for the falling edge
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The first sizes fell in 1,936 ps on the Magic netlist at ``typ_3p30V_25C``,
-against 615 ps for ``sg13g2_LevelUp``. MPM alone charges MOUT, and with the
-mirror at 2.2 times a diode current of 9.1 uA that part took about 900 ps;
-the input and output inverters took about 260 ps each. MNB went from 1.48 to
-0.74 um and MPM from 0.74 to 1.48 um, which doubles the mirror's gain and
-halves the charge on FBN. On the schematic the fall went from 1,655 to
-1,204 ps at ``typ_3p30V_25C``, and every row of the cell holds. On the Magic
-netlist, into 5 fF, it went from 1,936 to 1,368 ps at ``typ_3p30V_25C`` and
-from 3,280 to 2,342 ps at ``slow_3p00V_125C``, while the rise went from 459 to
-476 ps and from 869 to 897 ps (the shifter report before and after). The figures
-come from ``signoff sim`` of each row on the schematic, as on this page, with
-``--out`` under a scratch folder.
+``signoff run signoff/gestep.toml`` gives these largest errors against the
+Liberty, each at a slew of 0.02 or 0.1 ns into 1 fF:
 
 .. list-table::
    :header-rows: 1
 
-   * - figure (schematic)
-     - first sizes
-     - drawn now
-     - deeper resize, not drawn
+   * - corner
+     - from DC with A high (``wilson_fall_settled``)
+     - after 100 ns or 10 us high (``wilson_fall_held``)
      - limit
-   * - fall delay, typ / slow (ps)
-     - 1,655 / 2,788
-     - 1,204 / 2,043
-     - 880 / 1,547
-     -
-   * - rise delay, typ / slow (ps)
-     - 419 / 768
-     - 426 / 784
-     - 414 / 718
-     -
-   * - static current, ff, 3.6 V, 125 C (pA)
-     - 893
-     - 798
-     - 734
-     - 1000
-   * - static current over 30 mismatch samples: median, highest, above 1000
-     - 972, 1304, 14
-     - 886, 1256, 6
-     - 780, 1030, 1
-     - listed
-   * - lowest VDDL at ss and sf, 3.6 V, -40 C (V)
-     - 0.856, 0.839
-     - 0.856, 0.839
-     - 0.856, 0.839
-     - 0.9
-   * - lowest VDDL at ff, 3.6 V, 125 C (V)
-     - 0.681
-     - 0.690
-     - 0.673
-     - 0.9
-   * - X with VDDL off, after power-down and after power-up, highest (V)
-     - 4.3e-7
-     - 4.3e-7
-     - 3.5e-7
-     - 0.3
-   * - X with VDDL off over 160 mismatch samples, highest (V)
-     - 4.9e-7
-     - 4.9e-7
-     - 4.9e-7
-     - 0.3
-   * - X during a 1 us VDD ramp with VDDL off, peak (V)
-     - 1.48
-     - 1.31
-     - 2.12
-     -
+   * - typ_3p30V_25C
+     - -2.3 %
+     - -0.4 %
+     - 5 % or 2 ps
+   * - slow_3p00V_125C
+     - -2.2 %
+     - -1.5 %
+     - 5 % or 2 ps
 
-Two things limit a faster fall. The first is the static current at ff and
-125 C, which is mostly MNB's leakage copied by the mirror, so a stronger
-mirror or a shorter MNB raises it. The second is a glitch at low VDDL. While
-X is low, MNB holds FBN at 0 V, and when XR falls MFB joins FBN to DIODE. The
-charge sharing pulls DIODE down by about 1 V, and MPM pushes a pulse into
-MOUT against MNA, whose gate sees only VDDL, so X dips below VDD/2 and the
-lowest-VDDL bench fails. A wider MFB or MPM or a shorter MPM speeds the fall
-but brings the glitch back.
+What sets the fall now is the input stage. AN is routed from the island
+across the cell to MNB, and the weak MPIN, driven from VDDL, charges its
+wiring. On the Magic netlist at ``typ_3p30V_25C``, 1 fF, AN reaches half of
+VDDL 440 ps after A; on the schematic it takes 195 ps.
 
-The deeper resize came from a search over every device that reran the rows'
-decks: MNIN 0.30/0.45, MPIN 0.94/0.45, MNB 0.80/0.50, MFB 0.90/0.45, MPM
-2.96/0.60, MNA 4.44/0.60, MPK 0.30/3.50, MNO 1.00/0.60, MPO 0.60/0.45 and MNR
-0.30/3.00, where MNR is long so that XR falls slowly and the kick stays small.
-It holds every row on the schematic, but CP-SAT proves the placer's single
-model infeasible for it, jumpers offered, and also for the same netlist with
-MNA at 2.96 um or with MPM at 1.48 um. MPIN stops at 0.94 um,
-the widest island device that keeps NW.b to the island of a shifter mirrored
-below. The case is on the pending list.
+Static current and the lowest VDDL
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With A high, MNB leaks from DIODE, and MPM copies that leakage into MOUT,
+which MNA holds low. That copy sets the static current at ff, 3.6 V and
+125 C: 665 pA on the schematic. With mismatch the copy spreads: 30 samples
+of ``signoff sim signoff/gestep.toml ls_wilson_static --schematic --corner
+ff_3p60V_125C --samples 30`` give a median of 683 pA and a highest value of
+1049 pA, and 2 samples exceed the 1000 pA limit. The locked row judges the
+nominal value only, and the case is on the pending list. The devices on VDD
+that leak in one state only (MPD, MPM and the output inverter) are 0.60 um
+long for the same reason.
+
+The keeper sets the lowest VDDL. MNA, with only VDDL on its gate, must pull
+MOUT below the output inverter's trip point against the fully-on keeper. At
+``ss_3p60V_m40C`` with VDDL at 0.84 V, MNA holds MOUT at 2.19 V and X stays
+low. With the keeper 4 um long the lowest VDDL is 0.848 V and 0.830 V at ss
+and sf, 3.6 V and -40 C on the schematic. A longer keeper restores MOUT more
+slowly after a fall, and a rise soon after then comes early.
+
+With VDDL off
+~~~~~~~~~~~~~
+
+With VDDL and A at 0 V, MNB and MNA are both off. In the state with X = 0,
+MPX holds DIODE and the keeper holds MOUT at VDD, so the state is held by
+on devices. In the state with X = 1, MFB is on, MNB's leakage pulls DIODE
+down, and MPM copies it into MOUT against the leakage of MNA. The copy must
+win, so that MOUT rises and X falls. The copy tracks the nMOS leakage that it
+opposes, so the balance holds at the skewed corners, but MPX's own leakage
+into DIODE works against it. MNA is 0.60 um long because at 0.45 um its
+leakage wins even without mismatch: ``signoff sim signoff/gestep.toml
+ls_wilson_off --schematic --corner ff_3p60V_125C`` with MNA at 0.45 um leaves
+X at 3.54 V at 3.6 V and 125 C, and 157 of the row's 160 mismatch samples
+high. At 0.60 um every sample of ``wilson_vddl_off_mismatch`` ends low. At
+-40 C DIODE and NS carry only femtoamperes, so the VDDL-off bench gives them
+starting values.
+
+Once VDDL has fallen, leakage alone restores X = 0. That takes up to 1.26 s
+at -40 C on the schematic (``restored_s`` of ``ls_wilson_powerdown``), so X
+stays high for that long after the core supply drops. The isolation cells of
+the next release are meant to cover this, and the case is on the pending list
+until then. During a VDD ramp of 1 us with VDDL off, X follows VDD for a
+moment and peaks at 1.10 V on the schematic (``x_fast_peak_v`` of
+``ls_wilson_powerup``) before it settles low, so a load that acts on X during
+power-up must see VDD settled first.
 
 Results on the extracted netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 These values come from ``signoff run signoff/gestep.toml``
 (``build/signoff/gestep/spec/values.csv``) on the netlist that ``signoff
-extract`` writes from the layout of the resized cell. The VDDL-off,
-power-down and power-up figures are the highest X over -40, 25 and 125 C and
-VDD of 3.0, 3.3 and 3.6 V at each process.
+extract`` writes from the layout. The VDDL-off, power-down and power-up
+figures are the highest X over -40, 25 and 125 C and VDD of 3.0, 3.3 and
+3.6 V at each process.
 
 .. list-table::
    :header-rows: 1
@@ -274,38 +246,38 @@ VDD of 3.0, 3.3 and 3.6 V at each process.
      - X after power-down (V)
      - X after power-up (V)
    * - typ_3p30V_25C
-     - 0.52
-     - 0.723
+     - 0.42
+     - 0.731
      - 1.8e-7
      - 1.8e-7
      - 1.8e-7
    * - slow_3p00V_125C
-     - 65
+     - 54
      - 0.695
      - 9.5e-8
      - 9.5e-8
      - 9.5e-8
    * - ff_3p60V_125C
-     - 773
-     - 0.664
-     - 3.8e-7
-     - 3.8e-7
-     - 3.8e-7
+     - 643
+     - 0.620
+     - 3.7e-7
+     - 3.7e-7
+     - 3.7e-7
    * - sf_3p60V_m40C
-     - 0.26
+     - 0.18
      - 0.804
      - 2.7e-7
      - 2.7e-7
      - 2.7e-7
    * - ss_3p60V_m40C
-     - 0.045
+     - 0.030
      - 0.821
      - 9.5e-8
      - 9.5e-8
      - 9.5e-8
    * - fs_3p30V_25C
-     - 0.95
-     - 0.692
+     - 0.89
+     - 0.700
      - 1.2e-7
      - 1.2e-7
      - 1.2e-7
@@ -316,31 +288,25 @@ VDD of 3.0, 3.3 and 3.6 V at each process.
      - 0.3
      - 0.3
 
-On the schematic the static current at ff is 798 pA and the lowest VDDL
-0.856 V at ss, 3.6 V, -40 C. The extracted netlist gives a lower VDDL at every
-corner, by 0.014 to 0.035 V; we have not analysed why.
-
-Our row ``wilson_vddl_off_mismatch`` also holds X low in DC over 40 mismatch
-samples at ff, 25 and 125 C and 3.0 and 3.3 V. During a VDD ramp of 1 us with
-VDDL off, X follows VDD for a moment and peaks at 1.31 V on the schematic
-(``x_fast_peak_v`` of ``ls_wilson_powerup``) before it settles low, so a
-load that acts on X during power-up must see VDD settled first.
+On the schematic the static current at ff is 665 pA and the lowest VDDL
+0.848 V at ss, 3.6 V, -40 C. The extracted netlist gives a lower VDDL at every
+corner, by 0.007 to 0.027 V; we have not analysed why. Our row
+``wilson_vddl_off_mismatch`` also holds X low in DC over 40 mismatch samples
+at ff, 25 and 125 C and 3.0 and 3.3 V (at most 4.7e-7 V).
 
 The lowest VDDL is the lowest at which X also crosses VDD/2 exactly once on
-each edge. Below it, in a band about 40 mV wide, X rises, dips below VDD/2 and
-rises again while its end levels are still right. The dip is the kick of
-the mirror that XR's fall sets off, described under Resized for the falling
-edge. The stretch goal of 0.6 V is met at no corner of the resized cell (the
-first sizes met it at ff, 0.594 V). At -40 C the hv input devices barely
-conduct below 0.8 V, so a lower figure needs another input stage.
+each edge. The stretch goal of 0.6 V is met at no corner. At -40 C the hv
+input devices barely conduct below 0.8 V, so a lower figure needs another
+input stage.
 
 The edges, the energy, the static current in each state and the lowest VDDL
 on both extractions (Magic and klayout-pex), beside the kit's
 ``sg13g2_LevelUp`` on the same testbenches, are in the shifter report, which
-``make shifters`` rebuilds in CI. Every figure of the two extractions agrees
-within 15 %, although klayout-pex puts 26 to 37 % less wiring on each signal
-net (design review K4). The stage estimates on the schematic are in the sizing
-report.
+``make shifters`` rebuilds in CI. klayout-pex puts 26 to 34 % less wiring on
+each signal net (design review K4). Every figure of the two extractions agrees
+within 15 % but the fall into 5 fF, which klayout-pex gives 15 % shorter at
+both corners, because the fall is set by the charging of AN's wiring. The
+stage estimates on the schematic are in the sizing report.
 
 The cross-coupled shifter
 -------------------------
@@ -553,19 +519,19 @@ extractions, beside the kit's ``sg13g2_LevelUp`` on the same benches. At
      - ``gestep_ls_xlatch_1``
      - ``sg13g2_LevelUp``
    * - rise delay, fall delay (ps)
-     - 476, 1368
+     - 458, 1428
      - 701, 5150
      - 531, 615
    * - internal energy per toggle (fJ)
-     - 328
+     - 211
      - 476
      - 357
    * - static current, A = 0 and A = 1, VDD plus VDDL (pA)
-     - 0.29, 0.52
+     - 0.23, 0.42
      - 0.22, 0.47
      - 171, 155
    * - lowest VDDL (V)
-     - 0.723
+     - 0.731
      - 0.786
      - 0.887
    * - X with VDDL off, from X = 1 (V)
@@ -573,7 +539,7 @@ extractions, beside the kit's ``sg13g2_LevelUp`` on the same benches. At
      - below 1e-6
      - 3.28
    * - area (um2)
-     - 128.2
+     - 121.0
      - 145.2
      - 95.2
 

@@ -451,13 +451,32 @@ def test_pending_list_missing_or_garbled(tmp_path, text, words):
 def test_wilson_is_placed_by_its_hint():
     """T1: the committed shifter is 53 sites or fewer, placed by the single model that its hint names."""
     from gestep.place import cli
-    assert cli.hints(ROOT / "cells", "ls_wilson_1") is not None
-    assert solution(ROOT / "layout" / "gestep_ls_wilson_1.py")["sites"] <= 53
+    hint = cli.hints(ROOT / "cells", "ls_wilson_1")
+    sites = solution(ROOT / "layout" / "gestep_ls_wilson_1.py")["sites"]
+    assert hint is not None and sites <= min(53, hint.sites)
+
+
+@pytest.mark.parametrize("sites", [None, 9])
+def test_the_hinted_width_bound_reaches_the_single_model(tmp_path, sites):
+    """A hint file's sites replaces the single model's own width bound; without it the bound is the model's."""
+    from gestep.place import cli, single
+    from gestep.place.netlist import read_cell as place_cell
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    shutil.copy(ROOT / "cells" / "gestep_inv_1.cdl", cells)
+    (cells / "gestep_inv_1.hints.toml").write_text('model = "single"\n' + (f"sites = {sites}\n" if sites else ""))
+    hint = cli.hints(cells, "inv_1")
+    model = single.CellModel(place_cell(cells, "inv_1"), sites=hint.sites)
+    assert hint.sites == sites and model.max_sites == (sites or single.CellModel(place_cell(cells, "inv_1")).max_sites)
 
 
 @pytest.mark.parametrize("text, words", [
-    ('model = "split"\n', "must hold exactly"),
-    ('model = "single"\nlimit = 3\n', "must hold exactly"),
+    ('model = "split"\n', "must hold model"),
+    ('model = "single"\nlimit = 3\n', "must hold model"),
+    ('sites = 50\n', "must hold model"),
+    ('model = "single"\nsites = 0\n', "sites must be a whole number"),
+    ('model = "single"\nsites = "50"\n', "sites must be a whole number"),
+    ('model = "single"\nsites = true\n', "sites must be a whole number"),
     ("model = \n", "garbled"),
 ])
 def test_bad_hint_file(tmp_path, text, words):

@@ -175,8 +175,8 @@ def test_toggle_energy_takes_each_state_for_its_own_time():
 
 def test_liberty_energy_of_the_shifter():
     mean, (rise, fall) = shifters.liberty_energy(LIBERTY, CELL, 0.1, 0.005)
-    assert rise == pytest.approx(315.946) and fall == pytest.approx(314.14)
-    assert mean == pytest.approx((315.946 + 314.14) / 2)
+    assert rise == pytest.approx(150.492) and fall == pytest.approx(269.419)
+    assert mean == pytest.approx((150.492 + 269.419) / 2)
 
 
 @pytest.mark.parametrize("cell, slew, load, words", [
@@ -296,12 +296,12 @@ def test_wiring_just_past_the_bound(magic, other, listed):
 
 
 def test_liberty_input_capacitance_of_the_shifter():
-    assert shifters.liberty_input_capacitance(LIBERTY, CELL) == {"A": pytest.approx(11.3041)}
+    assert shifters.liberty_input_capacitance(LIBERTY, CELL) == {"A": pytest.approx(12.5448)}
 
 
 def test_liberty_input_without_capacitance_fails(tmp_path):
     path = tmp_path / "bad.lib"
-    path.write_text(LIBERTY.read_text().replace("capacitance : 0.0113041;", ""))
+    path.write_text(LIBERTY.read_text().replace("capacitance : 0.0125448;", ""))
     with pytest.raises(GestepError, match="pin A has no capacitance"):
         shifters.liberty_input_capacitance(path, CELL)
 

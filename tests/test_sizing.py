@@ -200,7 +200,7 @@ def test_earlier_stage_nets_stay_free(tmp_path):
     rails = sizing.levels(subckt, corner)
     assert chains[1].label() == "A fall" and chains[1].stages[2].label() == "MOUT rise"
     assert held(sizing.op_deck(subckt, chains, 1, 2, corner, rails, "x.sp")) == {"x": "3.3"}
-    assert held(sizing.op_deck(subckt, chains, 1, 0, corner, rails, "x.sp")) == {"fbn": "3.3", "mout": "0",
+    assert held(sizing.op_deck(subckt, chains, 1, 0, corner, rails, "x.sp")) == {"diode": "3.3", "mout": "0",
                                                                                    "x": "3.3"}
 
 

@@ -15,7 +15,7 @@ module gestep_ls_wilson_1 (
     assign X = A;
 
     specify
-        (A => X) = (0.7734, 1.554);
+        (A => X) = (0.7534, 1.662);
     endspecify
 
 endmodule

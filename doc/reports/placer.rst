@@ -2,7 +2,7 @@ Placer closure and the z3 cross-check
 =====================================
 
 Every cell of the library is placed by the loop of the placement model and
-the routing model, except ``gestep_ls_wilson_1``, which its hint file sends to
+the routing model, except the two shifters, which their hint files send to
 the first release's single model. z3 then checks each written script with the
 four proofs of the placer design (The z3 check).
 
@@ -82,12 +82,12 @@ query of each proof, in millions, against a limit of 50.
    * - ``gestep_ls_wilson_1``
      - feasible (single model)
      - 1
-     - 53
-     - 6
-     - 72.41
-     - 538.91
+     - 50
+     - 5
+     - 76.92
+     - 227.19
      - undecided (listed miss)
-     - 29.36
+     - 16.14
      - first release's check
    * - ``gestep_ls_xlatch_1``
      - feasible (single model)
@@ -120,9 +120,13 @@ committed layout route once every contact column sits at its least offset: the f
 from their gates to make room for the wires, which the placement model does
 not allow. The single model kept its layout of the last release byte for
 byte (53 sites, 25.44 by 5.04 um) in 718 CPU-s. These figures are of the
-first sizes. The resized cell of this release is again 53 sites wide, and the
-single model takes 539 CPU-s against the aim of 120 s; z3 cannot decide its
-optimality.
+first sizes. The present cell, with MFB driven by X under MNB and MPX in place
+of the feedback inverter, fares no better in the loop: ``python -m gestep
+place ls_wilson_1 --limit 20`` with no hint file cut 20 placements of 39 sites,
+each dead in Metal1 at any spacers, in 926 CPU-s, and found none that routes
+with jumpers. Its hint file raises the single model's width bound from its
+own 44 sites to 50, at which the model places it at 50 sites in 227 CPU-s
+(``make place``) against the aim of 120 s; z3 cannot decide its optimality.
 
 Figures to reach
 ----------------
@@ -135,19 +139,19 @@ Figures to reach
      - now
    * - ``gestep_ls_wilson_1`` CP-SAT CPU
      - at most 120 s, placement optimum proven
-     - 539 s in the single model, feasible only
+     - 227 s in the single model, feasible only
    * - ``gestep_ls_wilson_1`` width
      - 53 sites or fewer
-     - 53 sites (single model)
+     - 50 sites (single model)
    * - ``gestep_ls_wilson_1`` z3 check
      - decided, each proof under a quarter of its rlimit
      - undecided
    * - all drawn cells, CP-SAT
      - at most 300 CPU-s for all twelve
-     - 720 s for the six drawn
+     - 554 s for the seven drawn (the closure table above)
    * - all z3 checks
      - at most 300 CPU-s for all twelve
-     - 35 s for the six drawn, the shifter's undecided
+     - 44 s for the seven drawn, the two shifters' undecided
    * - ``gestep_nand2_1``
      - 5 sites, no jumper
      - 5 sites, no jumper

@@ -2,6 +2,7 @@ import errno
 import os
 import time
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from gestep.errors import GestepError
@@ -15,8 +16,17 @@ def heavy(stats, rlimit=z3solve.RLIMIT):
     return [proof for proof in z3solve.PROOFS if stats.get(proof, {}).get("most", 0) > rlimit // 4]
 
 
+@dataclass
+class Hint:
+    path: Path
+    sites: int | None = None
+
+    def __str__(self):
+        return str(self.path)
+
+
 def hints(cells_dir, short):
-    """The cell's hint file, which today can only ask for the first release's single model."""
+    """The cell's hint file, which asks for the first release's single model and may widen its width bound."""
     path = Path(cells_dir) / f"gestep_{short}.hints.toml"
     if not path.exists():
         return None
@@ -24,22 +34,25 @@ def hints(cells_dir, short):
         found = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise GestepError(f"{path} is garbled: {error}") from None
-    if found != {"model": "single"}:
-        raise GestepError(f"{path} must hold exactly model = \"single\"; it holds {sorted(found)}")
-    return path
+    if found.get("model") != "single" or set(found) - {"model", "sites"}:
+        raise GestepError(f"{path} must hold model = \"single\" and at most sites = N; it holds {sorted(found)}")
+    sites = found.get("sites")
+    if sites is not None and (isinstance(sites, bool) or not isinstance(sites, int) or sites < 1):
+        raise GestepError(f"{path}: sites must be a whole number of at least 1, not {sites!r}")
+    return Hint(path, sites)
 
 
 def place(short, cells_dir, out, solver="cpsat", check=False, limit=None):
     cell = read_cell(cells_dir, short)
     hint = hints(cells_dir, short)
     if hint:
-        row = single.place(cell, short, solver)
+        row = single.place(cell, short, solver, hint.sites)
         row.update(rlimit={}, z3_cpu=0.0, hint=True)
         if row["sites"] is None:
             return row
         row["reason"] = f"placed by the single model, as {hint} asks"
         text = row.pop("text")
-        proofs = lambda draft, stats: single.check_script(cell, draft, stats)
+        proofs = lambda draft, stats: single.check_script(cell, draft, stats, hint.sites)
     else:
         result = loop.place(cell, limit=limit or loop.LIMIT)
         pm = result.placement_model

@@ -32,9 +32,10 @@ def greedy_pairs(cell):
 class CellModel:
     """Builds the solver-neutral model of a cell and decodes a solution into geometry."""
 
-    def __init__(self, cell, t=None, metal2=False):
+    def __init__(self, cell, t=None, metal2=False, sites=None):
         self.cell = cell
         self.metal2 = metal2
+        self.hinted_sites = sites
         self.t = t or template_module.get()
         self.model = Model()
         self.x_vars = []
@@ -66,6 +67,8 @@ class CellModel:
             widest = max(widest, 2 * t.tie_side + t.rule("Cnt.a") + 2 * t.rule("Cnt.c"))
         # room past the rows for trunk ends and jogs, about half a site for each net
         self.max_sites = max(1, math.ceil(widest / t.site_width) + 1 + math.ceil(len(cell.nets) / 2))
+        if self.hinted_sites:
+            self.max_sites = self.hinted_sites
         limit = self.max_sites * site
         self.sites = m.int_var("sites", 1, self.max_sites)
         width = lin(self.sites, site)
@@ -653,17 +656,18 @@ class CellModel:
         return geometry.pad_half(self.t)
 
 
-def place(cell, short, solver):
-    """The first release's solve: the single model, then the same model with jumpers if they save a site."""
+def place(cell, short, solver, sites=None):
+    """The first release's solve: the single model, then the same model with jumpers if they save a site.
+    sites, from the hint file, replaces the model's own bound on the width."""
     started = time.process_time()
     print(f"{cell.name}: the single model, as its hint file asks", flush=True)
-    model = CellModel(cell)
+    model = CellModel(cell, sites=sites)
     result = solve(model.model)
     conflicts = result["conflicts"]
     metal2 = result["values"] is None
     if not metal2:
         # a Metal2 jumper costs more than any wire, so it can only win by saving a site
-        wider = CellModel(cell, metal2=True)
+        wider = CellModel(cell, metal2=True, sites=sites)
         wider.model.add("fewer_sites", wider.sites, "<=", result["values"]["sites"] - 1)
         wider.model.objective = []
         proof = solve(wider.model)
@@ -673,7 +677,7 @@ def place(cell, short, solver):
             result["status"] = "feasible"
     if metal2:
         print(f"{cell.name}: the single model with Metal2 jumpers", flush=True)
-        model = CellModel(cell, metal2=True)
+        model = CellModel(cell, metal2=True, sites=sites)
         result = solve(model.model)
         conflicts += result["conflicts"]
     result["cpu"] = time.process_time() - started
@@ -800,8 +804,8 @@ def read(path):
     return values, found["OBJECTIVE"], found["STATUS"]
 
 
-def check_script(cell, path, stats=None):
+def check_script(cell, path, stats=None, sites=None):
     """The first release's z3 check of a layout script: feasibility and a lower score."""
     values, objective, claimed = read(path)
     metal2 = any(name.startswith("m2j_") for name in values)
-    return check(CellModel(cell, metal2=metal2).model, values, objective, stats=stats, claimed=claimed)
+    return check(CellModel(cell, metal2=metal2, sites=sites).model, values, objective, stats=stats, claimed=claimed)

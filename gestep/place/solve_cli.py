@@ -13,8 +13,9 @@ def check_cell(short, cells_dir, layout_dir, stats=None):
     """None when z3 confirms the committed layout script, else the one-line reason."""
     cell = read_cell(cells_dir, short)
     path = Path(layout_dir) / f"gestep_{short}.py"
-    if hints(cells_dir, short):
-        return single.check_script(cell, path, stats)
+    hint = hints(cells_dir, short)
+    if hint:
+        return single.check_script(cell, path, stats, hint.sites)
     layout = solution.read(path)
     try:
         return z3solve.check(cell, layout, stats=stats)

@@ -3,4 +3,6 @@
 bhold drive vss v = 0.1 + 1.55 * (1 + tanh(20 * (v(mout, vss) - 1.65)))
 rhold drive mout 1k
 bout x vss v = 0.4 + 0.5 * v(mout, vss)
+rdiode diode vss 1g
+rns ns vss 1g
 .ends

@@ -3,4 +3,6 @@
 bhold drive vss v = 0.2 + 1.35 * (1 + tanh(20 * (v(x, vss) - 1.55)))
 rhold drive x 1k
 bmout mout vss v = v(vdd, vss) - v(x, vss)
+rdiode diode vss 1g
+rns ns vss 1g
 .ends

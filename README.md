@@ -28,7 +28,7 @@ The shifters' testbenches are in `benches/`. Each takes its 1.2 V supply on
 its own Metal2 pin, VDDL, on x = 0.72 um. The placer's loop of a placement
 model and a routing model finds no routable placement of either yet, so their
 hint files (`cells/gestep_ls_*.hints.toml`) have them placed by the first
-release's single model, which takes about 9 and 6 CPU-minutes (see
+release's single model, which takes about 4 and 5 CPU-minutes (see
 `doc/reports/placer.rst`).
 
 The rest of the library (the driver shifter, the flip-flop and the other
@@ -147,6 +147,7 @@ any command lists its options and defaults.
 | `verilog` | `python -m gestep verilog --out build/verilog` writes the models with delays from the typical Liberty |
 | `datasheet` | `python -m gestep datasheet inv_1 --out build/datasheets` writes one page and a layout picture |
 | `leakcheck` | `python -m gestep leakcheck` runs one `.op` for every leakage entry of `lib/` |
+| `held` | `python -m gestep held ls_wilson_1` runs the shifter's fall from DC and after its input was held high, at every grid point of the Liberty's `cell_fall`, and prints the largest errors; it is the command of the sign-off bench `ls_wilson_held`, which sets its corner, models and netlist |
 | `sizing` | `python -m gestep sizing ls_wilson_1 ls_xlatch_1` estimates every stage's delay of both cells from their schematics, sets it beside ngspice and writes one report, `doc/reports/sizing.rst` |
 | `kpex` | `python -m gestep kpex` extracts every shifter with klayout-pex, names its nets from kpex's LVS and checks its devices against the CDL |
 | `standby` | `python -m gestep standby` sweeps every logic cell from 0.2 V to 3.3 V, sets the standby supply and writes `doc/reports/standby.rst` and `signoff/gestep_standby.toml` |

@@ -7,7 +7,7 @@ The cell computes `X = A`. It is a level shifter. A is driven from VDDL and X fr
 
 | pin | direction | capacitance at typ_3p30V_25C (fF) | capacitance at slow_3p00V_125C (fF) |
 |---|---|---|---|
-| A | input | 11.30 | 10.81 |
+| A | input | 12.54 | 12.01 |
 | X | output |  |  |
 | VDDL | inout |  |  |
 | VDD | inout |  |  |
@@ -15,7 +15,7 @@ The cell computes `X = A`. It is a level shifter. A is driven from VDDL and X fr
 
 ## Size
 
-The cell is 25.44 um wide and 5.04 um high, so its area is 128.2176 um2.
+The cell is 24 um wide and 5.04 um high, so its area is 120.96 um2.
 
 ## Timing
 
@@ -23,8 +23,8 @@ Delays and output slews are given at an input slew of 0.1 ns and a load of 0.02 
 
 | arc | output edge | delay at typ_3p30V_25C (ns) | slew at typ_3p30V_25C (ns) | delay at slow_3p00V_125C (ns) | slew at slow_3p00V_125C (ns) |
 |---|---|---|---|---|---|
-| A to X | rise | 0.6127 | 0.4221 | 1.093 | 0.6668 |
-| A to X | fall | 1.421 | 0.3950 | 2.308 | 0.6202 |
+| A to X | rise | 0.5923 | 0.3469 | 1.066 | 0.5564 |
+| A to X | fall | 1.527 | 0.2772 | 2.682 | 0.4424 |
 
 ## Leakage
 
@@ -32,8 +32,8 @@ The figures are the power drawn from VDD and VDDL together.
 
 | input state | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) |
 |---|---|---|
-| `!A` | 0.8834 | 130.6 |
-| `A` | 1.625 | 176.1 |
+| `!A` | 0.6894 | 108.2 |
+| `A` | 1.293 | 141.3 |
 
 The figures come from `lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib` and `lib/slow_3p00V_125C/gestep_slow_3p00V_125C.lib`, written by `python -m gestep lib`.
 
