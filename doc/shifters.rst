@@ -176,6 +176,12 @@ Liberty, each at a slew of 0.02 or 0.1 ns into 1 fF:
      - -1.5 %
      - 5 % or 2 ps
 
+Two cases stay on the pending list. After VDD comes up with A already high,
+no rise has lifted DIODE, and the first fall comes up to 6.5 % early for
+the first microseconds. The overshoot itself puts up to 0.26 V more than VDD
+across MNB's drain and MPM's gate, and the process specification gives the hv
+devices a VGS of 3.3 V at most.
+
 What sets the fall now is the input stage. AN is routed from the island
 across the cell to MNB, and the weak MPIN, driven from VDDL, charges its
 wiring. On the Magic netlist at ``typ_3p30V_25C``, 1 fF, AN reaches half of
@@ -219,8 +225,9 @@ high. At 0.60 um every sample of ``wilson_vddl_off_mismatch`` ends low. At
 starting values.
 
 Once VDDL has fallen, leakage alone restores X = 0. That takes up to 1.26 s
-at -40 C on the schematic (``restored_s`` of ``ls_wilson_powerdown``), so X
-stays high for that long after the core supply drops. The isolation cells of
+at -40 C on the schematic and 1.88 s on the extracted netlist (sf, 3.0 V;
+``restored_s`` of ``ls_wilson_powerdown`` in ``signoff run``), so X stays
+high for that long after the core supply drops. The isolation cells of
 the next release are meant to cover this, and the case is on the pending list
 until then. During a VDD ramp of 1 us with VDDL off, X follows VDD for a
 moment and peaks at 1.10 V on the schematic (``x_fast_peak_v`` of

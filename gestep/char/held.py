@@ -1,10 +1,4 @@
-"""A shifter's falling edge after its input has been held high, beside the Liberty's cell_fall.
-
-The characteriser takes each fall one window after the rise, so an inner node that recovers over
-microseconds makes a later fall differ from its table. This check starts the fall from the DC state with
-the input high (settled) and after holds of the input high, at every grid point of the table. It runs
-as a signoff command bench, which sets the corner, the model header and the netlist in its environment.
-"""
+"""A shifter's fall after its input was held high, beside the Liberty's cell_fall; a signoff command bench."""
 
 import math
 import os
@@ -16,7 +10,6 @@ from gestep.errors import GestepError
 from gestep.libread import Liberty
 from gestep.logic import read_cell
 
-TOLERANCE_PCT = 5.0
 FLOOR_PS = 2.0
 # input held high before the fall, between the characteriser's window and DC
 HOLDS = (100e-9, 10e-6)
