@@ -23,18 +23,11 @@ def arc_task(job):
     """One arc's tables, in the shortest window in which every point settles."""
     cell, corner, netlist, pin, output, sense, side, folder = job
     scales = WINDOW_SCALES if measure.index_scale(corner) > 1 else WINDOW_SCALES[:SCALES_AT_3V3]
-    for scale in scales:
+
+    def attempt(scale):
         deck = measure.arc_deck(cell, corner, netlist, pin, output, sense, side, scale)
-        try:
-            values = spice.run(deck, folder, "arc")
-            return measure.arc_tables(values, cell, corner, sense)
-        except GestepError as error:
-            # a measure that finds no crossing in its window is the same miss as an unsettled output
-            if not isinstance(error, measure.Unsettled) and "out of interval" not in str(error):
-                raise
-            last = error
-    raise GestepError(f"{cell.name} {pin} to {output} at {corner.name}: {last}, even in a window "
-                      f"{scales[-1]} times the 3.3 V one")
+        return measure.arc_tables(spice.run(deck, folder, "arc"), cell, corner, sense)
+    return measure.in_window(attempt, scales, f"{cell.name} {pin} to {output} at {corner.name}")
 
 
 def leakage_task(job):

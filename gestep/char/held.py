@@ -99,15 +99,11 @@ def deck(cell, vdd, vddl, header, netlist, points, hold, scale=1):
 def simulate(cell, vdd, vddl, env, points, hold):
     """Fall delays (ns) of one run, in the shortest of the characteriser's 3.3 V windows in which they settle."""
     tag = "settled" if hold is None else f"held_{hold:g}"
-    for scale in WINDOW_SCALES[:SCALES_AT_3V3]:
+
+    def attempt(scale):
         text = deck(cell, vdd, vddl, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], points, hold, scale)
-        try:
-            return delays(spice.run(text, env["SIGNOFF_DIR"], tag), points, vdd)
-        except GestepError as error:
-            if not isinstance(error, measure.Unsettled) and "out of interval" not in str(error):
-                raise
-            last = error
-    raise GestepError(f"{cell.name}: {last}, even in a window {WINDOW_SCALES[SCALES_AT_3V3 - 1]} times the 3.3 V one")
+        return delays(spice.run(text, env["SIGNOFF_DIR"], tag), points, vdd)
+    return measure.in_window(attempt, WINDOW_SCALES[:SCALES_AT_3V3], cell.name)
 
 
 def delays(values, points, vdd):

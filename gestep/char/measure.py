@@ -58,6 +58,20 @@ class Unsettled(GestepError):
     """An output that has not settled, or not crossed, within its window."""
 
 
+def in_window(attempt, scales, what):
+    """attempt(scale) in the shortest of the window scales in which its output settles."""
+    last = None
+    for scale in scales:
+        try:
+            return attempt(scale)
+        except GestepError as error:
+            # a measure that finds no crossing in its window is the same miss as an unsettled output
+            if not isinstance(error, Unsettled) and "out of interval" not in str(error):
+                raise
+            last = error
+    raise GestepError(f"{what}: {last}, even in a window {scales[-1]} times the 3.3 V one")
+
+
 def window(ramp, load, scale=1):
     """Time after an input edge starts by which the output has settled, generously at 3.3 V; a slow corner
     such as the standby supply takes a larger scale."""
