@@ -56,8 +56,8 @@ $(shell mkdir -p build/state 2>/dev/null && for cell in $(CELLS); do \
   test "$$(cat build/state/hints_$$cell 2>/dev/null)" = "$$state" || echo "$$state" > build/state/hints_$$cell; done; \
   test "$$(cat build/state/cells 2>/dev/null)" = "$(CELLS)" || echo "$(CELLS)" > build/state/cells)
 
-.PHONY: all install kpex-venv rules place cells lef lib standby verilog datasheet leakcheck views block update \
-  drc z3 lvs pex shifters leakage test pending clean
+.PHONY: all install kpex-venv rules place cells lef lib standby verilog datasheet leakcheck between views block \
+  update drc z3 lvs pex shifters leakage test pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -174,6 +174,12 @@ build/datasheets/gestep_%.md: cells/gestep_%.cdl build/gds/gestep_%.gds build/le
 	$(PYTHON) -m gestep datasheet $* --cells-dir cells --libs build/lib --gds-dir build/gds --lef-dir build/lef \
 	  --out build/datasheets
 
+# every delay and slew table of the 3.3 V Liberty between its grid points
+between: $(NETLISTS) | $(VENV)/installed
+	$(kit)
+	$(call tools,ngspice)
+	$(PYTHON) -m gestep between --libs lib --pending signoff/pending
+
 leakcheck: $(NETLISTS) | $(VENV)/installed
 	$(kit)
 	$(call tools,ngspice)
@@ -263,6 +269,7 @@ test: | $(VENV)/installed
 	$(PYTHON) -m pytest -q -n auto
 	$(PYTHON) -m gestep leakcheck --libs lib
 	$(PYTHON) -m gestep leakcheck --libs lib --limits $(STANDBY)
+	$(PYTHON) -m gestep between --libs lib --pending signoff/pending
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(STANDBY)
 	@$(MAKE) --no-print-directory pending

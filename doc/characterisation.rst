@@ -183,6 +183,16 @@ Checks
   it cannot read. An entry at the resolution passes only if its own ``.op`` lies
   within the resolution of zero, either sign. A negative entry, or one below
   the resolution that is not the resolution itself, fails.
+* ``python -m gestep between`` reads every delay and slew table of the 3.3 V
+  Liberty between its grid points, where STA interpolates. At the geometric
+  mean of each pair of neighbouring slews and of neighbouring loads it runs the
+  arc in a deck of its own, each edge from its DC state, and compares with the
+  table's bilinear value within 5 % or 2 ps. A delay can be below 0 at a slow
+  input and a light load, and there only the 2 ps holds. A table that misses
+  must have its ``plan:between`` row on the pending list, and a listed table
+  that passes fails the check, as do a missing netlist, an unread table and an
+  output that has not settled. ``tests/test_between.py`` holds its decks to
+  the Liberty within 1 % at one grid point, for an inverter and a shifter.
 * ``tests/test_char.py`` compares the energy per edge of ``gestep_inv_1`` at
   one grid point with a deck of its own, one edge per run with a sense source
   in the supply. It tells the edges apart because only the rising output draws

@@ -46,6 +46,11 @@ def cmd_leakcheck(args):
     return leakcheck.run(args)
 
 
+def cmd_between(args):
+    from gestep.char import between
+    return between.run(args)
+
+
 def cmd_held(args):
     from gestep.char import held
     return held.run(args)
@@ -187,6 +192,20 @@ def parser():
     option(p, "--work", default="build/leakcheck", help="folder of the ngspice runs")
     option(p, "--jobs", type=count, default=spice.workers(), help="ngspice runs at once; the CPUs this process may use")
     p.set_defaults(func=cmd_leakcheck)
+
+    p = sub.add_parser("between", help="check every delay and slew table between its grid points against ngspice",
+                       description="Run every timing arc of the Liberty at the geometric mean of each pair of "
+                                   "neighbouring slews and loads, and compare with the table's bilinear value, "
+                                   "within 5 %% or 2 ps. PDK_ROOT must hold the kit and ngspice must be on PATH.")
+    option(p, "--libs", default="lib", help="folder of the Liberty, one folder per corner")
+    option(p, "--cells-dir", default="cells", help="folder of the CDL netlists")
+    option(p, "--netlists", default="build/extracted", help="folder of the netlists from signoff extract")
+    option(p, "--limits", default="signoff/gestep.limits.toml", help="table of the corners")
+    option(p, "--work", default="build/between", help="folder of the ngspice runs")
+    option(p, "--pending", help="pending list whose plan:between rows name the tables that may miss; they are "
+                                "printed as listed misses and do not fail the check")
+    option(p, "--jobs", type=count, default=spice.workers(), help="ngspice runs at once; the CPUs this process may use")
+    p.set_defaults(func=cmd_between)
 
     p = sub.add_parser("held", help="a shifter's fall after its input was held high, against the Liberty",
                        description="Run the fall of a shifter from the DC state with its input high, and after "

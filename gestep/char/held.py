@@ -10,24 +10,18 @@ from gestep.errors import GestepError
 from gestep.libread import Liberty
 from gestep.logic import read_cell
 
-FLOOR_PS = 2.0
 # input held high before the fall, between the characteriser's window and DC
 HOLDS = (100e-9, 10e-6)
 # breakpoint spacing on the edges of a hold, in the characteriser's steps
 GRID = 16
-THRESHOLDS = {"input_threshold_pct": "50", "output_threshold_pct": "50", "slew_lower_threshold_pct": "20",
-              "slew_upper_threshold_pct": "80"}
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
                "SIGNOFF_VDDL")
 
 
 def error_pct(ngspice, liberty):
-    """Signed error of one point in percent, or 0 where the two lie within the floor."""
     if not (math.isfinite(ngspice) and math.isfinite(liberty)) or ngspice <= 0 or liberty <= 0:
         raise GestepError(f"a delay of {ngspice!r} ns against {liberty!r} ns is not a delay")
-    if abs(ngspice - liberty) * 1e3 <= FLOOR_PS:
-        return 0.0
-    return (ngspice - liberty) / liberty * 100
+    return measure.error_pct(ngspice, liberty)
 
 
 def worst(points):
@@ -134,9 +128,7 @@ def environment():
 
 
 def table(lib, cell):
-    for kind, value in THRESHOLDS.items():
-        if lib.thresholds[kind] != value:
-            raise GestepError(f"{lib.path}: {kind} is {lib.thresholds[kind]}, and this check ramps at {value} %")
+    measure.check_thresholds(lib)
     return lib.table(cell.name, cell.inputs[0], cell.outputs[0], "cell_fall")
 
 

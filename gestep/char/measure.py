@@ -13,11 +13,35 @@ START = 0.1e-9
 SETTLED = 0.01
 # the input ramp is straight, so its measured slew is off the table index only by rounding
 SLEW_MATCH = 0.01
+# Liberty against ngspice: 5 % or 2 ps
+AGREEMENT_PCT = 5.0
+FLOOR_PS = 2.0
+THRESHOLDS = {"input_threshold_pct": "50", "output_threshold_pct": "50",
+              "slew_lower_threshold_pct": str(round(LOW * 100)), "slew_upper_threshold_pct": str(round(HIGH * 100))}
 
 
 # a corner with a widened slew index spans two decades more in slew, so its tables take nine points a side
 DENSE_SLEWS = [0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.2, 2.0, 3.0]
 DENSE_LOADS = [0.001, 0.002, 0.005, 0.01, 0.02, 0.04, 0.06, 0.1, 0.15]
+
+
+def error_pct(ngspice, liberty):
+    """Signed error of one time (ns) in percent of the Liberty's, or 0 where the two lie within the floor. A delay
+    can be below 0 where a slow input crosses its midpoint after a light output."""
+    if not (math.isfinite(ngspice) and math.isfinite(liberty)):
+        raise GestepError(f"{ngspice!r} ns against {liberty!r} ns is not a pair of times")
+    if abs(ngspice - liberty) * 1e3 <= FLOOR_PS:
+        return 0.0
+    if liberty == 0:
+        return math.copysign(math.inf, ngspice)
+    return (ngspice - liberty) / abs(liberty) * 100
+
+
+def check_thresholds(lib):
+    """A Liberty whose thresholds are not the ones that our decks measure at fails."""
+    for kind, value in THRESHOLDS.items():
+        if lib.thresholds[kind] != value:
+            raise GestepError(f"{lib.path}: {kind} is {lib.thresholds[kind]}, and this check measures at {value} %")
 
 
 def index_scale(corner):

@@ -117,6 +117,7 @@ kit, write into committed folders.
 | `update` | all of the above, then copies the rebuilt views over the committed ones | as `lib` |
 | `z3` | z3 checks every committed layout script: no constraint violated, every cut placement dead, no placement and no routing that scores lower; a cell that `signoff/pending` holds may leave its proof open | |
 | `leakcheck` | own `.op` decks for every Liberty leakage entry, within 5 % or 0.1 fA times the supply, with a state below that resolution written as the bound | as `lib` |
+| `between` | own decks for every delay and slew table of the 3.3 V Liberty between its grid points, within 5 % or 2 ps of the bilinear value, with the misses that `signoff/pending` lists | as `lib` |
 | `drc` | sign-off DRC and abutment | kit, signoff, klayout |
 | `lvs` | sign-off LVS | kit, signoff, magic, netgen |
 | `pex` | every shifter extracted again by klayout-pex into `build/kpex/` | kit, signoff, magic, netgen, Python 3.12 |
@@ -124,7 +125,7 @@ kit, write into committed folders.
 | `shifters` | the shifter report on both extractions and the kit's LevelUp into `build/reports/`, compared with `doc/reports/shifters.rst` | kit, signoff, magic, netgen, ngspice, Python 3.12 |
 | `block` | the routed block `aon_ctrl` into `build/block/`: Yosys, an equivalence check, OpenROAD, the GDS and a picture, the kit's antenna rules and its density table | kit, yosys, openroad, klayout |
 | `rules` | rewrites `gestep/rules/sg13g2.toml` from the kit's rule tables | kit |
-| `test` | pytest, the leakage check of both configurations, `signoff run` on `signoff/gestep.toml` and `signoff/gestep_standby.toml`, then the pending list | kit, signoff, ngspice, klayout, magic, netgen, yosys, openroad, sta, iverilog, unshare |
+| `test` | pytest, the leakage check of both configurations, the between-point check, `signoff run` on `signoff/gestep.toml` and `signoff/gestep_standby.toml`, then the pending list | kit, signoff, ngspice, klayout, magic, netgen, yosys, openroad, sta, iverilog, unshare |
 
 CI runs `.ci/run`.
 
@@ -147,6 +148,7 @@ any command lists its options and defaults.
 | `verilog` | `python -m gestep verilog --out build/verilog` writes the models with delays from the typical Liberty |
 | `datasheet` | `python -m gestep datasheet inv_1 --out build/datasheets` writes one page and a layout picture |
 | `leakcheck` | `python -m gestep leakcheck` runs one `.op` for every leakage entry of `lib/` |
+| `between` | `python -m gestep between --pending signoff/pending` runs every arc of `lib/` at the middle of each table cell and compares with the Liberty's interpolated value |
 | `held` | `python -m gestep held ls_wilson_1` runs the shifter's fall from DC and after its input was held high, at every grid point of the Liberty's `cell_fall`, and prints the largest errors; it is the command of the sign-off bench `ls_wilson_held`, which sets its corner, models and netlist |
 | `sizing` | `python -m gestep sizing ls_wilson_1 ls_xlatch_1` estimates every stage's delay of both cells from their schematics, sets it beside ngspice and writes one report, `doc/reports/sizing.rst` |
 | `kpex` | `python -m gestep kpex` extracts every shifter with klayout-pex, names its nets from kpex's LVS and checks its devices against the CDL |
@@ -162,7 +164,7 @@ default: `place` (`layout/`), `lef` (`lef/`), `verilog` (`verilog/`),
 (and `--config` for `standby`) a folder under `build/` to keep them apart. A
 folder that can't be written stops any command with one `error:` line.
 
-`lib`, `leakcheck`, `standby`, `leakage` and `shifters` start as many ngspice runs at once as this process has
+`lib`, `leakcheck`, `between`, `standby`, `leakage` and `shifters` start as many ngspice runs at once as this process has
 CPUs (`--jobs` sets the count). A layout script runs by itself too:
 
 ```
