@@ -68,11 +68,10 @@ the 3.3 V ones, and ``make test`` runs ``signoff run`` on both configurations.
 The values are those of the committed configuration. Edges at the standby
 supply are tens to hundreds of times slower than at 3.3 V, so each standby
 corner widens its input slew index by the power of 2 that the study gives
-(``index_scale`` in the corner's ``params``). Its tables take nine points a
-side (0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.2, 2.0 and 3.0 ns times the scale, and
-1, 2, 5, 10, 20, 40, 60, 100 and 150 fF), because with five the sign-off's
-checks between grid points missed by 5 to 8 %. At such a corner the
-characteriser lengthens an arc's window by 4, 16 or 64 times until every point
+(``index_scale`` in the corner's ``params``). Its tables take the nine-point
+index of the table below with the slews times the scale, because with five
+points the sign-off's checks between grid points missed by 5 to 8 %. At such a
+corner the characteriser lengthens an arc's window by 4, 16 or 64 times until every point
 settles; at the 3.3 V corners it tries 4 times once, which the fall of
 ``gestep_ls_xlatch_1`` needs, and an output still unsettled fails the run. The
 shifters keep VDD at 3.3 V and are not in the standby library.
@@ -80,8 +79,8 @@ shifters keep VDD at 3.3 V and are not in the standby library.
 Method
 ------
 
-Each timing arc is one ngspice run that sweeps the whole 5 by 5 table inside
-one ``.control`` block: the input rises, the output settles, the input falls
+Each timing arc is one ngspice run that sweeps its whole table inside one
+``.control`` block: the input rises, the output settles, the input falls
 and the output settles again. Side inputs sit at the state that sensitises the
 arc; where several states do, each is run and every table entry takes the
 worst of them. The input is a straight ramp whose 20 % to 80 % time is the
@@ -99,15 +98,31 @@ longer. Two rows of the sign-off cover this for ``gestep_ls_wilson_1``:
 grid point against ``cell_fall``, within 5 % or 2 ps (``python -m gestep
 held``, Level shifters, The falling edge).
 
+STA reads a table between its grid points by bilinear interpolation, so the
+index must be close enough for a straight line to stay within 5 % or 2 ps of
+the cell. At 3.3 V the fall of a logic cell at a slow input crosses 0 ps, and
+there the 2 ps is all that may be missed. The logic cells therefore take a
+closer index at the 3.3 V corners, with slews 0.25 to 0.3 ns apart above
+0.7 ns and loads 1.25 to 1.45 times apart from 3.5 to 150 fF. The shifters' delays are 1 ns
+and more and bend little, so they keep nine points a side, as every cell does
+at the standby corners. Each index has its own template in the Liberty
+(``delay_14x15`` and ``delay_9x9``), and both hold the points that the
+datasheets (0.1 ns, 0.02 pF) and the Verilog models (0.4 ns, 0.02 pF) read.
+
 .. list-table::
    :header-rows: 1
 
-   * - index
-     - values
-   * - input slew (ns)
-     - 0.02, 0.1, 0.4, 1.2, 3.0
-   * - output load (pF)
-     - 0.001, 0.005, 0.02, 0.06, 0.15
+   * - cells, corners
+     - input slew (ns)
+     - output load (pF)
+   * - logic cells at 3.3 V
+     - 0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.0, 1.3, 1.6, 1.9, 2.2, 2.5, 2.75, 3.0
+     - 0.001, 0.002, 0.0035, 0.005, 0.007, 0.01, 0.014, 0.02, 0.025, 0.032,
+       0.04, 0.056, 0.08, 0.11, 0.15
+   * - shifters at 3.3 V, and every cell at the standby corners (slews times
+       ``index_scale``)
+     - 0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.2, 2.0, 3.0
+     - 0.001, 0.002, 0.005, 0.01, 0.02, 0.04, 0.06, 0.1, 0.15
 
 The same transients give the pin capacitance (the input source's charge over
 the input's own swing, averaged over the table) and the energy per edge. The
@@ -201,9 +216,12 @@ Checks
 Results
 -------
 
-``python -m gestep lib`` characterised five cells at both corners in 12
-ngspice runs and 0.87 CPU-minutes (11 s of wall time on 8 workers). The figures
-below are from ``lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib``, beside the kit's
+In the ``make lib`` that took the closer index in, ``python -m gestep lib``
+characterised the seven cells at both 3.3 V corners in 20 ngspice runs and
+19.3 CPU-minutes (668 s of wall time on 8 workers, one corner after the other,
+on a machine shared with other jobs). The fall of ``gestep_ls_xlatch_1``
+outlasts the first window, so its arc runs twice and takes about half of that.
+The standby corners took 2.0 CPU-minutes more. The figures below are from ``lib/typ_3p30V_25C/gestep_typ_3p30V_25C.lib``, beside the kit's
 1.2 V cells in its own typical Liberty (``sg13g2_stdcell_typ_1p20V_25C``) at
 the nearest grid point of the kit's tables (slew 0.0966 ns, load 0.0234 pF,
 against our 0.1 ns and 0.02 pF).

@@ -91,8 +91,9 @@ pending list ``signoff/pending``.
      - high
      - The budget is kept in CPU time (10 min serial, 90 CPU-minutes
        parallel), and ``.ci/run`` prints wall and CPU time for every stage.
-     - The stage times printed by ``.ci/run``. Characterisation of the five
-       cells at both corners took 0.87 CPU-minutes.
+     - The stage times printed by ``.ci/run``. Characterisation of the seven
+       cells at both 3.3 V corners took 19.3 CPU-minutes with the closer index
+       of I1.
    * - 8
      - The standby rule always returned the bottom of its sweep, because hv
        logic keeps 32 % noise margin at 0.5 V. The sf and fs corners were
@@ -1597,3 +1598,22 @@ Findings of the held fall
      - high
      - MFB became an nMOS under MNB, gated by X; MPX returns DIODE to VDD.
      - ``wilson_fall_settled``, ``wilson_fall_held``.
+
+Findings between grid points
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - I1
+     - Between grid points the 3.3 V tables fell up to 12 % short of ngspice
+       with five points a side.
+     - high
+     - Nine points a side for shifters, 14 by 15 for logic cells.
+     - ``python -m gestep between``.

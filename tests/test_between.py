@@ -297,3 +297,10 @@ def test_a_missing_netlist_fails(tmp_path, capsys):
                      netlists=str(tmp_path / "none"), work=str(tmp_path / "run"), jobs=1, pending=None)
     assert between.run(args) == 1
     assert "FAIL: no extracted netlist" in capsys.readouterr().out
+
+
+def test_a_corner_without_its_liberty_fails(tmp_path):
+    inv_only(tmp_path)
+    with pytest.raises(GestepError, match="slow_3p00V_125C: no Liberty file"):
+        between.check(ROOT / "signoff" / "gestep.limits.toml", tmp_path / "lib", ROOT / "cells", tmp_path,
+                      tmp_path / "run", 1)

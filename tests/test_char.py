@@ -146,15 +146,34 @@ def test_other_arc_errors_are_not_retried(monkeypatch, tmp_path):
 def test_bad_index_scale_fails(scale, words):
     corner = spice.Corner("standby", "tt", 0.85, 25, {"index_scale": scale})
     with pytest.raises(GestepError, match=words):
-        measure.slews(corner)
+        measure.slews(corner, logic.read_cell(INVERTER))
 
 
 def test_index_scale_widens_the_slew_index_and_its_liberty():
     corner = spice.Corner("standby", "tt", 0.85, 25, {"index_scale": 16})
-    assert measure.slews(corner) == pytest.approx([0.32, 0.8, 1.6, 3.2, 6.4, 11.2, 19.2, 32.0, 48.0])
-    assert measure.loads(corner) == measure.DENSE_LOADS
-    assert measure.slews(typ()) == measure.SLEWS and measure.loads(typ()) == measure.LOADS
-    assert liberty.template("delay", corner) == "delay_9x9" and liberty.template("delay", typ()) == "delay_5x5"
+    inverter, shifter = logic.read_cell(INVERTER), logic.read_cell(WILSON)
+    assert measure.slews(corner, inverter) == pytest.approx([0.32, 0.8, 1.6, 3.2, 6.4, 11.2, 19.2, 32.0, 48.0])
+    assert measure.loads(corner, inverter) == measure.LOADS
+    assert liberty.template("delay", corner, inverter) == "delay_9x9"
+
+
+def test_logic_cells_take_the_closer_index_at_3v3():
+    inverter, shifter = logic.read_cell(INVERTER), logic.read_cell(WILSON)
+    assert measure.slews(typ(), inverter) == measure.LOGIC_SLEWS and measure.loads(typ(), inverter) == measure.LOGIC_LOADS
+    assert measure.slews(typ(), shifter) == measure.SLEWS and measure.loads(typ(), shifter) == measure.LOADS
+    assert liberty.template("delay", typ(), inverter) == "delay_14x15"
+    assert liberty.template("energy", typ(), shifter) == "energy_9x9"
+    # the datasheets and the Verilog models read these points of every table
+    for cell in (inverter, shifter):
+        assert {0.1, 0.4} <= set(measure.slews(typ(), cell)) and {0.005, 0.02} <= set(measure.loads(typ(), cell))
+
+
+def test_two_indices_of_one_size_fail(monkeypatch):
+    inverter, shifter = logic.read_cell(INVERTER), logic.read_cell(WILSON)
+    monkeypatch.setattr(liberty, "slews", lambda corner, cell: [0.1, 0.2] if cell is inverter else [0.1, 0.3])
+    monkeypatch.setattr(liberty, "loads", lambda corner, cell: [0.001, 0.01])
+    with pytest.raises(GestepError, match="share the template delay_2x2"):
+        liberty.templates(typ(), [inverter, shifter])
 
 
 def test_missing_measurement_fails():
@@ -178,6 +197,11 @@ def test_missing_netlist_fails(tmp_path):
 
 # a second look at energy per edge, by a deck of its own
 
+def at_point(table, slew, load):
+    slews, loads, rows = table
+    return rows[slews.index(slew)][loads.index(load)]
+
+
 SECOND_LOOK = """\
 * gestep_inv_1 energy per edge, one edge per run, supply current through a sense source
 .lib {models} mos_tt
@@ -200,8 +224,11 @@ quit
 """
 
 
+ENERGY_POINT = (0.4, 0.04)
+
+
 def supply_energy(netlists, tmp_path, rising):
-    slew, load = measure.SLEWS[2], measure.LOADS[3]
+    slew, load = ENERGY_POINT
     ramp = slew * 1e-9 / (measure.HIGH - measure.LOW)
     deck = SECOND_LOOK.format(models=spice.pdk_root() / spice.MODELS, netlist=netlists / "gestep_inv_1.spice",
                               start=0 if rising else 3.3, finish=3.3 if rising else 0, end_time=1e-9 + ramp,
@@ -214,8 +241,7 @@ def test_energy_per_edge_against_a_second_simulation(netlists, tmp_path):
     """Input rising makes Y fall, so the supply gives little; input falling charges the load."""
     cell = libread.read(TYP).child("cell", "gestep_inv_1")
     power = cell.child("pin", "Y").child("internal_power")
-    rise = libread.table(power.child("rise_power"))[2][2][3]
-    fall = libread.table(power.child("fall_power"))[2][2][3]
+    rise, fall = (at_point(libread.table(power.child(name)), *ENERGY_POINT) for name in ("rise_power", "fall_power"))
 
     falling_output, _ = supply_energy(netlists, tmp_path, rising=True)
     rising_output, cv2 = supply_energy(netlists, tmp_path, rising=False)
@@ -322,8 +348,8 @@ def results(cell, sense, **changes):
     """A full set of arc results that passes every check, before the changes."""
     vdd = typ().vdd
     values = {"idd_high": -2e-9, "idd_low": -1e-9, "iddl_high": -4e-10, "iddl_low": -3e-10}
-    for i, slew in enumerate(measure.SLEWS):
-        for j in range(len(measure.LOADS)):
+    for i, slew in enumerate(measure.slews(typ(), cell)):
+        for j in range(len(measure.loads(typ(), cell))):
             key = f"{i}_{j}"
             for name, value in {"d_rise": 4e-10, "d_fall": 1.6e-9, "s_rise": 2e-10, "s_fall": 4e-10,
                                 "si_rise": slew * 1e-9, "si_fall": slew * 1e-9, "qin_1": -1.2e-14, "qin_2": 1.2e-14,
@@ -363,7 +389,7 @@ def test_shifter_energy_counts_both_supplies_less_leakage_and_load():
 def test_inverter_energy_charges_the_load_on_the_second_half():
     cell = logic.read_cell(INVERTER)
     tables = measure.arc_tables(results(cell, "negative_unate"), cell, typ(), "negative_unate")
-    load = measure.LOADS[3] * 1e-12
+    load = measure.loads(typ(), cell)[3] * 1e-12
     assert tables["rise_energy"][2][3] == pytest.approx((3e-13 * 3.3 - 1e-9 * 3.3 * 1e-8 - load * 3.3 ** 2) * 1e12)
     assert tables["fall_energy"][2][3] == pytest.approx((1e-13 * 3.3 - 2e-9 * 3.3 * 1e-8) * 1e12)
     assert tables["cin_rise"][2][3] == pytest.approx(1.2e-14 / 3.3 * 1e12)
@@ -387,13 +413,18 @@ def test_shifter_leakage_adds_both_supplies():
 
 # Liberty of a shifter
 
+def made_up_rows(name, cell):
+    return [[0.1 * (i + 1) + j for j in range(len(measure.loads(corner(name), cell)))]
+            for i in range(len(measure.slews(corner(name), cell)))]
+
+
 def library(tmp_path, name):
     """A Liberty of the inverter and the shifter at one corner, with made-up tables."""
     cells = [logic.read_cell(INVERTER), logic.read_cell(WILSON)]
-    rows = [[0.1 * (i + 1) + j for j in range(len(measure.LOADS))] for i in range(len(measure.SLEWS))]
     names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")
     results = {cell.name: {"leakage": [(state, 1.0) for state in cell.states()],
-                           "arcs": [(pin, out, sense, {n: rows for n in names}) for pin, out, sense, _ in cell.arcs()],
+                           "arcs": [(pin, out, sense, {n: made_up_rows(name, cell) for n in names})
+                                    for pin, out, sense, _ in cell.arcs()],
                            "cin": {pin: (0.012, 0.011) for pin in cell.inputs}} for cell in cells}
     path = tmp_path / f"gestep_{name}.lib"
     path.write_text(liberty.write(corner(name), cells, results, {cell.name: 20.0 for cell in cells}, "test"))
@@ -531,7 +562,7 @@ def test_missing_leakage_current_fails():
 @pytest.mark.parametrize("tool", ["sta", "yosys"])
 def test_bound_with_its_comment_reads_without_warning(tmp_path, tool):
     cells = [logic.read_cell(INVERTER), logic.read_cell(TIE)]
-    rows = [[0.1 * (i + 1) + j for j in range(len(measure.LOADS))] for i in range(len(measure.SLEWS))]
+    rows = made_up_rows("typ_3p30V_25C", cells[0])
     names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")
     results = {"gestep_inv_1": {"leakage": [({"A": 0}, 1e-4), ({"A": 1}, 0.5)],
                                 "arcs": [("A", "Y", "negative_unate", {n: rows for n in names})],

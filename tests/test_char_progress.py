@@ -41,7 +41,7 @@ class Runs:
         cell, corner, _, pin, output, *_ = job
         self.start(cell, corner)
         value = made_up(corner.name, cell.name, pin, output)
-        return {name: [[value + j for j in range(len(measure.loads(corner)))] for _ in measure.slews(corner)]
+        return {name: [[value + j for j in range(len(measure.loads(corner, cell)))] for _ in measure.slews(corner, cell)]
                 for name in TABLES}
 
     def leakage(self, job):

@@ -148,7 +148,7 @@ def test_missing_lef_fails(tmp_path, capsys):
 
 def test_point_off_the_grid_fails(tmp_path, capsys):
     libs = libraries(tmp_path)
-    edit(libs, CORNERS[1], 'index_1 ("0.02, 0.1, 0.4', 'index_1 ("0.02, 0.11, 0.4')
+    edit(libs, CORNERS[1], 'index_1 ("0.02, 0.05, 0.1, 0.2', 'index_1 ("0.02, 0.05, 0.11, 0.2')
     code, _ = write(tmp_path, libs=libs, cells=["inv_1"])
     assert code == 1
     assert "no grid point at 0.1 ns and 0.02 pF" in capsys.readouterr().err

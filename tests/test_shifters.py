@@ -182,7 +182,7 @@ def test_liberty_energy_of_the_shifter():
 @pytest.mark.parametrize("cell, slew, load, words", [
     ("gestep_none_1", 0.1, 0.005, "no cell gestep_none_1"),
     (CELL, 0.15, 0.005, "no point at 0.15 ns"),
-    (CELL, 0.1, 0.01, "no point at 0.1 ns and 0.01 pF"),
+    (CELL, 0.1, 0.03, "no point at 0.1 ns and 0.03 pF"),
     ("gestep_tie", 0.1, 0.005, "0 internal_power groups"),
 ])
 def test_liberty_energy_without_its_point_fails(cell, slew, load, words):
@@ -296,12 +296,12 @@ def test_wiring_just_past_the_bound(magic, other, listed):
 
 
 def test_liberty_input_capacitance_of_the_shifter():
-    assert shifters.liberty_input_capacitance(LIBERTY, CELL) == {"A": pytest.approx(12.5448)}
+    assert shifters.liberty_input_capacitance(LIBERTY, CELL) == {"A": pytest.approx(12.5441)}
 
 
 def test_liberty_input_without_capacitance_fails(tmp_path):
     path = tmp_path / "bad.lib"
-    path.write_text(LIBERTY.read_text().replace("capacitance : 0.0125448;", ""))
+    path.write_text(LIBERTY.read_text().replace("capacitance : 0.0125441;", ""))
     with pytest.raises(GestepError, match="pin A has no capacitance"):
         shifters.liberty_input_capacitance(path, CELL)
 

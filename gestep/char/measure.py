@@ -5,9 +5,14 @@ import math
 from gestep.char import spice
 from gestep.errors import GestepError
 
-# table indices: input slew 20 % to 80 % (ns) and output load (pF)
-SLEWS = [0.02, 0.1, 0.4, 1.2, 3.0]
-LOADS = [0.001, 0.005, 0.02, 0.06, 0.15]
+# table indices: input slew 20 % to 80 % (ns) and output load (pF); the shifters' at 3.3 V, and every cell's
+# at a corner with a widened slew index, its slews times the scale
+SLEWS = [0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.2, 2.0, 3.0]
+LOADS = [0.001, 0.002, 0.005, 0.01, 0.02, 0.04, 0.06, 0.1, 0.15]
+# A logic cell's fall at a slow input crosses 0 ps, where 2 ps is all that bilinear interpolation may miss
+# between grid points, so at 3.3 V its slews lie 0.25 to 0.3 ns apart above 0.7 ns and its loads closer too.
+LOGIC_SLEWS = [0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.0, 1.3, 1.6, 1.9, 2.2, 2.5, 2.75, 3.0]
+LOGIC_LOADS = [0.001, 0.002, 0.0035, 0.005, 0.007, 0.01, 0.014, 0.02, 0.025, 0.032, 0.04, 0.056, 0.08, 0.11, 0.15]
 LOW, HIGH = 0.2, 0.8
 START = 0.1e-9
 SETTLED = 0.01
@@ -18,11 +23,6 @@ AGREEMENT_PCT = 5.0
 FLOOR_PS = 2.0
 THRESHOLDS = {"input_threshold_pct": "50", "output_threshold_pct": "50",
               "slew_lower_threshold_pct": str(round(LOW * 100)), "slew_upper_threshold_pct": str(round(HIGH * 100))}
-
-
-# a corner with a widened slew index spans two decades more in slew, so its tables take nine points a side
-DENSE_SLEWS = [0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.2, 2.0, 3.0]
-DENSE_LOADS = [0.001, 0.002, 0.005, 0.01, 0.02, 0.04, 0.06, 0.1, 0.15]
 
 
 def error_pct(ngspice, liberty):
@@ -51,15 +51,16 @@ def index_scale(corner):
     return scale
 
 
-def slews(corner):
-    """The input slew index of a corner: the 3.3 V one, or the dense one times the corner's index_scale
-    where it sets a scale above 1."""
+def slews(corner, cell):
+    """The input slew index of a cell at a corner."""
     scale = index_scale(corner)
-    return SLEWS if scale == 1 else [slew * scale for slew in DENSE_SLEWS]
+    if scale > 1:
+        return [slew * scale for slew in SLEWS]
+    return SLEWS if shifter(cell) else LOGIC_SLEWS
 
 
-def loads(corner):
-    return LOADS if index_scale(corner) == 1 else DENSE_LOADS
+def loads(corner, cell):
+    return LOADS if index_scale(corner) > 1 or shifter(cell) else LOGIC_LOADS
 
 
 # Least supply current that we take from an .op, and the leakage check's floor. The tie, with no path
@@ -163,8 +164,8 @@ def arc_deck(cell, corner, netlist, pin, output, sense, side, scale=1):
 
     first_rises = sense == "positive_unate"
     src, out = pin.lower(), output.lower()
-    for i, slew in enumerate(slews(corner)):
-        for j, load in enumerate(loads(corner)):
+    for i, slew in enumerate(slews(corner, cell)):
+        for j, load in enumerate(loads(corner, cell)):
             ramp = slew * 1e-9 / (HIGH - LOW)
             t1 = START
             t2 = t1 + window(ramp, load, scale)
@@ -233,11 +234,11 @@ def arc_tables(values, cell, corner, sense):
         return total
 
     static = {"high": power("high"), "low": power("low")}
-    tables = {name: [[None] * len(loads(corner)) for _ in slews(corner)] for name in
+    tables = {name: [[None] * len(loads(corner, cell)) for _ in slews(corner, cell)] for name in
               ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy",
                "cin_rise", "cin_fall")}
-    for i, slew in enumerate(slews(corner)):
-        for j, load in enumerate(loads(corner)):
+    for i, slew in enumerate(slews(corner, cell)):
+        for j, load in enumerate(loads(corner, cell)):
             key = f"{i}_{j}"
             get = lambda name: read(f"{name}_{key}")
             ends = (get("end_1"), get("end_2"))

@@ -10,6 +10,9 @@ from gestep.netlist import PREFIX, cell_names, each_cell, failures
 
 GENERATOR = "python -m gestep verilog"
 
+# specify delays: the typical tables at this input slew (ns) and load (pF)
+SLEW, LOAD = 0.4, 0.02
+
 # binding strength in Verilog, which orders the operators as the CDL reader does
 STRENGTH = {"|": 1, "^": 2, "&": 3}
 
@@ -39,16 +42,19 @@ def nanoseconds(value):
     return format(Decimal(f"{value:#.4g}".rstrip(".")), "f")
 
 
-def middle(group, name, where):
+def at_point(group, name, where):
+    """The table at the specify point, which every index of the library holds."""
     table = group.child(name)
     if table is None:
         raise GestepError(f"{where} has no {name} table")
     index_1, index_2, rows = libread.table(table)
-    if len(index_1) % 2 == 0 or len(index_2) % 2 == 0:
-        raise GestepError(f"{where}: {name} is {len(index_1)} by {len(index_2)}, so it has no middle point")
-    value = rows[len(index_1) // 2][len(index_2) // 2]
+    row = [i for i, value in enumerate(index_1) if libread.same(value, SLEW)]
+    column = [j for j, value in enumerate(index_2) if libread.same(value, LOAD)]
+    if not row or not column:
+        raise GestepError(f"{where}: {name} has no grid point at {SLEW} ns and {LOAD} pF")
+    value = rows[row[0]][column[0]]
     if value < 0:
-        raise GestepError(f"{where}: {name} is {value} ns at the middle point; a path delay cannot be negative")
+        raise GestepError(f"{where}: {name} is {value} ns at {SLEW} ns and {LOAD} pF; a path delay cannot be negative")
     return value
 
 
@@ -73,7 +79,7 @@ def liberty_arcs(group, cell):
             where = f"{cell.name} {source} to {output}"
             if (source, output) in arcs:
                 raise GestepError(f"{where}: Liberty gives this arc twice")
-            arcs[source, output] = (middle(timing, "cell_rise", where), middle(timing, "cell_fall", where))
+            arcs[source, output] = (at_point(timing, "cell_rise", where), at_point(timing, "cell_fall", where))
     return arcs
 
 

@@ -7,7 +7,7 @@ The cell computes `Y = !A`.
 
 | pin | direction | capacitance at typ_3p30V_25C (fF) | capacitance at slow_3p00V_125C (fF) |
 |---|---|---|---|
-| A | input | 4.344 | 4.163 |
+| A | input | 4.345 | 4.163 |
 | Y | output |  |  |
 | VDD | inout |  |  |
 | VSS | inout |  |  |

@@ -8,7 +8,7 @@ The cell computes `Y = !(A&B)`.
 | pin | direction | capacitance at typ_3p30V_25C (fF) | capacitance at slow_3p00V_125C (fF) |
 |---|---|---|---|
 | A | input | 6.245 | 5.971 |
-| B | input | 5.939 | 5.661 |
+| B | input | 5.939 | 5.660 |
 | Y | output |  |  |
 | VDD | inout |  |  |
 | VSS | inout |  |  |
