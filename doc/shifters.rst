@@ -158,7 +158,7 @@ takes the fall 10.7 ns after the rise, so together they sample the range from
 the characteriser's window to DC.
 
 ``signoff run signoff/gestep.toml`` gives these largest errors against the
-Liberty, each at a slew of 0.02 or 0.1 ns into 1 fF:
+Liberty, each at a slew of 0.02 or 0.05 ns into 1 fF:
 
 .. list-table::
    :header-rows: 1
