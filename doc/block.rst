@@ -38,7 +38,7 @@ has no buffer to drive one.
      - use
    * - ``sleep_req_lv``, ``ret_req_lv``, ``wake_ack_lv``, ``dbg_force_lv``
      - input, 1.2 V
-     - core requests, through the shifters
+     - core requests, through the shifters, each switching within 3 ns
    * - ``por_n``, ``mode[1:0]``, ``wake_src[3:0]``, ``wake_mask[3:0]``
      - input, 3.3 V
      - always-on inputs

@@ -1617,3 +1617,22 @@ Findings between grid points
      - high
      - Nine points a side for shifters, 14 by 15 for logic cells.
      - ``python -m gestep between``.
+
+Findings of a slow input edge
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - E1
+     - On input ramps of microseconds the Wilson's X crosses VDD/2 several
+       times, and no document said that max_transition is functional.
+     - medium
+     - The shifter page, the block's port table and the datasheet say it.
+     - ``tests/test_datasheet.py``.

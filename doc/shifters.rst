@@ -187,6 +187,9 @@ across the cell to MNB, and the weak MPIN, driven from VDDL, charges its
 wiring. On the Magic netlist at ``typ_3p30V_25C``, 1 fF, AN reaches half of
 VDDL 440 ps after A; on the schematic it takes 195 ps.
 
+A must switch within the Liberty's max_transition of 3 ns. On much slower
+edges X crosses VDD/2 several times before it settles.
+
 Static current and the lowest VDDL
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

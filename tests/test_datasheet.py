@@ -278,3 +278,24 @@ def test_shifter_page_needs_vddl_in_the_liberty(tmp_path, old, new, words):
                                          (-4.36501e-05, "-0.00004365")])
 def test_four_significant_digits(value, text):
     assert figure(value) == text
+
+
+def test_wilson_page_bounds_the_input_edge():
+    text = shifter_page()
+    assert ("A must switch within the Liberty's max_transition of 3 ns. On much slower edges X crosses VDD/2 "
+            "several times before it settles.") in text
+    xlatch = ROOT / "cells" / "gestep_ls_xlatch_1.cdl"
+    width, height = lef.size(ROOT / "lef", "gestep_ls_xlatch_1")
+    other = page(read_cell(xlatch), xlatch, width, height, [Liberty(ROOT / "lib", c) for c in CORNERS])
+    assert "max_transition" not in other
+
+
+@pytest.mark.parametrize("old, new", [("      max_transition : 3;\n", ""),
+                                      ("      max_transition : 3;", "      max_transition : x;"),
+                                      ("      max_transition : 3;", "      max_transition : 2;")])
+def test_wilson_page_needs_one_max_transition(tmp_path, old, new):
+    libs = tmp_path / "lib"
+    shutil.copytree(WILSON_LIBS, libs)
+    edit(libs, CORNERS[1], old, new)
+    with pytest.raises(GestepError, match="no single max_transition"):
+        shifter_page(libs)

@@ -24,6 +24,9 @@ SLEW = 0.1
 LOAD = 0.02
 
 
+# cells whose output is clean only on input edges within max_transition, and what slower edges do
+SLOW_EDGES = {"gestep_ls_wilson_1": "X crosses VDD/2 several times before it settles"}
+
 PICTURE_HEIGHT = 400
 LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
 
@@ -143,7 +146,21 @@ def timing(cell, arcs, liberties, shifter=False):
             for lib in liberties:
                 row += [figure(lib.point(cell.name, pin, output, delay, SLEW, LOAD)), figure(lib.point(cell.name, pin, output, slew, SLEW, LOAD))]
             rows.append(row)
-    return lines + table(header, rows)
+    return lines + table(header, rows) + slow_edges(cell, liberties)
+
+
+def slow_edges(cell, liberties):
+    if cell.name not in SLOW_EDGES:
+        return []
+    pin = cell.inputs[0]
+    try:
+        limits = {float(lib.cell(cell.name).child("pin", pin).attribute("max_transition", "nan")) for lib in liberties}
+    except ValueError:
+        limits = set()
+    if len(limits) != 1 or not all(value > 0 for value in limits):
+        raise GestepError(f"{cell.name}: the Liberty gives {pin} no single max_transition")
+    return ["", f"{pin} must switch within the Liberty's max_transition of {limits.pop():g} ns. On much slower "
+            f"edges {SLOW_EDGES[cell.name]}."]
 
 
 def resolution(lib, shifter):

@@ -26,6 +26,8 @@ Delays and output slews are given at an input slew of 0.1 ns and a load of 0.02 
 | A to X | rise | 0.5923 | 0.3469 | 1.066 | 0.5564 |
 | A to X | fall | 1.527 | 0.2772 | 2.682 | 0.4424 |
 
+A must switch within the Liberty's max_transition of 3 ns. On much slower edges X crosses VDD/2 several times before it settles.
+
 ## Leakage
 
 The figures are the power drawn from VDD and VDDL together.
