@@ -171,6 +171,13 @@ def test_negative_delay_at_the_specify_point_fails(tmp_path, capsys):
     assert "cannot be negative" in capsys.readouterr().err
 
 
+def test_a_table_without_the_specify_point_fails(tmp_path, capsys):
+    liberty = edited_cell(tmp_path, "gestep_inv_1", '0.2, 0.4, 0.7', '0.2, 0.45, 0.7')
+    code, _ = write(tmp_path, liberty, ["inv_1"])
+    assert code == 1
+    assert "no grid point at 0.4 ns and 0.02 pF" in capsys.readouterr().err
+
+
 def test_function_differing_from_the_cdl_fails(tmp_path, capsys):
     liberty = edited_cell(tmp_path, "gestep_inv_1", 'function : "!A";', 'function : "A";')
     code, _ = write(tmp_path, liberty, ["inv_1"])
