@@ -1618,6 +1618,26 @@ Findings between grid points
      - Nine points a side for shifters, 14 by 15 for logic cells.
      - ``python -m gestep between``.
 
+Findings of the CI runs on two and six cores
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - C1
+     - klayout-pex wrote the Wilson's devices in another order in a clean
+       clone, and the shifter report's static current moved from 0.376 to
+       0.377 pA, so ``make shifters`` failed its comparison.
+     - medium
+     - ``python -m gestep kpex`` sorts and numbers every element afresh.
+     - ``tests/test_kpex.py``; ``make shifters``.
+
 Findings of a slow input edge
 -----------------------------
 

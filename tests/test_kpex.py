@@ -16,6 +16,7 @@ PORTS = ["A", "X", "VDD", "VSS"]
 
 
 def renamed(tmp_path, text=None, pairs=PAIRS):
+    tmp_path.mkdir(parents=True, exist_ok=True)
     raw = tmp_path / "raw.spice"
     raw.write_text(text if text is not None else (CASES / "raw.spice").read_text())
     out = tmp_path / "renamed.spice"
@@ -75,7 +76,7 @@ def test_rename_takes_schematic_names_and_port_order(tmp_path):
     lines = renamed(tmp_path).read_text().splitlines()
     assert lines[0].startswith("* gestep_buf_1, extracted by klayout-pex")
     assert lines[1] == ".subckt gestep_buf_1 A X VDD VSS"
-    assert "X$3 N.P0.pSD A.P1.GatPoly VDD VDD sg13_hv_pmos w=7.4e-07 l=4.5e-07 pre_layout=0" in lines
+    assert "X$2 N.P0.pSD A.P1.GatPoly VDD VDD sg13_hv_pmos w=7.4e-07 l=4.5e-07 pre_layout=0" in lines
     assert "Cext_5 X.$1.Metal1 N.P1.GatPoly 2e-16" in lines
     assert not [line for line in lines if "$3" in line.split()[1:]]
 
@@ -83,8 +84,21 @@ def test_rename_takes_schematic_names_and_port_order(tmp_path):
 def test_rename_keeps_a_given_pre_layout(tmp_path):
     text = (CASES / "raw.spice").read_text().replace("l=4.5e-07\nX$3", "l=4.5e-07 pre_layout=1\nX$3")
     lines = renamed(tmp_path, text).read_text().splitlines()
-    device = next(line for line in lines if line.startswith("X$2 "))
-    assert device.endswith("pre_layout=1")
+    device = next(line for line in lines if line.startswith("X$3 "))
+    assert device.startswith("X$3 VDD.P0.pSD") and device.endswith("pre_layout=1")
+
+
+def test_devices_come_out_in_one_order_whatever_order_kpex_wrote(tmp_path):
+    text = (CASES / "raw.spice").read_text()
+    # X$2 to X$5 stand on one line each, X$1 has a continuation line
+    devices = [line for line in text.splitlines() if line.startswith("X$")][1:]
+    capacitors = [line for line in text.splitlines() if line.startswith("Cext")]
+    swapped = text.replace("\n".join(devices), "\n".join(reversed(devices)))
+    swapped = swapped.replace("\n".join(capacitors), "\n".join(reversed(capacitors)))
+    assert swapped.count("\n") == text.count("\n") and swapped.index("Cext_5") < swapped.index("Cext_1")
+    first = renamed(tmp_path / "a", text).read_text()
+    second = renamed(tmp_path / "b", swapped).read_text()
+    assert first.split("\n", 1)[1] == second.split("\n", 1)[1]
 
 
 def test_unpaired_net_fails(tmp_path):

@@ -239,13 +239,18 @@ def rename(raw, cell, pairs, ports, source):
                           f"{' '.join(ports)}")
     lines = [f"* {cell}, extracted by klayout-pex ({PDK}, 2.5D, {MODE}); written by {GENERATOR} from {source}",
              f".subckt {cell} {' '.join(ports)}"]
-    for name, nodes, rest in devices:
+    # kpex writes the devices in an order that changes from run to run, and ngspice's last digits follow it,
+    # so every element is sorted and numbered afresh
+    body = []
+    for _, nodes, rest in devices:
         # the kit's models add estimated wiring charge unless told that the netlist is extracted
         if not any(word.lower().startswith("pre_layout=") for word in rest):
             rest = [*rest, "pre_layout=0"]
-        lines.append(" ".join([name, *(renamed(node, pairs, raw) for node in nodes), *rest]))
-    for name, nodes, value in resistors + capacitors:
-        lines.append(" ".join([name, *(renamed(node, pairs, raw) for node in nodes), value]))
+        body.append(" ".join([*(renamed(node, pairs, raw) for node in nodes), *rest]))
+    lines += [f"X${index} {text}" for index, text in enumerate(sorted(body), start=1)]
+    for prefix, group in (("Rext_", resistors), ("Cext_", capacitors)):
+        body = sorted(" ".join([*(renamed(node, pairs, raw) for node in nodes), value]) for _, nodes, value in group)
+        lines += [f"{prefix}{index} {text}" for index, text in enumerate(body, start=1)]
     lines += [f".ends {cell}", ""]
     return "\n".join(lines)
 
