@@ -108,6 +108,17 @@ def cell_arguments(parser, all_cells=False):
     option(parser, "--cells-dir", default="cells", help="folder of the CDL netlists")
 
 
+def liberty_check_options(parser, work):
+    """Options of a check that simulates the Liberty of every corner again."""
+    option(parser, "--libs", default="lib", help="folder of the Liberty, one folder per corner")
+    option(parser, "--cells-dir", default="cells", help="folder of the CDL netlists")
+    option(parser, "--netlists", default="build/extracted", help="folder of the netlists from signoff extract")
+    option(parser, "--limits", default="signoff/gestep.limits.toml", help="table of the corners")
+    option(parser, "--work", default=work, help="folder of the ngspice runs")
+    option(parser, "--jobs", type=count, default=spice.workers(),
+           help="ngspice runs at once; the CPUs this process may use")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python -m gestep",
                                   description="Generators of the gestep thick-oxide cells for IHP SG13G2.")
@@ -185,26 +196,16 @@ def parser():
     p = sub.add_parser("leakcheck", help="check every Liberty leakage entry against its own ngspice operating point",
                        description="Run one .op for every leakage entry of the Liberty and compare, within 5 % "
                                    "or 0.1 fA per supply. PDK_ROOT must hold the kit and ngspice must be on PATH.")
-    option(p, "--libs", default="lib", help="folder of the Liberty, one folder per corner")
-    option(p, "--cells-dir", default="cells", help="folder of the CDL netlists")
-    option(p, "--netlists", default="build/extracted", help="folder of the netlists from signoff extract")
-    option(p, "--limits", default="signoff/gestep.limits.toml", help="table of the corners")
-    option(p, "--work", default="build/leakcheck", help="folder of the ngspice runs")
-    option(p, "--jobs", type=count, default=spice.workers(), help="ngspice runs at once; the CPUs this process may use")
+    liberty_check_options(p, "build/leakcheck")
     p.set_defaults(func=cmd_leakcheck)
 
     p = sub.add_parser("between", help="check every delay and slew table between its grid points against ngspice",
                        description="Run every timing arc of the Liberty at the geometric mean of each pair of "
                                    "neighbouring slews and loads, and compare with the table's bilinear value, "
                                    "within 5 %% or 2 ps. PDK_ROOT must hold the kit and ngspice must be on PATH.")
-    option(p, "--libs", default="lib", help="folder of the Liberty, one folder per corner")
-    option(p, "--cells-dir", default="cells", help="folder of the CDL netlists")
-    option(p, "--netlists", default="build/extracted", help="folder of the netlists from signoff extract")
-    option(p, "--limits", default="signoff/gestep.limits.toml", help="table of the corners")
-    option(p, "--work", default="build/between", help="folder of the ngspice runs")
+    liberty_check_options(p, "build/between")
     option(p, "--pending", help="pending list whose plan:between rows name the tables that may miss; they are "
                                 "printed as listed misses and do not fail the check")
-    option(p, "--jobs", type=count, default=spice.workers(), help="ngspice runs at once; the CPUs this process may use")
     p.set_defaults(func=cmd_between)
 
     p = sub.add_parser("held", help="a shifter's fall after its input was held high, against the Liberty",

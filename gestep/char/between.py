@@ -38,22 +38,27 @@ class Table:
     def points(self):
         return [(slew, load) for slew in middles(self.slews) for load in middles(self.loads)]
 
-    def worst(self):
-        """(slew, load, ngspice, Liberty, error in percent) of the point with the largest error."""
-        found = None
+    def errors(self):
+        """(slew, load, ngspice, Liberty, error in percent) of every middle point."""
+        out = []
         for slew, load in self.points():
             if (slew, load) not in self.measured:
                 raise GestepError(f"no ngspice value at slew {slew:.4g} ns, load {load:.4g} pF")
             ngspice = self.measured[(slew, load)]
             liberty = bilinear(self.slews, self.loads, self.rows, slew, load)
-            error = measure.error_pct(ngspice, liberty)
-            if found is None or abs(error) > abs(found[4]):
-                found = (slew, load, ngspice, liberty, error)
+            out.append((slew, load, ngspice, liberty, measure.error_pct(ngspice, liberty)))
+        return out
+
+    def worst(self):
+        """The point of the largest error; the first of them where several share it."""
+        found = None
+        for point in self.errors():
+            if found is None or abs(point[4]) > abs(found[4]):
+                found = point
         return found
 
     def misses(self):
-        return sum(abs(measure.error_pct(self.measured[point], bilinear(self.slews, self.loads, self.rows, *point)))
-                   > measure.AGREEMENT_PCT for point in self.points())
+        return sum(abs(point[4]) > measure.AGREEMENT_PCT for point in self.errors())
 
 
 def middles(index):
